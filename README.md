@@ -1,0 +1,56 @@
+# fenland-sizer
+
+## 1. Design
+
+The comparator is a charge-recovery discriminator on the IHP SG13G2 process at 1.2 V. It takes no DC supply and is driven instead by a 1 kHz sine power-clock (`pc`), so the charge on its nodes is returned to the clock at the end of each cycle. It is placed behind a charge-sensitive amplifier and decides whether the amplifier's output (`inp`) is above a reference (`vref`). The fenland-sizer tool sizes the comparator, writes its schematic netlist and testbenches, draws its layout and signs it off.
+
+## 2. Set-up
+
+Two commands are needed on a fresh machine, both run from the root of a clone:
+
+```
+make
+make test
+```
+
+`make` is the main job. It sets up a Python venv in `.venv`, builds the comparator's netlist and layout, and runs its sign-off. `make test` runs the unit tests and then the whole sign-off. CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 4.
+
+## 3. Tools
+
+The project uses the following tools of the machine, none of which is part of the project:
+
+| Tool | Use |
+| --- | --- |
+| Python 3.11 or later, GNU make | the tool itself and the build |
+| ngspice 45 | simulation of the testbenches |
+| Magic | layout extraction for LVS and parasitics |
+| netgen | LVS |
+| KLayout | layout drawing and DRC |
+| IHP SG13G2 PDK under `$PDK_ROOT` | models, rules and layers |
+| `signoff` | sign-off of the built comparator |
+
+## 4. Sign-off
+
+Sign-off is run as `signoff run signoff/comparator.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands on the pending list, `signoff/pending`, with one row for each open item (a key, then the reason).
+
+The file `signoff/met` holds the keys that were once met, each followed by the run that met it. A met key must never stand in `signoff/pending` again, either by name or through a `*` wildcard, and CI fails when one does. The same check can be run by hand:
+
+```
+python3 -m fenland_sizer.pending signoff/met signoff/pending
+```
+
+## 5. Folder layout
+
+The repository is organised as follows:
+
+| Folder | Contents |
+| --- | --- |
+| `sizing/` | device sizes of the comparator |
+| `cells/` | schematic netlist and the script that writes it |
+| `benches/` | testbenches |
+| `layout/` | layout generator |
+| `signoff/` | sign-off configuration, limits, pending and met lists |
+| `docs/` | specification and design notes |
+| `tests/` | unit tests and their input cases |
+| `fenland_sizer/` | Python package |
+| `build/` | build products, never committed |
