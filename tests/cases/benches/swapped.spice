@@ -1,0 +1,10 @@
+* stand-in: outputs exchanged
+* ----------------------------------------------------------------------------
+* swapped.spice    outn follows pc when inp is above vref
+* ----------------------------------------------------------------------------
+
+.subckt comparator pc inp vref outp outn vss
+bp outp vss v = v(pc, vss)*0.5*(1 - tanh((v(inp) - v(vref))/1e-5))
+bn outn vss v = v(pc, vss)*0.5*(1 + tanh((v(inp) - v(vref))/1e-5))
+rs s vss 1g
+.ends comparator

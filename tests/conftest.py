@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# conftest.py    runs a bench against a stand-in comparator
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s+at=.*)?\s*$")
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's models cannot be found")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not models.is_dir():
+        pytest.fail(f"no ngspice models under {models}")
+    return models
+
+
+def run_bench(tmp_path, bench, standin, params=None):
+    """Figures that a bench prints with the stand-in as its comparator, and the log."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    models = kit_models()
+    shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
+    lines = [
+        f"* {bench} against {standin}",
+        f".lib {models / 'models' / 'cornerMOShv.lib'} mos_tt",
+        f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt",
+        ".option seed=1",
+        f".include {CASES / 'benches' / standin}",
+    ]
+    body = (ROOT / "benches" / bench).read_text().split("\n")[1:]
+    lines += [line for line in body if line.strip().lower() != ".end"]
+    lines += [f".param {name} = {value}" for name, value in (params or {}).items()]
+    lines.append(".end")
+    deck = tmp_path / "run.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    figures = {}
+    for line in log.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures, log

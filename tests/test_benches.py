@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# test_benches.py    the benches' own measurements on stand-ins
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from conftest import run_bench
+
+
+# ----------------------------------------------------------------------------
+# energy
+# ----------------------------------------------------------------------------
+
+def test_energy_rc_load_matches_hand_loss(tmp_path):
+    # 0.6 V of sine at 1 kHz into 1 MOhm and 10 pF: |I|^2 R / 2 over 1 ms
+    figures, log = run_bench(tmp_path, "energy.sp", "rc.spice")
+    assert figures["net_fj"] == pytest.approx(707.0, rel=0.02), log
+
+
+def test_energy_lone_capacitor_is_charged_and_returned(tmp_path):
+    figures, log = run_bench(tmp_path, "energy.sp", "cap.spice")
+    assert figures["charged_fj"] >= 0.99 * 0.5 * 1e-12 * 1.2**2 * 1e15, log
+    assert abs(figures["net_fj"]) < 1.0, log
+    assert figures["recovered_ratio"] > 0.99, log
+
+
+@pytest.mark.parametrize("standin", ["gated_high.spice", "gated_low.spice"])
+def test_energy_takes_largest_cycle_of_either_polarity(tmp_path, standin):
+    # 1 MOhm across the sine for one cycle: 0.54 V^2 ms / 1 MOhm = 540 pJ
+    figures, log = run_bench(tmp_path, "energy.sp", standin)
+    assert figures["net_fj"] == pytest.approx(540e3, rel=0.02), log
+    assert figures["recovered_ratio"] < 0.01, log
+
+
+def test_energy_unsettled_cycle_gives_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, "energy.sp", "late.spice")
+    assert "net_fj" not in figures and "recovered_ratio" not in figures, log
+    assert "cycle 13 is not settled" in log
+
+
+def test_energy_garbled_cell_gives_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, "energy.sp", "garbled.spice")
+    assert "net_fj" not in figures, log
+
+
+# ----------------------------------------------------------------------------
+# decide and span
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("overdrive", [0.003, -0.003])
+def test_decide_reads_selected_output_for_either_sign(tmp_path, overdrive):
+    figures, log = run_bench(tmp_path, "decide.sp", "ideal.spice", {"overdrive": overdrive})
+    assert figures["sense_v"] == pytest.approx(1.2, abs=0.01), log
+    assert figures["high_v"] == pytest.approx(1.2, abs=0.01), log
+    assert figures["low_v"] == pytest.approx(0.0, abs=0.01), log
+
+
+@pytest.mark.parametrize("overdrive", [0.003, -0.003])
+def test_decide_exchanged_outputs_read_negative(tmp_path, overdrive):
+    figures, log = run_bench(tmp_path, "decide.sp", "swapped.spice", {"overdrive": overdrive})
+    assert figures["sense_v"] == pytest.approx(-1.2, abs=0.01), log
+    assert figures["high_v"] == pytest.approx(0.0, abs=0.01), log
+    assert figures["low_v"] == pytest.approx(1.2, abs=0.01), log
+
+
+def test_decide_reads_cs_left_charged(tmp_path):
+    figures, log = run_bench(tmp_path, "decide.sp", "stuck.spice")
+    assert figures["reset_v"] == pytest.approx(0.3, abs=0.001), log
+
+
+@pytest.mark.parametrize("end, selected", [(1, "vp"), (0, "vn")])
+def test_span_reads_selected_output_at_either_end(tmp_path, end, selected):
+    figures, log = run_bench(tmp_path, "span.sp", "ideal.spice", {"end": end})
+    assert figures["sense_v"] == pytest.approx(1.2, abs=0.01), log
+    assert figures[selected] == pytest.approx(1.2, abs=0.01), log
+
+
+def test_decide_garbled_cell_gives_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, "decide.sp", "garbled.spice")
+    assert "sense_v" not in figures, log
+
+
+# ----------------------------------------------------------------------------
+# offset
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("trip_mv", [2.5, -7.3, 29.8, -29.8])
+def test_offset_finds_trip_point(tmp_path, trip_mv):
+    figures, log = run_bench(tmp_path, "offset.sp", "ideal.spice", {"standin_trip": trip_mv / 1000})
+    assert figures["offset_mv"] == pytest.approx(trip_mv, abs=0.06), log
+
+
+@pytest.mark.parametrize("trip_mv", [30.2, -30.2])
+def test_offset_trip_outside_window_gives_no_figure(tmp_path, trip_mv):
+    figures, log = run_bench(tmp_path, "offset.sp", "ideal.spice", {"standin_trip": trip_mv / 1000})
+    assert "offset_mv" not in figures, log
+    assert "outside the window" in log
+
+
+def test_offset_undecided_step_gives_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, "offset.sp", "undecided.spice")
+    assert "offset_mv" not in figures, log
+    assert "gave no decision" in log
+
+
+def test_offset_garbled_cell_gives_no_figure(tmp_path):
+    figures, log = run_bench(tmp_path, "offset.sp", "garbled.spice")
+    assert "offset_mv" not in figures, log
