@@ -13,7 +13,8 @@ TOPOLOGY = [
     ("P2", "dp",   "dn",   "pc",  "pc"),
     ("N1", "dn",   "inp",  "s",   "vss"),
     ("N2", "dp",   "vref", "s",   "vss"),
-    ("NR", "pc",   "vref", "s",   "vss"),
+    ("RN", "pc",   "vref", "dn",  "vss"),
+    ("RP", "pc",   "vref", "dp",  "vss"),
     ("P3", "outp", "dn",   "dp",  "pc"),
     ("P4", "outn", "dp",   "dn",  "pc"),
     ("N3", "outp", "outn", "vss", "vss"),
@@ -26,7 +27,7 @@ CAPACITORS = [
 
 COMMENTS = {
     "P1": "decision latch",
-    "NR": "reset of C_S",
+    "RN": "reset of the latch nodes and C_S",
     "CS": "C_S",
     "P3": "output stage",
 }

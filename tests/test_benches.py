@@ -35,7 +35,7 @@ def test_energy_takes_largest_cycle_of_either_polarity(tmp_path, standin):
 def test_energy_unsettled_cycle_gives_no_figure(tmp_path):
     figures, log = run_bench(tmp_path, "energy.sp", "late.spice")
     assert "net_fj" not in figures and "recovered_ratio" not in figures, log
-    assert "cycle 13 is not settled" in log
+    assert "cycle 15 is not settled" in log
 
 
 def test_energy_garbled_cell_gives_no_figure(tmp_path):
