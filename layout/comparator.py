@@ -1,0 +1,599 @@
+# ----------------------------------------------------------------------------
+# comparator.py    placement and wiring of the comparator
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+from xml.etree import ElementTree
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import devices  # noqa: E402
+
+TOP = "comparator"
+
+
+def um(value):
+    return round(value * 1000)
+
+
+# ----------------------------------------------------------------------------
+# Design rules (um, from the kit's rule tables)
+# ----------------------------------------------------------------------------
+
+ACTIV_SPACE = um(0.21)   # Act.b
+CONT        = um(0.16)   # Cnt.a
+CONT_SPACE  = um(0.20)   # Cnt.b, with margin
+CONT_INSIDE = um(0.07)   # Cnt.c
+TAP         = um(0.30)   # a tap holds one row of contacts
+TGO_ACTIV   = um(0.27)   # TGO.a and TGO.b
+TGO_GATE    = um(0.34)   # TGO.c
+NWELL_TIE   = um(0.24)   # NW.e
+NWELL_PTAP  = um(0.24)   # NW.f
+PSD_TAP     = um(0.03)   # pSD.c1
+PSD_SIDE    = um(0.18)   # pSD.c
+PSD_END     = um(0.30)   # pSD.i
+M1_SPACE    = um(0.18)   # M1.b
+MX_SPACE    = um(0.21)   # M2.b to M5.b
+POLY_SPACE  = um(0.18)   # Gat.b
+VIA         = um(0.19)   # V1.a to V4.a
+VIA_PAD     = um(0.29)   # V1.c1 and M2.c1 endcaps all round
+STACK_PAD   = um(0.38)   # M2.d to M5.d area of a lone pad
+WIRE        = um(0.20)   # M2.a
+TOPVIA      = um(0.42)   # TV1.a
+TOPVIA_M5   = um(0.10)   # TV1.c
+TOPVIA_TM1  = um(0.42)   # TV1.d
+TM1_WIDTH   = um(1.64)   # TM1.a
+STRIP_VIA   = um(0.30)   # gate via from the end of its contact strip
+
+# Vias sit on contact strips and columns of 0.16 um, so their Metal1 pad is
+# trimmed across the strip to keep 0.18 um from the diffusion contacts, and
+# drawn long enough along it to meet M1.d on a short strip.
+STRIP_PAD   = um(0.21)
+STRIP_LONG  = um(0.43)   # M1.d: 0.09 um2
+COLUMN_PAD  = um(0.35)   # M1.d with a column of 0.26 um square
+SHORT       = um(0.35)   # a column below this height needs COLUMN_PAD
+
+
+# ----------------------------------------------------------------------------
+# Kit layers
+# ----------------------------------------------------------------------------
+
+def kit_layers():
+    """{name.purpose: (layer, datatype)} from the kit's layer properties."""
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    layers = {}
+    for entry in ElementTree.parse(path).getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source") or ""
+        if name and "/" in source:
+            layer, datatype = source.split("@")[0].split("/")
+            layers[name] = (int(layer), int(datatype))
+    return layers
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def centred(x, y, width, height):
+    return db.Box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+
+
+class Drawing:
+    def __init__(self, layout, cell, layers):
+        self.layout, self.cell, self.layers = layout, cell, layers
+
+    def index(self, name):
+        return self.layout.layer(*self.layers[name])
+
+    def box(self, name, box):
+        self.cell.shapes(self.index(f"{name}.drawing")).insert(box)
+
+    def text(self, metal, string, x, y):
+        self.cell.shapes(self.index(f"{metal}.text")).insert(db.Text(string, db.Trans(x, y)))
+
+    def wire(self, metal, x0, y0, x1, y1, width=WIRE):
+        """A straight wire between two points, ending half its width past each."""
+        half = width // 2
+        self.box(metal, db.Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+
+    def path(self, metal, points, width=WIRE):
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            self.wire(metal, x0, y0, x1, y1, width)
+
+    def via(self, level, x, y, below=(VIA_PAD, VIA_PAD), above=(VIA_PAD, VIA_PAD)):
+        """Via level n joins Metal n and Metal n+1."""
+        self.box(f"Via{level}", centred(x, y, VIA, VIA))
+        self.box(f"Metal{level}", centred(x, y, *below))
+        self.box(f"Metal{level + 1}", centred(x, y, *above))
+
+    def stack(self, x, y, low, high, below=(VIA_PAD, VIA_PAD), pad=(STACK_PAD, STACK_PAD)):
+        """Vias from Metal low up to Metal high, with lone pads between."""
+        for level in range(low, high):
+            self.via(level, x, y, below if level == low else pad, pad if level + 1 < high else (VIA_PAD, VIA_PAD))
+
+    def strip_via(self, strip, x):
+        """Via1 on a horizontal gate contact strip, returning its centre."""
+        y = strip.center().y
+        self.via(1, x, y, below=(STRIP_LONG, STRIP_PAD))
+        return x, y
+
+    def column_via(self, column, y, high=2):
+        """Vias on a diffusion contact column, up to Metal high, returning the centre."""
+        x = column.center().x
+        lying = column.width() > column.height()
+        if lying:
+            pad = (STRIP_LONG, STRIP_PAD)
+        elif column.height() < SHORT:
+            pad = (COLUMN_PAD, min(column.height(), VIA_PAD))
+        else:
+            pad = (STRIP_PAD, VIA_PAD)
+        self.stack(x, y, 1, high, below=pad)
+        return x, y
+
+    def tap(self, box, ptype, along):
+        """A tap of one contact row: Activ, Metal1 and contacts, and pSD for the substrate."""
+        self.box("Activ", box)
+        self.box("Metal1", box)
+        if ptype:
+            self.box("pSD", box.enlarged(PSD_TAP, PSD_TAP))
+        horizontal = box.width() > box.height()
+        length = box.width() if horizontal else box.height()
+        usable = length - 2 * along
+        count = max(1, (usable + CONT_SPACE) // (CONT + CONT_SPACE))
+        start = along + (usable - count * CONT - (count - 1) * CONT_SPACE) // 2
+        for n in range(count):
+            offset = start + n * (CONT + CONT_SPACE)
+            if horizontal:
+                self.box("Cont", db.Box(box.left + offset, box.bottom + CONT_INSIDE, box.left + offset + CONT, box.top - CONT_INSIDE))
+            else:
+                self.box("Cont", db.Box(box.left + CONT_INSIDE, box.bottom + offset, box.right - CONT_INSIDE, box.bottom + offset + CONT))
+
+    def ring(self, sides, ptype):
+        """Tap sides given as boxes: horizontal ones run through the corners."""
+        for side in sides:
+            horizontal = side.width() > side.height()
+            self.tap(side, ptype, CONT_INSIDE if horizontal else CONT_INSIDE + um(0.12))
+
+
+# ----------------------------------------------------------------------------
+# Device cells
+# ----------------------------------------------------------------------------
+
+def import_cell(layout, name, path):
+    """Copy a Magic GDS into the layout as one flat cell without labels."""
+    source = db.Layout()
+    source.read(str(path))
+    top = source.top_cell()
+    top.flatten(True)
+    for index in source.layer_indexes():
+        top.shapes(index).clear(db.Shapes.STexts)
+    cell = layout.create_cell(name)
+    cell.copy_tree(top)
+    return cell
+
+
+class Device:
+    """A transistor cell and the features that the wiring reaches, in its own coordinates."""
+
+    def __init__(self, cell, layers):
+        layout = cell.layout()
+
+        def region(name):
+            return db.Region(cell.begin_shapes_rec(layout.layer(*layers[f"{name}.drawing"]))).merged()
+
+        activ, poly, metal1 = region("Activ"), region("GatPoly"), region("Metal1")
+        self.cell = cell
+        self.activ = activ.bbox()
+        self.gates = [polygon.bbox() for polygon in (poly & activ).each()]
+        self.columns = [polygon.bbox() for polygon in metal1.interacting(activ).each()]
+        self.strips = [polygon.bbox() for polygon in metal1.not_interacting(activ).each()]
+        self.extent = (activ + poly + metal1).bbox()
+
+
+class Placed:
+    """A device as placed: columns and gates from left to right, gate contact strips by gate and side."""
+
+    def __init__(self, device, trans):
+        self.activ = device.activ.transformed(trans)
+        self.extent = device.extent.transformed(trans)
+        self.gates = sorted((gate.transformed(trans) for gate in device.gates), key=lambda box: box.left)
+        self.columns = sorted((column.transformed(trans) for column in device.columns), key=lambda box: box.left)
+        self.strips = {}
+        for strip in device.strips:
+            box = strip.transformed(trans)
+            gate = next(n for n, gate in enumerate(self.gates) if gate.left <= box.center().x <= gate.right)
+            self.strips[gate, "top" if box.center().y > self.activ.center().y else "bottom"] = box
+
+    def strip(self, side=None, gate=0):
+        """A gate's contact strip; with one strip only, the side may be left out."""
+        if side is None:
+            return next(box for (number, _), box in self.strips.items() if number == gate)
+        return self.strips[gate, side]
+
+    @property
+    def centre(self):
+        return self.activ.center().y
+
+
+def place(drawing, device, x, y, rotation=0, mirror=False, anchor="activ"):
+    """Place a device with the left of its Activ at x and the bottom of its Activ (or extent) at y."""
+    turned = db.Trans(rotation, mirror, 0, 0)
+    left = device.activ.transformed(turned).left
+    bottom = getattr(device, anchor).transformed(turned).bottom
+    trans = db.Trans(rotation, mirror, x - left, y - bottom)
+    drawing.cell.insert(db.CellInstArray(device.cell.cell_index(), trans))
+    return Placed(device, trans)
+
+
+def tgo_box(placed):
+    """ThickGateOx over a device: past its Activ by TGO.a and past its gates by TGO.c."""
+    box = placed.activ.enlarged(TGO_ACTIV, TGO_ACTIV)
+    for gate in placed.gates:
+        box += gate.enlarged(TGO_GATE, TGO_GATE)
+    return box
+
+
+# ----------------------------------------------------------------------------
+# Comparator
+# ----------------------------------------------------------------------------
+
+BAR = um(0.13)   # half height of a Metal1 bar along a row
+
+
+def pattern(fingers):
+    """Units of two matched devices in common-centroid order: A B B A A B ..."""
+    order = []
+    for finger in range(fingers):
+        order += ["A", "B"] if finger % 2 == 0 else ["B", "A"]
+    return order
+
+
+def bar(drawing, x0, x1, y, half=BAR):
+    drawing.box("Metal1", db.Box(min(x0, x1), y - half, max(x0, x1), y + half))
+
+
+def build(sizing, folder, layers):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawing = Drawing(layout, layout.create_cell(TOP), layers)
+    named = {name: Device(import_cell(layout, name, devices.gds(folder, name)), layers)
+             for name in devices.cells(sizing) if name != "CS"}
+    cap = import_cell(layout, "CS", devices.gds(folder, "CS"))
+    cap_box = cap.bbox()
+
+    input_size, input_dummies = devices.matched(sizing, "input")
+    latch_size, latch_dummies = devices.matched(sizing, "latch")
+    pair, dummy, unit = named["input_pair"], named["input_dummy"], named["latch_unit"]
+    rn, rp, p3, p4, n3, n4 = (named[name] for name in ("RN", "RP", "P3", "P4", "N3", "N4"))
+
+    # ------------------------------------------------------------------------
+    # Floor plan across
+    # ------------------------------------------------------------------------
+
+    # The substrate ring runs round the input row and up beside the n-well,
+    # which holds the latch between P4 on its left and P3 on its right.
+    kinds = [dummy] * input_dummies + [pair] * input_size["fingers"] + [dummy] * input_dummies
+    row_x = TAP + 2 * TGO_ACTIV
+    row_right = row_x + sum(kind.activ.width() for kind in kinds) + ACTIV_SPACE * (len(kinds) - 1)
+
+    p4_x = NWELL_TIE + TAP + 2 * TGO_ACTIV
+    latch_x = p4_x + p4.activ.width() + 2 * TGO_ACTIV
+    p3_x = latch_x + unit.activ.width() + 2 * TGO_ACTIV
+    ntap_right = p3_x + p3.activ.width() + 2 * TGO_ACTIV
+    nwell_right = ntap_right + TAP + NWELL_TIE
+    inner_x = nwell_right + NWELL_PTAP
+
+    # outp climbs a Metal2 channel between the ring and N3, and N4 sits over
+    # N3 with its drain above N3's gate contact.
+    channel_x = inner_x + TAP + M1_SPACE + VIA_PAD // 2
+    n3_gate_x = n3.strips[0].center().x - n3.activ.left
+    n3_x = max(inner_x + TAP + 2 * TGO_ACTIV, channel_x + WIRE // 2 + MX_SPACE + STACK_PAD // 2 - n3_gate_x)
+    n4_x = n3_x + n3_gate_x - (min(n4.columns, key=lambda box: box.left).center().x - n4.activ.left)
+
+    width = max(row_right, n4_x + n4.activ.width()) + 2 * TGO_ACTIV + TAP
+    width = max(width, row_x + rn.activ.width() + ACTIV_SPACE + rp.activ.width() + 2 * TGO_ACTIV + TAP)
+    width = max(width, cap_box.width() + MX_SPACE + TOPVIA + TOPVIA_M5 + TOPVIA_TM1)
+
+    # ------------------------------------------------------------------------
+    # Reset devices and input row
+    # ------------------------------------------------------------------------
+
+    reset_y = TAP + TGO_ACTIV + TGO_GATE
+    reset_n = place(drawing, rn, row_x, reset_y)
+    reset_p = place(drawing, rp, width - TAP - 2 * TGO_ACTIV - rp.activ.width(), reset_y)
+
+    row_y = max(reset_n.extent.top, reset_p.extent.top) + POLY_SPACE
+    row, x = [], row_x
+    for kind in kinds:
+        placed = place(drawing, kind, x, row_y, anchor="extent")
+        row.append(placed)
+        x = placed.activ.right + ACTIV_SPACE
+    left_dummies, pairs, right_dummies = row[:input_dummies], row[input_dummies:len(row) - input_dummies], row[len(row) - input_dummies:]
+    row_top = row[0].activ.top
+
+    # A pair cell is drain, source, drain; every other one swaps its nets.
+    for number, placed in enumerate(pairs):
+        placed.nets = ("dn", "s", "dp") if number % 2 == 0 else ("dp", "s", "dn")
+        placed.gate_nets = ("inp", "vref") if number % 2 == 0 else ("vref", "inp")
+
+    # ------------------------------------------------------------------------
+    # N-well: latch stack and output PMOS
+    # ------------------------------------------------------------------------
+
+    band_y = row_top + TGO_GATE + TGO_ACTIV
+    nwell_y = band_y + TAP + NWELL_PTAP
+    ntap_y = nwell_y + NWELL_TIE
+
+    # Units above the middle have their gate contact on top and those below
+    # are mirrored. A drains on the left and B on the right, so that dn and
+    # dp each climb one side.
+    order = pattern(latch_size["fingers"])
+    names = ["D"] * latch_dummies + order + ["D"] * latch_dummies
+    lower = latch_dummies + len(order) // 2
+    latch, y = [], ntap_y + TAP + M1_SPACE
+    for index in reversed(range(len(names))):
+        placed = place(drawing, unit, latch_x, y, mirror=index >= lower, anchor="extent")
+        placed.name = names[index]
+        latch.insert(0, placed)
+        y = placed.extent.top + POLY_SPACE
+    ntap_top = y - POLY_SPACE + M1_SPACE
+    nwell_top = ntap_top + TAP + NWELL_TIE
+
+    # P4 sits level with the first A, low enough that its gate contact clears
+    # the bar of the unit above; P3 is the same cell turned over by the last B.
+    first_a = next(n for n, placed in enumerate(latch) if placed.name == "A")
+    last_b = max(n for n, placed in enumerate(latch) if placed.name == "B")
+    strip_top = max(p4.strips, key=lambda box: box.top).top + (STRIP_PAD - CONT) // 2 - p4.activ.center().y
+    p4_centre = min(latch[first_a].centre, latch[first_a - 1].centre - BAR - M1_SPACE - strip_top)
+    p3_centre = max(latch[last_b].centre, latch[last_b + 1].centre + BAR + M1_SPACE + strip_top)
+    output_p4 = place(drawing, p4, p4_x, p4_centre - p4.activ.height() // 2)
+    output_p3 = place(drawing, p3, p3_x, p3_centre - p3.activ.height() // 2, rotation=2)
+
+    # ------------------------------------------------------------------------
+    # Output NMOS beside the n-well
+    # ------------------------------------------------------------------------
+
+    n3_y = max(p3_centre - n3.activ.height() // 2, band_y + TAP + 2 * TGO_ACTIV)
+    output_n3 = place(drawing, n3, n3_x, n3_y)
+    output_n4 = place(drawing, n4, n4_x, output_n3.extent.top + um(0.6))
+
+    nmos_tgo = tgo_box(output_n3) + tgo_box(output_n4)
+    height = max(nwell_top, nmos_tgo.top + TGO_ACTIV + TAP, cap_box.height())
+
+    # ------------------------------------------------------------------------
+    # Wells, implants and thick oxide
+    # ------------------------------------------------------------------------
+
+    drawing.box("NWell", db.Box(0, nwell_y, nwell_right, nwell_top))
+    pmos = db.Box()
+    for placed in latch + [output_p3, output_p4]:
+        pmos += placed.activ
+    drawing.box("pSD", db.Box(pmos.left - PSD_SIDE, pmos.bottom - PSD_END, pmos.right + PSD_SIDE, pmos.top + PSD_END))
+
+    row_tgo = db.Box()
+    for placed in row + [reset_n, reset_p]:
+        row_tgo += tgo_box(placed)
+    drawing.box("ThickGateOx", row_tgo)
+    drawing.box("ThickGateOx", nmos_tgo)
+    # TGO.e: thick oxide closer than 0.86 um must be one shape.
+    if nmos_tgo.bottom - row_tgo.top < um(0.86):
+        drawing.box("ThickGateOx", db.Box(nmos_tgo.left, row_tgo.top - TGO_ACTIV, nmos_tgo.right, nmos_tgo.bottom + TGO_ACTIV))
+    for placed in (output_p3, output_p4):
+        drawing.box("ThickGateOx", tgo_box(placed))
+
+    # ------------------------------------------------------------------------
+    # Guard rings
+    # ------------------------------------------------------------------------
+
+    drawing.ring([
+        db.Box(0, 0, width, TAP),
+        db.Box(0, band_y, inner_x + TAP, band_y + TAP),
+        db.Box(inner_x, height - TAP, width, height),
+        db.Box(0, TAP, TAP, band_y),
+        db.Box(inner_x, band_y + TAP, inner_x + TAP, height - TAP),
+        db.Box(width - TAP, TAP, width, height - TAP),
+    ], ptype=True)
+    ntap_left = NWELL_TIE
+    drawing.ring([
+        db.Box(ntap_left, ntap_y, ntap_right + TAP, ntap_y + TAP),
+        db.Box(ntap_left, ntap_top, ntap_right + TAP, ntap_top + TAP),
+        db.Box(ntap_left, ntap_y + TAP, ntap_left + TAP, ntap_top),
+        db.Box(ntap_right, ntap_y + TAP, ntap_right + TAP, ntap_top),
+    ], ptype=False)
+    drawing.text("Metal1", "vss", TAP // 2, band_y // 2)
+    drawing.text("Metal1", "pc", ntap_left + TAP // 2, (ntap_y + ntap_top) // 2)
+
+    # ------------------------------------------------------------------------
+    # Wiring
+    # ------------------------------------------------------------------------
+
+    cap_left = width - cap_box.width()
+    cap_x = cap_left - MX_SPACE - TOPVIA // 2 - TOPVIA_M5
+    wire_dummies(drawing, left_dummies, TAP)
+    wire_dummies(drawing, right_dummies, width - TAP)
+    tracks = wire_row(drawing, pairs, reset_n, reset_p, latch, cap_x)
+    wire_resets(drawing, reset_n, reset_p, tracks, ntap_y + TAP // 2)
+    dn_end, dp_end = wire_latch(drawing, latch, output_p3, output_p4, ntap_left + TAP, ntap_right)
+    for net, (x, y) in (("dn", dn_end), ("dp", dp_end)):
+        drawing.via(2, x, tracks[net], below=(STACK_PAD, STACK_PAD))
+        drawing.wire("Metal3", x, tracks[net], x, y)
+        drawing.via(2, x, y, below=(STACK_PAD, STACK_PAD))
+    wire_outputs(drawing, output_p3, output_p4, output_n3, output_n4, channel_x, width, latch[0].extent.top)
+
+    # ------------------------------------------------------------------------
+    # Sampling capacitor over the devices
+    # ------------------------------------------------------------------------
+
+    drawing.cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(cap_left - cap_box.left, -cap_box.bottom)))
+    wire_cap(drawing, cap, cap_left - cap_box.left, -cap_box.bottom, cap_x, tracks["s"])
+
+    # Substrate ring to the bottom plate, under the plate near each end
+    for x in (cap_left + um(1.0), width - um(1.0)):
+        drawing.stack(x, TAP // 2, 1, 5, below=(VIA_PAD, STRIP_PAD), pad=(um(0.48), um(0.30)))
+
+    return layout
+
+
+def wire_dummies(drawing, group, ring_x):
+    """Dummies framed in Metal1, which shorts their gate, drain and source to the substrate ring."""
+    for placed in group:
+        first, last = placed.columns[0], placed.columns[-1]
+        top, bottom = placed.strip("top"), placed.strip("bottom")
+        for column in (first, last):
+            drawing.box("Metal1", db.Box(column.left, bottom.bottom, column.right, top.top))
+        for strip in (top, bottom):
+            drawing.box("Metal1", db.Box(first.left, strip.bottom, last.right, strip.top))
+    edges = [ring_x] + [column.left for placed in group for column in placed.columns] + [column.right for placed in group for column in placed.columns]
+    bar(drawing, min(edges), max(edges), group[0].centre)
+
+
+def wire_row(drawing, pairs, reset_n, reset_p, latch, cap_x):
+    """Metal2 tracks along the input row; returns each net's track height."""
+    middle, step = pairs[0].centre, um(0.6)
+    tracks = {"dn": middle - step, "s": middle, "dp": middle + step}
+
+    # dn and dp run the same length, from the reset device on one end to the other
+    left, right = reset_n.columns[0].center().x, reset_p.columns[-1].center().x
+    for net in ("dn", "dp"):
+        drawing.wire("Metal2", left, tracks[net], right, tracks[net], um(0.30))
+        for placed in pairs:
+            for column, name in zip(placed.columns, placed.nets):
+                if name == net:
+                    drawing.column_via(column, tracks[net])
+    sources = [placed.columns[1].center().x for placed in pairs]
+    drawing.wire("Metal2", min(sources + [cap_x]), tracks["s"], max(sources + [cap_x]), tracks["s"], um(0.30))
+    for placed in pairs:
+        drawing.column_via(placed.columns[1], tracks["s"])
+
+    # inp on the upper gate contacts, vref on the lower ones and on the reset gates
+    for net, side in (("inp", "top"), ("vref", "bottom")):
+        strips = [placed.strip(side, gate) for placed in pairs for gate, name in enumerate(placed.gate_nets) if name == net]
+        y = tracks[net] = strips[0].center().y
+        xs = [strip.center().x for strip in strips]
+        if net == "vref":
+            for reset in (reset_n, reset_p):
+                x, low = drawing.strip_via(reset.strip(), reset.strip().center().x)
+                drawing.wire("Metal2", x, low, x, y)
+                xs.append(x)
+        drawing.wire("Metal2", min(xs), y, max(xs), y)
+        for strip in strips:
+            drawing.strip_via(strip, strip.center().x)
+        drawing.text("Metal2", net, strips[0].center().x, y)
+    for net in ("dn", "dp", "s"):
+        drawing.text("Metal2", net, pairs[0].columns[1].center().x, tracks[net])
+    return tracks
+
+
+def wire_resets(drawing, reset_n, reset_p, tracks, ntap_y):
+    """Sources to dn and dp at the row's ends, drains up to the n-well tap."""
+    for reset, source, drain, net in ((reset_n, reset_n.columns[0], reset_n.columns[-1], "dn"),
+                                      (reset_p, reset_p.columns[-1], reset_p.columns[0], "dp")):
+        for column, top, top_level in ((source, tracks[net], 2), (drain, ntap_y, 1)):
+            x, y = drawing.column_via(column, reset.centre, high=3)
+            drawing.wire("Metal3", x, y, x, top)
+            drawing.stack(x, top, top_level, 3, below=(STACK_PAD, STACK_PAD) if top_level == 2 else (VIA_PAD, STRIP_PAD))
+
+
+def wire_latch(drawing, latch, p3, p4, left_ring, right_ring):
+    """Cross-coupled latch, its dummies and the output PMOS; returns where dn and dp meet Metal3."""
+    dn_points, dp_points = [], []
+    for placed in latch:
+        left, right = placed.columns[0], placed.columns[-1]
+        strip = placed.strip()
+        y = placed.centre
+        if placed.name == "D":
+            bar(drawing, left_ring, left.right, y)
+            bar(drawing, right.left, right_ring, y)
+            x = strip.center().x
+            ring_y = placed.extent.top + M1_SPACE if strip.center().y > y else placed.extent.bottom - M1_SPACE
+            drawing.box("Metal1", db.Box(x - um(0.15), min(strip.bottom, ring_y), x + um(0.15), max(strip.top, ring_y)))
+        elif placed.name == "A":
+            bar(drawing, right.left, right_ring, y)
+            dn_points.append(drawing.column_via(left, y))
+            dp_points.append(drawing.strip_via(strip, strip.right - STRIP_VIA))
+        else:
+            bar(drawing, left_ring, left.right, y)
+            dp_points.append(drawing.column_via(right, y))
+            dn_points.append(drawing.strip_via(strip, strip.left + STRIP_VIA))
+
+    # dn down the left side and dp down the right, with a stub to each point
+    ends = []
+    for points, column in ((dn_points, latch[0].columns[0]), (dp_points, latch[0].columns[-1])):
+        x = column.center().x
+        for px, py in points:
+            drawing.wire("Metal2", x, py, px, py, VIA_PAD)
+        ys = [py for _, py in points]
+        drawing.wire("Metal2", x, min(ys), x, max(ys), VIA_PAD)
+        # The Metal3 via keeps its wider pad level with the lowest via's bottom.
+        ends.append((x, min(ys) + (STACK_PAD - VIA_PAD) // 2))
+
+    # P4 by the first A: source dn from A's drain, gate dp from A's contact.
+    # P3 mirrors it by the last B.
+    first_a = next(placed for placed in latch if placed.name == "A")
+    last_b = next(placed for placed in reversed(latch) if placed.name == "B")
+    for output, partner, inner, outer, reach in ((p4, first_a, p4.columns[-1], first_a.columns[0], first_a.strip().left + STRIP_VIA),
+                                                 (p3, last_b, p3.columns[0], last_b.columns[-1], last_b.strip().right - STRIP_VIA)):
+        bar(drawing, inner.left, outer.right, partner.centre)
+        own = output.strip()
+        gate_x, gate_y = drawing.strip_via(own, own.center().x)
+        partner_y = partner.strip().center().y
+        drawing.strip_via(partner.strip(), reach)
+        drawing.path("Metal2", [(gate_x, gate_y), (reach, gate_y), (reach, partner_y)], VIA_PAD)
+    return ends
+
+
+def wire_outputs(drawing, p3, p4, n3, n4, channel_x, width, over):
+    """outp from P3 on Metal2 up the channel, outn from P4 on Metal3 over the latch."""
+    for placed in (n3, n4):
+        column = placed.columns[-1]
+        bar(drawing, column.left, width - TAP, column.center().y, column.height() // 2)
+
+    # outp: P3 drain, N3 drain, N4 gate
+    drain = p3.columns[-1]
+    y = p3.centre
+    drawing.column_via(drain, y)
+    n3_drain = n3.columns[0]
+    bar(drawing, channel_x - VIA_PAD // 2, n3_drain.right, n3_drain.center().y, n3_drain.height() // 2)
+    drawing.via(1, channel_x, n3_drain.center().y, below=(VIA_PAD, STRIP_PAD))
+    gate_x, gate_y = drawing.strip_via(n4.strip(), n4.strip().center().x)
+    drawing.path("Metal2", [(drain.center().x, y), (channel_x, y), (channel_x, n3_drain.center().y), (channel_x, gate_y), (gate_x, gate_y)])
+    drawing.text("Metal2", "outp", channel_x, y)
+
+    # outn: N4 drain joined to N3's gate contact in Metal1, P4 drain over the latch in Metal3
+    n3_strip, n4_drain = n3.strip(), n4.columns[0]
+    drawing.box("Metal1", db.Box(n4_drain.left, n3_strip.bottom, n4_drain.right, n4_drain.top))
+    join_x, join_y = n4_drain.center().x, (n3_strip.top + n4_drain.bottom) // 2
+    drawing.stack(join_x, join_y, 1, 3, below=(STRIP_PAD, VIA_PAD))
+    drain = p4.columns[0]
+    y = p4.centre
+    drawing.column_via(drain, y, high=3)
+    drawing.path("Metal3", [(drain.center().x, y), (drain.center().x, over), (join_x, over), (join_x, join_y)])
+    drawing.text("Metal3", "outn", drain.center().x, over)
+
+
+def wire_cap(drawing, cap, dx, dy, via_x, via_y):
+    """The top plate reaches out past the bottom plate to a Metal5 island over the s track."""
+    layout = cap.layout()
+    top_metal = db.Region(cap.begin_shapes_rec(layout.layer(*drawing.layers["TopMetal1.drawing"]))).bbox().moved(dx, dy)
+    drawing.box("Metal5", centred(via_x, via_y, TOPVIA + 2 * TOPVIA_M5, TOPVIA + 2 * TOPVIA_M5))
+    drawing.box("TopVia1", centred(via_x, via_y, TOPVIA, TOPVIA))
+    drawing.box("TopMetal1", db.Box(via_x - TOPVIA // 2 - TOPVIA_TM1, via_y - TM1_WIDTH // 2, top_metal.left + TM1_WIDTH, via_y + TM1_WIDTH - TM1_WIDTH // 2))
+    drawing.stack(via_x, via_y, 2, 5, below=(STACK_PAD, STACK_PAD))
+
+
+def main():
+    sizing_path, folder, target = sys.argv[1:4]
+    sizing = devices.read_sizing(sizing_path)
+    layout = build(sizing, folder, kit_layers())
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(target, options)
+
+
+if __name__ == "__main__":
+    main()

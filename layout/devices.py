@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# devices.py    device cells drawn from the sizing
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import tomllib
+from pathlib import Path
+
+# Contacts only: the wiring in comparator.py places every via itself.
+BARE = {"viasrc": 0, "viadrn": 0, "viagate": 0}
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name:       str
+    generator:  str
+    parameters: dict
+
+    def words(self):
+        return " ".join(f"{key} {value:g}" if isinstance(value, float) else f"{key} {value}"
+                        for key, value in self.parameters.items())
+
+
+def read_sizing(path):
+    with open(path, "rb") as file:
+        return tomllib.load(file)
+
+
+def matched(sizing, group):
+    """The size that both devices of a matched group share, and its dummy count."""
+    names = sizing["match"][group]["devices"]
+    first, second = (sizing["device"][name] for name in names)
+    if first != second:
+        raise ValueError(f"{' and '.join(names)} must have one size to be drawn as the matched group {group}")
+    return first, sizing["match"][group]["dummies"]
+
+
+def single(device, **options):
+    if device.get("fingers", 1) != 1:
+        raise ValueError("the reset and output devices are drawn with one finger")
+    return {"w": device["w"], "l": device["l"], "nf": 1} | options | BARE
+
+
+def cells(sizing):
+    """Every device cell of the comparator, by name."""
+    devices = sizing["device"]
+    pair, _ = matched(sizing, "input")
+    latch, _ = matched(sizing, "latch")
+    unit_width = pair["w"] / pair["fingers"]
+    found = [
+        # An input cell holds one finger of each device around a shared source.
+        Cell("input_pair",  pair["model"],  {"w": unit_width, "l": pair["l"], "nf": 2, "conn_gates": 0} | BARE),
+        Cell("input_dummy", pair["model"],  {"w": unit_width, "l": pair["l"], "nf": 1} | BARE),
+        # Stacked units and the devices beside them have one gate contact each.
+        Cell("latch_unit",  latch["model"], {"w": latch["w"] / latch["fingers"], "l": latch["l"], "nf": 1, "botc": 0} | BARE),
+        *(Cell(name, devices[name]["model"], single(devices[name], botc=0)) for name in ("RN", "RP", "P3", "P4", "N3", "N4")),
+        Cell("CS", devices["CS"]["model"], {"w": devices["CS"]["w"], "l": devices["CS"]["l"]}),
+    ]
+    return {cell.name: cell for cell in found}
+
+
+def gds(folder, name):
+    return Path(folder) / f"{name}.gds"
