@@ -20,6 +20,11 @@ def um(value):
     return round(value * 1000)
 
 
+def grid(value):
+    """Snap a position in nm to the kit's 5 nm drawing grid."""
+    return 5 * round(value / 5)
+
+
 # ----------------------------------------------------------------------------
 # Design rules (um, from the kit's rule tables)
 # ----------------------------------------------------------------------------
@@ -296,7 +301,8 @@ def build(sizing, folder, layers):
 
     width = max(row_right, n4_x + n4.activ.width()) + 2 * TGO_ACTIV + TAP
     width = max(width, row_x + rn.activ.width() + ACTIV_SPACE + rp.activ.width() + 2 * TGO_ACTIV + TAP)
-    width = max(width, cap_box.width() + MX_SPACE + TOPVIA + TOPVIA_M5 + TOPVIA_TM1)
+    tab = MX_SPACE + TOPVIA + TOPVIA_M5 + TOPVIA_TM1
+    width = max(width, cap_box.width() + tab - 2 * PSD_TAP)
 
     # ------------------------------------------------------------------------
     # Reset devices and input row
@@ -362,7 +368,8 @@ def build(sizing, folder, layers):
     output_n4 = place(drawing, n4, n4_x, output_n3.extent.top + um(0.6))
 
     nmos_tgo = tgo_box(output_n3) + tgo_box(output_n4)
-    height = max(nwell_top, nmos_tgo.top + TGO_ACTIV + TAP, cap_box.height())
+    # The capacitor lines up with the outer edge of the ring's pSD.
+    height = max(nwell_top, nmos_tgo.top + TGO_ACTIV + TAP, cap_box.height() - 2 * PSD_TAP)
 
     # ------------------------------------------------------------------------
     # Wells, implants and thick oxide
@@ -411,50 +418,71 @@ def build(sizing, folder, layers):
     # Wiring
     # ------------------------------------------------------------------------
 
-    cap_left = width - cap_box.width()
-    cap_x = cap_left - MX_SPACE - TOPVIA // 2 - TOPVIA_M5
+    # dn and dp cross the input row as mirror images about its centre, so
+    # that both pass over the same devices, and jog over the ring to the
+    # latch's sides. The bottom plate is centred over both, and the top plate
+    # reaches out on its right to s.
+    line_dn, line_dp = latch[0].columns[0].center().x, latch[0].columns[-1].center().x
+    shift = grid((row[0].activ.left + row[-1].activ.right - line_dn - line_dp) / 2)
+    risers = {"dn": line_dn + shift, "dp": line_dp + shift}
+    covered = (min(line_dn, risers["dn"]) + max(line_dp, risers["dp"])) / 2
+    cap_left = max(-PSD_TAP, min(grid(covered - cap_box.width() / 2), width + PSD_TAP - cap_box.width() - tab))
+    cap_x = cap_left + cap_box.width() + MX_SPACE + TOPVIA // 2 + TOPVIA_M5
+    climbing = [latch[0].columns[0], latch[0].columns[-1]] + reset_n.columns + reset_p.columns
+    if min(abs(x - cap_x) for x in [column.center().x for column in climbing] + list(risers.values())) < STACK_PAD + MX_SPACE:
+        raise ValueError("the capacitor's via stack lands on a Metal3 wire; move the capacitor")
     wire_dummies(drawing, left_dummies, TAP)
     wire_dummies(drawing, right_dummies, width - TAP)
     tracks = wire_row(drawing, pairs, reset_n, reset_p, latch, cap_x)
     wire_resets(drawing, reset_n, reset_p, tracks, ntap_y + TAP // 2)
     dn_end, dp_end = wire_latch(drawing, latch, output_p3, output_p4, ntap_left + TAP, ntap_right)
+    jog_y = band_y + TAP // 2
     for net, (x, y) in (("dn", dn_end), ("dp", dp_end)):
-        drawing.via(2, x, tracks[net], below=(STACK_PAD, STACK_PAD))
-        drawing.wire("Metal3", x, tracks[net], x, y)
-        drawing.via(2, x, y, below=(STACK_PAD, STACK_PAD))
+        riser = risers[net]
+        for point in ((riser, tracks[net]), (riser, jog_y), (x, jog_y), (x, y)):
+            drawing.via(2, *point, below=(STACK_PAD, STACK_PAD))
+        drawing.wire("Metal3", riser, tracks[net], riser, jog_y)
+        drawing.wire("Metal2", riser, jog_y, x, jog_y, VIA_PAD)
+        drawing.wire("Metal3", x, jog_y, x, y)
     wire_outputs(drawing, output_p3, output_p4, output_n3, output_n4, channel_x, width, latch[0].extent.top)
 
     # ------------------------------------------------------------------------
     # Sampling capacitor over the devices
     # ------------------------------------------------------------------------
 
-    drawing.cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(cap_left - cap_box.left, -cap_box.bottom)))
-    wire_cap(drawing, cap, cap_left - cap_box.left, -cap_box.bottom, cap_x, tracks["s"])
+    shift = (cap_left - cap_box.left, -PSD_TAP - cap_box.bottom)
+    drawing.cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(*shift)))
+    wire_cap(drawing, cap, *shift, cap_x, tracks["s"])
 
     # Substrate ring to the bottom plate, under the plate near each end
-    for x in (cap_left + um(1.0), width - um(1.0)):
+    for x in (cap_left + um(1.0), cap_left + cap_box.width() - um(1.0)):
         drawing.stack(x, TAP // 2, 1, 5, below=(VIA_PAD, STRIP_PAD), pad=(um(0.48), um(0.30)))
 
     return layout
 
 
 def wire_dummies(drawing, group, ring_x):
-    """Dummies framed in Metal1, which shorts their gate, drain and source to the substrate ring."""
-    for placed in group:
-        first, last = placed.columns[0], placed.columns[-1]
+    """Dummies with gate, drain and source tied to the substrate ring.
+
+    Each dummy's outer contact column runs the device's height to its gate
+    contacts, while the inner one is reached by a bar across the gate, so
+    that little vss metal faces the drain of the input device beside it.
+    """
+    reach = ring_x
+    for placed in sorted(group, key=lambda placed: abs(placed.activ.center().x - ring_x)):
+        outer, inner = sorted((placed.columns[0], placed.columns[-1]), key=lambda column: abs(column.center().x - ring_x))
         top, bottom = placed.strip("top"), placed.strip("bottom")
-        for column in (first, last):
-            drawing.box("Metal1", db.Box(column.left, bottom.bottom, column.right, top.top))
+        drawing.box("Metal1", db.Box(outer.left, bottom.bottom, outer.right, top.top))
         for strip in (top, bottom):
-            drawing.box("Metal1", db.Box(first.left, strip.bottom, last.right, strip.top))
-    edges = [ring_x] + [column.left for placed in group for column in placed.columns] + [column.right for placed in group for column in placed.columns]
-    bar(drawing, min(edges), max(edges), group[0].centre)
+            drawing.box("Metal1", db.Box(min(outer.left, strip.left), strip.bottom, max(outer.right, strip.right), strip.top))
+        bar(drawing, reach, inner.center().x, placed.centre)
+        reach = inner.center().x
 
 
 def wire_row(drawing, pairs, reset_n, reset_p, latch, cap_x):
     """Metal2 tracks along the input row; returns each net's track height."""
     middle, step = pairs[0].centre, um(0.6)
-    tracks = {"dn": middle - step, "s": middle, "dp": middle + step}
+    tracks = {"dn": middle + step, "s": middle, "dp": middle - step}
 
     # dn and dp run the same length, from the reset device on one end to the other
     left, right = reset_n.columns[0].center().x, reset_p.columns[-1].center().x
@@ -566,7 +594,7 @@ def wire_outputs(drawing, p3, p4, n3, n4, channel_x, width, over):
     # outn: N4 drain joined to N3's gate contact in Metal1, P4 drain over the latch in Metal3
     n3_strip, n4_drain = n3.strip(), n4.columns[0]
     drawing.box("Metal1", db.Box(n4_drain.left, n3_strip.bottom, n4_drain.right, n4_drain.top))
-    join_x, join_y = n4_drain.center().x, (n3_strip.top + n4_drain.bottom) // 2
+    join_x, join_y = n4_drain.center().x, grid((n3_strip.top + n4_drain.bottom) / 2)
     drawing.stack(join_x, join_y, 1, 3, below=(STRIP_PAD, VIA_PAD))
     drain = p4.columns[0]
     y = p4.centre
@@ -576,12 +604,12 @@ def wire_outputs(drawing, p3, p4, n3, n4, channel_x, width, over):
 
 
 def wire_cap(drawing, cap, dx, dy, via_x, via_y):
-    """The top plate reaches out past the bottom plate to a Metal5 island over the s track."""
+    """The top plate reaches out to the right, past the bottom plate, to a Metal5 island over the s track."""
     layout = cap.layout()
     top_metal = db.Region(cap.begin_shapes_rec(layout.layer(*drawing.layers["TopMetal1.drawing"]))).bbox().moved(dx, dy)
     drawing.box("Metal5", centred(via_x, via_y, TOPVIA + 2 * TOPVIA_M5, TOPVIA + 2 * TOPVIA_M5))
     drawing.box("TopVia1", centred(via_x, via_y, TOPVIA, TOPVIA))
-    drawing.box("TopMetal1", db.Box(via_x - TOPVIA // 2 - TOPVIA_TM1, via_y - TM1_WIDTH // 2, top_metal.left + TM1_WIDTH, via_y + TM1_WIDTH - TM1_WIDTH // 2))
+    drawing.box("TopMetal1", db.Box(top_metal.right - TM1_WIDTH, via_y - TM1_WIDTH // 2, via_x + TOPVIA // 2 + TOPVIA_TM1, via_y + TM1_WIDTH - TM1_WIDTH // 2))
     drawing.stack(via_x, via_y, 2, 5, below=(STACK_PAD, STACK_PAD))
 
 

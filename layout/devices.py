@@ -50,7 +50,8 @@ def cells(sizing):
     found = [
         # An input cell holds one finger of each device around a shared source.
         Cell("input_pair",  pair["model"],  {"w": unit_width, "l": pair["l"], "nf": 2, "conn_gates": 0} | BARE),
-        Cell("input_dummy", pair["model"],  {"w": unit_width, "l": pair["l"], "nf": 1} | BARE),
+        # The dummies' short contacts keep their vss metal away from the dn drains beside them.
+        Cell("input_dummy", pair["model"],  {"w": unit_width, "l": pair["l"], "nf": 1, "diffcov": 20} | BARE),
         # Stacked units and the devices beside them have one gate contact each.
         Cell("latch_unit",  latch["model"], {"w": latch["w"] / latch["fingers"], "l": latch["l"], "nf": 1, "botc": 0} | BARE),
         *(Cell(name, devices[name]["model"], single(devices[name], botc=0)) for name in ("RN", "RP", "P3", "P4", "N3", "N4")),
