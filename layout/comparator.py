@@ -47,6 +47,7 @@ POLY_SPACE  = um(0.18)   # Gat.b
 VIA         = um(0.19)   # V1.a to V4.a
 VIA_PAD     = um(0.29)   # V1.c1 and M2.c1 endcaps all round
 STACK_PAD   = um(0.38)   # M2.d to M5.d area of a lone pad
+SHORTEST    = um(0.72)   # M2.d for a wire of WIRE
 WIRE        = um(0.20)   # M2.a
 TOPVIA      = um(0.42)   # TV1.a
 TOPVIA_M5   = um(0.10)   # TV1.c
@@ -149,7 +150,7 @@ class Drawing:
         length = box.width() if horizontal else box.height()
         usable = length - 2 * along
         count = max(1, (usable + CONT_SPACE) // (CONT + CONT_SPACE))
-        start = along + (usable - count * CONT - (count - 1) * CONT_SPACE) // 2
+        start = along + grid((usable - count * CONT - (count - 1) * CONT_SPACE) / 2)
         for n in range(count):
             offset = start + n * (CONT + CONT_SPACE)
             if horizontal:
@@ -203,6 +204,7 @@ class Placed:
     """A device as placed: columns and gates from left to right, gate contact strips by gate and side."""
 
     def __init__(self, device, trans):
+        self.trans = trans
         self.activ = device.activ.transformed(trans)
         self.extent = device.extent.transformed(trans)
         self.gates = sorted((gate.transformed(trans) for gate in device.gates), key=lambda box: box.left)
@@ -224,13 +226,14 @@ class Placed:
         return self.activ.center().y
 
 
-def place(drawing, device, x, y, rotation=0, mirror=False, anchor="activ"):
+def place(drawing, device, x, y, rotation=0, mirror=False, anchor="activ", insert=True):
     """Place a device with the left of its Activ at x and the bottom of its Activ (or extent) at y."""
     turned = db.Trans(rotation, mirror, 0, 0)
     left = device.activ.transformed(turned).left
     bottom = getattr(device, anchor).transformed(turned).bottom
     trans = db.Trans(rotation, mirror, x - left, y - bottom)
-    drawing.cell.insert(db.CellInstArray(device.cell.cell_index(), trans))
+    if insert:
+        drawing.cell.insert(db.CellInstArray(device.cell.cell_index(), trans))
     return Placed(device, trans)
 
 
@@ -274,6 +277,10 @@ def build(sizing, folder, layers):
     latch_size, latch_dummies = devices.matched(sizing, "latch")
     pair, dummy, unit = named["input_pair"], named["input_dummy"], named["latch_unit"]
     rn, rp, p3, p4, n3, n4 = (named[name] for name in ("RN", "RP", "P3", "P4", "N3", "N4"))
+    # P3's gate reaches B's contact strip past the dp line, which more
+    # fingers would extend into its way.
+    if latch_size["fingers"] != 1:
+        raise ValueError("the latch is drawn with one finger of P1 and one of P2")
 
     # ------------------------------------------------------------------------
     # Floor plan across
@@ -285,9 +292,13 @@ def build(sizing, folder, layers):
     row_x = TAP + 2 * TGO_ACTIV
     row_right = row_x + sum(kind.activ.width() for kind in kinds) + ACTIV_SPACE * (len(kinds) - 1)
 
+    # A pc strap in Metal1 runs down each gap between the latch and an output
+    # PMOS, clear of the via pads on the latch's short contact columns.
+    overhang = max(0, COLUMN_PAD // 2 - (unit.columns[0].center().x - unit.activ.left))
+    side = max(2 * TGO_ACTIV, 2 * (overhang + M1_SPACE) + WIRE)
     p4_x = NWELL_TIE + TAP + 2 * TGO_ACTIV
-    latch_x = p4_x + p4.activ.width() + 2 * TGO_ACTIV
-    p3_x = latch_x + unit.activ.width() + 2 * TGO_ACTIV
+    latch_x = p4_x + p4.activ.width() + side
+    p3_x = latch_x + unit.activ.width() + side
     ntap_right = p3_x + p3.activ.width() + 2 * TGO_ACTIV
     nwell_right = ntap_right + TAP + NWELL_TIE
     inner_x = nwell_right + NWELL_PTAP
@@ -340,24 +351,33 @@ def build(sizing, folder, layers):
     order = pattern(latch_size["fingers"])
     names = ["D"] * latch_dummies + order + ["D"] * latch_dummies
     lower = latch_dummies + len(order) // 2
-    latch, y = [], ntap_y + TAP + M1_SPACE
-    for index in reversed(range(len(names))):
-        placed = place(drawing, unit, latch_x, y, mirror=index >= lower, anchor="extent")
-        placed.name = names[index]
-        latch.insert(0, placed)
-        y = placed.extent.top + POLY_SPACE
-    ntap_top = y - POLY_SPACE + M1_SPACE
-    nwell_top = ntap_top + TAP + NWELL_TIE
+    def stack(bottom):
+        units, y = [], bottom
+        for index in reversed(range(len(names))):
+            placed = place(drawing, unit, latch_x, y, mirror=index >= lower, anchor="extent", insert=False)
+            placed.name = names[index]
+            units.insert(0, placed)
+            y = placed.extent.top + POLY_SPACE
+        return units, y - POLY_SPACE
 
-    # P4 sits level with the first A, low enough that its gate contact clears
-    # the bar of the unit above; P3 is the same cell turned over by the last B.
-    first_a = next(n for n, placed in enumerate(latch) if placed.name == "A")
-    last_b = max(n for n, placed in enumerate(latch) if placed.name == "B")
-    strip_top = max(p4.strips, key=lambda box: box.top).top + (STRIP_PAD - CONT) // 2 - p4.activ.center().y
-    p4_centre = min(latch[first_a].centre, latch[first_a - 1].centre - BAR - M1_SPACE - strip_top)
-    p3_centre = max(latch[last_b].centre, latch[last_b + 1].centre + BAR + M1_SPACE + strip_top)
-    output_p4 = place(drawing, p4, p4_x, p4_centre - p4.activ.height() // 2)
-    output_p3 = place(drawing, p3, p3_x, p3_centre - p3.activ.height() // 2, rotation=2)
+    # P4 sits level with the first A and P3 with the last B; the stack moves
+    # up, or the tap above it, where their thick oxide would reach the tap.
+    first_a = next(n for n, placed in enumerate(names) if placed == "A")
+    last_b = max(n for n, placed in enumerate(names) if placed == "B")
+    reach_p3 = p3.activ.height() // 2 + TGO_GATE + TGO_ACTIV
+    reach_p4 = p4.activ.height() // 2 + TGO_GATE + TGO_ACTIV
+    bottom = ntap_y + TAP + M1_SPACE
+    latch, top = stack(bottom)
+    low = latch[last_b].centre - reach_p3 - (ntap_y + TAP)
+    if low < 0:
+        latch, top = stack(bottom - low)
+    ntap_top = max(top + M1_SPACE, latch[first_a].centre + reach_p4)
+    nwell_top = ntap_top + TAP + NWELL_TIE
+    for placed in latch:
+        drawing.cell.insert(db.CellInstArray(unit.cell.cell_index(), placed.trans))
+    output_p4 = place(drawing, p4, p4_x, latch[first_a].centre - p4.activ.height() // 2)
+    output_p3 = place(drawing, p3, p3_x, latch[last_b].centre - p3.activ.height() // 2, rotation=2)
+    p3_centre = output_p3.centre
 
     # ------------------------------------------------------------------------
     # Output NMOS beside the n-well
@@ -426,17 +446,29 @@ def build(sizing, folder, layers):
     shift = grid((row[0].activ.left + row[-1].activ.right - line_dn - line_dp) / 2)
     risers = {"dn": line_dn + shift, "dp": line_dp + shift}
     covered = (min(line_dn, risers["dn"]) + max(line_dp, risers["dp"])) / 2
-    cap_left = max(-PSD_TAP, min(grid(covered - cap_box.width() / 2), width + PSD_TAP - cap_box.width() - tab))
-    cap_x = cap_left + cap_box.width() + MX_SPACE + TOPVIA // 2 + TOPVIA_M5
-    climbing = [latch[0].columns[0], latch[0].columns[-1]] + reset_n.columns + reset_p.columns
-    if min(abs(x - cap_x) for x in [column.center().x for column in climbing] + list(risers.values())) < STACK_PAD + MX_SPACE:
-        raise ValueError("the capacitor's via stack lands on a Metal3 wire; move the capacitor")
+    lowest, highest = -PSD_TAP, width + PSD_TAP - cap_box.width() - tab
+    ideal = max(lowest, min(grid(covered - cap_box.width() / 2), highest))
+
+    # The via stack from the s track to the top plate keeps clear of the
+    # Metal3 and Metal4 wires that cross the s track.
+    crossing = [reset_n.columns[0].center().x, reset_p.columns[-1].center().x, risers["dn"], risers["dp"],
+                reset_n.columns[-1].center().x, reset_p.columns[0].center().x]
+    clear = STACK_PAD // 2 + MX_SPACE + VIA_PAD // 2
+    offset = cap_box.width() + MX_SPACE + TOPVIA // 2 + TOPVIA_M5
+    candidates = sorted(range(lowest, highest + 1, um(0.05)), key=lambda left: abs(left - ideal))
+    cap_left = next((left for left in candidates if all(abs(left + offset - x) >= clear for x in crossing)), None)
+    if cap_left is None:
+        raise ValueError("no place for the capacitor's via stack clear of the wires across the input row")
+    cap_x = cap_left + offset
     wire_dummies(drawing, left_dummies, TAP)
     wire_dummies(drawing, right_dummies, width - TAP)
     tracks = wire_row(drawing, pairs, reset_n, reset_p, latch, cap_x)
-    wire_resets(drawing, reset_n, reset_p, tracks, ntap_y + TAP // 2)
-    dn_end, dp_end = wire_latch(drawing, latch, output_p3, output_p4, ntap_left + TAP, ntap_right)
-    jog_y = band_y + TAP // 2
+    wire_resets(drawing, reset_n, reset_p, tracks, db.Box(ntap_left, ntap_y, ntap_right + TAP, ntap_y + TAP))
+    straps = (latch_x - side // 2, latch_x + unit.activ.width() + side // 2)
+    for x in straps:
+        drawing.wire("Metal1", x, ntap_y + TAP, x, ntap_top)
+    dn_end, dp_end = wire_latch(drawing, latch, output_p3, output_p4, straps, (ntap_y + TAP, ntap_top))
+    jog_y = max(band_y + TAP // 2, tracks["inp"] + VIA_PAD // 2 + MX_SPACE + STACK_PAD // 2)
     for net, (x, y) in (("dn", dn_end), ("dp", dp_end)):
         riser = risers[net]
         for point in ((riser, tracks[net]), (riser, jog_y), (x, jog_y), (x, y)):
@@ -507,7 +539,8 @@ def wire_row(drawing, pairs, reset_n, reset_p, latch, cap_x):
                 x, low = drawing.strip_via(reset.strip(), reset.strip().center().x)
                 drawing.wire("Metal2", x, low, x, y)
                 xs.append(x)
-        drawing.wire("Metal2", min(xs), y, max(xs), y)
+        middle = (min(xs) + max(xs)) // 2
+        drawing.wire("Metal2", min(min(xs), middle - SHORTEST // 2), y, max(max(xs), middle + SHORTEST // 2), y)
         for strip in strips:
             drawing.strip_via(strip, strip.center().x)
         drawing.text("Metal2", net, strips[0].center().x, y)
@@ -516,37 +549,62 @@ def wire_row(drawing, pairs, reset_n, reset_p, latch, cap_x):
     return tracks
 
 
-def wire_resets(drawing, reset_n, reset_p, tracks, ntap_y):
-    """Sources to dn and dp at the row's ends, drains up to the n-well tap."""
-    for reset, source, drain, net in ((reset_n, reset_n.columns[0], reset_n.columns[-1], "dn"),
-                                      (reset_p, reset_p.columns[-1], reset_p.columns[0], "dp")):
-        for column, top, top_level in ((source, tracks[net], 2), (drain, ntap_y, 1)):
-            x, y = drawing.column_via(column, reset.centre, high=3)
-            drawing.wire("Metal3", x, y, x, top)
-            drawing.stack(x, top, top_level, 3, below=(STACK_PAD, STACK_PAD) if top_level == 2 else (VIA_PAD, STRIP_PAD))
+def wire_resets(drawing, reset_n, reset_p, tracks, ntap):
+    """Sources up to the dn and dp tracks in Metal3; drains in Metal4 to the corners of the n-well tap."""
+    corners = (ntap.left + TAP // 2, ntap.right - TAP // 2)
+    for reset, source, drain, net, corner in ((reset_n, reset_n.columns[0], reset_n.columns[-1], "dn", corners[0]),
+                                              (reset_p, reset_p.columns[-1], reset_p.columns[0], "dp", corners[1])):
+        x, y = drawing.column_via(source, reset.centre, high=3)
+        drawing.wire("Metal3", x, y, x, tracks[net])
+        drawing.via(2, x, tracks[net], below=(STACK_PAD, STACK_PAD))
+        x, y = drawing.column_via(drain, reset.centre, high=4)
+        top = ntap.bottom + TAP // 2
+        drawing.path("Metal4", [(x, y), (x, top), (corner, top)], VIA_PAD)
+        drawing.stack(corner, top, 1, 4, below=(VIA_PAD, STRIP_PAD))
 
 
-def wire_latch(drawing, latch, p3, p4, left_ring, right_ring):
-    """Cross-coupled latch, its dummies and the output PMOS; returns where dn and dp meet Metal3."""
+def wire_latch(drawing, latch, p3, p4, straps, rings):
+    """Cross-coupled latch, its dummies and the output PMOS; returns where dn and dp meet Metal3.
+
+    straps are the x of the pc straps beside the latch, rings the inner edges of the n-well tap below and above it.
+    """
+    left_strap, right_strap = straps
+    first_a = next(placed for placed in latch if placed.name == "A")
+    last_b = next(placed for placed in reversed(latch) if placed.name == "B")
     dn_points, dp_points = [], []
     for placed in latch:
         left, right = placed.columns[0], placed.columns[-1]
         strip = placed.strip()
         y = placed.centre
         if placed.name == "D":
-            bar(drawing, left_ring, left.right, y)
-            bar(drawing, right.left, right_ring, y)
+            bar(drawing, left_strap, left.right, y)
+            bar(drawing, right.left, right_strap, y)
             x = strip.center().x
-            ring_y = placed.extent.top + M1_SPACE if strip.center().y > y else placed.extent.bottom - M1_SPACE
+            ring_y = rings[1] if strip.center().y > y else rings[0]
             drawing.box("Metal1", db.Box(x - um(0.15), min(strip.bottom, ring_y), x + um(0.15), max(strip.top, ring_y)))
         elif placed.name == "A":
-            bar(drawing, right.left, right_ring, y)
+            bar(drawing, right.left, right_strap, y)
             dn_points.append(drawing.column_via(left, y))
             dp_points.append(drawing.strip_via(strip, strip.right - STRIP_VIA))
         else:
-            bar(drawing, left_ring, left.right, y)
+            bar(drawing, left_strap, left.right, y)
             dp_points.append(drawing.column_via(right, y))
             dn_points.append(drawing.strip_via(strip, strip.left + STRIP_VIA))
+
+    # P4 by the first A: source dn from A's drain, gate dp from A's contact.
+    # P3 mirrors it by the last B.
+    for output, partner, inner, line, points, reach in (
+            (p4, first_a, p4.columns[-1], first_a.columns[0], dn_points, first_a.strip().left + STRIP_VIA),
+            (p3, last_b, p3.columns[0], last_b.columns[-1], dp_points, last_b.strip().right - STRIP_VIA)):
+        y = max(inner.bottom + VIA_PAD // 2, min(partner.centre, inner.top - VIA_PAD // 2))
+        drawing.column_via(inner, y)
+        drawing.wire("Metal2", inner.center().x, y, line.center().x, y, VIA_PAD)
+        points.append((line.center().x, y))
+        own = output.strip()
+        gate_x, gate_y = drawing.strip_via(own, own.center().x)
+        partner_y = partner.strip().center().y
+        drawing.strip_via(partner.strip(), reach)
+        drawing.path("Metal2", [(gate_x, gate_y), (reach, gate_y), (reach, partner_y)], VIA_PAD)
 
     # dn down the left side and dp down the right, with a stub to each point
     ends = []
@@ -558,19 +616,6 @@ def wire_latch(drawing, latch, p3, p4, left_ring, right_ring):
         drawing.wire("Metal2", x, min(ys), x, max(ys), VIA_PAD)
         # The Metal3 via keeps its wider pad level with the lowest via's bottom.
         ends.append((x, min(ys) + (STACK_PAD - VIA_PAD) // 2))
-
-    # P4 by the first A: source dn from A's drain, gate dp from A's contact.
-    # P3 mirrors it by the last B.
-    first_a = next(placed for placed in latch if placed.name == "A")
-    last_b = next(placed for placed in reversed(latch) if placed.name == "B")
-    for output, partner, inner, outer, reach in ((p4, first_a, p4.columns[-1], first_a.columns[0], first_a.strip().left + STRIP_VIA),
-                                                 (p3, last_b, p3.columns[0], last_b.columns[-1], last_b.strip().right - STRIP_VIA)):
-        bar(drawing, inner.left, outer.right, partner.centre)
-        own = output.strip()
-        gate_x, gate_y = drawing.strip_via(own, own.center().x)
-        partner_y = partner.strip().center().y
-        drawing.strip_via(partner.strip(), reach)
-        drawing.path("Metal2", [(gate_x, gate_y), (reach, gate_y), (reach, partner_y)], VIA_PAD)
     return ends
 
 
