@@ -38,7 +38,8 @@ def draw(cell, pdk_root):
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(Path(pdk_root) / RCFILE), str(ROOT / "layout/devices.tcl")]
     run = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (ROOT / FOLDER / f"{cell.name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not target.is_file() or target.stat().st_size == 0:
+    # Magic exits 0 after "I/O error in writing file", leaving part of the GDS.
+    if run.returncode != 0 or "I/O error" in run.stdout + run.stderr or not target.is_file() or target.stat().st_size == 0:
         fail(f"Magic did not write {FOLDER / target.name} (exit {run.returncode}); see {FOLDER / cell.name}.log")
 
 

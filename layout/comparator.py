@@ -26,42 +26,57 @@ def grid(value):
 
 
 # ----------------------------------------------------------------------------
-# Design rules (um, from the kit's rule tables)
+# Design rules (from the kit's rule tables)
 # ----------------------------------------------------------------------------
 
 ACTIV_SPACE = um(0.21)   # Act.b
 CONT        = um(0.16)   # Cnt.a
 CONT_SPACE  = um(0.20)   # Cnt.b, with margin
 CONT_INSIDE = um(0.07)   # Cnt.c
-TAP         = um(0.30)   # a tap holds one row of contacts
 TGO_ACTIV   = um(0.27)   # TGO.a and TGO.b
 TGO_GATE    = um(0.34)   # TGO.c
+TGO_SPACE   = um(0.86)   # TGO.e
 NWELL_TIE   = um(0.24)   # NW.e
 NWELL_PTAP  = um(0.24)   # NW.f
 PSD_TAP     = um(0.03)   # pSD.c1
 PSD_SIDE    = um(0.18)   # pSD.c
 PSD_END     = um(0.30)   # pSD.i
+POLY_SPACE  = um(0.18)   # Gat.b
 M1_SPACE    = um(0.18)   # M1.b
 MX_SPACE    = um(0.21)   # M2.b to M5.b
-POLY_SPACE  = um(0.18)   # Gat.b
+WIRE        = um(0.20)   # M2.a
 VIA         = um(0.19)   # V1.a to V4.a
 VIA_PAD     = um(0.29)   # V1.c1 and M2.c1 endcaps all round
-STACK_PAD   = um(0.38)   # M2.d to M5.d area of a lone pad
+STACK_PAD   = um(0.38)   # M2.d to M5.d for a lone pad
 SHORTEST    = um(0.72)   # M2.d for a wire of WIRE
-WIRE        = um(0.20)   # M2.a
 TOPVIA      = um(0.42)   # TV1.a
 TOPVIA_M5   = um(0.10)   # TV1.c
 TOPVIA_TM1  = um(0.42)   # TV1.d
 TM1_WIDTH   = um(1.64)   # TM1.a
-STRIP_VIA   = um(0.30)   # gate via from the end of its contact strip
 
 # Vias sit on contact strips and columns of 0.16 um, so their Metal1 pad is
 # trimmed across the strip to keep 0.18 um from the diffusion contacts, and
 # drawn long enough along it to meet M1.d on a short strip.
 STRIP_PAD   = um(0.21)
-STRIP_LONG  = um(0.43)   # M1.d: 0.09 um2
+STRIP_LONG  = um(0.43)   # M1.d, 0.09 um2
 COLUMN_PAD  = um(0.35)   # M1.d with a column of 0.26 um square
-SHORT       = um(0.35)   # a column below this height needs COLUMN_PAD
+SHORT       = um(0.35)   # columns below this height take COLUMN_PAD
+
+# ----------------------------------------------------------------------------
+# Drawing choices
+# ----------------------------------------------------------------------------
+
+TAP         = um(0.30)   # one row of contacts
+RING_PAD    = (um(0.48), um(0.30))   # M2.d to M4.d on a tap
+TRACK       = um(0.30)   # Metal2 track along the input row
+TRACK_STEP  = um(0.60)   # between the dn, s and dp tracks
+BAR         = um(0.13)   # half height of a Metal1 bar along a row
+STUB        = um(0.30)   # from a dummy's gate contact to its tap
+STRIP_VIA   = um(0.30)   # gate via from the end of its contact strip
+CORNER      = um(0.12)   # keeps a side's contacts clear of the corners'
+N4_ABOVE    = um(0.60)   # room for the outn via stack
+PLATE_TIE   = um(1.00)   # substrate vias in from the plate's ends
+CAP_STEP    = um(0.05)   # search step for the capacitor's place
 
 
 # ----------------------------------------------------------------------------
@@ -162,7 +177,7 @@ class Drawing:
         """Tap sides given as boxes: horizontal ones run through the corners."""
         for side in sides:
             horizontal = side.width() > side.height()
-            self.tap(side, ptype, CONT_INSIDE if horizontal else CONT_INSIDE + um(0.12))
+            self.tap(side, ptype, CONT_INSIDE if horizontal else CONT_INSIDE + CORNER)
 
 
 # ----------------------------------------------------------------------------
@@ -249,17 +264,6 @@ def tgo_box(placed):
 # Comparator
 # ----------------------------------------------------------------------------
 
-BAR = um(0.13)   # half height of a Metal1 bar along a row
-
-
-def pattern(fingers):
-    """Units of two matched devices in common-centroid order: A B B A A B ..."""
-    order = []
-    for finger in range(fingers):
-        order += ["A", "B"] if finger % 2 == 0 else ["B", "A"]
-    return order
-
-
 def bar(drawing, x0, x1, y, half=BAR):
     drawing.box("Metal1", db.Box(min(x0, x1), y - half, max(x0, x1), y + half))
 
@@ -345,12 +349,12 @@ def build(sizing, folder, layers):
     nwell_y = band_y + TAP + NWELL_PTAP
     ntap_y = nwell_y + NWELL_TIE
 
-    # Units above the middle have their gate contact on top and those below
-    # are mirrored. A drains on the left and B on the right, so that dn and
-    # dp each climb one side.
-    order = pattern(latch_size["fingers"])
-    names = ["D"] * latch_dummies + order + ["D"] * latch_dummies
-    lower = latch_dummies + len(order) // 2
+    # P1 (A) and the units above it have their gate contact on top, P2 (B)
+    # and those below are mirrored. A drains on the left and B on the right,
+    # so that dn and dp each climb one side.
+    names = ["D"] * latch_dummies + ["A", "B"] + ["D"] * latch_dummies
+    lower = latch_dummies + 1
+
     def stack(bottom):
         units, y = [], bottom
         for index in reversed(range(len(names))):
@@ -360,10 +364,9 @@ def build(sizing, folder, layers):
             y = placed.extent.top + POLY_SPACE
         return units, y - POLY_SPACE
 
-    # P4 sits level with the first A and P3 with the last B; the stack moves
-    # up, or the tap above it, where their thick oxide would reach the tap.
-    first_a = next(n for n, placed in enumerate(names) if placed == "A")
-    last_b = max(n for n, placed in enumerate(names) if placed == "B")
+    # P4 sits level with A and P3 with B. The stack moves up, or the tap
+    # above it, where their thick oxide would come too near the tap.
+    first_a, last_b = names.index("A"), names.index("B")
     reach_p3 = p3.activ.height() // 2 + TGO_GATE + TGO_ACTIV
     reach_p4 = p4.activ.height() // 2 + TGO_GATE + TGO_ACTIV
     bottom = ntap_y + TAP + M1_SPACE
@@ -377,15 +380,14 @@ def build(sizing, folder, layers):
         drawing.cell.insert(db.CellInstArray(unit.cell.cell_index(), placed.trans))
     output_p4 = place(drawing, p4, p4_x, latch[first_a].centre - p4.activ.height() // 2)
     output_p3 = place(drawing, p3, p3_x, latch[last_b].centre - p3.activ.height() // 2, rotation=2)
-    p3_centre = output_p3.centre
 
     # ------------------------------------------------------------------------
     # Output NMOS beside the n-well
     # ------------------------------------------------------------------------
 
-    n3_y = max(p3_centre - n3.activ.height() // 2, band_y + TAP + 2 * TGO_ACTIV)
+    n3_y = max(output_p3.centre - n3.activ.height() // 2, band_y + TAP + 2 * TGO_ACTIV)
     output_n3 = place(drawing, n3, n3_x, n3_y)
-    output_n4 = place(drawing, n4, n4_x, output_n3.extent.top + um(0.6))
+    output_n4 = place(drawing, n4, n4_x, output_n3.extent.top + N4_ABOVE)
 
     nmos_tgo = tgo_box(output_n3) + tgo_box(output_n4)
     # The capacitor lines up with the outer edge of the ring's pSD.
@@ -406,8 +408,8 @@ def build(sizing, folder, layers):
         row_tgo += tgo_box(placed)
     drawing.box("ThickGateOx", row_tgo)
     drawing.box("ThickGateOx", nmos_tgo)
-    # TGO.e: thick oxide closer than 0.86 um must be one shape.
-    if nmos_tgo.bottom - row_tgo.top < um(0.86):
+    # Thick oxide closer than TGO.e must be one shape.
+    if nmos_tgo.bottom - row_tgo.top < TGO_SPACE:
         drawing.box("ThickGateOx", db.Box(nmos_tgo.left, row_tgo.top - TGO_ACTIV, nmos_tgo.right, nmos_tgo.bottom + TGO_ACTIV))
     for placed in (output_p3, output_p4):
         drawing.box("ThickGateOx", tgo_box(placed))
@@ -455,14 +457,14 @@ def build(sizing, folder, layers):
                 reset_n.columns[-1].center().x, reset_p.columns[0].center().x]
     clear = STACK_PAD // 2 + MX_SPACE + VIA_PAD // 2
     offset = cap_box.width() + MX_SPACE + TOPVIA // 2 + TOPVIA_M5
-    candidates = sorted(range(lowest, highest + 1, um(0.05)), key=lambda left: abs(left - ideal))
+    candidates = sorted(range(lowest, highest + 1, CAP_STEP), key=lambda left: abs(left - ideal))
     cap_left = next((left for left in candidates if all(abs(left + offset - x) >= clear for x in crossing)), None)
     if cap_left is None:
         raise ValueError("no place for the capacitor's via stack clear of the wires across the input row")
     cap_x = cap_left + offset
     wire_dummies(drawing, left_dummies, TAP)
     wire_dummies(drawing, right_dummies, width - TAP)
-    tracks = wire_row(drawing, pairs, reset_n, reset_p, latch, cap_x)
+    tracks = wire_row(drawing, pairs, reset_n, reset_p, cap_x)
     wire_resets(drawing, reset_n, reset_p, tracks, db.Box(ntap_left, ntap_y, ntap_right + TAP, ntap_y + TAP))
     straps = (latch_x - side // 2, latch_x + unit.activ.width() + side // 2)
     for x in straps:
@@ -487,8 +489,8 @@ def build(sizing, folder, layers):
     wire_cap(drawing, cap, *shift, cap_x, tracks["s"])
 
     # Substrate ring to the bottom plate, under the plate near each end
-    for x in (cap_left + um(1.0), cap_left + cap_box.width() - um(1.0)):
-        drawing.stack(x, TAP // 2, 1, 5, below=(VIA_PAD, STRIP_PAD), pad=(um(0.48), um(0.30)))
+    for x in (cap_left + PLATE_TIE, cap_left + cap_box.width() - PLATE_TIE):
+        drawing.stack(x, TAP // 2, 1, 5, below=(VIA_PAD, STRIP_PAD), pad=RING_PAD)
 
     return layout
 
@@ -511,21 +513,21 @@ def wire_dummies(drawing, group, ring_x):
         reach = inner.center().x
 
 
-def wire_row(drawing, pairs, reset_n, reset_p, latch, cap_x):
+def wire_row(drawing, pairs, reset_n, reset_p, cap_x):
     """Metal2 tracks along the input row; returns each net's track height."""
-    middle, step = pairs[0].centre, um(0.6)
-    tracks = {"dn": middle + step, "s": middle, "dp": middle - step}
+    middle = pairs[0].centre
+    tracks = {"dn": middle + TRACK_STEP, "s": middle, "dp": middle - TRACK_STEP}
 
     # dn and dp run the same length, from the reset device on one end to the other
     left, right = reset_n.columns[0].center().x, reset_p.columns[-1].center().x
     for net in ("dn", "dp"):
-        drawing.wire("Metal2", left, tracks[net], right, tracks[net], um(0.30))
+        drawing.wire("Metal2", left, tracks[net], right, tracks[net], TRACK)
         for placed in pairs:
             for column, name in zip(placed.columns, placed.nets):
                 if name == net:
                     drawing.column_via(column, tracks[net])
     sources = [placed.columns[1].center().x for placed in pairs]
-    drawing.wire("Metal2", min(sources + [cap_x]), tracks["s"], max(sources + [cap_x]), tracks["s"], um(0.30))
+    drawing.wire("Metal2", min(sources + [cap_x]), tracks["s"], max(sources + [cap_x]), tracks["s"], TRACK)
     for placed in pairs:
         drawing.column_via(placed.columns[1], tracks["s"])
 
@@ -581,7 +583,7 @@ def wire_latch(drawing, latch, p3, p4, straps, rings):
             bar(drawing, right.left, right_strap, y)
             x = strip.center().x
             ring_y = rings[1] if strip.center().y > y else rings[0]
-            drawing.box("Metal1", db.Box(x - um(0.15), min(strip.bottom, ring_y), x + um(0.15), max(strip.top, ring_y)))
+            drawing.box("Metal1", db.Box(x - STUB // 2, min(strip.bottom, ring_y), x + STUB // 2, max(strip.top, ring_y)))
         elif placed.name == "A":
             bar(drawing, right.left, right_strap, y)
             dn_points.append(drawing.column_via(left, y))
