@@ -25,7 +25,7 @@ def kit_models():
     return models
 
 
-def run_bench(tmp_path, bench, standin, params=None):
+def run_bench(tmp_path, bench, standin, params=None, seed=True, section="mos_tt"):
     """Figures that a bench prints with the stand-in as its comparator, and the log."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
@@ -33,9 +33,9 @@ def run_bench(tmp_path, bench, standin, params=None):
     shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
     lines = [
         f"* {bench} against {standin}",
-        f".lib {models / 'models' / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt",
-        ".option seed=1",
+        f".lib {models / 'models' / 'cornerMOShv.lib'} {section}",
+        f".lib {models / 'models' / 'cornerMOSlv.lib'} {section}",
+        ".option seed=1" if seed else "* no seed option",
         f".include {CASES / 'benches' / standin}",
     ]
     body = (ROOT / "benches" / bench).read_text().split("\n")[1:]

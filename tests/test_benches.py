@@ -38,6 +38,19 @@ def test_energy_unsettled_cycle_gives_no_figure(tmp_path):
     assert "cycle 15 is not settled" in log
 
 
+# A resistor r across the sine loses 0.54 V^2 ms / r in a cycle.
+@pytest.mark.parametrize("base, extra, settled", [
+    (1e15, 0.54e-3 / 0.4e-15, True),     # 0.4 fJ on a lossless load
+    (1e15, 0.54e-3 / 0.6e-15, False),    # 0.6 fJ
+    (5.4e9, 0.54e-3 / 1.5e-15, True),    # 1.5 fJ on 100 fJ
+    (5.4e9, 0.54e-3 / 2.5e-15, False),   # 2.5 fJ on 100 fJ
+])
+def test_energy_settling_limits(tmp_path, base, extra, settled):
+    params = {"standin_base": base, "standin_extra": extra}
+    figures, log = run_bench(tmp_path, "energy.sp", "drift.spice", params)
+    assert ("net_fj" in figures) == settled, log
+
+
 def test_energy_garbled_cell_gives_no_figure(tmp_path):
     figures, log = run_bench(tmp_path, "energy.sp", "garbled.spice")
     assert "net_fj" not in figures, log
@@ -95,6 +108,28 @@ def test_offset_trip_outside_window_gives_no_figure(tmp_path, trip_mv):
     figures, log = run_bench(tmp_path, "offset.sp", "ideal.spice", {"standin_trip": trip_mv / 1000})
     assert "offset_mv" not in figures, log
     assert "outside the window" in log
+
+
+@pytest.mark.parametrize("swing, valid", [(0.96 / 1.2, True), (0.94 / 1.2, False)])
+def test_offset_decision_threshold(tmp_path, swing, valid):
+    figures, log = run_bench(tmp_path, "offset.sp", "partial.spice", {"standin_swing": swing})
+    assert ("offset_mv" in figures) == valid, log
+    if valid:
+        assert figures["offset_mv"] == pytest.approx(1.234, abs=0.06), log
+
+
+def test_offset_new_draw_between_steps_gives_no_figure(tmp_path):
+    # without the seed option, every reset draws the kit's mismatch again
+    params = {"standin_trip": 1.234e-3}
+    figures, log = run_bench(tmp_path, "offset.sp", "ideal.spice", params, seed=False, section="mos_tt_mismatch")
+    assert "offset_mv" not in figures, log
+    assert "drew a new mismatch sample" in log
+
+
+def test_offset_kept_draw_gives_figure(tmp_path):
+    params = {"standin_trip": 1.234e-3}
+    figures, log = run_bench(tmp_path, "offset.sp", "ideal.spice", params, section="mos_tt_mismatch")
+    assert figures["offset_mv"] == pytest.approx(1.234, abs=0.06), log
 
 
 def test_offset_undecided_step_gives_no_figure(tmp_path):

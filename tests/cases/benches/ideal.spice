@@ -5,7 +5,7 @@
 
 .param standin_trip = 0
 .subckt comparator pc inp vref outp outn vss
-bp outp vss v = v(pc, vss)*0.5*(1 + tanh((v(inp) - v(vref) - standin_trip)/1e-5))
-bn outn vss v = v(pc, vss)*0.5*(1 - tanh((v(inp) - v(vref) - standin_trip)/1e-5))
+bp outp vss v = v(pc, vss)*0.5*(1 + tanh((v(inp) - v(vref) - standin_trip)/1e-8))
+bn outn vss v = v(pc, vss)*0.5*(1 - tanh((v(inp) - v(vref) - standin_trip)/1e-8))
 rs s vss 1g
 .ends comparator
