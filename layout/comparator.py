@@ -35,7 +35,6 @@ CONT_SPACE  = um(0.20)   # Cnt.b, with margin
 CONT_INSIDE = um(0.07)   # Cnt.c
 TGO_ACTIV   = um(0.27)   # TGO.a and TGO.b
 TGO_GATE    = um(0.34)   # TGO.c
-TGO_SPACE   = um(0.86)   # TGO.e
 NWELL_TIE   = um(0.24)   # NW.e
 NWELL_PTAP  = um(0.24)   # NW.f
 PSD_TAP     = um(0.03)   # pSD.c1
@@ -74,7 +73,7 @@ BAR         = um(0.13)   # half height of a Metal1 bar along a row
 STUB        = um(0.30)   # from a dummy's gate contact to its tap
 STRIP_VIA   = um(0.30)   # gate via from the end of its contact strip
 CORNER      = um(0.12)   # keeps a side's contacts clear of the corners'
-N4_ABOVE    = um(0.60)   # room for the outn via stack
+OUTPUT_GAP  = um(0.40)   # between a reset device and N3 or N4, room for both drain via stacks
 PLATE_TIE   = um(1.00)   # substrate vias in from the plate's ends
 CAP_STEP    = um(0.05)   # search step for the capacitor's place
 
@@ -290,8 +289,9 @@ def build(sizing, folder, layers):
     # Floor plan across
     # ------------------------------------------------------------------------
 
-    # The substrate ring runs round the input row and up beside the n-well,
-    # which holds the latch between P4 on its left and P3 on its right.
+    # The substrate ring runs round the input row, the reset devices and N3
+    # and N4 between them. The n-well above holds the latch between P4 on its
+    # left and P3 on its right.
     kinds = [dummy] * input_dummies + [pair] * input_size["fingers"] + [dummy] * input_dummies
     row_x = TAP + 2 * TGO_ACTIV
     row_right = row_x + sum(kind.activ.width() for kind in kinds) + ACTIV_SPACE * (len(kinds) - 1)
@@ -300,34 +300,38 @@ def build(sizing, folder, layers):
     # PMOS, clear of the via pads on the latch's short contact columns.
     overhang = max(0, COLUMN_PAD // 2 - (unit.columns[0].center().x - unit.activ.left))
     side = max(2 * TGO_ACTIV, 2 * (overhang + M1_SPACE) + WIRE)
-    p4_x = NWELL_TIE + TAP + 2 * TGO_ACTIV
-    latch_x = p4_x + p4.activ.width() + side
+    latch_left = NWELL_TIE + TAP + 2 * TGO_ACTIV + p4.activ.width() + side
+    nwell_width = latch_left + unit.activ.width() + side + p3.activ.width() + 2 * TGO_ACTIV + TAP + NWELL_TIE
+
+    bottom_row = rn.activ.width() + n4.activ.width() + ACTIV_SPACE + n3.activ.width() + rp.activ.width() + 2 * OUTPUT_GAP
+    width = max(row_right, row_x + bottom_row) + 2 * TGO_ACTIV + TAP
+    tab = MX_SPACE + TOPVIA + TOPVIA_M5 + TOPVIA_TM1
+    width = max(width, cap_box.width() + tab - 2 * PSD_TAP, nwell_width)
+
+    # The n-well moves right, as far as the cell allows, to centre the latch
+    # over the input row.
+    centring = grid((row_x + row_right - unit.activ.width()) / 2) - latch_left
+    nwell_left = max(0, min(centring, width - nwell_width))
+    nwell_right = nwell_left + nwell_width
+    p4_x = nwell_left + NWELL_TIE + TAP + 2 * TGO_ACTIV
+    latch_x = nwell_left + latch_left
     p3_x = latch_x + unit.activ.width() + side
     ntap_right = p3_x + p3.activ.width() + 2 * TGO_ACTIV
-    nwell_right = ntap_right + TAP + NWELL_TIE
-    inner_x = nwell_right + NWELL_PTAP
-
-    # outp climbs a Metal2 channel between the ring and N3, and N4 sits over
-    # N3 with its drain above N3's gate contact.
-    channel_x = inner_x + TAP + M1_SPACE + VIA_PAD // 2
-    n3_gate_x = n3.strips[0].center().x - n3.activ.left
-    n3_x = max(inner_x + TAP + 2 * TGO_ACTIV, channel_x + WIRE // 2 + MX_SPACE + STACK_PAD // 2 - n3_gate_x)
-    n4_x = n3_x + n3_gate_x - (min(n4.columns, key=lambda box: box.left).center().x - n4.activ.left)
-
-    width = max(row_right, n4_x + n4.activ.width()) + 2 * TGO_ACTIV + TAP
-    width = max(width, row_x + rn.activ.width() + ACTIV_SPACE + rp.activ.width() + 2 * TGO_ACTIV + TAP)
-    tab = MX_SPACE + TOPVIA + TOPVIA_M5 + TOPVIA_TM1
-    width = max(width, cap_box.width() + tab - 2 * PSD_TAP)
 
     # ------------------------------------------------------------------------
-    # Reset devices and input row
+    # Reset devices, output NMOS and input row
     # ------------------------------------------------------------------------
 
+    # N4 and N3 sit back to back in the middle, sources inward. N3 is
+    # mirrored, so that its gate contact lies below it and N4's above.
     reset_y = TAP + TGO_ACTIV + TGO_GATE
     reset_n = place(drawing, rn, row_x, reset_y)
     reset_p = place(drawing, rp, width - TAP - 2 * TGO_ACTIV - rp.activ.width(), reset_y)
+    middle = grid(width / 2)
+    output_n4 = place(drawing, n4, middle - ACTIV_SPACE // 2 - n4.activ.width(), reset_y)
+    output_n3 = place(drawing, n3, middle + ACTIV_SPACE // 2, reset_y, mirror=True)
 
-    row_y = max(reset_n.extent.top, reset_p.extent.top) + POLY_SPACE
+    row_y = max(placed.extent.top for placed in (reset_n, reset_p, output_n3, output_n4)) + POLY_SPACE
     row, x = [], row_x
     for kind in kinds:
         placed = place(drawing, kind, x, row_y, anchor="extent")
@@ -382,35 +386,19 @@ def build(sizing, folder, layers):
     output_p3 = place(drawing, p3, p3_x, latch[last_b].centre - p3.activ.height() // 2, rotation=2)
 
     # ------------------------------------------------------------------------
-    # Output NMOS beside the n-well
-    # ------------------------------------------------------------------------
-
-    n3_y = max(output_p3.centre - n3.activ.height() // 2, band_y + TAP + 2 * TGO_ACTIV)
-    output_n3 = place(drawing, n3, n3_x, n3_y)
-    output_n4 = place(drawing, n4, n4_x, output_n3.extent.top + N4_ABOVE)
-
-    nmos_tgo = tgo_box(output_n3) + tgo_box(output_n4)
-    # The capacitor lines up with the outer edge of the ring's pSD.
-    height = max(nwell_top, nmos_tgo.top + TGO_ACTIV + TAP, cap_box.height() - 2 * PSD_TAP)
-
-    # ------------------------------------------------------------------------
     # Wells, implants and thick oxide
     # ------------------------------------------------------------------------
 
-    drawing.box("NWell", db.Box(0, nwell_y, nwell_right, nwell_top))
+    drawing.box("NWell", db.Box(nwell_left, nwell_y, nwell_right, nwell_top))
     pmos = db.Box()
     for placed in latch + [output_p3, output_p4]:
         pmos += placed.activ
     drawing.box("pSD", db.Box(pmos.left - PSD_SIDE, pmos.bottom - PSD_END, pmos.right + PSD_SIDE, pmos.top + PSD_END))
 
     row_tgo = db.Box()
-    for placed in row + [reset_n, reset_p]:
+    for placed in row + [reset_n, reset_p, output_n3, output_n4]:
         row_tgo += tgo_box(placed)
     drawing.box("ThickGateOx", row_tgo)
-    drawing.box("ThickGateOx", nmos_tgo)
-    # Thick oxide closer than TGO.e must be one shape.
-    if nmos_tgo.bottom - row_tgo.top < TGO_SPACE:
-        drawing.box("ThickGateOx", db.Box(nmos_tgo.left, row_tgo.top - TGO_ACTIV, nmos_tgo.right, nmos_tgo.bottom + TGO_ACTIV))
     for placed in (output_p3, output_p4):
         drawing.box("ThickGateOx", tgo_box(placed))
 
@@ -420,13 +408,11 @@ def build(sizing, folder, layers):
 
     drawing.ring([
         db.Box(0, 0, width, TAP),
-        db.Box(0, band_y, inner_x + TAP, band_y + TAP),
-        db.Box(inner_x, height - TAP, width, height),
+        db.Box(0, band_y, width, band_y + TAP),
         db.Box(0, TAP, TAP, band_y),
-        db.Box(inner_x, band_y + TAP, inner_x + TAP, height - TAP),
-        db.Box(width - TAP, TAP, width, height - TAP),
+        db.Box(width - TAP, TAP, width, band_y),
     ], ptype=True)
-    ntap_left = NWELL_TIE
+    ntap_left = nwell_left + NWELL_TIE
     drawing.ring([
         db.Box(ntap_left, ntap_y, ntap_right + TAP, ntap_y + TAP),
         db.Box(ntap_left, ntap_top, ntap_right + TAP, ntap_top + TAP),
@@ -441,9 +427,10 @@ def build(sizing, folder, layers):
     # ------------------------------------------------------------------------
 
     # dn and dp cross the input row as mirror images about its centre, so
-    # that both pass over the same devices, and jog over the ring to the
-    # latch's sides. The bottom plate is centred over both, and the top plate
-    # reaches out on its right to s.
+    # that both pass over the same devices, and climb straight to the latch's
+    # sides, or jog over the ring where the latch could not be centred. The
+    # bottom plate is centred over both, and the top plate reaches out on its
+    # right to s.
     line_dn, line_dp = latch[0].columns[0].center().x, latch[0].columns[-1].center().x
     shift = grid((row[0].activ.left + row[-1].activ.right - line_dn - line_dp) / 2)
     risers = {"dn": line_dn + shift, "dp": line_dp + shift}
@@ -454,7 +441,8 @@ def build(sizing, folder, layers):
     # The via stack from the s track to the top plate keeps clear of the
     # Metal3 and Metal4 wires that cross the s track.
     crossing = [reset_n.columns[0].center().x, reset_p.columns[-1].center().x, risers["dn"], risers["dp"],
-                reset_n.columns[-1].center().x, reset_p.columns[0].center().x]
+                reset_n.columns[-1].center().x, reset_p.columns[0].center().x,
+                output_n4.columns[0].center().x, output_n3.columns[-1].center().x]
     clear = STACK_PAD // 2 + MX_SPACE + VIA_PAD // 2
     offset = cap_box.width() + MX_SPACE + TOPVIA // 2 + TOPVIA_M5
     candidates = sorted(range(lowest, highest + 1, CAP_STEP), key=lambda left: abs(left - ideal))
@@ -473,12 +461,17 @@ def build(sizing, folder, layers):
     jog_y = max(band_y + TAP // 2, tracks["inp"] + VIA_PAD // 2 + MX_SPACE + STACK_PAD // 2)
     for net, (x, y) in (("dn", dn_end), ("dp", dp_end)):
         riser = risers[net]
-        for point in ((riser, tracks[net]), (riser, jog_y), (x, jog_y), (x, y)):
+        drawing.via(2, riser, tracks[net], below=(STACK_PAD, STACK_PAD))
+        drawing.via(2, x, y, below=(STACK_PAD, STACK_PAD))
+        if riser == x:
+            drawing.wire("Metal3", x, tracks[net], x, y)
+            continue
+        for point in ((riser, jog_y), (x, jog_y)):
             drawing.via(2, *point, below=(STACK_PAD, STACK_PAD))
         drawing.wire("Metal3", riser, tracks[net], riser, jog_y)
         drawing.wire("Metal2", riser, jog_y, x, jog_y, VIA_PAD)
         drawing.wire("Metal3", x, jog_y, x, y)
-    wire_outputs(drawing, output_p3, output_p4, output_n3, output_n4, channel_x, width, latch[0].extent.top)
+    wire_outputs(drawing, output_p3, output_p4, output_n3, output_n4, tracks["vref"])
 
     # ------------------------------------------------------------------------
     # Sampling capacitor over the devices
@@ -621,33 +614,39 @@ def wire_latch(drawing, latch, p3, p4, straps, rings):
     return ends
 
 
-def wire_outputs(drawing, p3, p4, n3, n4, channel_x, width, over):
-    """outp from P3 on Metal2 up the channel, outn from P4 on Metal3 over the latch."""
-    for placed in (n3, n4):
-        column = placed.columns[-1]
-        bar(drawing, column.left, width - TAP, column.center().y, column.height() // 2)
+def wire_outputs(drawing, p3, p4, n3, n4, vref_y):
+    """N3 and N4 cross-coupled below the row; outn and outp climb in Metal4 to the drains of P4 and P3."""
+    n4_drain, n4_source = n4.columns[0], n4.columns[-1]
+    n3_source, n3_drain = n3.columns[0], n3.columns[-1]
 
-    # outp: P3 drain, N3 drain, N4 gate
-    drain = p3.columns[-1]
-    y = p3.centre
-    drawing.column_via(drain, y)
-    n3_drain = n3.columns[0]
-    bar(drawing, channel_x - VIA_PAD // 2, n3_drain.right, n3_drain.center().y, n3_drain.height() // 2)
-    drawing.via(1, channel_x, n3_drain.center().y, below=(VIA_PAD, STRIP_PAD))
-    gate_x, gate_y = drawing.strip_via(n4.strip(), n4.strip().center().x)
-    drawing.path("Metal2", [(drain.center().x, y), (channel_x, y), (channel_x, n3_drain.center().y), (channel_x, gate_y), (gate_x, gate_y)])
-    drawing.text("Metal2", "outp", channel_x, y)
+    # sources to the ring below N4
+    drawing.box("Metal1", db.Box(n4_source.left, n4_source.bottom, n3_source.right, n4_source.top))
+    drawing.box("Metal1", db.Box(n4_source.left, TAP, n4_source.right, n4_source.top))
 
-    # outn: N4 drain joined to N3's gate contact in Metal1, P4 drain over the latch in Metal3
-    n3_strip, n4_drain = n3.strip(), n4.columns[0]
-    drawing.box("Metal1", db.Box(n4_drain.left, n3_strip.bottom, n4_drain.right, n4_drain.top))
-    join_x, join_y = n4_drain.center().x, grid((n3_strip.top + n4_drain.bottom) / 2)
-    drawing.stack(join_x, join_y, 1, 3, below=(STRIP_PAD, VIA_PAD))
-    drain = p4.columns[0]
-    y = p4.centre
-    drawing.column_via(drain, y, high=3)
-    drawing.path("Metal3", [(drain.center().x, y), (drain.center().x, over), (join_x, over), (join_x, join_y)])
-    drawing.text("Metal3", "outn", drain.center().x, over)
+    # outn: N4 drain to N3's gate contact below in Metal2
+    outn = x, y = drawing.column_via(n4_drain, n4_drain.center().y, high=4)
+    strip = n3.strip()
+    gate_x, gate_y = drawing.strip_via(strip, strip.center().x)
+    drawing.path("Metal2", [(x, y), (x, gate_y), (gate_x, gate_y)], STACK_PAD)
+    drawing.text("Metal2", "outn", x, gate_y)
+
+    # outp: N3 drain to N4's gate contact above in Metal1, with its via
+    # stack on the way up, clear of the outn wire below and vref above.
+    strip = n4.strip()
+    column = db.Box(n3_drain.left, n3_drain.bottom, n3_drain.right, strip.top)
+    drawing.box("Metal1", column)
+    drawing.box("Metal1", db.Box(strip.left, strip.bottom, n3_drain.right, strip.top))
+    y = gate_y + STACK_PAD + MX_SPACE
+    if y + STACK_PAD // 2 + MX_SPACE + WIRE // 2 > vref_y:
+        raise ValueError("no room for the outp via stack between N3 and the vref track")
+    outp = drawing.column_via(column, y, high=4)
+    drawing.text("Metal2", "outp", *outp)
+
+    # outn turns left at A's height to P4, and outp right at B's to P3, so
+    # the two Metal4 runs never cross.
+    for (x, y), drain in ((outn, p4.columns[0]), (outp, p3.columns[-1])):
+        top_x, top_y = drawing.column_via(drain, drain.center().y, high=4)
+        drawing.path("Metal4", [(x, y), (x, top_y), (top_x, top_y)])
 
 
 def wire_cap(drawing, cap, dx, dy, via_x, via_y):
