@@ -9,6 +9,11 @@ from pathlib import Path
 # Contacts only: the wiring in comparator.py places every via itself.
 BARE = {"viasrc": 0, "viadrn": 0, "viagate": 0}
 
+# The input dummies are drawn with the shortest thick-oxide gate, to keep
+# the cell within its area row. The edge fingers still see a dummy gate and
+# its diffusion at the same spacing as the fingers at the middle of the row.
+DUMMY_LENGTH = 0.45
+
 
 @dataclasses.dataclass(frozen=True)
 class Cell:
@@ -51,7 +56,7 @@ def cells(sizing):
         # An input cell holds one finger of each device around a shared source.
         Cell("input_pair",  pair["model"],  {"w": unit_width, "l": pair["l"], "nf": 2, "conn_gates": 0} | BARE),
         # The dummies' short contacts keep their vss metal away from the dn drains beside them.
-        Cell("input_dummy", pair["model"],  {"w": unit_width, "l": pair["l"], "nf": 1, "diffcov": 20} | BARE),
+        Cell("input_dummy", pair["model"],  {"w": unit_width, "l": min(pair["l"], DUMMY_LENGTH), "nf": 1, "diffcov": 20} | BARE),
         # Stacked units and the devices beside them have one gate contact each.
         Cell("latch_unit",  latch["model"], {"w": latch["w"] / latch["fingers"], "l": latch["l"], "nf": 1, "botc": 0} | BARE),
         *(Cell(name, devices[name]["model"], single(devices[name], botc=0)) for name in ("RN", "RP", "P3", "P4", "N3", "N4")),
