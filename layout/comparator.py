@@ -76,6 +76,7 @@ CORNER      = um(0.12)   # keeps a side's contacts clear of the corners'
 OUTPUT_GAP  = um(0.40)   # between a reset device and N3 or N4, room for both drain via stacks
 PLATE_TIE   = um(1.00)   # substrate vias in from the plate's ends
 CAP_STEP    = um(0.05)   # search step for the capacitor's place
+ISLANDS     = ("right", "below")   # sides of the plate for the top plate's via
 
 
 # ----------------------------------------------------------------------------
@@ -111,6 +112,10 @@ class Drawing:
 
     def box(self, name, box):
         self.cell.shapes(self.index(f"{name}.drawing")).insert(box)
+
+    def region(self, name):
+        """Everything drawn so far on a layer in the top cell, merged."""
+        return db.Region(self.cell.shapes(self.index(f"{name}.drawing"))).merged()
 
     def text(self, metal, string, x, y):
         self.cell.shapes(self.index(f"{metal}.text")).insert(db.Text(string, db.Trans(x, y)))
@@ -267,7 +272,11 @@ def bar(drawing, x0, x1, y, half=BAR):
     drawing.box("Metal1", db.Box(min(x0, x1), y - half, max(x0, x1), y + half))
 
 
-def build(sizing, folder, layers):
+class NoPlace(ValueError):
+    """The capacitor's via stack found no room on the side asked for."""
+
+
+def build(sizing, folder, layers, island):
     layout = db.Layout()
     layout.dbu = 0.001
     drawing = Drawing(layout, layout.create_cell(TOP), layers)
@@ -306,7 +315,8 @@ def build(sizing, folder, layers):
     bottom_row = rn.activ.width() + n4.activ.width() + ACTIV_SPACE + n3.activ.width() + rp.activ.width() + 2 * OUTPUT_GAP
     width = max(row_right, row_x + bottom_row) + 2 * TGO_ACTIV + TAP
     tab = MX_SPACE + TOPVIA + TOPVIA_M5 + TOPVIA_TM1
-    width = max(width, cap_box.width() + tab - 2 * PSD_TAP, nwell_width)
+    across = tab if island == "right" else 0
+    width = max(width, cap_box.width() + across - 2 * PSD_TAP, nwell_width)
 
     # The n-well moves right, as far as the cell allows, to centre the latch
     # over the input row.
@@ -429,30 +439,17 @@ def build(sizing, folder, layers):
     # dn and dp cross the input row as mirror images about its centre, so
     # that both pass over the same devices, and climb straight to the latch's
     # sides, or jog over the ring where the latch could not be centred. The
-    # bottom plate is centred over both, and the top plate reaches out on its
-    # right to s.
+    # bottom plate is centred over both.
     line_dn, line_dp = latch[0].columns[0].center().x, latch[0].columns[-1].center().x
     shift = grid((row[0].activ.left + row[-1].activ.right - line_dn - line_dp) / 2)
     risers = {"dn": line_dn + shift, "dp": line_dp + shift}
     covered = (min(line_dn, risers["dn"]) + max(line_dp, risers["dp"])) / 2
-    lowest, highest = -PSD_TAP, width + PSD_TAP - cap_box.width() - tab
+    lowest, highest = -PSD_TAP, width + PSD_TAP - cap_box.width() - across
     ideal = max(lowest, min(grid(covered - cap_box.width() / 2), highest))
 
-    # The via stack from the s track to the top plate keeps clear of the
-    # Metal3 and Metal4 wires that cross the s track.
-    crossing = [reset_n.columns[0].center().x, reset_p.columns[-1].center().x, risers["dn"], risers["dp"],
-                reset_n.columns[-1].center().x, reset_p.columns[0].center().x,
-                output_n4.columns[0].center().x, output_n3.columns[-1].center().x]
-    clear = STACK_PAD // 2 + MX_SPACE + VIA_PAD // 2
-    offset = cap_box.width() + MX_SPACE + TOPVIA // 2 + TOPVIA_M5
-    candidates = sorted(range(lowest, highest + 1, CAP_STEP), key=lambda left: abs(left - ideal))
-    cap_left = next((left for left in candidates if all(abs(left + offset - x) >= clear for x in crossing)), None)
-    if cap_left is None:
-        raise ValueError("no place for the capacitor's via stack clear of the wires across the input row")
-    cap_x = cap_left + offset
     wire_dummies(drawing, left_dummies, TAP)
     wire_dummies(drawing, right_dummies, width - TAP)
-    tracks = wire_row(drawing, pairs, reset_n, reset_p, cap_x)
+    tracks = wire_row(drawing, pairs, reset_n, reset_p)
     wire_resets(drawing, reset_n, reset_p, tracks, db.Box(ntap_left, ntap_y, ntap_right + TAP, ntap_y + TAP))
     straps = (latch_x - side // 2, latch_x + unit.activ.width() + side // 2)
     for x in straps:
@@ -477,13 +474,58 @@ def build(sizing, folder, layers):
     # Sampling capacitor over the devices
     # ------------------------------------------------------------------------
 
-    shift = (cap_left - cap_box.left, -PSD_TAP - cap_box.bottom)
-    drawing.cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(*shift)))
-    wire_cap(drawing, cap, *shift, cap_x, tracks["s"])
+    # The top plate reaches s through a Metal5 island past the bottom
+    # plate's right edge, or past its lower edge with the plate raised above
+    # the island. Either via stack keeps clear of the Metal3 to Metal5 drawn
+    # before it.
+    def free(shapes):
+        """A test of an x for the stack's shapes, {metal level: shape at x}."""
+        drawn = {level: drawing.region(f"Metal{level}") for level in shapes}
+        return lambda x: all((drawn[level] & shape(x).sized(MX_SPACE)).is_empty() for level, shape in shapes.items())
 
-    # Substrate ring to the bottom plate, under the plate near each end
-    for x in (cap_left + PLATE_TIE, cap_left + cap_box.width() - PLATE_TIE):
-        drawing.stack(x, TAP // 2, 1, 5, below=(VIA_PAD, STRIP_PAD), pad=RING_PAD)
+    def plate_ties(left):
+        """Substrate ring to the bottom plate, near each end of the plate."""
+        for x in (left + PLATE_TIE, left + cap_box.width() - PLATE_TIE):
+            drawing.stack(x, TAP // 2, 1, 5, below=(VIA_PAD, STRIP_PAD), pad=RING_PAD)
+            # A raised plate no longer covers the ring, so Metal5 reaches up to it.
+            if island == "below":
+                drawing.wire("Metal5", x, TAP // 2, x, cap_bottom + VIA_PAD, VIA_PAD)
+
+    def square(y, size):
+        return lambda x: db.Region(centred(x, y, size, size))
+
+    sources = [placed.columns[1].center().x for placed in pairs]
+    if island == "right":
+        cap_bottom = -PSD_TAP
+        offset = cap_box.width() + MX_SPACE + TOPVIA // 2 + TOPVIA_M5
+        clear = free({3: square(tracks["s"], STACK_PAD), 4: square(tracks["s"], STACK_PAD)})
+        candidates = sorted(range(lowest, highest + 1, CAP_STEP), key=lambda left: abs(left - ideal))
+        cap_left = next((left for left in candidates if clear(left + offset)), None)
+        if cap_left is None:
+            raise NoPlace("no place for the capacitor's via stack clear of the wires across the input row")
+        via = (cap_left + offset, tracks["s"])
+        plate_ties(cap_left)
+    else:
+        cap_bottom = -PSD_TAP + tab
+        cap_left = ideal
+        plate_ties(cap_left)
+        via_y = -PSD_TAP + TOPVIA_TM1 + TOPVIA // 2
+        descent = lambda x: db.Region(db.Box(x - WIRE // 2, via_y, x + WIRE - WIRE // 2, tracks["s"]))
+        clear = free({
+            3: lambda x: square(tracks["s"], STACK_PAD)(x) + square(via_y, STACK_PAD)(x) + descent(x),
+            4: square(via_y, STACK_PAD),
+            5: square(via_y, TOPVIA + 2 * TOPVIA_M5),
+        })
+        middle = grid((min(sources) + max(sources)) / 2)
+        candidates = sorted(range(min(sources), max(sources) + 1, CAP_STEP), key=lambda x: (abs(x - middle), x))
+        via_x = next((x for x in candidates if clear(x)), None)
+        if via_x is None:
+            raise NoPlace("no place for the capacitor's via stack below the plate clear of the wires across the reset row")
+        via = (via_x, via_y)
+
+    shift = (cap_left - cap_box.left, cap_bottom - cap_box.bottom)
+    drawing.cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(*shift)))
+    wire_cap(drawing, cap, shift, island, via, tracks["s"], min(sources, key=lambda x: abs(x - via[0])))
 
     return layout
 
@@ -506,7 +548,7 @@ def wire_dummies(drawing, group, ring_x):
         reach = inner.center().x
 
 
-def wire_row(drawing, pairs, reset_n, reset_p, cap_x):
+def wire_row(drawing, pairs, reset_n, reset_p):
     """Metal2 tracks along the input row; returns each net's track height."""
     middle = pairs[0].centre
     tracks = {"dn": middle + TRACK_STEP, "s": middle, "dp": middle - TRACK_STEP}
@@ -520,7 +562,7 @@ def wire_row(drawing, pairs, reset_n, reset_p, cap_x):
                 if name == net:
                     drawing.column_via(column, tracks[net])
     sources = [placed.columns[1].center().x for placed in pairs]
-    drawing.wire("Metal2", min(sources + [cap_x]), tracks["s"], max(sources + [cap_x]), tracks["s"], TRACK)
+    drawing.wire("Metal2", min(sources), tracks["s"], max(sources), tracks["s"], TRACK)
     for placed in pairs:
         drawing.column_via(placed.columns[1], tracks["s"])
 
@@ -649,20 +691,45 @@ def wire_outputs(drawing, p3, p4, n3, n4, vref_y):
         drawing.path("Metal4", [(x, y), (x, top_y), (top_x, top_y)])
 
 
-def wire_cap(drawing, cap, dx, dy, via_x, via_y):
-    """The top plate reaches out to the right, past the bottom plate, to a Metal5 island over the s track."""
+def wire_cap(drawing, cap, shift, island, via, track_y, track_end):
+    """The top plate reaches out past the bottom plate to a Metal5 island, and s climbs to it from its track."""
     layout = cap.layout()
-    top_metal = db.Region(cap.begin_shapes_rec(layout.layer(*drawing.layers["TopMetal1.drawing"]))).bbox().moved(dx, dy)
+    top_metal = db.Region(cap.begin_shapes_rec(layout.layer(*drawing.layers["TopMetal1.drawing"]))).bbox().moved(*shift)
+    via_x, via_y = via
+    reach = TOPVIA // 2 + TOPVIA_TM1
     drawing.box("Metal5", centred(via_x, via_y, TOPVIA + 2 * TOPVIA_M5, TOPVIA + 2 * TOPVIA_M5))
     drawing.box("TopVia1", centred(via_x, via_y, TOPVIA, TOPVIA))
-    drawing.box("TopMetal1", db.Box(top_metal.right - TM1_WIDTH, via_y - TM1_WIDTH // 2, via_x + TOPVIA // 2 + TOPVIA_TM1, via_y + TM1_WIDTH - TM1_WIDTH // 2))
-    drawing.stack(via_x, via_y, 2, 5, below=(STACK_PAD, STACK_PAD))
+
+    # island on the s track
+    if island == "right":
+        drawing.box("TopMetal1", db.Box(top_metal.right - TM1_WIDTH, via_y - TM1_WIDTH // 2, via_x + reach, via_y + TM1_WIDTH - TM1_WIDTH // 2))
+        drawing.wire("Metal2", track_end, track_y, via_x, track_y, TRACK)
+        drawing.stack(via_x, via_y, 2, 5, below=(STACK_PAD, STACK_PAD))
+        return
+
+    # island below the plate, reached in Metal3
+    drawing.box("TopMetal1", db.Box(via_x - TM1_WIDTH // 2, via_y - reach, via_x + TM1_WIDTH - TM1_WIDTH // 2, top_metal.bottom + TM1_WIDTH))
+    drawing.via(2, via_x, track_y, below=(STACK_PAD, STACK_PAD), above=(STACK_PAD, STACK_PAD))
+    drawing.wire("Metal3", via_x, via_y, via_x, track_y)
+    drawing.stack(via_x, via_y, 3, 5, below=(STACK_PAD, STACK_PAD))
 
 
 def main():
     sizing_path, folder, target = sys.argv[1:4]
     sizing = devices.read_sizing(sizing_path)
-    layout = build(sizing, folder, kit_layers())
+    layers = kit_layers()
+
+    # The island goes where it makes the smaller cell, on the right if
+    # both are the same.
+    drawn, refusals = [], []
+    for island in ISLANDS:
+        try:
+            drawn.append(build(sizing, folder, layers, island))
+        except NoPlace as refusal:
+            refusals.append(refusal)
+    if not drawn:
+        raise refusals[0]
+    layout = min(drawn, key=lambda layout: layout.top_cell().bbox().area())
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     Path(target).parent.mkdir(parents=True, exist_ok=True)
