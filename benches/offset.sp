@@ -5,7 +5,7 @@
 
 * defaults for a hand run, replaced by sign-off
 .param vdd = 1.2 cload = 10f vref = 0.8
-.param step_v = 0 preamble_v = -0.1
+.param step_v = 0 preamble_v = -0.1 steps = 10
 
 vpc pc 0 sin({vdd/2} {vdd/2} 1k 0 0 -90)
 vvref vref 0 {vref}
@@ -22,16 +22,26 @@ cn outn 0 {cload}
 vsentinel sentinel 0 0.6
 xsentinel sentinel sentinel 0 0 sg13_hv_nmos w=1u l=1u
 
+* step count, read back by the control block
+vsteps steps 0 {steps}
+
 .control
 set num_threads=1
 
-* search window of plus and minus 30 mV, ten steps
+* Search window of plus and minus 30 mV. Every vector that the loop keeps
+* is made before the first analysis, so that it lives in the const plot.
 let low = -0.03
 let high = 0.03
 let faults = 0
 let first = 0
 let index = 0
-while index lt 10
+let middle = 0
+let preamble = 0
+let count = 0
+op
+let count = v(steps)
+
+while index lt count
   let middle = (low + high)/2
   let preamble = -0.1
   if middle lt 0

@@ -103,6 +103,11 @@ def test_offset_finds_trip_point(tmp_path, trip_mv):
     assert figures["offset_mv"] == pytest.approx(trip_mv, abs=0.06), log
 
 
+def test_offset_longer_search_resolves_finer(tmp_path):
+    figures, log = run_bench(tmp_path, "offset.sp", "ideal.spice", {"standin_trip": 2.5e-3, "steps": 14})
+    assert figures["offset_mv"] == pytest.approx(2.5, abs=0.004), log
+
+
 @pytest.mark.parametrize("trip_mv", [30.2, -30.2])
 def test_offset_trip_outside_window_gives_no_figure(tmp_path, trip_mv):
     figures, log = run_bench(tmp_path, "offset.sp", "ideal.spice", {"standin_trip": trip_mv / 1000})
