@@ -71,7 +71,6 @@ TRACK       = um(0.30)   # Metal2 track along the input row
 TRACK_STEP  = um(0.60)   # between the dn, s and dp tracks
 BAR         = um(0.13)   # half height of a Metal1 bar along a row
 STUB        = um(0.30)   # from a dummy's gate contact to its tap
-STRIP_VIA   = um(0.30)   # gate via from the end of its contact strip
 CORNER      = um(0.12)   # keeps a side's contacts clear of the corners'
 OUTPUT_GAP  = um(0.40)   # between a reset device and N3 or N4, room for both drain via stacks
 PLATE_TIE   = um(1.00)   # substrate vias in from the plate's ends
@@ -98,6 +97,15 @@ def kit_layers():
 # ----------------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------------
+
+def column_pad(column):
+    """The Metal1 pad of a via on a diffusion contact column, (width, height)."""
+    if column.width() > column.height():
+        return STRIP_LONG, STRIP_PAD
+    if column.height() < SHORT:
+        return COLUMN_PAD, min(column.height(), VIA_PAD)
+    return STRIP_PAD, VIA_PAD
+
 
 def centred(x, y, width, height):
     return db.Box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
@@ -149,14 +157,7 @@ class Drawing:
     def column_via(self, column, y, high=2):
         """Vias on a diffusion contact column, up to Metal high, returning the centre."""
         x = column.center().x
-        lying = column.width() > column.height()
-        if lying:
-            pad = (STRIP_LONG, STRIP_PAD)
-        elif column.height() < SHORT:
-            pad = (COLUMN_PAD, min(column.height(), VIA_PAD))
-        else:
-            pad = (STRIP_PAD, VIA_PAD)
-        self.stack(x, y, 1, high, below=pad)
+        self.stack(x, y, 1, high, below=column_pad(column))
         return x, y
 
     def tap(self, box, ptype, along):
@@ -307,7 +308,7 @@ def build(sizing, folder, layers, island):
 
     # A pc strap in Metal1 runs down each gap between the latch and an output
     # PMOS, clear of the via pads on the latch's short contact columns.
-    overhang = max(0, COLUMN_PAD // 2 - (unit.columns[0].center().x - unit.activ.left))
+    overhang = max(0, column_pad(unit.columns[0])[0] // 2 - (unit.columns[0].center().x - unit.activ.left))
     side = max(2 * TGO_ACTIV, 2 * (overhang + M1_SPACE) + WIRE)
     latch_left = NWELL_TIE + TAP + 2 * TGO_ACTIV + p4.activ.width() + side
     nwell_width = latch_left + unit.activ.width() + side + p3.activ.width() + 2 * TGO_ACTIV + TAP + NWELL_TIE
@@ -606,6 +607,14 @@ def wire_latch(drawing, latch, p3, p4, straps, rings):
     straps are the x of the pc straps beside the latch, rings the inner edges of the n-well tap below and above it.
     """
     left_strap, right_strap = straps
+
+    # Narrow units have contact columns shorter than a via pad, so their bars
+    # keep to the column's height, and the gate vias stand far enough in
+    # from the strip's ends to clear the column pads beside them.
+    column, strip = latch[0].columns[0], latch[0].strip()
+    half = min(BAR, column.height() // 2)
+    inset = column.center().x + column_pad(column)[0] // 2 + M1_SPACE + STRIP_LONG // 2 - strip.left
+
     first_a = next(placed for placed in latch if placed.name == "A")
     last_b = next(placed for placed in reversed(latch) if placed.name == "B")
     dn_points, dp_points = [], []
@@ -614,25 +623,25 @@ def wire_latch(drawing, latch, p3, p4, straps, rings):
         strip = placed.strip()
         y = placed.centre
         if placed.name == "D":
-            bar(drawing, left_strap, left.right, y)
-            bar(drawing, right.left, right_strap, y)
+            bar(drawing, left_strap, left.right, y, half)
+            bar(drawing, right.left, right_strap, y, half)
             x = strip.center().x
             ring_y = rings[1] if strip.center().y > y else rings[0]
             drawing.box("Metal1", db.Box(x - STUB // 2, min(strip.bottom, ring_y), x + STUB // 2, max(strip.top, ring_y)))
         elif placed.name == "A":
-            bar(drawing, right.left, right_strap, y)
+            bar(drawing, right.left, right_strap, y, half)
             dn_points.append(drawing.column_via(left, y))
-            dp_points.append(drawing.strip_via(strip, strip.right - STRIP_VIA))
+            dp_points.append(drawing.strip_via(strip, strip.right - inset))
         else:
-            bar(drawing, left_strap, left.right, y)
+            bar(drawing, left_strap, left.right, y, half)
             dp_points.append(drawing.column_via(right, y))
-            dn_points.append(drawing.strip_via(strip, strip.left + STRIP_VIA))
+            dn_points.append(drawing.strip_via(strip, strip.left + inset))
 
     # P4 by the first A: source dn from A's drain, gate dp from A's contact.
     # P3 mirrors it by the last B.
     for output, partner, inner, line, points, reach in (
-            (p4, first_a, p4.columns[-1], first_a.columns[0], dn_points, first_a.strip().left + STRIP_VIA),
-            (p3, last_b, p3.columns[0], last_b.columns[-1], dp_points, last_b.strip().right - STRIP_VIA)):
+            (p4, first_a, p4.columns[-1], first_a.columns[0], dn_points, first_a.strip().left + inset),
+            (p3, last_b, p3.columns[0], last_b.columns[-1], dp_points, last_b.strip().right - inset)):
         y = max(inner.bottom + VIA_PAD // 2, min(partner.centre, inner.top - VIA_PAD // 2))
         drawing.column_via(inner, y)
         drawing.wire("Metal2", inner.center().x, y, line.center().x, y, VIA_PAD)
