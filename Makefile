@@ -33,7 +33,7 @@ cells:
 
 layout: $(GDS)
 
-$(GDS): layout/build.py $(wildcard layout/*.py) $(SIZING) | .venv/bin/pytest
+$(GDS): layout/build.py $(wildcard layout/*.py) layout/devices.tcl $(SIZING) | .venv/bin/pytest
 	$(PYTHON) layout/build.py
 
 # ----------------------------------------------------------------------------

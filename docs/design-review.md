@@ -14,7 +14,7 @@ The plan of the comparator was reviewed before any work started, with eleven fin
 | R6 | An offset window set by the predicted sigma hides a failing sigma | `benches/offset.sp` searches a fixed window of plus and minus 30 mV in ten steps. A step without a valid decision, or a trip point outside the window, gives no figure. Tests cover trip points at 29.8 mV and 30.2 mV of either sign and an undecided cell. |
 | R7 | The energy settling rule fails a design within the limit | Each measured cycle is compared with the cycle two before it, within 2% or 0.5 fJ, after at least three cycles of the same pattern. A test with a load that changes in the last cycles gives no figure. |
 | R8 | A met row can return through the wildcard pending row | `signoff/pending` lists explicit rows, `signoff/met` holds the rows once met, and `.ci/run` fails when a met row stands in the pending list (`fenland_sizer/pending.py`, `tests/test_pending.py`). |
-| R9 | No area budget, and C_S cannot grow far | C_S is one 12 um by 12 um MIM placed over the devices. The area row is measured by sign-off on the layout in CI. The footprint model of the sizing is a later step. |
+| R9 | No area budget, and C_S cannot grow far | C_S is one 15 um by 12 um MIM placed over the devices. The area row is measured by sign-off on the layout in CI. The footprint model of the sizing is a later step. |
 | R10 | CI run time is not budgeted | Counts are fixed (5 us maximum step, ten bisection steps, 40 samples). The time of each stage is recorded in `docs/ci-time.md`. |
 | R11 | Length is the wrong lever for lv NMOS leakage | Every NMOS is an hv device (N1 to N4, RN, RP). The only lv devices are P1 and P2. |
 
