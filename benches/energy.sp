@@ -35,8 +35,8 @@ let power = -v(pc)*i(vpc)
 let drawn = (power + abs(power))/2
 
 * Energy of a cycle is read off the running integral at its two ends. The
-* integ measure over a window gave one cycle in twenty 1 fJ low at some
-* corners, where the running integral repeats to 0.1 aJ.
+* integ measure over a window read one held cycle 1 fJ low at fs 0 C, where
+* the running integral repeats to 0.1 aJ.
 let running = integ(power)
 let running_drawn = integ(drawn)
 
@@ -83,7 +83,7 @@ if unsettled eq 0
   print recovered_ratio
   print charged_fj
 else
-  echo energy: no settled cycle, so no figure is given
+  echo energy: a measured cycle is not settled, so no figure is given
 end
 .endc
 

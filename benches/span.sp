@@ -3,8 +3,8 @@
 * span.sp    output levels at the ends of the input range
 * ----------------------------------------------------------------------------
 
-* defaults for a hand run, replaced by sign-off; end is 0 for an input at
-* 0 V and 1 for an input at vdd
+* defaults for a hand run, replaced by sign-off
+* end is 0 for an input at 0 V and 1 for an input at vdd
 .param vdd = 1.2 cload = 10f vref = 0.8 end = 1
 
 vpc pc 0 sin({vdd/2} {vdd/2} 1k 0 0 -90)
