@@ -47,10 +47,10 @@ The repository is organised as follows:
 | --- | --- |
 | `sizing/` | device sizes of the comparator |
 | `cells/` | schematic netlist and the script that writes it |
-| `benches/` | testbenches |
+| `benches/` | testbenches, and the probes of earlier design attempts |
 | `layout/` | layout generator |
-| `signoff/` | sign-off configuration, limits, pending and met lists |
-| `docs/` | specification and design notes |
+| `signoff/` | sign-off configuration, the specification's limits, pending and met lists |
+| `docs/` | first-cut note, design review table and CI run times |
 | `tests/` | unit tests and their input cases |
 | `fenland_sizer/` | Python package |
 | `build/` | build products, never committed |
