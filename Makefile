@@ -48,8 +48,7 @@ signoff: netlist layout
 unit: | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
-test: unit netlist layout
-	signoff run $(SIGNOFF)
+test: unit signoff
 
 # ----------------------------------------------------------------------------
 # Python venv
