@@ -22,7 +22,7 @@ cn outn 0 {cload}
 
 .tran 1u 2.6m 0 5u
 
-* outputs at the measured peak; outp is selected when end is 1
+* outputs at the measured peak, where outp is selected when end is 1
 .meas tran vp find v(outp) at=2.5m
 .meas tran vn find v(outn) at=2.5m
 .meas tran sense_v param='(2*end - 1)*(vp - vn)'
