@@ -2,17 +2,41 @@
 # Makefile    builds the comparator and runs its sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+PYTHON ?= .venv/bin/python
+SIZER   = $(PYTHON) -m fenland_sizer.cli
 
 SIZING  = sizing/comparator.toml
 NETLIST = build/netlist/comparator.spice
 GDS     = build/gds/comparator.gds
 SIGNOFF = signoff/comparator.toml
+DEVICES = sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos
+TABLES  = $(DEVICES:%=build/tables/%.npz)
+PELGROM = build/tables/pelgrom.json
+SOURCES = fenland_sizer/kit.py fenland_sizer/tables.py $(wildcard fenland_sizer/decks/*.sp)
 
 # signoff, cells and layout are also folder names, so every target is phony
-.PHONY: all cells netlist layout signoff unit test venv clean
+.PHONY: all cells netlist layout tables pelgrom plots signoff unit test venv clean
 
 all: netlist layout signoff
+
+# ----------------------------------------------------------------------------
+# Device tables and mismatch
+# ----------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+$(TABLES) &: $(SOURCES) | .venv/bin/pytest
+	$(SIZER) tables
+
+pelgrom: $(PELGROM)
+
+$(PELGROM): $(SOURCES) fenland_sizer/pelgrom.py | .venv/bin/pytest
+	$(SIZER) pelgrom
+
+# The two small figures of docs/devices.md come from
+# make plots DOCS=docs/devices, and are committed.
+plots: $(TABLES) $(PELGROM)
+	$(SIZER) plots $(if $(DOCS),--docs $(DOCS))
 
 # ----------------------------------------------------------------------------
 # Netlist
@@ -20,11 +44,11 @@ all: netlist layout signoff
 
 netlist: $(NETLIST)
 
-$(NETLIST): $(SIZING) cells/comparator_netlist.py
+$(NETLIST): $(SIZING) cells/comparator_netlist.py | .venv/bin/pytest
 	mkdir -p build/netlist
 	$(PYTHON) cells/comparator_netlist.py $(SIZING) $@
 
-cells:
+cells: | .venv/bin/pytest
 	$(PYTHON) cells/comparator_netlist.py $(SIZING) cells/comparator.spice
 
 # ----------------------------------------------------------------------------
@@ -44,8 +68,9 @@ signoff: netlist layout
 	signoff run $(SIGNOFF)
 
 # pytest exits 5 when it collects no test, and make stops on that as on
-# any other non-zero exit.
-unit: | .venv/bin/pytest
+# any other non-zero exit. The tests hold the built tables and coefficients
+# against fresh simulations, so they come first.
+unit: tables pelgrom plots | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
 test: unit signoff

@@ -4,8 +4,44 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from fenland_sizer import pending
+from fenland_sizer import kit, pending
+
+
+def tables_command(args):
+    from fenland_sizer import tables
+
+    process_kit = kit.Kit(args.kit)
+    grid = tables.Grid.from_toml(args.grid) if args.grid else tables.Grid()
+    tables.build(process_kit, grid, args.out, args.jobs)
+    device_tables = tables.Tables(args.out, process_kit.name)
+    tables.summary(device_tables, grid)
+    tables.accuracy_report(process_kit, device_tables, grid.devices)
+    return 0
+
+
+def pelgrom_command(args):
+    from fenland_sizer import pelgrom
+
+    pelgrom.build(kit.Kit(args.kit), output=args.out, jobs=args.jobs)
+    return 0
+
+
+def plots_command(args):
+    from fenland_sizer import pelgrom, plots, tables
+
+    device_tables = tables.Tables(args.tables)
+    devices = list(kit.DEVICES)
+    result = pelgrom.load(args.pelgrom)
+    written = plots.gmid(device_tables, devices, args.out)
+    written.append(plots.pelgrom(result, args.out))
+    if args.docs:
+        written.append(plots.gmid_overview(device_tables, devices, args.docs))
+        written.append(plots.pelgrom(result, args.docs))
+    for path in written:
+        print(f"plots: wrote {path}")
+    return 0
 
 
 def main(argv=None):
@@ -17,8 +53,35 @@ def main(argv=None):
     check.add_argument("met")
     check.add_argument("pending")
 
+    sweep = commands.add_parser("tables", help="sweep every device at every corner into gm/ID tables")
+    sweep.add_argument("--kit", default=kit.KIT)
+    sweep.add_argument("--grid", type=Path, help="grid file in place of the fixed grid (test tables)")
+    sweep.add_argument("--out", type=Path, default=Path("build/tables"))
+    sweep.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+
+    mismatch = commands.add_parser("pelgrom", help="fit Pelgrom coefficients to the kit's mismatch models")
+    mismatch.add_argument("--kit", default=kit.KIT)
+    mismatch.add_argument("--out", type=Path, default=Path("build/tables/pelgrom.json"))
+    mismatch.add_argument("--jobs", type=int)
+
+    figures = commands.add_parser("plots", help="gm/ID curves and Pelgrom fits as PNG files")
+    figures.add_argument("--tables", type=Path, default=Path("build/tables"))
+    figures.add_argument("--pelgrom", type=Path, default=Path("build/tables/pelgrom.json"))
+    figures.add_argument("--out", type=Path, default=Path("build/plots"))
+    figures.add_argument("--docs", type=Path, help="also write the two small figures of the device page here")
+
     args = parser.parse_args(argv)
-    return pending.main([args.met, args.pending])
+    if args.command == "pending-check":
+        return pending.main([args.met, args.pending])
+
+    from fenland_sizer import pelgrom, tables
+
+    handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command}
+    try:
+        return handlers[args.command](args)
+    except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError) as error:
+        print(f"fenland-sizer {args.command}: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -54,3 +54,11 @@ def run_bench(tmp_path, bench, standin, params=None, seed=True, section="mos_tt"
         if match:
             figures[match[1]] = float(match[2])
     return figures, log
+
+
+def built(relative):
+    """A product of make tables or make pelgrom, which the tests do not build."""
+    path = ROOT / relative
+    if not path.exists():
+        pytest.fail(f"{relative} is not built; run 'make tables pelgrom' first")
+    return path

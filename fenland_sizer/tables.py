@@ -1,0 +1,445 @@
+# ----------------------------------------------------------------------------
+# tables.py    gm/ID device tables, their sweep and lookup
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import shutil
+import sys
+import time
+import tomllib
+import zipfile
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import numpy as np
+from scipy.interpolate import NdBSpline, make_interp_spline
+from scipy.optimize import brentq
+from spicelib import RawRead
+
+from fenland_sizer import kit as kitmod
+
+FOLDER = Path("build/tables")
+WORK = Path("build/runs/tables")
+SIZE_LIMIT = 50e6
+
+# Quantities of the PSP instance, stored as magnitudes, so callers never see
+# the device's sign. The off-current is read at the drain terminal instead,
+# so that it holds junction leakage and GIDL as well as the channel.
+OPERATING = ("ids", "gm", "gds", "gmb", "vth", "cgg")
+STORED = ("id", "gm", "gds", "gmb", "vth", "cgg")
+DERIVED = ("gm_id", "id_w")
+QUANTITIES = STORED + ("ioff",) + DERIVED
+
+# Currents and conductances span decades across the grid and cgg scales with
+# L, so these are interpolated on their logarithm.
+LOGARITHMIC = {"id", "gm", "gds", "gmb", "ioff", "cgg"}
+
+DECKS = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
+                           trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined)
+
+
+class TableError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Grid:
+    devices: list = field(default_factory=lambda: list(kitmod.DEVICES))
+    corners: list = field(default_factory=lambda: ["tt", "ss", "ff", "sf", "fs"])
+    temps: list = field(default_factory=lambda: [0, 27, 85])
+    w_ref: float = 1.0
+    vgs_step: float = 0.05
+    vgs_max: float = 1.2
+    vds: list = field(default_factory=lambda: [0.01, 0.03, 0.06, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2])
+    vsb: list = field(default_factory=lambda: [0.0, 0.2, 0.4, 0.6, 0.9, 1.2])
+    lengths: dict = field(default_factory=lambda: {
+        "sg13_lv_nmos": [0.13, 0.15, 0.18, 0.22, 0.27, 0.35, 0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0],
+        "sg13_lv_pmos": [0.13, 0.15, 0.18, 0.22, 0.27, 0.35, 0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0],
+        # The hv NMOS model bends sharply in L at about 1.165 um, so that
+        # length is a grid point.
+        "sg13_hv_nmos": [0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.165, 1.3, 1.5, 2.0, 2.5, 3.5, 5.0, 7.0, 10.0],
+        "sg13_hv_pmos": [0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.5, 5.0, 7.0, 10.0],
+    })
+
+    @classmethod
+    def from_toml(cls, path):
+        with open(path, "rb") as handle:
+            values = tomllib.load(handle)
+        unknown = set(values) - set(cls.__dataclass_fields__)
+        if unknown:
+            raise TableError(f"{path}: unknown grid keys {sorted(unknown)}")
+        return cls(**values)
+
+    @property
+    def vgs(self):
+        count = round(self.vgs_max / self.vgs_step)
+        return np.arange(count + 1) * self.vgs_step
+
+    def check(self, kit):
+        for name in self.devices:
+            part = kitmod.device(name)
+            if name not in self.lengths:
+                raise TableError(f"grid has no lengths for {name}")
+            if min(self.lengths[name]) < part.l_min - 1e-9:
+                raise TableError(f"grid length {min(self.lengths[name])} um is below the minimum of {name}")
+        offered = kit.corners()
+        for corner in self.corners:
+            if corner not in offered:
+                raise TableError(f"corner '{corner}' is not in the kit's MOS corner library ({', '.join(offered)})")
+        for name, axis in (("vds", self.vds), ("vsb", self.vsb)):
+            if list(axis) != sorted(set(axis)):
+                raise TableError(f"grid axis {name} must rise strictly")
+        # VDS is interpolated on its logarithm, since the current is near
+        # proportional to it in the linear region.
+        if self.vds[0] <= 0:
+            raise TableError("grid axis vds must start above 0 V")
+
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+def sweep_deck(kit, grid, name, corner, temp):
+    part = kitmod.device(name)
+    units = [{"index": index, "l": length, "body": body}
+             for index, (length, body) in enumerate(
+                 (length, body) for length in grid.lengths[name] for body in range(len(grid.vsb)))]
+    return DECKS.get_template("sweep.sp").render(
+        device=part, corner=corner, temp=temp, grid=grid, units=units, sign=part.sign,
+        library=kit.library(part.flavour), quantities=OPERATING)
+
+
+def bare(trace):
+    """ngspice writes @x[ids] as i(@x[ids]) and @x[vth] as v(@x[vth])."""
+    if trace[:2] in ("i(", "v(") and trace[2:3] == "@" and trace.endswith(")"):
+        return trace[2:-1]
+    return trace
+
+
+def read_raw(path):
+    if not path.is_file():
+        raise kitmod.SimulationError(f"ngspice wrote no {path}")
+    raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
+    return {bare(name).lower(): np.abs(np.asarray(raw.get_trace(name).get_wave()).real)
+            for name in raw.get_trace_names()}
+
+
+def sweep(kit, grid, name, corner, temp, folder):
+    """One ngspice run: every quantity of one device at one corner and temperature."""
+    part = kitmod.device(name)
+    kitmod.run_ngspice(kit, folder, sweep_deck(kit, grid, name, corner, temp), "sweep.sp")
+    lengths, bodies, vgs = grid.lengths[name], len(grid.vsb), grid.vgs
+    shape = (len(lengths), bodies, len(grid.vds), len(vgs))
+    values = {quantity: np.empty(shape) for quantity in STORED}
+    ioff = np.empty(shape[:3])
+    for column in range(len(grid.vds)):
+        traces = read_raw(Path(folder) / f"vds{column}.raw")
+        swept = traces.get("v(g)")
+        if swept is None or swept.shape != vgs.shape or np.max(np.abs(swept - vgs)) > 1e-6:
+            raise kitmod.SimulationError(f"{folder}: the gate sweep does not match the grid")
+        for index in range(len(lengths) * bodies):
+            row, body = divmod(index, bodies)
+            for stored, operating in zip(STORED, OPERATING):
+                key = f"@n.x{index}.{part.instance}[{operating}]"
+                if key not in traces:
+                    raise kitmod.SimulationError(f"{folder}: no trace {key}")
+                values[stored][row, body, column] = traces[key]
+            if f"i(vm{index})" not in traces:
+                raise kitmod.SimulationError(f"{folder}: no drain current of x{index}")
+            ioff[row, body, column] = traces[f"i(vm{index})"][0]
+    for quantity in LOGARITHMIC - {"ioff"}:
+        if np.any(values[quantity] <= 0):
+            raise kitmod.SimulationError(f"{folder}: {quantity} is not positive everywhere")
+    if np.any(ioff <= 0):
+        raise kitmod.SimulationError(f"{folder}: ioff is not positive everywhere")
+    return values, ioff
+
+
+def build(kit, grid, folder=FOLDER, jobs=None, out=sys.stdout, work=WORK):
+    grid.check(kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runs_folder = Path(work)
+    shutil.rmtree(runs_folder, ignore_errors=True)
+    jobs = jobs or len(os.sched_getaffinity(0))
+    runs = [(name, corner, temp) for name in grid.devices for corner in grid.corners for temp in grid.temps]
+    results = {}
+    start = time.monotonic()
+    print(f"tables: {len(runs)} runs of ngspice on {jobs} workers, {folder}", file=out, flush=True)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(sweep, kit, grid, *run, runs_folder / "_".join(map(str, run))): run
+                   for run in runs}
+        for done, future in enumerate(as_completed(futures), start=1):
+            run = futures[future]
+            results[run] = future.result()
+            print(f"tables: [{done:2d}/{len(runs)}] {run[0]:13s} {run[1]} {run[2]:3d} C"
+                  f"   {time.monotonic() - start:6.1f} s", file=out, flush=True)
+
+    total = 0
+    for name in grid.devices:
+        path = folder / f"{name}.npz"
+        arrays = {quantity: np.stack([np.stack([results[(name, corner, temp)][0][quantity]
+                                                for temp in grid.temps]) for corner in grid.corners])
+                  .astype(np.float32) for quantity in STORED}
+        arrays["ioff"] = np.stack([np.stack([results[(name, corner, temp)][1] for temp in grid.temps])
+                                   for corner in grid.corners]).astype(np.float32)
+        np.savez_compressed(
+            path, **arrays,
+            device=name, kit=kit.name, corners=np.array(grid.corners), temps=np.array(grid.temps, dtype=float),
+            l=np.array(grid.lengths[name], dtype=float), vsb=np.array(grid.vsb, dtype=float),
+            vds=np.array(grid.vds, dtype=float), vgs=grid.vgs, w_ref=grid.w_ref,
+            generator="fenland-sizer tables (fenland_sizer/tables.py)")
+        total += path.stat().st_size
+    print(f"tables: {len(grid.devices)} tables, {total / 1e6:.1f} MB, in {time.monotonic() - start:.1f} s",
+          file=out, flush=True)
+    if total > SIZE_LIMIT:
+        raise TableError(f"tables take {total / 1e6:.1f} MB, over the {SIZE_LIMIT / 1e6:.0f} MB budget")
+    return total
+
+
+# ----------------------------------------------------------------------------
+# Lookup
+# ----------------------------------------------------------------------------
+
+AXES = ("corners", "temps", "l", "vsb", "vds", "vgs")
+
+
+def spline(axes, values):
+    """Cubic tensor-product spline through every grid point, one axis at a time."""
+    knots, coefficients = [], values
+    for index, axis in enumerate(axes):
+        fitted = make_interp_spline(axis, coefficients, k=3, axis=index)
+        knots.append(fitted.t)
+        coefficients = np.moveaxis(fitted.c, 0, index)
+    return NdBSpline(tuple(knots), coefficients, 3, extrapolate=False)
+
+
+class DeviceTable:
+    def __init__(self, path, kit_name=kitmod.KIT):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"no table {path}; build it with 'make tables'")
+        try:
+            with np.load(path, allow_pickle=False) as data:
+                contents = {key: data[key] for key in data.files}
+        except (zipfile.BadZipFile, ValueError, OSError, EOFError) as error:
+            raise TableError(f"{path}: table cannot be read ({error})") from error
+        missing = [key for key in AXES + STORED + ("ioff", "device", "kit", "w_ref") if key not in contents]
+        if missing:
+            raise TableError(f"{path}: table lacks {', '.join(missing)}")
+        if str(contents["kit"]) != kit_name:
+            raise TableError(f"{path}: table is of kit '{contents['kit']}', not '{kit_name}'")
+        self.path = path
+        self.device = kitmod.device(str(contents["device"]))
+        self.corners = [str(corner) for corner in contents["corners"]]
+        self.temps = [float(temp) for temp in contents["temps"]]
+        self.axes = tuple(np.asarray(contents[key], dtype=float) for key in ("l", "vsb", "vds", "vgs"))
+        self.w_ref = float(contents["w_ref"])
+        shape = (len(self.corners), len(self.temps)) + tuple(len(axis) for axis in self.axes)
+        for quantity in STORED:
+            if contents[quantity].shape != shape:
+                raise TableError(f"{path}: {quantity} has shape {contents[quantity].shape}, not {shape}")
+        if contents["ioff"].shape != shape[:-1]:
+            raise TableError(f"{path}: ioff has shape {contents['ioff'].shape}, not {shape[:-1]}")
+        for quantity in STORED + ("ioff",):
+            if not np.all(np.isfinite(contents[quantity])):
+                raise TableError(f"{path}: {quantity} holds values that are not finite")
+        self.data = {quantity: contents[quantity] for quantity in STORED + ("ioff",)}
+        self._interpolators = {}
+
+    def _select(self, corner, temp):
+        if corner not in self.corners:
+            raise TableError(f"{self.device.name}: no corner '{corner}' (table has {', '.join(self.corners)})")
+        matches = [index for index, value in enumerate(self.temps) if abs(value - temp) < 1e-9]
+        if not matches:
+            raise TableError(f"{self.device.name}: no temperature {temp} C (table has {self.temps})")
+        return self.corners.index(corner), matches[0]
+
+    def _interpolator(self, quantity, corner, temp):
+        key = (quantity, corner, temp)
+        if key not in self._interpolators:
+            corner_index, temp_index = self._select(corner, temp)
+            values = self.data[quantity][corner_index, temp_index].astype(float)
+            # L and VDS on their logarithm, as the current goes near 1/L and
+            # near VDS in the linear region
+            axes = (np.log(self.axes[0]), self.axes[1], np.log(self.axes[2]), self.axes[3])
+            if quantity == "ioff":
+                axes = axes[:3]
+            if quantity in LOGARITHMIC:
+                values = np.log(values)
+            self._interpolators[key] = spline(axes, values)
+        return self._interpolators[key]
+
+    def _check_range(self, l, vgs, vds, vsb):
+        for name, value, axis in (("l", l, self.axes[0]), ("vsb", vsb, self.axes[1]),
+                                  ("vds", vds, self.axes[2]), ("vgs", vgs, self.axes[3])):
+            value = np.asarray(value, dtype=float)
+            low, high = axis[0], axis[-1]
+            if np.any(~np.isfinite(value)) or np.any(value < low - 1e-12) or np.any(value > high + 1e-12):
+                raise TableError(f"{self.device.name}: {name} = {value} is outside the grid "
+                                 f"[{low:g}, {high:g}] (pass magnitudes)")
+
+    def value(self, quantity, corner, temp, l, vgs, vds, vsb=0.0, w=None):
+        """A quantity at a bias, in SI units; id, gm, gds, gmb, cgg and ioff scale with w (um)."""
+        if quantity not in QUANTITIES:
+            raise TableError(f"unknown quantity '{quantity}' (known: {', '.join(QUANTITIES)})")
+        if quantity == "gm_id":
+            return (self.value("gm", corner, temp, l, vgs, vds, vsb)
+                    / self.value("id", corner, temp, l, vgs, vds, vsb))
+        if quantity == "id_w":
+            return self.value("id", corner, temp, l, vgs, vds, vsb) / self.w_ref
+        self._check_range(l, vgs, vds, vsb)
+        l, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vsb)))
+        points = [np.log(l), vsb, np.log(vds)] + ([] if quantity == "ioff" else [vgs])
+        flat = np.stack([point.ravel() for point in points], axis=-1)
+        result = self._interpolator(quantity, corner, temp)(flat).reshape(l.shape)
+        if quantity in LOGARITHMIC:
+            result = np.exp(result)
+        if w is not None and quantity != "vth":
+            result = result * (w / self.w_ref)
+        return float(result) if result.ndim == 0 else result
+
+    def vgs_at(self, id_w, corner, temp, l, vds, vsb=0.0):
+        """The gate drive at which the drain current per um of width is id_w (A/um)."""
+        low, high = self.axes[3][0], self.axes[3][-1]
+        target = math.log(id_w * self.w_ref) if id_w > 0 else None
+
+        def error(vgs):
+            return math.log(self.value("id", corner, temp, l, vgs, vds, vsb)) - target
+
+        if target is None or error(low) > 0 or error(high) < 0:
+            raise TableError(f"{self.device.name}: ID/W = {id_w:g} A/um is outside the swept range "
+                             f"at {corner} {temp:g} C, L {l:g} um, VDS {vds:g} V")
+        return brentq(error, low, high, xtol=1e-7)
+
+
+class Tables:
+    """The device tables of one build folder, loaded on first use."""
+
+    def __init__(self, folder=FOLDER, kit_name=kitmod.KIT):
+        self.folder = Path(folder)
+        self.kit_name = kit_name
+        self._tables = {}
+
+    def __getitem__(self, name):
+        kitmod.device(name)
+        if name not in self._tables:
+            self._tables[name] = DeviceTable(self.folder / f"{name}.npz", self.kit_name)
+        return self._tables[name]
+
+    def lookup(self, quantity, device, corner, temp, l, vgs, vds, vsb=0.0, w=None):
+        return self[device].value(quantity, corner, temp, l, vgs, vds, vsb, w)
+
+    def extreme(self, quantity, device, conditions, l, vgs, vds, vsb=0.0, largest=True):
+        """The (corner, temperature) of conditions with the largest or least value, and that value."""
+        if not conditions:
+            raise TableError("no corners given to pick from")
+        values = [(self.lookup(quantity, device, corner, temp, l, vgs, vds, vsb), corner, temp)
+                  for corner, temp in conditions]
+        value, corner, temp = (max if largest else min)(values, key=lambda item: item[0])
+        return corner, temp, value
+
+
+# ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+SUMMARY_L = 1.0
+SUMMARY_VDS = 0.6
+SUMMARY_DENSITY = 10e-9
+
+
+def summary(tables, grid, out=sys.stdout):
+    """VTH, gm/ID at 10 nA/um and off-current per um, at every corner and temperature."""
+    print(f"tables: L {SUMMARY_L:g} um, VSB 0 V; VTH at |VGS| = |VDS| = {SUMMARY_VDS:g} V, "
+          f"gm/ID at {SUMMARY_DENSITY * 1e9:g} nA/um and |VDS| = {SUMMARY_VDS:g} V, "
+          f"off-current at |VDS| = {grid.vds[-1]:g} V", file=out)
+    print(f"{'device':13s} {'corner':6s} {'temp':>4s} {'vth_v':>7s} {'gm_id':>7s} {'ioff_a_um':>10s}", file=out)
+    rows = []
+    for name in grid.devices:
+        table = tables[name]
+        for corner in grid.corners:
+            for temp in grid.temps:
+                vth = table.value("vth", corner, temp, SUMMARY_L, SUMMARY_VDS, SUMMARY_VDS)
+                vgs = table.vgs_at(SUMMARY_DENSITY, corner, temp, SUMMARY_L, SUMMARY_VDS)
+                gm_id = table.value("gm_id", corner, temp, SUMMARY_L, vgs, SUMMARY_VDS)
+                ioff = table.value("ioff", corner, temp, SUMMARY_L, 0.0, grid.vds[-1]) / table.w_ref
+                rows.append((name, corner, temp, vth, gm_id, ioff))
+                print(f"{name:13s} {corner:6s} {temp:4d} {vth:7.3f} {gm_id:7.2f} {ioff:10.3e}", file=out)
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Accuracy
+# ----------------------------------------------------------------------------
+
+ACCURACY_POINTS = 200
+ACCURACY_SEED = 5
+ACCURACY_VGS_MIN = 0.1
+ACCURACY_VSB_MAX = 0.8
+
+
+def scatter(table, count=ACCURACY_POINTS, seed=ACCURACY_SEED):
+    """Biases drawn off the grid: L log-uniform, |VGS| above the deep-off region."""
+    rng = np.random.default_rng(seed)
+    lengths, _, vds_axis, vgs_axis = table.axes
+    l = np.exp(rng.uniform(np.log(lengths[0]), np.log(lengths[-1]), count))
+    vgs = rng.uniform(ACCURACY_VGS_MIN, vgs_axis[-1], count)
+    vds = rng.uniform(vds_axis[0], vds_axis[-1], count)
+    vsb = rng.uniform(0.0, ACCURACY_VSB_MAX, count)
+    return [{"index": index, "l": round(float(l[index]), 4), "vgs": round(float(vgs[index]), 4),
+             "vds": round(float(vds[index]), 4), "vsb": round(float(vsb[index]), 4)} for index in range(count)]
+
+
+def accuracy(kit, table, corner, temp, folder, count=ACCURACY_POINTS, seed=ACCURACY_SEED):
+    """Relative error of each stored quantity against fresh operating points."""
+    points = scatter(table, count, seed)
+    deck = DECKS.get_template("points.sp").render(
+        device=table.device, corner=corner, temp=temp, points=points, w_ref=table.w_ref,
+        sign=table.device.sign, library=kit.library(table.device.flavour), quantities=OPERATING)
+    kitmod.run_ngspice(kit, folder, deck, "points.sp")
+    traces = read_raw(Path(folder) / "points.raw")
+    errors = {}
+    for stored, operating in zip(STORED, OPERATING):
+        keys = [f"@n.x{point['index']}.{table.device.instance}[{operating}]" for point in points]
+        missing = [key for key in keys if key not in traces]
+        if missing:
+            raise kitmod.SimulationError(f"{folder}: no trace {missing[0]}")
+        fresh = np.array([traces[key][0] for key in keys])
+        looked_up = table.value(stored, corner, temp, *(np.array([point[axis] for point in points])
+                                                         for axis in ("l", "vgs", "vds", "vsb")))
+        errors[stored] = looked_up / fresh - 1
+    return points, errors
+
+
+def error_summary(errors):
+    """Median, 95th percentile and largest magnitude of relative errors, and the index of the largest."""
+    magnitudes = np.abs(np.asarray(errors, dtype=float))
+    if magnitudes.size == 0 or not np.all(np.isfinite(magnitudes)):
+        raise TableError("errors must be finite and at least one")
+    worst = int(np.argmax(magnitudes))
+    return float(np.median(magnitudes)), float(np.percentile(magnitudes, 95)), float(magnitudes[worst]), worst
+
+
+def accuracy_report(kit, tables, devices, corner="tt", temp=27, work=WORK, out=sys.stdout):
+    print(f"tables: accuracy at {corner} {temp} C against fresh operating points, {ACCURACY_POINTS} points "
+          f"a device (seed {ACCURACY_SEED}), |VGS| {ACCURACY_VGS_MIN:g} V and up, |VSB| to {ACCURACY_VSB_MAX:g} V",
+          file=out)
+    print(f"{'device':13s} {'quantity':8s} {'median_pct':>10s} {'p95_pct':>8s} {'max_pct':>8s}  largest at", file=out)
+    report = {}
+    for name in devices:
+        points, errors = accuracy(kit, tables[name], corner, temp, Path(work) / f"accuracy_{name}")
+        for quantity in STORED:
+            median, p95, largest, where = error_summary(errors[quantity])
+            report[(name, quantity)] = (median, p95, largest)
+            point = points[where]
+            print(f"{name:13s} {quantity:8s} {100 * median:10.2f} {100 * p95:8.2f} {100 * largest:8.2f}"
+                  f"  L {point['l']:g} VGS {point['vgs']:g} VDS {point['vds']:g} VSB {point['vsb']:g}", file=out)
+    return report

@@ -13,7 +13,17 @@ make
 make test
 ```
 
-`make` is the main job. It sets up a Python venv in `.venv`, builds the comparator's netlist and layout, and runs its sign-off. `make test` runs the unit tests and then the whole sign-off. CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 4.
+`make` is the main job. It sets up a Python venv in `.venv`, builds the comparator's netlist and layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, runs the unit tests and then the whole sign-off. CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 4.
+
+The sizing tool's own steps can be run alone:
+
+| Command | Writes |
+| --- | --- |
+| `make tables` | gm/ID tables of the four MOS devices at every corner and temperature, `build/tables/*.npz` |
+| `make pelgrom` | Pelgrom coefficients from the kit's mismatch models, `build/tables/pelgrom.json` |
+| `make plots` | gm/ID curves and Pelgrom fits, `build/plots/*.png` |
+
+The tables, the coefficients and their accuracy are described in `docs/devices.md`.
 
 ## 3. Tools
 
@@ -50,7 +60,8 @@ The repository is organised as follows:
 | `benches/` | testbenches, and the probes of earlier design attempts |
 | `layout/` | layout generator |
 | `signoff/` | sign-off configuration, the specification's limits, pending and met lists |
-| `docs/` | first-cut note, design review table and CI run times |
+| `docs/` | first-cut note, device tables, design review table and CI run times |
 | `tests/` | unit tests and their input cases |
-| `fenland_sizer/` | Python package |
+| `fenland_sizer/` | Python package: device tables, mismatch fit, plots and the met/pending check |
+| `fenland_sizer/decks/` | ngspice deck templates of the table sweep, the mismatch samples and the accuracy points |
 | `build/` | build products, never committed |
