@@ -354,6 +354,7 @@ class Tables:
 SUMMARY_L = 1.0
 SUMMARY_VDS = 0.6
 SUMMARY_DENSITY = 10e-9
+LEAKY = ("ff", 85)
 
 
 def summary(tables, grid, out=sys.stdout):
@@ -373,6 +374,18 @@ def summary(tables, grid, out=sys.stdout):
                 ioff = table.value("ioff", corner, temp, SUMMARY_L, 0.0, grid.vds[-1]) / table.w_ref
                 rows.append((name, corner, temp, vth, gm_id, ioff))
                 print(f"{name:13s} {corner:6s} {temp:4d} {vth:7.3f} {gm_id:7.2f} {ioff:10.3e}", file=out)
+
+    # Length does not lower the lv NMOS off-current steadily, so the whole
+    # length axis is printed at the leakiest corner.
+    corner, temp = LEAKY
+    if corner in grid.corners and temp in grid.temps:
+        print(f"tables: off-current per um at {corner} {temp} C and |VDS| = {grid.vds[-1]:g} V against L", file=out)
+        for name in grid.devices:
+            table = tables[name]
+            currents = [table.value("ioff", corner, temp, length, 0.0, grid.vds[-1]) / table.w_ref
+                        for length in table.axes[0]]
+            print(f"{name:13s} " + " ".join(f"{length:g}:{current:.2e}"
+                                            for length, current in zip(table.axes[0], currents)), file=out)
     return rows
 
 

@@ -83,29 +83,34 @@ def test_truncated_table_is_refused(tmp_path):
         tables.DeviceTable(tmp_path / f"{NMOS}.npz")
 
 
-def test_table_without_an_array_is_refused(tmp_path):
-    with np.load(SMALL / f"{NMOS}.npz") as data:
-        contents = {key: data[key] for key in data.files if key != "gmb"}
-    np.savez(tmp_path / f"{NMOS}.npz", **contents)
-    with pytest.raises(tables.TableError, match="lacks gmb"):
-        tables.DeviceTable(tmp_path / f"{NMOS}.npz")
+def without_gmb(contents):
+    del contents["gmb"]
 
 
-def test_table_of_wrong_shape_is_refused(tmp_path):
-    with np.load(SMALL / f"{NMOS}.npz") as data:
-        contents = {key: data[key] for key in data.files}
+def short_gm(contents):
     contents["gm"] = contents["gm"][..., :-1]
-    np.savez(tmp_path / f"{NMOS}.npz", **contents)
-    with pytest.raises(tables.TableError, match="gm has shape"):
-        tables.DeviceTable(tmp_path / f"{NMOS}.npz")
 
 
-def test_table_of_another_kit_is_refused(tmp_path):
+def unknown_kit(contents):
+    contents["kit"] = np.array("nokit")
+
+
+def infinite_id(contents):
+    contents["id"][0, 0, 0, 0, 0, 3] = np.inf
+
+
+@pytest.mark.parametrize("change, message", [
+    (without_gmb, "lacks gmb"),
+    (short_gm, "gm has shape"),
+    (unknown_kit, "kit 'nokit'"),
+    (infinite_id, "id holds values that are not finite"),
+])
+def test_garbled_table_is_refused(tmp_path, change, message):
     with np.load(SMALL / f"{NMOS}.npz") as data:
         contents = {key: data[key] for key in data.files}
-    contents["kit"] = np.array("nokit")
+    change(contents)
     np.savez(tmp_path / f"{NMOS}.npz", **contents)
-    with pytest.raises(tables.TableError, match="kit 'nokit'"):
+    with pytest.raises(tables.TableError, match=message):
         tables.DeviceTable(tmp_path / f"{NMOS}.npz")
 
 
@@ -316,3 +321,18 @@ def test_accuracy_of_the_test_tables(small, tmp_path):
     # The coarse test grid is far from exact, but a factor of 2 would show.
     assert np.median(np.abs(errors["id"])) < 0.5
     assert np.median(np.abs(errors["vth"])) < 0.05
+
+
+# The design review of the plan (finding R11) probed the lv NMOS off-current
+# per um at ff 85 C and 1.2 V: it rises with length to 0.5 um and then falls.
+# The hv NMOS of minimum length leaked 11 pA per um in the same probe.
+@pytest.mark.parametrize("name, length, review", [
+    ("sg13_lv_nmos", 0.13, 1.7e-9),
+    ("sg13_lv_nmos", 0.5, 12.5e-9),
+    ("sg13_lv_nmos", 2.0, 8.1e-9),
+    ("sg13_lv_nmos", 5.0, 4.3e-9),
+    ("sg13_hv_nmos", 0.45, 11e-12),
+])
+def test_built_off_current_matches_the_review_probe(name, length, review):
+    device_tables = tables.Tables(built(tables.FOLDER))
+    assert device_tables.lookup("ioff", name, "ff", 85, length, 0.0, 1.2) == pytest.approx(review, rel=0.1)
