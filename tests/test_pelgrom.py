@@ -48,6 +48,18 @@ def test_extraction_takes_the_larger_peak_in_either_order(order):
     assert beta == pytest.approx(3e-5 / pelgrom.VDS)
 
 
+@pytest.mark.parametrize("peak, taken", [(0, False), (1, True), (5, True), (6, False)])
+def test_peak_next_to_either_end_is_taken(peak, taken):
+    gm = np.full(7, 1e-5)
+    gm[peak] = 2e-5
+    sweep = (np.linspace(0, 0.6, 7), np.linspace(1e-7, 1e-5, 7), gm)
+    if taken:
+        assert pelgrom.threshold_and_beta(*sweep)[1] == pytest.approx(2e-5 / pelgrom.VDS)
+    else:
+        with pytest.raises(pelgrom.FitError, match="end of the sweep"):
+            pelgrom.threshold_and_beta(*sweep)
+
+
 def test_peak_at_the_end_of_the_sweep_is_refused():
     current = np.linspace(0, 1e-5, VGS.size)
     with pytest.raises(pelgrom.FitError, match="end of the sweep"):
@@ -71,9 +83,15 @@ def test_pair_sigmas():
     assert sigma_beta == pytest.approx(np.std([-0.01 / 1.005, 0.01 / 0.995, 0.0], ddof=1))
 
 
-def test_odd_device_count_is_refused():
+@pytest.mark.parametrize("count", [5, 2])
+def test_odd_or_short_device_count_is_refused(count):
     with pytest.raises(pelgrom.FitError, match="even count"):
-        pelgrom.pair_sigmas([0.4] * 5, [1.0] * 5)
+        pelgrom.pair_sigmas([0.4] * count, [1.0] * count)
+
+
+def test_two_pairs_are_taken():
+    sigma_vt, _ = pelgrom.pair_sigmas([0.400, 0.401, 0.400, 0.399], [1.0] * 4)
+    assert sigma_vt == pytest.approx(np.std([-0.001, 0.001], ddof=1))
 
 
 # ----------------------------------------------------------------------------

@@ -225,13 +225,16 @@ def test_sweep_rebuilds_the_test_tables(tmp_path):
                 np.testing.assert_allclose(fresh[key], committed[key], rtol=1e-5, err_msg=f"{name} {key}")
 
 
-def test_sweep_over_budget_is_refused(tmp_path, monkeypatch):
-    monkeypatch.setattr(tables, "SIZE_LIMIT", 1000)
+def test_sweep_at_and_just_over_budget(tmp_path, monkeypatch):
     grid = tables.Grid.from_toml(SMALL / "grid.toml")
     grid.devices = [NMOS]
     grid.corners = ["tt"]
+    size = tables.build(kit.Kit(), grid, tmp_path / "first", jobs=1, work=tmp_path / "runs")
+    monkeypatch.setattr(tables, "SIZE_LIMIT", size)
+    assert tables.build(kit.Kit(), grid, tmp_path / "at", jobs=1, work=tmp_path / "runs") == size
+    monkeypatch.setattr(tables, "SIZE_LIMIT", size - 1)
     with pytest.raises(tables.TableError, match="over the"):
-        tables.build(kit.Kit(), grid, tmp_path, jobs=1, work=tmp_path / "runs")
+        tables.build(kit.Kit(), grid, tmp_path / "over", jobs=1, work=tmp_path / "runs")
 
 
 def test_failed_simulation_is_an_error(tmp_path):

@@ -2,25 +2,27 @@
 
 ## 1. Budget
 
-CI must end within 60 minutes on a machine with two cores, and the plan keeps `.ci/run` within 50 minutes to leave a margin. Every count that sets the run time is fixed: a maximum transient step of 5 us, ten bisection steps (fourteen for the stretch row offset_margin), 40 mismatch samples at each corner, and ten corners.
+CI must end within 60 minutes on a machine with two cores, and the plan keeps `.ci/run` within 50 minutes to leave a margin. Every count that sets the run time is fixed: a maximum transient step of 5 us, ten bisection steps (fourteen for the stretch row offset_margin), 40 mismatch samples at each corner, ten corners, 60 table sweeps on a fixed grid, and 400 mismatch pairs at each of five gate areas of four devices.
 
 ## 2. Measured run
 
-The whole of `.ci/run` was run on a clean clone of commit ced6dc2 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1021 s (17.0 minutes). The stages are listed in the following table.
+The whole of `.ci/run` was run on a clean clone of commit de76480 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1006 s (16.8 minutes). The stages are listed in the following table.
 
 | Stage | Time (s) | Source |
 |---|---|---|
 | venv | 4 | `.ci/run` stage stamps |
-| install (pip, from PyPI) | 24 | `.ci/run` stage stamps |
-| test (`make test`, all of the rows below) | 993 | `.ci/run` stage stamps |
-| unit tests (53) | 9.4 | pytest |
-| DRC | 11 | sign-off |
-| LVS | 1 | sign-off |
-| extraction (pex) | 2 | sign-off |
-| spec, all benches | 978 | sign-off |
+| install (pip, from PyPI) | 20 | `.ci/run` stage stamps |
+| tables (`make tables`: 60 sweeps and 800 accuracy points) | 44 | `.ci/run` stage stamps |
+| pelgrom (`make pelgrom`: 20 mismatch runs) | 40 | `.ci/run` stage stamps |
+| test (`make test`, all of the rows below) | 898 | `.ci/run` stage stamps |
+| unit tests (131) | 9.4 | pytest |
+| DRC | 9 | sign-off |
+| LVS | 0 | sign-off |
+| extraction (pex) | 1 | sign-off |
+| spec, all benches | 880 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The layout build is not printed separately by `.ci/run`. Run alone on the same clone under `taskset -c 0,1`, `make layout` took 3.9 s and the unit tests 9.1 s.
+The sweep alone took 39.0 s of the tables stage, as `make tables` printed it, and the rest is the comparison with fresh operating points and the summary. The layout build and the plots are not stamped separately. Every row was met on the extracted netlist with the same figures as the first-cut run of section 4.
 
 ## 3. Benches
 
@@ -28,10 +30,14 @@ The benches run one after the other inside the spec check, each spread over the 
 
 | Bench | Runs | Core time (s) | Per run (s) | Wall time (s) |
 |---|---|---|---|---|
-| decide | 160 | 79 | 0.49 | 42 |
-| energy | 30 | 59 | 1.95 | 30 |
-| offset, 10 steps | 400 | 667 | 1.67 | 342 |
-| offset, 14 steps (stretch row) | 400 | 1026 | 2.56 | 523 |
-| span | 160 | 77 | 0.48 | 42 |
+| decide | 160 | 62 | 0.39 | 34 |
+| energy | 30 | 50 | 1.66 | 26 |
+| offset, 10 steps | 400 | 664 | 1.66 | 340 |
+| offset, 14 steps (stretch row) | 400 | 879 | 2.20 | 449 |
+| span | 160 | 57 | 0.35 | 32 |
 
-The offset searches take 88% of the spec check. The stretch row alone is 523 s, so it is the first to go if a later block needs the time.
+The offset searches take 90% of the spec check. The stretch row alone is 449 s, so it is the first to go if a later block needs the time.
+
+## 4. First-cut run
+
+The first cut was recorded by `.ci/run` on a clean clone of commit ced6dc2 under the same conditions, before the device tables existed. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1021 s, of which `make test` took 993 s (53 unit tests in 9.4 s, DRC 11 s, LVS 1 s, extraction 2 s, spec 978 s). Run alone on that clone under `taskset -c 0,1`, `make layout` took 3.9 s.
