@@ -6,12 +6,23 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
+
+import jinja2
+import numpy as np
+from spicelib import RawRead
 
 KIT = "ihp-sg13g2"
 CORNER_LIBRARIES = {"lv": "cornerMOSlv.lib", "hv": "cornerMOShv.lib"}
 MISMATCH_LIBRARIES = {"lv": "sg13g2_moslv_mismatch.lib", "hv": "sg13g2_moshv_mismatch.lib"}
+
+
+DECKS = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
+                           trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined)
 
 
 class KitError(Exception):
@@ -118,3 +129,43 @@ def run_ngspice(kit, folder, deck_text, deck_name="run.sp"):
         first = trouble[0] if trouble else f"exit {result.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {first} (see {log_path})")
     return log
+
+
+def bare(trace):
+    """ngspice writes @x[ids] as i(@x[ids]) and @x[vth] as v(@x[vth])."""
+    if trace[:2] in ("i(", "v(") and trace[2:3] == "@" and trace.endswith(")"):
+        return trace[2:-1]
+    return trace
+
+
+def read_raw(path):
+    """Every trace of a binary raw file as a magnitude, by its bare lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"ngspice wrote no {path}")
+    raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
+    return {bare(name).lower(): np.abs(np.asarray(raw.get_trace(name).get_wave()).real)
+            for name in raw.get_trace_names()}
+
+
+def run_all(label, tasks, work, jobs=None, out=sys.stdout):
+    """Run (name, function, arguments) tasks on the cores this process may use, each in its own folder.
+
+    Every function takes its folder as the last argument. Results come back
+    by name, and each task is shown on the terminal as it ends.
+    """
+    work = Path(work)
+    shutil.rmtree(work, ignore_errors=True)
+    jobs = jobs or len(os.sched_getaffinity(0))
+    results = {}
+    start = time.monotonic()
+    print(f"{label}: {len(tasks)} runs of ngspice on {jobs} workers", file=out, flush=True)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(function, *arguments, work / folder): (name, folder)
+                   for name, folder, function, arguments in tasks}
+        for done, future in enumerate(as_completed(futures), start=1):
+            name, folder = futures[future]
+            results[name] = future.result()
+            print(f"{label}: [{done:2d}/{len(tasks)}] {folder:24s} {time.monotonic() - start:6.1f} s",
+                  file=out, flush=True)
+    return results

@@ -4,17 +4,14 @@
 
 import json
 import math
-import os
-import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
 from fenland_sizer import kit as kitmod
-from fenland_sizer.tables import DECKS, read_raw
+from fenland_sizer.kit import DECKS, read_raw
 
 OUTPUT = Path("build/tables/pelgrom.json")
 WORK = Path("build/runs/pelgrom")
@@ -121,26 +118,14 @@ def build(kit, devices=None, output=OUTPUT, jobs=None, out=sys.stdout, work=WORK
         kitmod.device(name)
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
-    runs_folder = Path(work)
-    shutil.rmtree(runs_folder, ignore_errors=True)
-    jobs = jobs or len(os.sched_getaffinity(0))
-    runs = [(name, index) for name in devices for index in range(len(AREAS))]
-    samples = {}
     start = time.monotonic()
-    print(f"pelgrom: {len(runs)} runs of ngspice, {PAIRS} pairs each, on {jobs} workers", file=out, flush=True)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {}
-        for name, index in runs:
-            w, l = AREAS[index]
+    print(f"pelgrom: {PAIRS} pairs at each gate area", file=out, flush=True)
+    tasks = []
+    for name in devices:
+        for index, (w, l) in enumerate(AREAS):
             seed = SEED_BASE + 100 * list(kitmod.DEVICES).index(name) + index
-            folder = runs_folder / f"{name}_{w:g}x{l:g}"
-            futures[pool.submit(sample, kit, name, w, l, seed, folder)] = (name, index)
-        for done, future in enumerate(as_completed(futures), start=1):
-            name, index = futures[future]
-            samples[(name, index)] = future.result()
-            w, l = AREAS[index]
-            print(f"pelgrom: [{done:2d}/{len(runs)}] {name:13s} {w:g} x {l:g} um"
-                  f"   {time.monotonic() - start:6.1f} s", file=out, flush=True)
+            tasks.append(((name, index), f"{name}_{w:g}x{l:g}", sample, (kit, name, w, l, seed)))
+    samples = kitmod.run_all("pelgrom", tasks, work, jobs, out)
 
     result = {"kit": kit.name, "library": "mos_tt_mismatch", "temp": TEMP, "vds": VDS,
               "method": "threshold extrapolated from the peak of gm in the linear region",

@@ -3,23 +3,19 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
-import shutil
 import sys
 import time
 import tomllib
 import zipfile
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import numpy as np
 from scipy.interpolate import NdBSpline, make_interp_spline
 from scipy.optimize import brentq
-from spicelib import RawRead
 
 from fenland_sizer import kit as kitmod
+from fenland_sizer.kit import DECKS, read_raw
 
 FOLDER = Path("build/tables")
 WORK = Path("build/runs/tables")
@@ -36,10 +32,6 @@ QUANTITIES = STORED + ("ioff",) + DERIVED
 # Currents and conductances span decades across the grid and cgg scales with
 # L, so these are interpolated on their logarithm.
 LOGARITHMIC = {"id", "gm", "gds", "gmb", "ioff", "cgg"}
-
-DECKS = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),
-                           trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined)
-
 
 class TableError(Exception):
     pass
@@ -116,21 +108,6 @@ def sweep_deck(kit, grid, name, corner, temp):
         library=kit.library(part.flavour), quantities=OPERATING)
 
 
-def bare(trace):
-    """ngspice writes @x[ids] as i(@x[ids]) and @x[vth] as v(@x[vth])."""
-    if trace[:2] in ("i(", "v(") and trace[2:3] == "@" and trace.endswith(")"):
-        return trace[2:-1]
-    return trace
-
-
-def read_raw(path):
-    if not path.is_file():
-        raise kitmod.SimulationError(f"ngspice wrote no {path}")
-    raw = RawRead(str(path), traces_to_read="*", dialect="ngspice", verbose=False)
-    return {bare(name).lower(): np.abs(np.asarray(raw.get_trace(name).get_wave()).real)
-            for name in raw.get_trace_names()}
-
-
 def sweep(kit, grid, name, corner, temp, folder):
     """One ngspice run: every quantity of one device at one corner and temperature."""
     part = kitmod.device(name)
@@ -166,21 +143,10 @@ def build(kit, grid, folder=FOLDER, jobs=None, out=sys.stdout, work=WORK):
     grid.check(kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    runs_folder = Path(work)
-    shutil.rmtree(runs_folder, ignore_errors=True)
-    jobs = jobs or len(os.sched_getaffinity(0))
-    runs = [(name, corner, temp) for name in grid.devices for corner in grid.corners for temp in grid.temps]
-    results = {}
     start = time.monotonic()
-    print(f"tables: {len(runs)} runs of ngspice on {jobs} workers, {folder}", file=out, flush=True)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(sweep, kit, grid, *run, runs_folder / "_".join(map(str, run))): run
-                   for run in runs}
-        for done, future in enumerate(as_completed(futures), start=1):
-            run = futures[future]
-            results[run] = future.result()
-            print(f"tables: [{done:2d}/{len(runs)}] {run[0]:13s} {run[1]} {run[2]:3d} C"
-                  f"   {time.monotonic() - start:6.1f} s", file=out, flush=True)
+    tasks = [((name, corner, temp), f"{name}_{corner}_{temp}", sweep, (kit, grid, name, corner, temp))
+             for name in grid.devices for corner in grid.corners for temp in grid.temps]
+    results = kitmod.run_all("tables", tasks, work, jobs, out)
 
     total = 0
     for name in grid.devices:
