@@ -15,7 +15,7 @@ PELGROM = build/tables/pelgrom.json
 SOURCES = fenland_sizer/kit.py fenland_sizer/tables.py $(wildcard fenland_sizer/decks/*.sp)
 
 # signoff, cells and layout are also folder names, so every target is phony
-.PHONY: all cells netlist layout tables pelgrom plots signoff unit test venv clean
+.PHONY: all cells netlist layout tables pelgrom plots stages buffer-study signoff unit test venv clean
 
 all: netlist layout signoff
 
@@ -33,10 +33,24 @@ pelgrom: $(PELGROM)
 $(PELGROM): $(SOURCES) fenland_sizer/pelgrom.py | .venv/bin/pytest
 	$(SIZER) pelgrom
 
-# The two small figures of docs/devices.md come from
-# make plots DOCS=docs/devices, and are committed.
+# The two small figures of Device tables and mismatch come from
+# make plots DOCS=doc/devices, and are committed.
 plots: $(TABLES) $(PELGROM)
 	$(SIZER) plots $(if $(DOCS),--docs $(DOCS))
+
+# ----------------------------------------------------------------------------
+# Output buffer study
+# ----------------------------------------------------------------------------
+
+# Window of the level-shifter stage count at every corner of the
+# specification, from the tables
+stages: $(TABLES)
+	$(SIZER) stages
+
+# Decide, flip and energy benches on every buffer probe at ss 0 C, ff 85 C
+# and tt 27 C. It is a study, so make test does not run it.
+buffer-study: | .venv/bin/pytest
+	$(PYTHON) benches/probes/study.py
 
 # ----------------------------------------------------------------------------
 # Netlist

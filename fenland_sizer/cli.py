@@ -44,6 +44,22 @@ def plots_command(args):
     return 0
 
 
+def stages_command(args):
+    from fenland_sizer import shifter, tables
+
+    device_tables = tables.Tables(args.tables)
+    operating = shifter.Operating.from_limits(args.limits)
+    latch = shifter.Latch.from_sizing(args.sizing)
+    results = shifter.windows(device_tables, latch, operating)
+    shifter.report(results)
+    chosen = shifter.choose(results)
+    if chosen.open:
+        print(f"stages: {chosen.stages} of {chosen.shifter}")
+    else:
+        print(f"stages: no window; nearest is {chosen.shifter}, closed by {chosen.closed_by}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fenland-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -70,16 +86,23 @@ def main(argv=None):
     figures.add_argument("--out", type=Path, default=Path("build/plots"))
     figures.add_argument("--docs", type=Path, help="also write the two small figures of the device page here")
 
+    window = commands.add_parser("stages", help="window of the level-shifter stage count over the corners")
+    window.add_argument("--tables", type=Path, default=Path("build/tables"))
+    window.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
+    window.add_argument("--sizing", type=Path, default=Path("sizing/comparator.toml"))
+
     args = parser.parse_args(argv)
     if args.command == "pending-check":
         return pending.main([args.met, args.pending])
 
-    from fenland_sizer import pelgrom, tables
+    from fenland_sizer import pelgrom, shifter, tables
 
-    handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command}
+    handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command,
+                "stages": stages_command}
     try:
         return handlers[args.command](args)
-    except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError) as error:
+    except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError,
+            shifter.WindowError) as error:
         print(f"fenland-sizer {args.command}: {error}", file=sys.stderr)
         return 1
 

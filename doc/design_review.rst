@@ -1,0 +1,172 @@
+===================
+Design review table
+===================
+
+1. Review table
+===============
+
+This is the project's review table. It holds every finding raised against the comparator plan, with the failing case and its figures as the review gives them, the severity, the fix or the reason for none, and the test or run of this project that covers it. The figures of a failing case come from the reviewers' probes on hand sizings and are evidence about the plan, not figures of the design.
+
+A finding is of high severity when a binding row of the specification would be failed or falsely passed. It is of medium severity when only a stretch row, a project row, a fault entry, the tool or the CI budget is affected, and of low severity when the case does not arise under sign-off.
+
+2. Findings of the plan's review
+================================
+
+The plan was reviewed before any work started, with eleven findings (R1 to R11) recorded in *Design review of the comparator plan*, section 2. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 7 20 23
+
+   * - Key
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - Shifters and a PAL gate on one power-clock cannot pass the decision
+     - One follower stage, 10 fF loads, vref 0.8 V and +3 mV. The decision circuit resolved (0.795 V and 1.2 V at tt 0 C), but outn read 0.90 V and sense_v read 0.30 V at tt, 0.34 V at ss and 0.23 V at ff. A follower loaded only by a gate sits tens of mV under its gate, and the PMOS pair of the PAL turns on before the pass NMOS conduct.
+     - high
+     - The PAL buffer was tried behind the decision circuit of the first cut and failed at tt 0 C (*Comparator first cut*, section 4). The output stage takes its supply from the latch nodes instead, and the paper's buffer is left to the output buffer study.
+     - The decide bench measures every decision row at all ten corners in the sign-off run. The first-cut attempt is kept as ``benches/probes/pal_buffer.spice``. The study's record and its figures are in *Output buffer study*, section 4.
+   * - R2
+     - Energy sign is swapped
+     - A 0 V to 1.2 V, 1 kHz sine into 1 MOhm and 10 pF gave the integral of ``v(pc)*i(vpc)`` as -708 fJ against 707 fJ by hand, because ``i(vpc)`` is negative while the source delivers. ``net_fj`` would fail every corner as negative, and ``recovered_ratio`` would read above 1 and pass falsely.
+     - high
+     - Delivered power is taken as ``-v(pc)*i(vpc)``.
+     - ``benches/energy.sp`` integrates ``-v(pc)*i(vpc)``. ``tests/test_benches.py`` holds it against 1 MOhm and 10 pF (707 fJ by hand) and a lone 1 pF capacitor (720 fJ charged, none lost).
+   * - R3
+     - The .noise bias point is dead, and trnoise does not repeat
+     - With pc held at 1.2 V, V_S read 0.99 V, both latch nodes 1.198 V and the gm of N1 3.7e-14 S, so the input noise read 114 mV rms. With a fixed seed, trnoise gave -1.0e-4 V and then 1.2e-3 V.
+     - medium
+     - S is to be biased by a source at the V_S of the transient at the decision instant, with the latch opened at its common level and the noise referred to the input with the gain at that point. The gating transient is to use trrandom at a fixed seed, and a trnoise run gates nothing.
+     - Not built. The noise bench is a later step of the work, and its row stands in ``signoff/pending``.
+   * - R4
+     - The pmos_table_for_nmos fault is not caught at a factor of 2
+     - The current in N1 and N2 is set by charge balance on C_S, so gm, overdrive, offset, energy and levels of the oversized circuit agreed with ngspice within 2x. Only V_S moved, by about 0.1 V of 0.8 V.
+     - medium
+     - V_S at the clock peak and the VGS of N1 at its predicted current are to be held within 30 mV of ngspice, and the fault entry names that test. The tables are stored on the magnitudes of the biases.
+     - In part. The device tables are stored on the magnitudes of VGS, VDS and VSB, one file for each device, and ``tests/test_tables.py`` holds a PMOS lookup below half the NMOS current at the same bias. The tight V_S and VGS comparison and the fault come with the sizing equations, and the fault row stands in ``signoff/pending``.
+   * - R5
+     - The decide bench hides the previous decision
+     - At ss 0 C and vref 0.8 V, +3 mV held from t = 0 gave outp 1.20 V and outn 0.86 V. With the two cycles before at -100 mV the reading flipped to outp 1.01 V and outn 1.18 V, because the losing output returns only to about the PMOS threshold.
+     - high
+     - The cycles before the measured one are driven to the opposite decision, so every reading is a change of decision. The offset search runs a preamble at each step.
+     - ``benches/decide.sp`` drives the cycle before the measured one 100 mV to the other side of vref, and the cycle before that to the far end of the input range. The offset bench runs a preamble cycle on the far side at every step. Tests with stand-in cells read the selected output for both signs.
+   * - R6
+     - An offset window set by the predicted sigma hides a failing sigma
+     - A true sigma of 4.46 mV searched in a window of about plus and minus 6 mV clipped seven samples to the edge and read 3.88 mV. A sizing that never decided at ff 85 C still converged to a trip of +0.67 mV.
+     - high
+     - The window is fixed at plus and minus 30 mV. Every step must give a valid decision, and a trip outside the window gives no figure.
+     - ``benches/offset.sp`` searches a fixed window of plus and minus 30 mV in ten steps. A step without a valid decision, or a trip point outside the window, gives no figure. Tests cover trip points at 29.8 mV and 30.2 mV of either sign and an undecided cell.
+   * - R7
+     - The energy settling rule fails a design within the limit
+     - With alternating inputs, consecutive cycles are opposite decisions. At ss 0 C a 0.5 fF load imbalance gave 10.94 fJ and 11.20 fJ (2.3%), and at ff 85 C the two differed by 10%.
+     - high
+     - Each cycle is compared with the cycle two before it, which has the same input, within 2% or 0.5 fJ, whichever is larger.
+     - Each measured cycle is compared after at least three cycles of the same pattern. A test with a load that changes in the last cycles gives no figure.
+   * - R8
+     - A met row can return through the wildcard pending row
+     - The locked row ``comparator:*`` let the project list any item again, so a layout that grew past 250 um2 could be listed pending and CI would stay green.
+     - high
+     - ``signoff/pending`` lists explicit rows, and ``signoff/met`` holds the rows once met.
+     - ``.ci/run`` fails when a met row stands in the pending list (``fenland_sizer/pending.py``, ``tests/test_pending.py``).
+   * - R9
+     - No area budget, and C_S cannot grow far
+     - At ff 85 C and vref 1.0 V with PMOS of 1 um by 3 um, C_S of 183 fF lost the decision and 387 fF was needed. At 1.5 fF/um2 with the Metal5 enclosure that MIM alone is 296 um2, against 250 um2 for the cell. PMOS of 0.3 um by 10 um held with 183 fF.
+     - high
+     - C_S is one 15 um by 12 um MIM placed over the devices, and the hold condition is met through narrow, long PMOS (P1 and P2 of 0.35 um by 10 um).
+     - The area row is measured by sign-off on the layout in CI. The footprint model of the sizing is a later step.
+   * - R10
+     - CI run time is not budgeted
+     - 400 offset samples of 10 steps took 2.6 s to 5.7 s a sample at 0.5 us to 1 us steps before extraction, and a 5 us step gave the same trip in 0.82 s. The table build at 60 sets took about 11 CPU-minutes, and float64 tables near 1 GB would be copied into every fault copy.
+     - medium
+     - Counts are fixed (5 us maximum step, ten bisection steps, 40 samples). The device tables have a fixed float32 grid, and ``make tables`` fails when they pass 50 MB.
+     - The time of each stage, the table sweep and the mismatch fit among them, is recorded in *CI run time*, section 2.
+   * - R11
+     - Length is the wrong lever for lv NMOS leakage
+     - At ff 85 C and 1.2 V the lv NMOS off-current per um was 1.7 nA at L 0.13 um, 12.5 nA at 0.5 um, 8.1 nA at 2 um and 4.3 nA at 5 um, against 11 pA for the hv NMOS. One minimum lv NMOS holding pc off vss for half a cycle costs about 157 fJ of the 300 fJ limit.
+     - high
+     - Every NMOS is an hv device (N1 to N4, RN and RP). The only lv devices are P1 and P2.
+     - The hv tables are built with the off-current of every device. ``tests/test_tables.py`` holds the lv NMOS off-current at ff 85 C against the review's probe at four lengths, and the hv NMOS at its minimum length.
+
+3. Cases of the second review
+=============================
+
+A second review of the plan raised four cases, found by reading alone. Each was run on the smallest bench that shows it, and the cases are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 7 20 23
+
+   * - Key
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - C_S has no working discharge path, so one large input can spoil the decisions after it
+     - Without a reset, an input at 1.2 V for one cycle made the next -3 mV decision fail at tt 0 C for every vref (selected output 0.000 V to 0.041 V, ``benches/probes/no_reset.spice``).
+     - high
+     - RN and RP empty the latch nodes and C_S into the clock at every minimum.
+     - The decide bench holds the input at the far end of its range two cycles before each measurement, and the project row cs_reset limits V_S at the clock minimum to 50 mV.
+   * - 2
+     - The offset search can draw a new mismatch sample at every step
+     - Plain ngspice draws the mismatch again at every ``reset``, so each step of the bisection would see another sample. The case does not arise under sign-off.
+     - low
+     - None is needed. Sign-off gives the seed as ``.option seed``, which repeats the draw at each ``reset``.
+     - The offset bench reads a sentinel device of the kit at every step and gives no figure if its current changes.
+   * - 3
+     - Inputs far from vref are never tested
+     - With the input at 0 V and vref 0.85 V to 1.00 V, the first reset scheme (one device from pc to C_S) decided wrongly at tt 0 C, ff 0 C and sf 0 C. With the input at vdd the low level of the latch stayed set by vref, and that end was correct.
+     - medium
+     - The reset was split into RN and RP on the two latch nodes, so both nodes follow the clock alike.
+     - The project rows span_decision, span_high and span_low hold the output limits with the input at 0 V and at vdd, at every vref and corner.
+   * - 4
+     - The energy row reads one figure, but the bench measures several patterns
+     - The row reads one ``net_fj``, while the bench measures an alternating pattern and a held pattern of each sign, so a pattern over the limit could go unread. No figures are given for this case.
+     - high
+     - ``net_fj`` is the largest settled cycle over the alternating and held patterns and both input signs, and ``recovered_ratio`` is the smallest.
+     - Tests with a load that dissipates only above, or only below, vref check both orders.
+
+4. Review of the buffer change
+==============================
+
+After the first cut, the plan was changed to put the reference paper's buffer on a second power-clock in antiphase. The review of that change ran short ngspice decks (schematic, typical MIM, 10 fF loads, vref 1.00 V, 15 cycles at plus and minus 3 mV and the range ends) and found four failures, recorded in *Design review of the comparator plan*, section 3. The change was withdrawn, and the cell keeps one clock. The findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 7 20 23
+
+   * - Key
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - B1
+     - The buffer draws a static current from a clock to vss at ff 85 C
+     - With the pass NMOS gated straight by the latch nodes, both nodes sat near 0.6 V around mid-clock, so both pass NMOS conducted against the holds. The net energy was about 26 pJ per conversion against 300 fJ, with every decision correct. With one hv follower stage, the losing node at 0.81 V turned on its follower, which fed the discharge device of its buffer input (gated by the winning node at 1.2 V). That path carried 2.1 uA at the clock peak and about 650 pJ per conversion.
+     - high
+     - Any buffer arrangement is judged by the energy bench at ff 85 C and vref 1.00 V as well as by the decide bench. No NMOS of a buffer may be gated by a latch node while its path to vss is open.
+     - The energy bench at ff 85 C and vref 1.00 V for every probe cell in ``benches/probes/study.py`` (``make buffer-study``), and the losing-node bound of the stage equation (``fenland_sizer/shifter.py``). The study's record and its figures are in *Output buffer study*, section 4.
+   * - B2
+     - At ss 0 C the buffer inputs never reach the pass threshold
+     - One hv follower from pc, pass NMOS of 1.5 um by 0.45 um. At the peak of pc the buffer input read 0.50 V against a pass threshold of 0.70 V (0.79 V with body effect). As pc fell, the winning latch node followed it, and the buffer input fell to 0.09 V by the peak of the second clock. All 15 reads kept the state of the first cycle, 11 of them wrong.
+     - high
+     - The case (ss 0 C, vref 1.00 V, -3 mV after +3 mV) is a required case of the study. The stage count cannot repair it.
+     - The case of ``benches/probes/flip.sp`` at ss 0 C and vref 1.00 V (-3 mV after +3 mV) for every probe cell, and the headroom bound of the stage equation. The study's record and its figures are in *Output buffer study*, section 4.
+   * - B3
+     - No stage count gives a working buffer, so the stage equation has no answer
+     - Zero stages fail B1 at ff 85 C, and one stage fails B1 and B2. Two stages at ss 0 C leave the second follower about 0.2 V of gate drive against a 0.70 V threshold, by a hand estimate of the review.
+     - medium
+     - The stage equation computes both bounds of the window from the device tables (headroom at ss 0 C, losing-node level at ff 85 C and vref 1.00 V) and reports an empty window with the bound that closes it.
+     - The empty window that ``fenland-sizer stages`` reports, and its tests in ``tests/test_shifter.py``. The study's record and its figures are in *Output buffer study*, section 4.
+   * - B4
+     - The change moved the read instant of the output rows to a clock the specification does not have
+     - At the peak of pc the buffer outputs read 0 V and 0 V at ff 85 C, so the output and decision rows would fail at every corner. They passed only when read half a period later, on the second clock.
+     - high
+     - The cell keeps the specification's single clock, and every row is read at its peak.
+     - The single clock of the cell. Every bench and probe reads its rows at the peak of pc, and the cell has no second clock. The study's record and its figures are in *Output buffer study*, section 4.

@@ -1,0 +1,232 @@
+# ----------------------------------------------------------------------------
+# test_shifter.py    level-shifter stage window and its inputs
+# ----------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from conftest import CASES, ROOT, built
+from fenland_sizer import kit, shifter, tables
+
+SMALL = CASES / "tables"
+NMOS = "sg13_lv_nmos"
+
+# The test tables hold only the lv devices at tt and ff, 27 C. The shifter
+# load is raised, so that a stage drops a few hundred mV on them.
+LOAD = 1e-11
+SHARE = 1000
+
+
+@pytest.fixture(scope="module")
+def small():
+    return tables.Tables(SMALL)
+
+
+@pytest.fixture(scope="module")
+def full():
+    built("build/tables/sg13_hv_nmos.npz")
+    return tables.Tables(ROOT / "build" / "tables")
+
+
+def operating(corners=(("tt", 27.0), ("ff", 27.0)), vrefs=(0.5, 0.6)):
+    return shifter.Operating(1.2, 1e3, tuple(corners), tuple(vrefs), 300e-15)
+
+
+LATCH = shifter.Latch(shifter.Part(NMOS, 9.0, 1.0), 270e-15)
+SHIFTER = shifter.Part(NMOS, 0.3, 2.0)
+
+
+def small_window(small, **options):
+    options = {"passer": SHIFTER, "load": LOAD, "static_share": SHARE, "margin": 0.1, **options}
+    setting = options.pop("operating", operating())
+    return shifter.window(small, LATCH, SHIFTER, setting, **options)
+
+
+# ----------------------------------------------------------------------------
+# Window edges
+# ----------------------------------------------------------------------------
+
+def headroom_margin(small, stages):
+    """The margin at which the headroom of the tightest corner allows exactly stages."""
+    result = small_window(small, margin=0.0)
+    return min(row.high_levels[stages] - row.pass_threshold for row in result.corners)
+
+
+def test_window_just_open_and_just_closed_on_headroom(small):
+    least = small_window(small, margin=0.0).low
+    edge = headroom_margin(small, least)
+
+    opened = small_window(small, margin=edge - 0.001)
+    assert opened.open and opened.stages == least == opened.high
+
+    closed = small_window(small, margin=edge + 0.001)
+    assert not closed.open and closed.high == least - 1
+    assert "allows at most" in closed.closed_by
+    with pytest.raises(shifter.EmptyWindow, match="losing node at ff 27 C"):
+        closed.stages
+
+
+def test_window_just_open_and_just_closed_on_the_losing_node(small):
+    reference = small_window(small, margin=0.0)
+    count = reference.low
+    corner, temp, vref, _, _ = reference.low_set_by
+    row = next(item for item in reference.corners if item.corner == corner)
+    level = row.losing[vref][count - 2]
+
+    # The static current at which the shifter turns on at the level that
+    # one stage fewer would leave, a little either side of it
+    current = small.lookup("id", NMOS, corner, temp, SHIFTER.l, level, 1.2, 0.0, SHIFTER.w)
+    unit = 300e-15 / (0.6 * 0.5e-3)
+    above = small_window(small, margin=0.0, static_share=current * 1.05 / unit)
+    below = small_window(small, margin=0.0, static_share=current * 0.95 / unit)
+    assert above.low == count - 1
+    assert below.low == count
+
+
+def test_headroom_closed_below_one_stage_names_the_corner(small):
+    result = small_window(small, margin=0.9)
+    assert result.high == 0 and not result.open
+    assert result.closed_by.startswith("headroom at tt 27 C: one stage")
+    with pytest.raises(shifter.EmptyWindow, match="headroom at tt 27 C"):
+        result.stages
+
+
+# ----------------------------------------------------------------------------
+# Corners that set the bounds
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(("tt", 27.0), ("ff", 27.0)), (("ff", 27.0), ("tt", 27.0))])
+def test_bounds_set_by_the_right_corner_in_either_order(small, order):
+    result = small_window(small, operating=operating(corners=order))
+
+    # tt has the higher threshold, so the larger drop, and ff leaks more
+    highs = {row.corner: row.high_levels[1] - row.pass_threshold for row in result.corners}
+    assert highs["tt"] < highs["ff"]
+    assert result.high_set_by[0] == "tt"
+    assert result.low_set_by[:3] == ("ff", 27.0, 0.6)
+
+
+@pytest.mark.parametrize("vrefs", [(0.5, 0.6), (0.6, 0.5)])
+def test_losing_bound_set_by_the_higher_vref_in_either_order(small, vrefs):
+    result = small_window(small, operating=operating(vrefs=vrefs))
+    assert result.low_set_by[2] == 0.6
+
+
+def test_choose_takes_the_open_window_with_fewest_stages(small):
+    closed = small_window(small, margin=0.9)
+    wide = small_window(small, margin=0.0)
+    assert shifter.choose([closed, wide]) is wide
+    assert shifter.choose([wide, closed]) is wide
+    assert shifter.choose([closed]) is closed
+    with pytest.raises(shifter.WindowError):
+        shifter.choose([])
+
+
+# ----------------------------------------------------------------------------
+# Refused inputs
+# ----------------------------------------------------------------------------
+
+def test_missing_table_is_refused(tmp_path):
+    with pytest.raises(tables.TableError, match="no table"):
+        shifter.window(tables.Tables(tmp_path), LATCH, SHIFTER, operating())
+
+
+def test_pmos_shifter_and_short_length_are_refused():
+    with pytest.raises(shifter.WindowError, match="must be an NMOS"):
+        shifter.Part("sg13_lv_pmos", 0.3, 0.13)
+    with pytest.raises(shifter.WindowError, match="at least 0.45"):
+        shifter.Part("sg13_hv_nmos", 0.3, 0.44)
+    with pytest.raises(kit.KitError):
+        shifter.Part("nokit_nmos", 0.3, 1.0)
+
+
+def test_no_corner_or_vref_is_refused(small):
+    with pytest.raises(shifter.WindowError, match="at least one corner"):
+        small_window(small, operating=operating(vrefs=()))
+
+
+def test_limits_are_read_from_the_specification():
+    setting = shifter.Operating.from_limits(ROOT / "signoff" / "comparator.limits.toml")
+    assert setting.vdd == 1.2 and len(setting.corners) == 10
+    assert ("ss", 0.0) in setting.corners and ("ff", 85.0) in setting.corners
+    assert setting.vrefs[0] == 0.65 and setting.vrefs[-1] == 1.0
+    assert setting.energy_limit == pytest.approx(300e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("kind = 'analog'\n", "no \\[\\[corner\\]\\]"),
+    ("[[corner]]\nprocess = 'tt'\nvdd = 1.2\n", "lacks process, temp or vdd"),
+    ("[[corner]]\nprocess = 'tt'\ntemp = 0\nvdd = 1.2\n", "decision_vref_range"),
+    ("[[corner\n", "not valid TOML"),
+])
+def test_garbled_limits_are_refused(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(shifter.WindowError, match=message):
+        shifter.Operating.from_limits(path)
+
+
+def test_missing_limits_and_sizing_are_refused(tmp_path):
+    with pytest.raises(shifter.WindowError, match="cannot be read"):
+        shifter.Operating.from_limits(tmp_path / "none.toml")
+    with pytest.raises(shifter.WindowError, match="cannot be read"):
+        shifter.Latch.from_sizing(tmp_path / "none.toml")
+    path = tmp_path / "sizing.toml"
+    path.write_text("[device.N2]\nmodel = 'sg13_hv_nmos'\nw = 9.0\nl = 2.5\n")
+    with pytest.raises(shifter.WindowError, match="N1 and CS"):
+        shifter.Latch.from_sizing(path)
+
+
+# ----------------------------------------------------------------------------
+# Against ngspice
+# ----------------------------------------------------------------------------
+
+FOLLOWER = """* follower drop of one shifter stage
+.lib cornerMOShv.lib mos_{corner}
+.temp {temp}
+vd d 0 {vdd}
+vg g 0 {vdd}
+xm d g s 0 sg13_hv_nmos w={w}u l={l}u
+is s 0 {current}
+.control
+set num_threads=1
+op
+print v(s)
+.endc
+.end
+"""
+
+
+def test_drop_of_one_stage_against_ngspice(full, tmp_path):
+    part = shifter.Part("sg13_hv_nmos", 0.3, 0.45)
+    current = shifter.SHIFTER_LOAD * 2 * 1.2 * 1e3
+    predicted = shifter.follower_level(full, part, "ss", 0, 1.2, 1.2, current)
+    deck = FOLLOWER.format(corner="ss", temp=0, vdd=1.2, w=part.w, l=part.l, current=current)
+    log = kit.run_ngspice(kit.Kit(), tmp_path, deck)
+    simulated = float(re.search(r"^v\(s\)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)[1])
+    assert 0.3 < 1.2 - simulated < 0.9
+    assert abs(predicted - simulated) < 0.030
+
+
+def test_source_level_against_ngspice(full, tmp_path):
+    latch = shifter.Latch.from_sizing(ROOT / "sizing" / "comparator.toml")
+    setting = shifter.Operating.from_limits(ROOT / "signoff" / "comparator.limits.toml")
+    predicted = shifter.source_at_peak(full, latch, setting, "ff", 85, 1.0)
+    body = (ROOT / "benches" / "probes" / "levels.sp").read_text().splitlines()[1:]
+    deck = "\n".join(["* V_S at the clock peak", ".lib cornerMOSlv.lib mos_ff", ".lib cornerMOShv.lib mos_ff",
+                      ".lib cornerCAP.lib cap_typ", ".temp 85", f".include {ROOT / 'cells' / 'comparator.spice'}"]
+                     + [line for line in body if line.strip() != ".end"] + [".param vref = 1.0", ".end"])
+    log = kit.run_ngspice(kit.Kit(), tmp_path, deck + "\n")
+    simulated = float(re.search(r"^s_180\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)[1])
+    assert 0.5 < simulated < 1.0
+    assert abs(predicted - simulated) < 0.030
+
+
+def test_signed_off_cell_has_no_window(full):
+    latch = shifter.Latch.from_sizing(ROOT / "sizing" / "comparator.toml")
+    setting = shifter.Operating.from_limits(ROOT / "signoff" / "comparator.limits.toml")
+    result = shifter.window(full, latch, shifter.Part("sg13_hv_nmos", 0.3, 0.45), setting)
+    assert not result.open
+    assert result.high == 0 and result.high_set_by[:2] == ("ss", 0.0)
+    assert result.low_set_by[:3] == ("ff", 85.0, 1.0)

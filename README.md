@@ -22,8 +22,10 @@ The sizing tool's own steps can be run alone:
 | `make tables` | gm/ID tables of the four MOS devices at every corner and temperature, `build/tables/*.npz` |
 | `make pelgrom` | Pelgrom coefficients from the kit's mismatch models, `build/tables/pelgrom.json` |
 | `make plots` | gm/ID curves and Pelgrom fits, `build/plots/*.png` |
+| `make stages` | window of the level-shifter stage count at every corner, printed |
+| `make buffer-study` | decide, flip and energy benches on every output buffer probe, `build/probes/study.csv` |
 
-The tables, the coefficients and their accuracy are described in `docs/devices.md`.
+The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, and the stage equation and the buffer probes in *Output buffer study*.
 
 ## 3. Tools
 
@@ -60,8 +62,8 @@ The repository is organised as follows:
 | `benches/` | testbenches, and the probes of earlier design attempts |
 | `layout/` | layout generator |
 | `signoff/` | sign-off configuration, the specification's limits, pending and met lists |
-| `docs/` | first-cut note, device tables, design review table and CI run times |
+| `doc/` | first-cut note, device tables, output buffer study, design review table and CI run times |
 | `tests/` | unit tests and their input cases |
-| `fenland_sizer/` | Python package: device tables, mismatch fit, plots and the met/pending check |
+| `fenland_sizer/` | Python package: device tables, mismatch fit, stage equation, plots and the met/pending check |
 | `fenland_sizer/decks/` | ngspice deck templates of the table sweep, the mismatch samples and the accuracy points |
 | `build/` | build products, never committed |
