@@ -37,6 +37,7 @@ PHASES = ["090", "135", "180", "225", "270", "323"]
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FIGURES = {"decide": ("sense_v", "high_v", "low_v"), "flip": ("sense_v", "high_v", "low_v", "wrong"),
            "energy": ("net_fj", "recovered_ratio") + tuple(f"cycle_{k}" for k in CYCLES),
+           "buffer_levels": ("bp_peak", "bn_peak", "bp_before", "bn_before"),
            "levels": ("split_pc",) + tuple(f"{node}_{phase}" for phase in PHASES for node in ("dn", "dp", "s"))}
 
 
@@ -45,7 +46,7 @@ class StudyError(Exception):
 
 
 def deck(bench, netlist, subckt, process, temp, params):
-    path = PROBES / f"{bench}.sp" if bench in ("flip", "levels") else ROOT / "benches" / f"{bench}.sp"
+    path = PROBES / f"{bench}.sp" if bench in ("flip", "levels", "buffer_levels") else ROOT / "benches" / f"{bench}.sp"
     body = path.read_text().splitlines()
     title = body[0]
     body = [re.sub(r" comparator$", f" {subckt}", line) for line in body[1:]
@@ -104,6 +105,11 @@ def tasks(process_kit, cells):
                 text = deck("energy", netlist, subckt, process, temp, {"vref": vref})
                 listed.append(((cell, process, temp, "energy", vref, 0.0), f"{where}/energy_{vref:.2f}",
                                run, (process_kit, "energy", text)))
+            if cell != "signed_off":
+                text = deck("buffer_levels", netlist, subckt, process, temp,
+                            {"vref": FLIP_VREF, "overdrive": OVERDRIVE})
+                listed.append(((cell, process, temp, "buffer_levels", FLIP_VREF, OVERDRIVE),
+                               f"{where}/buffer_levels", run, (process_kit, "buffer_levels", text)))
             if cell == cells[0][0]:
                 for vref in LEVELS_VREFS:
                     text = deck("levels", netlist, subckt, process, temp, {"vref": vref, "overdrive": OVERDRIVE})
@@ -171,6 +177,19 @@ def levels_table(results, cell):
     return header, rows
 
 
+def buffer_table(results, cells):
+    header = ["cell", "corner", "bp before", "bn before", "bp peak", "bn peak"]
+    rows = []
+    for cell, _, _ in cells:
+        if cell == "signed_off":
+            continue
+        for process, temp in CORNERS:
+            read = results[(cell, process, temp, "buffer_levels", FLIP_VREF, OVERDRIVE)]
+            rows.append([cell, f"{process} {temp} C"]
+                         + [f"{read[name]:.3f}" for name in ("bp_before", "bn_before", "bp_peak", "bn_peak")])
+    return header, rows
+
+
 def show(header, rows):
     widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
     for line in [header] + rows:
@@ -203,9 +222,12 @@ def main(argv=None):
         csv.writer(handle).writerows([header] + rows)
     print(f"study: wrote {OUT / 'study.csv'}")
 
-    print(f"\nlatch nodes of {cells[0][0]} at +{OVERDRIVE * 1e3:.0f} mV (V)")
-    header, rows = levels_table(results, cells[0][0])
-    show(header, rows)
+    if cells[0][0] == "signed_off":
+        print(f"\nlatch nodes of signed_off at +{OVERDRIVE * 1e3:.0f} mV (V)")
+        show(*levels_table(results, "signed_off"))
+    if any(cell != "signed_off" for cell, _, _ in cells):
+        print(f"\nbuffer inputs at vref {FLIP_VREF:.2f} V, +{OVERDRIVE * 1e3:.0f} mV after -100 mV (V)")
+        show(*buffer_table(results, cells))
     return 0
 
 
