@@ -26,6 +26,7 @@ for attempt in ("two_stages", "lv_shifter", "from_outputs"):
     for emptying in ("reset", "crossed"):
         CELLS.append((f"{attempt}_{emptying}", PROBES / f"buffer_{attempt}.spice",
                       f"comparator_{attempt}_{emptying}"))
+CELLS.append(("from_outputs_loaded", PROBES / "buffer_from_outputs.spice", "comparator_from_outputs_loaded"))
 CORNERS = [("ss", 0), ("ff", 85), ("tt", 27)]
 VREFS = [0.65, 0.80, 1.00]
 OVERDRIVE = 0.003
