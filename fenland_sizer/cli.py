@@ -57,6 +57,8 @@ def stages_command(args):
         print(f"stages: {chosen.stages} of {chosen.shifter}")
     else:
         print(f"stages: no window; nearest is {chosen.shifter}, closed by {chosen.closed_by}")
+    print()
+    shifter.check(device_tables, latch, operating, kit.Kit(args.kit))
     return 0
 
 
@@ -90,6 +92,7 @@ def main(argv=None):
     window.add_argument("--tables", type=Path, default=Path("build/tables"))
     window.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
     window.add_argument("--sizing", type=Path, default=Path("sizing/comparator.toml"))
+    window.add_argument("--kit", default=kit.KIT)
 
     args = parser.parse_args(argv)
     if args.command == "pending-check":

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -12,10 +13,13 @@ import numpy as np
 from scipy.optimize import brentq
 
 from fenland_sizer import kit as kitmod
-from fenland_sizer.tables import TableError
+from fenland_sizer.kit import DECKS
 
 LIMITS = Path("signoff/comparator.limits.toml")
 SIZING = Path("sizing/comparator.toml")
+NETLIST = Path("cells/comparator.spice")
+LEVELS = Path("benches/probes/levels.sp")
+WORK = Path("build/runs/stages")
 
 MAX_STAGES = 6
 MARGIN = 0.1
@@ -371,6 +375,69 @@ def choose(results):
         return (needed - result.high, result.shifter.w * result.shifter.l)
 
     return min(results, key=gap)
+
+
+# ----------------------------------------------------------------------------
+# Against ngspice
+# ----------------------------------------------------------------------------
+
+def figure(log, name, where):
+    match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if not match:
+        raise kitmod.SimulationError(f"{where}: ngspice printed no {name}")
+    return float(match[1])
+
+
+def simulated_follower(kit, part, corner, temp, gate, drain, current, folder):
+    """Source level of one follower stage from a fresh ngspice operating point."""
+    deck = DECKS.get_template("follower.sp").render(
+        part=part, corner=corner, temp=temp, gate=gate, drain=drain, current=current,
+        library=kit.library(kitmod.device(part.device).flavour))
+    return figure(kitmod.run_ngspice(kit, folder, deck), "v(s)", folder)
+
+
+def simulated_source(kit, corner, temp, vref, folder, netlist=NETLIST, levels=LEVELS):
+    """V_S at the clock peak of the cell's measured cycle, +3 mV after -100 mV."""
+    try:
+        body = Path(levels).read_text().splitlines()[1:]
+    except OSError as error:
+        raise WindowError(f"{levels}: cannot be read ({error.strerror})") from error
+    lines = [f"* V_S at the clock peak, {corner} {temp:g} C, vref {vref:g} V",
+             f".lib {kit.library('lv')} mos_{corner}", f".lib {kit.library('hv')} mos_{corner}",
+             f".lib {kit.models / 'cornerCAP.lib'} cap_typ", f".temp {temp:g}",
+             f".include {Path(netlist).resolve()}"]
+    lines += [line for line in body if line.strip().lower() != ".end"]
+    lines += [f".param vref = {vref}", ".end"]
+    return figure(kitmod.run_ngspice(kit, folder, "\n".join(lines) + "\n"), "s_180", folder)
+
+
+# Points of the comparison printed by make stages
+FOLLOWER_POINTS = [(Part("sg13_hv_nmos", 0.3, 0.45), "ss", 0), (Part("sg13_hv_nmos", 1.0, 0.45), "ss", 0),
+                   (Part("sg13_hv_nmos", 0.3, 0.45), "ff", 85)]
+SOURCE_POINTS = [("ss", 0, 0.65), ("ss", 0, 1.0), ("ff", 85, 0.65), ("ff", 85, 1.0)]
+
+
+def check(tables, latch, operating, kit, work=WORK, out=sys.stdout):
+    """The drop of one stage and V_S at the peak, from the tables and from ngspice."""
+    vdd = operating.vdd
+    current = SHIFTER_LOAD * 2 * vdd * operating.frequency
+    rows = []
+    for index, (part, corner, temp) in enumerate(FOLLOWER_POINTS):
+        # The current scales with the width, so the density is that of the study's shifter.
+        load = current * part.w / FOLLOWER_POINTS[0][0].w
+        predicted = follower_level(tables, part, corner, temp, vdd, vdd, load)
+        simulated = simulated_follower(kit, part, corner, temp, vdd, vdd, load, Path(work) / f"follower_{index}")
+        rows.append((f"one stage of {part}, {corner} {temp:g} C, {load * 1e12:.0f} pA", vdd - predicted,
+                     vdd - simulated))
+    for index, (corner, temp, vref) in enumerate(SOURCE_POINTS):
+        predicted = source_at_peak(tables, latch, operating, corner, temp, vref)
+        simulated = simulated_source(kit, corner, temp, vref, Path(work) / f"source_{index}")
+        rows.append((f"V_S at the peak, {corner} {temp:g} C, vref {vref:.2f} V", predicted, simulated))
+    print(f"stages: {'check':50s} {'tables':>8s} {'ngspice':>8s} {'error':>8s}", file=out)
+    for name, predicted, simulated in rows:
+        print(f"stages: {name:50s} {predicted:8.4f} {simulated:8.4f} {(predicted - simulated) * 1e3:+6.1f} mV",
+              file=out)
+    return rows
 
 
 # ----------------------------------------------------------------------------

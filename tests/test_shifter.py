@@ -2,8 +2,6 @@
 # test_shifter.py    level-shifter stage window and its inputs
 # ----------------------------------------------------------------------------
 
-import re
-
 import pytest
 
 from conftest import CASES, ROOT, built
@@ -182,29 +180,11 @@ def test_missing_limits_and_sizing_are_refused(tmp_path):
 # Against ngspice
 # ----------------------------------------------------------------------------
 
-FOLLOWER = """* follower drop of one shifter stage
-.lib cornerMOShv.lib mos_{corner}
-.temp {temp}
-vd d 0 {vdd}
-vg g 0 {vdd}
-xm d g s 0 sg13_hv_nmos w={w}u l={l}u
-is s 0 {current}
-.control
-set num_threads=1
-op
-print v(s)
-.endc
-.end
-"""
-
-
 def test_drop_of_one_stage_against_ngspice(full, tmp_path):
     part = shifter.Part("sg13_hv_nmos", 0.3, 0.45)
     current = shifter.SHIFTER_LOAD * 2 * 1.2 * 1e3
     predicted = shifter.follower_level(full, part, "ss", 0, 1.2, 1.2, current)
-    deck = FOLLOWER.format(corner="ss", temp=0, vdd=1.2, w=part.w, l=part.l, current=current)
-    log = kit.run_ngspice(kit.Kit(), tmp_path, deck)
-    simulated = float(re.search(r"^v\(s\)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)[1])
+    simulated = shifter.simulated_follower(kit.Kit(), part, "ss", 0, 1.2, 1.2, current, tmp_path)
     assert 0.3 < 1.2 - simulated < 0.9
     assert abs(predicted - simulated) < 0.030
 
@@ -213,14 +193,25 @@ def test_source_level_against_ngspice(full, tmp_path):
     latch = shifter.Latch.from_sizing(ROOT / "sizing" / "comparator.toml")
     setting = shifter.Operating.from_limits(ROOT / "signoff" / "comparator.limits.toml")
     predicted = shifter.source_at_peak(full, latch, setting, "ff", 85, 1.0)
-    body = (ROOT / "benches" / "probes" / "levels.sp").read_text().splitlines()[1:]
-    deck = "\n".join(["* V_S at the clock peak", ".lib cornerMOSlv.lib mos_ff", ".lib cornerMOShv.lib mos_ff",
-                      ".lib cornerCAP.lib cap_typ", ".temp 85", f".include {ROOT / 'cells' / 'comparator.spice'}"]
-                     + [line for line in body if line.strip() != ".end"] + [".param vref = 1.0", ".end"])
-    log = kit.run_ngspice(kit.Kit(), tmp_path, deck + "\n")
-    simulated = float(re.search(r"^s_180\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)[1])
+    simulated = shifter.simulated_source(kit.Kit(), "ff", 85, 1.0, tmp_path, ROOT / "cells" / "comparator.spice",
+                                         ROOT / "benches" / "probes" / "levels.sp")
     assert 0.5 < simulated < 1.0
     assert abs(predicted - simulated) < 0.030
+
+
+def test_log_without_the_figure_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "run_ngspice", lambda *arguments: "v(d) = 1.2\nv(s) = \n")
+    with pytest.raises(kit.SimulationError, match="printed no v\\(s\\)"):
+        shifter.simulated_follower(kit.Kit(), SHIFTER, "tt", 27, 1.2, 1.2, 1e-11, tmp_path)
+    with pytest.raises(kit.SimulationError, match="printed no s_180"):
+        shifter.simulated_source(kit.Kit(), "tt", 27, 0.8, tmp_path, ROOT / "cells" / "comparator.spice",
+                                 ROOT / "benches" / "probes" / "levels.sp")
+
+
+def test_missing_levels_bench_is_refused(tmp_path):
+    with pytest.raises(shifter.WindowError, match="cannot be read"):
+        shifter.simulated_source(kit.Kit(), "tt", 27, 0.8, tmp_path, ROOT / "cells" / "comparator.spice",
+                                 tmp_path / "levels.sp")
 
 
 def test_signed_off_cell_has_no_window(full):
