@@ -47,7 +47,7 @@ The plan was reviewed before any work started, with eleven findings (R1 to R11) 
      - The current in N1 and N2 is set by charge balance on C_S, so gm, overdrive, offset, energy and levels of the oversized circuit agreed with ngspice within 2x. Only V_S moved, by about 0.1 V of 0.8 V.
      - medium
      - V_S at the clock peak and the VGS of N1 at its predicted current are to be held within 30 mV of ngspice, and the fault entry names that test. The tables are stored on the magnitudes of the biases.
-     - In part. The device tables are stored on the magnitudes of VGS, VDS and VSB, one file for each device, and ``tests/test_tables.py`` holds a PMOS lookup below half the NMOS current at the same bias. The tight V_S and VGS comparison and the fault come with the sizing equations, and the fault row stands in ``signoff/pending``.
+     - In part. The device tables are stored on the magnitudes of VGS, VDS and VSB, one file for each device, and ``tests/test_tables.py`` holds a PMOS lookup below half the NMOS current at the same bias. V_S at the clock peak is predicted by charge balance on C_S for the stage equation, and ``tests/test_shifter.py`` holds it within 30 mV of ngspice at ff 85 C and vref 1.00 V (9.6 mV in *Output buffer study*, section 3.2). The VGS comparison of N1 and the fault come with the sizing equations, and the fault row stands in ``signoff/pending``.
    * - R5
      - The decide bench hides the previous decision
      - At ss 0 C and vref 0.8 V, +3 mV held from t = 0 gave outp 1.20 V and outn 0.86 V. With the two cycles before at -100 mV the reading flipped to outp 1.01 V and outn 1.18 V, because the losing output returns only to about the PMOS threshold.
@@ -163,7 +163,7 @@ After the first cut, the plan was changed to put the reference paper's buffer on
      - Zero stages fail B1 at ff 85 C, and one stage fails B1 and B2. Two stages at ss 0 C leave the second follower about 0.2 V of gate drive against a 0.70 V threshold, by a hand estimate of the review.
      - medium
      - The stage equation computes both bounds of the window from the device tables (headroom at ss 0 C, losing-node level at ff 85 C and vref 1.00 V) and reports an empty window with the bound that closes it.
-     - The empty window that ``fenland-sizer stages`` reports, and its tests in ``tests/test_shifter.py``. The study's record and its figures are in *Output buffer study*, section 4.
+     - The empty window that ``fenland-sizer stages`` (``make stages``) reports, and its tests in ``tests/test_shifter.py``. The window at each corner is in *Output buffer study*, section 3.3, and the probes of two stages in section 4.2.
    * - B4
      - The change moved the read instant of the output rows to a clock the specification does not have
      - At the peak of pc the buffer outputs read 0 V and 0 V at ff 85 C, so the output and decision rows would fail at every corner. They passed only when read half a period later, on the second clock.
