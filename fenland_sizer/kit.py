@@ -131,6 +131,29 @@ def run_ngspice(kit, folder, deck_text, deck_name="run.sp"):
     return log
 
 
+def bench_deck(kit, bench, netlist, subckt, corner, temp, params):
+    """A bench of the comparator pointed at another cell, with corner, temperature and parameters."""
+    bench = Path(bench)
+    try:
+        lines = bench.read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{bench}: cannot be read ({error.strerror})") from error
+    if not lines:
+        raise SimulationError(f"{bench}: empty bench")
+    body = [re.sub(r" comparator$", f" {subckt}", line) for line in lines[1:]
+            if line.strip().lower() != ".end"]
+    if not any(line.startswith("xdut ") and line.endswith(f" {subckt}") for line in body):
+        raise SimulationError(f"{bench}: no xdut line of the comparator to point at {subckt}")
+    header = [f"{lines[0]} ({subckt}, {corner} {temp:g} C)",
+              f".lib {kit.library('lv')} mos_{corner}",
+              f".lib {kit.library('hv')} mos_{corner}",
+              f".lib {kit.models / 'cornerCAP.lib'} cap_typ",
+              f".temp {temp:g}",
+              f".include {Path(netlist).resolve()}"]
+    footer = [f".param {name} = {value}" for name, value in params.items()] + [".end"]
+    return "\n".join(header + body + footer) + "\n"
+
+
 def bare(trace):
     """ngspice writes @x[ids] as i(@x[ids]) and @x[vth] as v(@x[vth])."""
     if trace[:2] in ("i(", "v(") and trace[2:3] == "@" and trace.endswith(")"):

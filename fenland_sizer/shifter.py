@@ -398,17 +398,8 @@ def simulated_follower(kit, part, corner, temp, gate, drain, current, folder):
 
 def simulated_source(kit, corner, temp, vref, folder, netlist=NETLIST, levels=LEVELS):
     """V_S at the clock peak of the cell's measured cycle, +3 mV after -100 mV."""
-    try:
-        body = Path(levels).read_text().splitlines()[1:]
-    except OSError as error:
-        raise WindowError(f"{levels}: cannot be read ({error.strerror})") from error
-    lines = [f"* V_S at the clock peak, {corner} {temp:g} C, vref {vref:g} V",
-             f".lib {kit.library('lv')} mos_{corner}", f".lib {kit.library('hv')} mos_{corner}",
-             f".lib {kit.models / 'cornerCAP.lib'} cap_typ", f".temp {temp:g}",
-             f".include {Path(netlist).resolve()}"]
-    lines += [line for line in body if line.strip().lower() != ".end"]
-    lines += [f".param vref = {vref}", ".end"]
-    return figure(kitmod.run_ngspice(kit, folder, "\n".join(lines) + "\n"), "s_180", folder)
+    deck = kitmod.bench_deck(kit, levels, netlist, "comparator", corner, temp, {"vref": vref, "overdrive": 0.003})
+    return figure(kitmod.run_ngspice(kit, folder, deck), "s_180", folder)
 
 
 # Points of the comparison printed by make stages

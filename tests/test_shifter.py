@@ -209,9 +209,28 @@ def test_log_without_the_figure_is_refused(monkeypatch, tmp_path):
 
 
 def test_missing_levels_bench_is_refused(tmp_path):
-    with pytest.raises(shifter.WindowError, match="cannot be read"):
+    with pytest.raises(kit.SimulationError, match="cannot be read"):
         shifter.simulated_source(kit.Kit(), "tt", 27, 0.8, tmp_path, ROOT / "cells" / "comparator.spice",
                                  tmp_path / "levels.sp")
+
+
+def test_bench_deck_points_the_bench_at_the_cell():
+    deck = kit.bench_deck(kit.Kit(), ROOT / "benches" / "decide.sp", ROOT / "cells" / "comparator.spice",
+                          "comparator_probe", "ss", 0, {"vref": 1.0})
+    lines = deck.splitlines()
+    assert lines[0].startswith("* decide:") and lines[0].endswith("(comparator_probe, ss 0 C)")
+    assert "xdut pc inp vref outp outn 0 comparator_probe" in lines
+    assert lines[-2:] == [".param vref = 1.0", ".end"]
+    assert sum(line.strip().lower() == ".end" for line in lines) == 1
+
+
+@pytest.mark.parametrize("text, message", [("", "empty bench"),
+                                           ("* title\nx1 pc inp vref outp outn 0 comparator\n.end\n", "no xdut line")])
+def test_garbled_bench_is_refused(tmp_path, text, message):
+    bench = tmp_path / "bench.sp"
+    bench.write_text(text)
+    with pytest.raises(kit.SimulationError, match=message):
+        kit.bench_deck(kit.Kit(), bench, ROOT / "cells" / "comparator.spice", "comparator", "tt", 27, {})
 
 
 def test_signed_off_cell_has_no_window(full):

@@ -46,32 +46,18 @@ class StudyError(Exception):
     pass
 
 
-def deck(bench, netlist, subckt, process, temp, params):
+def deck(process_kit, bench, netlist, subckt, process, temp, params):
     path = PROBES / f"{bench}.sp" if bench in ("flip", "levels", "buffer_levels") else ROOT / "benches" / f"{bench}.sp"
-    body = path.read_text().splitlines()
-    title = body[0]
-    body = [re.sub(r" comparator$", f" {subckt}", line) for line in body[1:]
-            if line.strip().lower() != ".end"]
-    if not any(line.startswith("xdut ") and line.endswith(f" {subckt}") for line in body):
-        raise StudyError(f"{path.name} has no xdut line to point at {subckt}")
+    text = kitmod.bench_deck(process_kit, path, netlist, subckt, process, temp, params)
     if bench == "energy":
         # Each measured cycle is printed as well, so an unsettled run still
         # shows what it spent.
-        anchor = body.index("let unsettled = 0") if "let unsettled = 0" in body else None
-        if anchor is None:
+        anchor = "\nlet unsettled = 0\n"
+        if anchor not in text:
             raise StudyError(f"{path.name} has no line 'let unsettled = 0' to print the cycles before")
-        body[anchor:anchor] = [f"foreach k {' '.join(str(k) for k in CYCLES)}", "  let cycle_$k = net[$k]",
-                               "  print cycle_$k", "end"]
-    lines = [f"{title} ({subckt}, {process} {temp} C)",
-             f".lib cornerMOSlv.lib mos_{process}",
-             f".lib cornerMOShv.lib mos_{process}",
-             ".lib cornerCAP.lib cap_typ",
-             f".temp {temp}",
-             f".include {netlist}"]
-    lines += body
-    lines += [f".param {name} = {value}" for name, value in params.items()]
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+        cycles = f"\nforeach k {' '.join(str(k) for k in CYCLES)}\n  let cycle_$k = net[$k]\n  print cycle_$k\nend"
+        text = text.replace(anchor, cycles + anchor, 1)
+    return text
 
 
 def run(process_kit, bench, text, folder):
@@ -99,24 +85,24 @@ def tasks(process_kit, cells):
             for vref in VREFS:
                 for overdrive in (OVERDRIVE, -OVERDRIVE):
                     params = {"vref": vref, "overdrive": overdrive}
-                    text = deck("decide", netlist, subckt, process, temp, params)
+                    text = deck(process_kit, "decide", netlist, subckt, process, temp, params)
                     listed.append(((cell, process, temp, "decide", vref, overdrive),
                                    f"{where}/decide_{vref:.2f}_{overdrive:+.3f}", run,
                                    (process_kit, "decide", text)))
-                text = deck("energy", netlist, subckt, process, temp, {"vref": vref})
+                text = deck(process_kit, "energy", netlist, subckt, process, temp, {"vref": vref})
                 listed.append(((cell, process, temp, "energy", vref, 0.0), f"{where}/energy_{vref:.2f}",
                                run, (process_kit, "energy", text)))
             if cell != "signed_off":
-                text = deck("buffer_levels", netlist, subckt, process, temp,
+                text = deck(process_kit, "buffer_levels", netlist, subckt, process, temp,
                             {"vref": FLIP_VREF, "overdrive": OVERDRIVE})
                 listed.append(((cell, process, temp, "buffer_levels", FLIP_VREF, OVERDRIVE),
                                f"{where}/buffer_levels", run, (process_kit, "buffer_levels", text)))
             if cell == cells[0][0]:
                 for vref in LEVELS_VREFS:
-                    text = deck("levels", netlist, subckt, process, temp, {"vref": vref, "overdrive": OVERDRIVE})
+                    text = deck(process_kit, "levels", netlist, subckt, process, temp, {"vref": vref, "overdrive": OVERDRIVE})
                     listed.append(((cell, process, temp, "levels", vref, OVERDRIVE), f"{where}/levels_{vref:.2f}",
                                    run, (process_kit, "levels", text)))
-            text = deck("flip", netlist, subckt, process, temp, {"vref": FLIP_VREF, "overdrive": OVERDRIVE})
+            text = deck(process_kit, "flip", netlist, subckt, process, temp, {"vref": FLIP_VREF, "overdrive": OVERDRIVE})
             listed.append(((cell, process, temp, "flip", FLIP_VREF, OVERDRIVE), f"{where}/flip", run,
                            (process_kit, "flip", text)))
     return listed
