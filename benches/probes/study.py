@@ -97,7 +97,7 @@ def tasks(process_kit, cells):
                             {"vref": FLIP_VREF, "overdrive": OVERDRIVE})
                 listed.append(((cell, process, temp, "buffer_levels", FLIP_VREF, OVERDRIVE),
                                f"{where}/buffer_levels", run, (process_kit, "buffer_levels", text)))
-            if cell == cells[0][0]:
+            if cell == "signed_off":
                 for vref in LEVELS_VREFS:
                     text = deck(process_kit, "levels", netlist, subckt, process, temp, {"vref": vref, "overdrive": OVERDRIVE})
                     listed.append(((cell, process, temp, "levels", vref, OVERDRIVE), f"{where}/levels_{vref:.2f}",
