@@ -6,7 +6,41 @@ CI must end within 60 minutes on a machine with two cores, and the plan keeps `.
 
 ## 2. Measured run
 
-The whole of `.ci/run` was run on a clean clone of commit de76480 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1006 s (16.8 minutes). The stages are listed in the following table.
+The whole of `.ci/run` was run on a clean clone of commit e658f75 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1107 s (18.5 minutes). The stages are listed in the following table.
+
+| Stage | Time (s) | Source |
+|---|---|---|
+| venv | 4 | `.ci/run` stage stamps |
+| install (pip, from PyPI) | 21 | `.ci/run` stage stamps |
+| tables (`make tables`: 60 sweeps and 800 accuracy points) | 44 | `.ci/run` stage stamps |
+| pelgrom (`make pelgrom`: 20 mismatch runs) | 39 | `.ci/run` stage stamps |
+| test (`make test`, all of the rows below) | 998 | `.ci/run` stage stamps |
+| unit tests (178) | 38.8 | pytest |
+| DRC | 10 | sign-off |
+| LVS | 1 | sign-off |
+| extraction (pex) | 1 | sign-off |
+| spec, all benches | 950 | sign-off |
+| met and pending check | 1 | `.ci/run` stage stamps |
+
+The unit tests take 29 s more than in the run of section 4, most of it in the stage equation's tests, which build V_S over the rise at the ten corners and run ngspice at two points. The stage equation and the buffer study (`make stages`, `make buffer-study`) are not part of `make test`. Every row was met on the extracted netlist with the same figures as the run of section 4.
+
+## 3. Benches
+
+The benches run one after the other inside the spec check, each spread over the two cores. The times below are those of the run of section 4. The time of each is taken from its run folders under `build/signoff/comparator/spec/` (first deck written to last log written), and the core time is the sum over its runs.
+
+| Bench | Runs | Core time (s) | Per run (s) | Wall time (s) |
+|---|---|---|---|---|
+| decide | 160 | 62 | 0.39 | 34 |
+| energy | 30 | 50 | 1.66 | 26 |
+| offset, 10 steps | 400 | 664 | 1.66 | 340 |
+| offset, 14 steps (stretch row) | 400 | 879 | 2.20 | 449 |
+| span | 160 | 57 | 0.35 | 32 |
+
+The offset searches take 90% of the spec check. The stretch row alone is 449 s, so it is the first to go if a later block needs the time.
+
+## 4. Run of the device tables
+
+The whole of `.ci/run` was run on a clean clone of commit de76480 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1006 s (16.8 minutes). It was the first run with the device tables and the mismatch fit, and its stages are listed in the following table.
 
 | Stage | Time (s) | Source |
 |---|---|---|
@@ -22,22 +56,8 @@ The whole of `.ci/run` was run on a clean clone of commit de76480 in a fresh fol
 | spec, all benches | 880 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The sweep alone took 39.0 s of the tables stage, as `make tables` printed it, and the rest is the comparison with fresh operating points and the summary. The layout build and the plots are not stamped separately. Every row was met on the extracted netlist with the same figures as the first-cut run of section 4.
+The sweep alone took 39.0 s of the tables stage, as `make tables` printed it, and the rest is the comparison with fresh operating points and the summary. The layout build and the plots are not stamped separately. Every row was met on the extracted netlist with the same figures as the first-cut run of section 5.
 
-## 3. Benches
-
-The benches run one after the other inside the spec check, each spread over the two cores. The time of each is taken from its run folders under `build/signoff/comparator/spec/` (first deck written to last log written), and the core time is the sum over its runs.
-
-| Bench | Runs | Core time (s) | Per run (s) | Wall time (s) |
-|---|---|---|---|---|
-| decide | 160 | 62 | 0.39 | 34 |
-| energy | 30 | 50 | 1.66 | 26 |
-| offset, 10 steps | 400 | 664 | 1.66 | 340 |
-| offset, 14 steps (stretch row) | 400 | 879 | 2.20 | 449 |
-| span | 160 | 57 | 0.35 | 32 |
-
-The offset searches take 90% of the spec check. The stretch row alone is 449 s, so it is the first to go if a later block needs the time.
-
-## 4. First-cut run
+## 5. First-cut run
 
 The first cut was recorded by `.ci/run` on a clean clone of commit ced6dc2 under the same conditions, before the device tables existed. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1021 s, of which `make test` took 993 s (53 unit tests in 9.4 s, DRC 11 s, LVS 1 s, extraction 2 s, spec 978 s). Run alone on that clone under `taskset -c 0,1`, `make layout` took 3.9 s.
