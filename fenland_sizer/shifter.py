@@ -262,6 +262,7 @@ class Window:
     low_set_by: tuple
     high_set_by: tuple
     corners: list
+    max_stages: int = MAX_STAGES
 
     @property
     def open(self):
@@ -280,7 +281,7 @@ class Window:
         corner, temp, vref, level, limit = self.low_set_by
         if self.low is None:
             causes.append(f"losing node at {corner} {temp:g} C, vref {vref:.2f} V: no count up to "
-                          f"{MAX_STAGES} brings the level under {limit:.3f} V, where {self.shifter} "
+                          f"{self.max_stages} brings the level under {limit:.3f} V, where {self.shifter} "
                           f"conducts {self.static * 1e12:.0f} pA to vss")
         elif self.low > max(self.high, 0) and self.high >= 1:
             causes.append(f"losing node at {corner} {temp:g} C, vref {vref:.2f} V ({level:.3f} V) "
@@ -355,7 +356,8 @@ def window(tables, latch, shifter, operating, passer=None, margin=MARGIN, static
     low = worst_row.least[worst_vref]
     low_set_by = (worst_row.corner, worst_row.temp, worst_vref, worst_row.losing[worst_vref][0],
                   worst_row.shifter_on)
-    return Window(shifter, passer, current, static, margin, low, tight.most, low_set_by, high_set_by, rows)
+    return Window(shifter, passer, current, static, margin, low, tight.most, low_set_by, high_set_by, rows,
+                  max_stages)
 
 
 def windows(tables, latch, operating, candidates=CANDIDATES, **options):
@@ -371,7 +373,7 @@ def choose(results):
         return min(opened, key=lambda result: (result.low, result.shifter.w * result.shifter.l))
 
     def gap(result):
-        needed = MAX_STAGES + 1 if result.low is None else result.low
+        needed = result.max_stages + 1 if result.low is None else result.low
         return (needed - result.high, result.shifter.w * result.shifter.l)
 
     return min(results, key=gap)

@@ -111,6 +111,12 @@ def test_losing_bound_set_by_the_higher_vref_in_either_order(small, vrefs):
     assert result.low_set_by[2] == 0.6
 
 
+def test_count_limit_is_named_when_no_count_keeps_the_shifter_off(small):
+    result = small_window(small, margin=0.0, static_share=1e-3, max_stages=2)
+    assert result.low is None and not result.open
+    assert "no count up to 2 brings" in result.closed_by
+
+
 def test_choose_takes_the_open_window_with_fewest_stages(small):
     closed = small_window(small, margin=0.9)
     wide = small_window(small, margin=0.0)
