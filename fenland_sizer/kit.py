@@ -131,6 +131,22 @@ def run_ngspice(kit, folder, deck_text, deck_name="run.sp"):
     return log
 
 
+FIGURE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_figures(log):
+    """Every 'name = number' line of an ngspice log, by name; a later line wins."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return figures
+
+
 def bench_deck(kit, bench, netlist, subckt, corner, temp, params):
     """A bench of the comparator pointed at another cell, with corner, temperature and parameters."""
     bench = Path(bench)

@@ -3,13 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import math
-import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import brentq
 
 from fenland_sizer import kit as kitmod
@@ -112,6 +110,10 @@ class Operating:
     @property
     def half_period(self):
         return 0.5 / self.frequency
+
+    def shifter_current(self, load=SHIFTER_LOAD):
+        """Current of a shifter stage that slews load at the mean rate of the clock's rise."""
+        return load * 2 * self.vdd * self.frequency
 
     def clock(self, time):
         return 0.5 * self.vdd * (1 - math.cos(2 * math.pi * self.frequency * time))
@@ -336,7 +338,7 @@ def window(tables, latch, shifter, operating, passer=None, margin=MARGIN, static
     passer = passer or Part(*PASS)
     if not operating.corners or not operating.vrefs:
         raise WindowError("at least one corner and one vref are needed")
-    current = load * 2 * operating.vdd * operating.frequency
+    current = operating.shifter_current(load)
     static = static_share * operating.energy_limit / (0.5 * operating.vdd * operating.half_period)
     rows = [corner_window(tables, latch, shifter, passer, operating, corner, temp, current, static,
                           margin, max_stages)
@@ -384,10 +386,10 @@ def choose(results):
 # ----------------------------------------------------------------------------
 
 def figure(log, name, where):
-    match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-    if not match:
+    figures = kitmod.read_figures(log)
+    if name not in figures:
         raise kitmod.SimulationError(f"{where}: ngspice printed no {name}")
-    return float(match[1])
+    return figures[name]
 
 
 def simulated_follower(kit, part, corner, temp, gate, drain, current, folder):
@@ -413,7 +415,7 @@ SOURCE_POINTS = [("ss", 0, 0.65), ("ss", 0, 1.0), ("ff", 85, 0.65), ("ff", 85, 1
 def check(tables, latch, operating, kit, work=WORK, out=sys.stdout):
     """The drop of one stage and V_S at the peak, from the tables and from ngspice."""
     vdd = operating.vdd
-    current = SHIFTER_LOAD * 2 * vdd * operating.frequency
+    current = operating.shifter_current()
     rows = []
     for index, (part, corner, temp) in enumerate(FOLLOWER_POINTS):
         # The current scales with the width, so the density is that of the study's shifter.

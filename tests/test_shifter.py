@@ -188,7 +188,8 @@ def test_missing_limits_and_sizing_are_refused(tmp_path):
 
 def test_drop_of_one_stage_against_ngspice(full, tmp_path):
     part = shifter.Part("sg13_hv_nmos", 0.3, 0.45)
-    current = shifter.SHIFTER_LOAD * 2 * 1.2 * 1e3
+    current = shifter.Operating.from_limits(ROOT / "signoff" / "comparator.limits.toml").shifter_current()
+    assert current == pytest.approx(24e-12)
     predicted = shifter.follower_level(full, part, "ss", 0, 1.2, 1.2, current)
     simulated = shifter.simulated_follower(kit.Kit(), part, "ss", 0, 1.2, 1.2, current, tmp_path)
     assert 0.3 < 1.2 - simulated < 0.9
@@ -212,6 +213,11 @@ def test_log_without_the_figure_is_refused(monkeypatch, tmp_path):
     with pytest.raises(kit.SimulationError, match="printed no s_180"):
         shifter.simulated_source(kit.Kit(), "tt", 27, 0.8, tmp_path, ROOT / "cells" / "comparator.spice",
                                  ROOT / "benches" / "probes" / "levels.sp")
+
+
+def test_figures_are_read_by_name_and_garbled_values_left_out():
+    log = "v(s) = 0.61\nsense_v = 1.2.3\nlow_v = nan\nhigh_v = 1.1\nhigh_v = 1.2e0\nnote: x = y\n"
+    assert kit.read_figures(log) == {"v(s)": 0.61, "high_v": 1.2}
 
 
 def test_missing_levels_bench_is_refused(tmp_path):

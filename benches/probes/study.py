@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -35,7 +34,6 @@ LEVELS_VREFS = [0.65, 1.00]
 CYCLES = [2, 3, 4, 5, 8, 10, 13, 15]
 PHASES = ["090", "135", "180", "225", "270", "323"]
 
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FIGURES = {"decide": ("sense_v", "high_v", "low_v"), "flip": ("sense_v", "high_v", "low_v", "wrong"),
            "energy": ("net_fj", "recovered_ratio") + tuple(f"cycle_{k}" for k in CYCLES),
            "buffer_levels": ("bp_peak", "bn_peak", "bp_before", "bn_before"),
@@ -62,11 +60,7 @@ def deck(process_kit, bench, netlist, subckt, process, temp, params):
 
 def run(process_kit, bench, text, folder):
     log = kitmod.run_ngspice(process_kit, folder, text)
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match[1]] = float(match[2])
+    found = kitmod.read_figures(log)
     missing = [name for name in FIGURES[bench] if name not in found]
     if missing:
         # The energy bench gives no figure when a cycle is not settled.
