@@ -15,7 +15,7 @@ PELGROM = build/tables/pelgrom.json
 SOURCES = fenland_sizer/kit.py fenland_sizer/tables.py $(wildcard fenland_sizer/decks/*.sp)
 
 # signoff, cells and layout are also folder names, so every target is phony
-.PHONY: all cells netlist layout tables pelgrom plots stages buffer-study signoff unit test venv clean
+.PHONY: all cells netlist layout tables pelgrom plots predict stages buffer-study signoff unit test venv clean
 
 all: netlist layout signoff
 
@@ -37,6 +37,16 @@ $(PELGROM): $(SOURCES) fenland_sizer/pelgrom.py | .venv/bin/pytest
 # make plots DOCS=doc/devices, and are committed.
 plots: $(TABLES) $(PELGROM)
 	$(SIZER) plots $(if $(DOCS),--docs $(DOCS))
+
+# ----------------------------------------------------------------------------
+# Sizing equations
+# ----------------------------------------------------------------------------
+
+# Every predicted figure of the sized cell at every corner, and at tt 0 C
+# against ngspice on the schematic. It fails when a figure misses its
+# tolerance.
+predict: $(TABLES) $(PELGROM) $(GDS) | .venv/bin/pytest
+	$(SIZER) predict
 
 # ----------------------------------------------------------------------------
 # Output buffer study
@@ -87,7 +97,7 @@ signoff: netlist layout
 unit: tables pelgrom plots | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
-test: unit signoff
+test: unit predict signoff
 
 # ----------------------------------------------------------------------------
 # Python venv

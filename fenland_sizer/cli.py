@@ -10,12 +10,12 @@ from fenland_sizer import kit, pending
 
 
 def tables_command(args):
-    from fenland_sizer import tables
+    from fenland_sizer import lookup, tables
 
     process_kit = kit.Kit(args.kit)
     grid = tables.Grid.from_toml(args.grid) if args.grid else tables.Grid()
     tables.build(process_kit, grid, args.out, args.jobs)
-    device_tables = tables.Tables(args.out, process_kit.name)
+    device_tables = lookup.Tables(args.out, process_kit.name)
     tables.summary(device_tables, grid)
     tables.accuracy_report(process_kit, device_tables, grid.devices)
     return 0
@@ -29,9 +29,9 @@ def pelgrom_command(args):
 
 
 def plots_command(args):
-    from fenland_sizer import pelgrom, plots, tables
+    from fenland_sizer import lookup, pelgrom, plots
 
-    device_tables = tables.Tables(args.tables)
+    device_tables = lookup.Tables(args.tables)
     devices = list(kit.DEVICES)
     result = pelgrom.load(args.pelgrom)
     written = plots.gmid(device_tables, devices, args.out)
@@ -45,9 +45,9 @@ def plots_command(args):
 
 
 def stages_command(args):
-    from fenland_sizer import shifter, tables
+    from fenland_sizer import lookup, shifter
 
-    device_tables = tables.Tables(args.tables)
+    device_tables = lookup.Tables(args.tables)
     operating = shifter.Operating.from_limits(args.limits)
     latch = shifter.Latch.from_sizing(args.sizing)
     results = shifter.windows(device_tables, latch, operating)
@@ -60,6 +60,18 @@ def stages_command(args):
     print()
     shifter.check(device_tables, latch, operating, kit.Kit(args.kit))
     return 0
+
+
+def predict_command(args):
+    from fenland_sizer import comparator, lookup, pelgrom, predict, specification
+
+    device_tables = lookup.Tables(args.tables)
+    coefficients = pelgrom.load(args.pelgrom)
+    spec = specification.load(args.spec, args.limits)
+    cell = comparator.Cell.from_sizing(args.sizing)
+    passed = predict.run(device_tables, coefficients, cell, spec, kit.Kit(args.kit), args.sizing, args.gds,
+                         jobs=args.jobs)
+    return 0 if passed else 1
 
 
 def main(argv=None):
@@ -94,18 +106,28 @@ def main(argv=None):
     window.add_argument("--sizing", type=Path, default=Path("sizing/comparator.toml"))
     window.add_argument("--kit", default=kit.KIT)
 
+    prediction = commands.add_parser("predict", help="predicted figures of the sized cell against ngspice")
+    prediction.add_argument("--tables", type=Path, default=Path("build/tables"))
+    prediction.add_argument("--pelgrom", type=Path, default=Path("build/tables/pelgrom.json"))
+    prediction.add_argument("--spec", type=Path, default=Path("specs/comparator.toml"))
+    prediction.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
+    prediction.add_argument("--sizing", type=Path, default=Path("sizing/comparator.toml"))
+    prediction.add_argument("--gds", type=Path, default=Path("build/gds/comparator.gds"))
+    prediction.add_argument("--kit", default=kit.KIT)
+    prediction.add_argument("--jobs", type=int)
+
     args = parser.parse_args(argv)
     if args.command == "pending-check":
         return pending.main([args.met, args.pending])
 
-    from fenland_sizer import pelgrom, shifter, tables
+    from fenland_sizer import comparator, footprint, pelgrom, shifter, specification, tables
 
     handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command,
-                "stages": stages_command}
+                "stages": stages_command, "predict": predict_command}
     try:
         return handlers[args.command](args)
-    except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError,
-            shifter.WindowError) as error:
+    except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError, shifter.WindowError,
+            comparator.EquationError, specification.SpecificationError, footprint.FootprintError) as error:
         print(f"fenland-sizer {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -147,8 +147,12 @@ def read_figures(log):
     return figures
 
 
-def bench_deck(kit, bench, netlist, subckt, corner, temp, params):
-    """A bench of the comparator pointed at another cell, with corner, temperature and parameters."""
+def bench_deck(kit, bench, netlist, subckt, corner, temp, params, seed=None):
+    """A bench of the comparator pointed at another cell, with corner, temperature and parameters.
+
+    With a seed, the MOS and capacitor models are the kit's mismatch
+    libraries and the draw is set by that seed, as in the sign-off runs.
+    """
     bench = Path(bench)
     try:
         lines = bench.read_text().splitlines()
@@ -160,12 +164,14 @@ def bench_deck(kit, bench, netlist, subckt, corner, temp, params):
             if line.strip().lower() != ".end"]
     if not any(line.startswith("xdut ") and line.endswith(f" {subckt}") for line in body):
         raise SimulationError(f"{bench}: no xdut line of the comparator to point at {subckt}")
+    variant = "" if seed is None else "_mismatch"
     header = [f"{lines[0]} ({subckt}, {corner} {temp:g} C)",
-              f".lib {kit.library('lv')} mos_{corner}",
-              f".lib {kit.library('hv')} mos_{corner}",
-              f".lib {kit.models / 'cornerCAP.lib'} cap_typ",
-              f".temp {temp:g}",
-              f".include {Path(netlist).resolve()}"]
+              f".lib {kit.library('lv')} mos_{corner}{variant}",
+              f".lib {kit.library('hv')} mos_{corner}{variant}",
+              f".lib {kit.models / 'cornerCAP.lib'} cap_typ{variant}"]
+    if seed is not None:
+        header.append(f".option seed={int(seed)}")
+    header += [f".temp {temp:g}", f".include {Path(netlist).resolve()}"]
     footer = [f".param {name} = {value}" for name, value in params.items()] + [".end"]
     return "\n".join(header + body + footer) + "\n"
 

@@ -11,6 +11,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from fenland_sizer import kit as kitmod
+from fenland_sizer import specification
 from fenland_sizer.kit import DECKS
 
 LIMITS = Path("signoff/comparator.limits.toml")
@@ -80,32 +81,14 @@ class Operating:
 
     @classmethod
     def from_limits(cls, path=LIMITS, frequency=1e3):
-        path = Path(path)
         try:
-            with open(path, "rb") as handle:
-                limits = tomllib.load(handle)
-        except OSError as error:
-            raise WindowError(f"{path}: cannot be read ({error.strerror})") from error
-        except tomllib.TOMLDecodeError as error:
-            raise WindowError(f"{path}: not valid TOML ({error})") from error
-        corners = limits.get("corner") or []
-        if not corners:
-            raise WindowError(f"{path}: no [[corner]] is given")
-        try:
-            supplies = {float(corner["vdd"]) for corner in corners}
-            points = tuple((str(corner["process"]), float(corner["temp"])) for corner in corners)
-        except (KeyError, TypeError, ValueError) as error:
-            raise WindowError(f"{path}: a corner lacks process, temp or vdd ({error})") from error
-        if len(supplies) != 1:
-            raise WindowError(f"{path}: corners differ in vdd ({sorted(supplies)})")
-        rows = {row.get("name"): row for row in limits.get("spec", [])}
-        try:
-            vrefs = tuple(float(value) for value in rows["decision_vref_range"]["at"]["vref"])
-            energy = float(rows["energy_per_conversion"]["max"]) * 1e-15
-        except (KeyError, TypeError, ValueError) as error:
-            raise WindowError(f"{path}: rows decision_vref_range and energy_per_conversion "
-                              f"must give the vref list and the energy limit ({error})") from error
-        return cls(supplies.pop(), frequency, points, vrefs, energy)
+            limits = specification.read_limits(path)
+            points = tuple((corner.process, corner.temp) for corner in limits.corners)
+            vrefs = limits.condition("decision_vref_range", "vref")
+            energy = limits.row("energy_per_conversion").most * 1e-15
+            return cls(limits.common("vdd"), frequency, points, vrefs, energy)
+        except specification.SpecificationError as error:
+            raise WindowError(str(error)) from error
 
     @property
     def half_period(self):

@@ -1,18 +1,14 @@
 # ----------------------------------------------------------------------------
-# tables.py    gm/ID device tables, their sweep and lookup
+# tables.py    gm/ID device tables and their sweep
 # ----------------------------------------------------------------------------
 
-import math
 import sys
 import time
 import tomllib
-import zipfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import NdBSpline, make_interp_spline
-from scipy.optimize import brentq
 
 from fenland_sizer import kit as kitmod
 from fenland_sizer.kit import DECKS, read_raw
@@ -168,149 +164,6 @@ def build(kit, grid, folder=FOLDER, jobs=None, out=sys.stdout, work=WORK):
     if total > SIZE_LIMIT:
         raise TableError(f"tables take {total / 1e6:.1f} MB, over the {SIZE_LIMIT / 1e6:.0f} MB budget")
     return total
-
-
-# ----------------------------------------------------------------------------
-# Lookup
-# ----------------------------------------------------------------------------
-
-AXES = ("corners", "temps", "l", "vsb", "vds", "vgs")
-
-
-def spline(axes, values):
-    """Cubic tensor-product spline through every grid point, one axis at a time."""
-    knots, coefficients = [], values
-    for index, axis in enumerate(axes):
-        fitted = make_interp_spline(axis, coefficients, k=3, axis=index)
-        knots.append(fitted.t)
-        coefficients = np.moveaxis(fitted.c, 0, index)
-    return NdBSpline(tuple(knots), coefficients, 3, extrapolate=False)
-
-
-class DeviceTable:
-    def __init__(self, path, kit_name=kitmod.KIT):
-        path = Path(path)
-        if not path.is_file():
-            raise TableError(f"no table {path}; build it with 'make tables'")
-        try:
-            with np.load(path, allow_pickle=False) as data:
-                contents = {key: data[key] for key in data.files}
-        except (zipfile.BadZipFile, ValueError, OSError, EOFError) as error:
-            raise TableError(f"{path}: table cannot be read ({error})") from error
-        missing = [key for key in AXES + STORED + ("ioff", "device", "kit", "w_ref") if key not in contents]
-        if missing:
-            raise TableError(f"{path}: table lacks {', '.join(missing)}")
-        if str(contents["kit"]) != kit_name:
-            raise TableError(f"{path}: table is of kit '{contents['kit']}', not '{kit_name}'")
-        self.path = path
-        self.device = kitmod.device(str(contents["device"]))
-        self.corners = [str(corner) for corner in contents["corners"]]
-        self.temps = [float(temp) for temp in contents["temps"]]
-        self.axes = tuple(np.asarray(contents[key], dtype=float) for key in ("l", "vsb", "vds", "vgs"))
-        self.w_ref = float(contents["w_ref"])
-        shape = (len(self.corners), len(self.temps)) + tuple(len(axis) for axis in self.axes)
-        for quantity in STORED:
-            if contents[quantity].shape != shape:
-                raise TableError(f"{path}: {quantity} has shape {contents[quantity].shape}, not {shape}")
-        if contents["ioff"].shape != shape[:-1]:
-            raise TableError(f"{path}: ioff has shape {contents['ioff'].shape}, not {shape[:-1]}")
-        for quantity in STORED + ("ioff",):
-            if not np.all(np.isfinite(contents[quantity])):
-                raise TableError(f"{path}: {quantity} holds values that are not finite")
-        self.data = {quantity: contents[quantity] for quantity in STORED + ("ioff",)}
-        self._interpolators = {}
-
-    def _select(self, corner, temp):
-        if corner not in self.corners:
-            raise TableError(f"{self.device.name}: no corner '{corner}' (table has {', '.join(self.corners)})")
-        matches = [index for index, value in enumerate(self.temps) if abs(value - temp) < 1e-9]
-        if not matches:
-            raise TableError(f"{self.device.name}: no temperature {temp} C (table has {self.temps})")
-        return self.corners.index(corner), matches[0]
-
-    def _interpolator(self, quantity, corner, temp):
-        key = (quantity, corner, temp)
-        if key not in self._interpolators:
-            corner_index, temp_index = self._select(corner, temp)
-            values = self.data[quantity][corner_index, temp_index].astype(float)
-            # L and VDS on their logarithm, as the current goes near 1/L and
-            # near VDS in the linear region
-            axes = (np.log(self.axes[0]), self.axes[1], np.log(self.axes[2]), self.axes[3])
-            if quantity == "ioff":
-                axes = axes[:3]
-            if quantity in LOGARITHMIC:
-                values = np.log(values)
-            self._interpolators[key] = spline(axes, values)
-        return self._interpolators[key]
-
-    def _check_range(self, l, vgs, vds, vsb):
-        for name, value, axis in (("l", l, self.axes[0]), ("vsb", vsb, self.axes[1]),
-                                  ("vds", vds, self.axes[2]), ("vgs", vgs, self.axes[3])):
-            value = np.asarray(value, dtype=float)
-            low, high = axis[0], axis[-1]
-            if np.any(~np.isfinite(value)) or np.any(value < low - 1e-12) or np.any(value > high + 1e-12):
-                raise TableError(f"{self.device.name}: {name} = {value} is outside the grid "
-                                 f"[{low:g}, {high:g}] (pass magnitudes)")
-
-    def value(self, quantity, corner, temp, l, vgs, vds, vsb=0.0, w=None):
-        """A quantity at a bias, in SI units; id, gm, gds, gmb, cgg and ioff scale with w (um)."""
-        if quantity not in QUANTITIES:
-            raise TableError(f"unknown quantity '{quantity}' (known: {', '.join(QUANTITIES)})")
-        if quantity == "gm_id":
-            return (self.value("gm", corner, temp, l, vgs, vds, vsb)
-                    / self.value("id", corner, temp, l, vgs, vds, vsb))
-        if quantity == "id_w":
-            return self.value("id", corner, temp, l, vgs, vds, vsb) / self.w_ref
-        self._check_range(l, vgs, vds, vsb)
-        l, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vsb)))
-        points = [np.log(l), vsb, np.log(vds)] + ([] if quantity == "ioff" else [vgs])
-        flat = np.stack([point.ravel() for point in points], axis=-1)
-        result = self._interpolator(quantity, corner, temp)(flat).reshape(l.shape)
-        if quantity in LOGARITHMIC:
-            result = np.exp(result)
-        if w is not None and quantity != "vth":
-            result = result * (w / self.w_ref)
-        return float(result) if result.ndim == 0 else result
-
-    def vgs_at(self, id_w, corner, temp, l, vds, vsb=0.0):
-        """The gate drive at which the drain current per um of width is id_w (A/um)."""
-        low, high = self.axes[3][0], self.axes[3][-1]
-        target = math.log(id_w * self.w_ref) if id_w > 0 else None
-
-        def error(vgs):
-            return math.log(self.value("id", corner, temp, l, vgs, vds, vsb)) - target
-
-        if target is None or error(low) > 0 or error(high) < 0:
-            raise TableError(f"{self.device.name}: ID/W = {id_w:g} A/um is outside the swept range "
-                             f"at {corner} {temp:g} C, L {l:g} um, VDS {vds:g} V")
-        return brentq(error, low, high, xtol=1e-7)
-
-
-class Tables:
-    """The device tables of one build folder, loaded on first use."""
-
-    def __init__(self, folder=FOLDER, kit_name=kitmod.KIT):
-        self.folder = Path(folder)
-        self.kit_name = kit_name
-        self._tables = {}
-
-    def __getitem__(self, name):
-        kitmod.device(name)
-        if name not in self._tables:
-            self._tables[name] = DeviceTable(self.folder / f"{name}.npz", self.kit_name)
-        return self._tables[name]
-
-    def lookup(self, quantity, device, corner, temp, l, vgs, vds, vsb=0.0, w=None):
-        return self[device].value(quantity, corner, temp, l, vgs, vds, vsb, w)
-
-    def extreme(self, quantity, device, conditions, l, vgs, vds, vsb=0.0, largest=True):
-        """The (corner, temperature) of conditions with the largest or least value, and that value."""
-        if not conditions:
-            raise TableError("no corners given to pick from")
-        values = [(self.lookup(quantity, device, corner, temp, l, vgs, vds, vsb), corner, temp)
-                  for corner, temp in conditions]
-        value, corner, temp = (max if largest else min)(values, key=lambda item: item[0])
-        return corner, temp, value
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import CASES, ROOT, built
-from fenland_sizer import kit, shifter, tables
+from fenland_sizer import kit, lookup, shifter, tables
 
 SMALL = CASES / "tables"
 NMOS = "sg13_lv_nmos"
@@ -18,13 +18,13 @@ SHARE = 1000
 
 @pytest.fixture(scope="module")
 def small():
-    return tables.Tables(SMALL)
+    return lookup.Tables(SMALL)
 
 
 @pytest.fixture(scope="module")
 def full():
     built("build/tables/sg13_hv_nmos.npz")
-    return tables.Tables(ROOT / "build" / "tables")
+    return lookup.Tables(ROOT / "build" / "tables")
 
 
 def operating(corners=(("tt", 27.0), ("ff", 27.0)), vrefs=(0.5, 0.6)):
@@ -133,7 +133,7 @@ def test_choose_takes_the_open_window_with_fewest_stages(small):
 
 def test_missing_table_is_refused(tmp_path):
     with pytest.raises(tables.TableError, match="no table"):
-        shifter.window(tables.Tables(tmp_path), LATCH, SHIFTER, operating())
+        shifter.window(lookup.Tables(tmp_path), LATCH, SHIFTER, operating())
 
 
 def test_pmos_shifter_and_short_length_are_refused():

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, built
-from fenland_sizer import cli, kit, tables
+from fenland_sizer import cli, kit, lookup, tables
 
 SMALL = CASES / "tables"
 NMOS = "sg13_lv_nmos"
@@ -18,10 +18,10 @@ PMOS = "sg13_lv_pmos"
 
 @pytest.fixture(scope="module")
 def small():
-    return tables.Tables(SMALL)
+    return lookup.Tables(SMALL)
 
 
-def lookup(small, quantity="id", device=NMOS, corner="tt", temp=27, l=1.0, vgs=0.6, vds=0.6, vsb=0.0):
+def query(small, quantity="id", device=NMOS, corner="tt", temp=27, l=1.0, vgs=0.6, vds=0.6, vsb=0.0):
     return small.lookup(quantity, device, corner, temp, l, vgs, vds, vsb)
 
 
@@ -36,7 +36,7 @@ EDGES = [("l", 0.13, 2.0), ("vgs", 0.0, 1.2), ("vds", 0.05, 1.2), ("vsb", 0.0, 1
 @pytest.mark.parametrize("axis, low, high", EDGES)
 def test_query_just_inside_each_end(small, axis, low, high):
     for value in (low, high):
-        result = lookup(small, **{axis: value})
+        result = query(small, **{axis: value})
         assert np.isfinite(result) and result > 0
 
 
@@ -44,12 +44,12 @@ def test_query_just_inside_each_end(small, axis, low, high):
 def test_query_just_past_each_end_is_refused(small, axis, low, high):
     for value in (low * 0.999 - 1e-4, high + 1e-3):
         with pytest.raises(tables.TableError, match="outside the grid"):
-            lookup(small, **{axis: value})
+            query(small, **{axis: value})
 
 
 def test_signed_bias_is_refused(small):
     with pytest.raises(tables.TableError, match="pass magnitudes"):
-        lookup(small, device=PMOS, vgs=-0.6)
+        query(small, device=PMOS, vgs=-0.6)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -59,12 +59,12 @@ def test_signed_bias_is_refused(small):
 ])
 def test_unknown_condition_is_refused(small, change, message):
     with pytest.raises(tables.TableError, match=message):
-        lookup(small, **change)
+        query(small, **change)
 
 
 def test_unknown_device_is_refused(small):
     with pytest.raises(kit.KitError, match="unknown device"):
-        lookup(small, device="sg13_lv_nmosx")
+        query(small, device="sg13_lv_nmosx")
 
 
 # ----------------------------------------------------------------------------
@@ -73,14 +73,14 @@ def test_unknown_device_is_refused(small):
 
 def test_missing_table_is_refused(tmp_path):
     with pytest.raises(tables.TableError, match="no table"):
-        tables.Tables(tmp_path).lookup("id", NMOS, "tt", 27, 1.0, 0.6, 0.6)
+        lookup.Tables(tmp_path).lookup("id", NMOS, "tt", 27, 1.0, 0.6, 0.6)
 
 
 def test_truncated_table_is_refused(tmp_path):
     data = (SMALL / f"{NMOS}.npz").read_bytes()
     (tmp_path / f"{NMOS}.npz").write_bytes(data[: len(data) // 2])
     with pytest.raises(tables.TableError, match="cannot be read"):
-        tables.DeviceTable(tmp_path / f"{NMOS}.npz")
+        lookup.DeviceTable(tmp_path / f"{NMOS}.npz")
 
 
 def without_gmb(contents):
@@ -111,13 +111,13 @@ def test_garbled_table_is_refused(tmp_path, change, message):
     change(contents)
     np.savez(tmp_path / f"{NMOS}.npz", **contents)
     with pytest.raises(tables.TableError, match=message):
-        tables.DeviceTable(tmp_path / f"{NMOS}.npz")
+        lookup.DeviceTable(tmp_path / f"{NMOS}.npz")
 
 
 def test_garbled_bytes_are_refused(tmp_path):
     (tmp_path / f"{NMOS}.npz").write_bytes(b"PK\x03\x04 not a table")
     with pytest.raises(tables.TableError, match="cannot be read"):
-        tables.DeviceTable(tmp_path / f"{NMOS}.npz")
+        lookup.DeviceTable(tmp_path / f"{NMOS}.npz")
     assert not zipfile.is_zipfile(tmp_path / f"{NMOS}.npz")
 
 
@@ -163,33 +163,33 @@ def test_grid_file_with_unknown_key_is_refused(tmp_path):
 def test_lookup_returns_grid_values_exactly(small):
     table = small[NMOS]
     stored = table.data["gm"][0, 0, 2, 1, 2, 6]
-    assert lookup(small, "gm", l=1.0, vsb=0.3, vds=0.6, vgs=0.6) == pytest.approx(stored, rel=1e-5)
+    assert query(small, "gm", l=1.0, vsb=0.3, vds=0.6, vgs=0.6) == pytest.approx(stored, rel=1e-5)
 
 
 def test_derived_quantities(small):
-    gm, current = lookup(small, "gm"), lookup(small, "id")
-    assert lookup(small, "gm_id") == pytest.approx(gm / current, rel=1e-9)
-    assert lookup(small, "id_w") == pytest.approx(current / 1.0, rel=1e-9)
+    gm, current = query(small, "gm"), query(small, "id")
+    assert query(small, "gm_id") == pytest.approx(gm / current, rel=1e-9)
+    assert query(small, "id_w") == pytest.approx(current / 1.0, rel=1e-9)
     assert small.lookup("id", NMOS, "tt", 27, 1.0, 0.6, 0.6, 0.0, w=4.0) == pytest.approx(4 * current)
-    assert small.lookup("vth", NMOS, "tt", 27, 1.0, 0.6, 0.6, 0.0, w=4.0) == pytest.approx(lookup(small, "vth"))
+    assert small.lookup("vth", NMOS, "tt", 27, 1.0, 0.6, 0.6, 0.0, w=4.0) == pytest.approx(query(small, "vth"))
 
 
 def test_polarity_is_from_the_device(small):
     # The PMOS carries less current at the same magnitudes, and both read positive.
-    nmos, pmos = lookup(small, device=NMOS), lookup(small, device=PMOS)
+    nmos, pmos = query(small, device=NMOS), query(small, device=PMOS)
     assert 0 < pmos < 0.5 * nmos
-    assert lookup(small, "vth", device=PMOS) > lookup(small, "vth", device=NMOS)
+    assert query(small, "vth", device=PMOS) > query(small, "vth", device=NMOS)
 
 
 def test_vgs_at_current_density_inverts_lookup(small):
     table = small[NMOS]
-    density = lookup(small, "id_w", vgs=0.45)
+    density = query(small, "id_w", vgs=0.45)
     assert table.vgs_at(density, "tt", 27, 1.0, 0.6) == pytest.approx(0.45, abs=1e-5)
 
 
 def test_vgs_at_density_past_the_sweep_is_refused(small):
     table = small[NMOS]
-    top = lookup(small, "id_w", vgs=1.2)
+    top = query(small, "id_w", vgs=1.2)
     with pytest.raises(tables.TableError, match="outside the swept range"):
         table.vgs_at(top * 1.01, "tt", 27, 1.0, 0.6)
     with pytest.raises(tables.TableError, match="outside the swept range"):
@@ -289,7 +289,7 @@ def fresh_operating_point(tmp_path, name, corner, temp, l, vgs, vds, vsb):
 
 @pytest.mark.parametrize("name", list(kit.DEVICES))
 def test_built_table_matches_fresh_operating_point(tmp_path, name):
-    device_tables = tables.Tables(built(tables.FOLDER))
+    device_tables = lookup.Tables(built(tables.FOLDER))
     point = FRESH_HV_POINT if kit.device(name).flavour == "hv" else FRESH_POINT
     fresh = fresh_operating_point(tmp_path, name, "tt", 27, **point)
     for stored, operating in zip(tables.STORED, tables.OPERATING):
@@ -337,5 +337,5 @@ def test_accuracy_of_the_test_tables(small, tmp_path):
     ("sg13_hv_nmos", 0.45, 11e-12),
 ])
 def test_built_off_current_matches_the_review_probe(name, length, review):
-    device_tables = tables.Tables(built(tables.FOLDER))
+    device_tables = lookup.Tables(built(tables.FOLDER))
     assert device_tables.lookup("ioff", name, "ff", 85, length, 0.0, 1.2) == pytest.approx(review, rel=0.1)

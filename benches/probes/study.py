@@ -5,10 +5,10 @@
 import argparse
 import csv
 import sys
-import tomllib
 from pathlib import Path
 
 from fenland_sizer import kit as kitmod
+from fenland_sizer.specification import read_limits
 
 ROOT = Path(__file__).resolve().parents[2]
 PROBES = ROOT / "benches" / "probes"
@@ -107,10 +107,9 @@ def tasks(process_kit, cells):
 # ----------------------------------------------------------------------------
 
 def limits(path=LIMITS):
-    with open(path, "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
-    return {"sense_v": rows["decision_vref_range"]["min"], "high_v": rows["output_high"]["min"],
-            "low_v": rows["output_low"]["max"], "net_fj": rows["energy_per_conversion"]["max"]}
+    rows = read_limits(path).rows
+    return {"sense_v": rows["decision_vref_range"].least, "high_v": rows["output_high"].least,
+            "low_v": rows["output_low"].most, "net_fj": rows["energy_per_conversion"].most}
 
 
 def net(energy):

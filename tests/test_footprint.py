@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------------
+# test_footprint.py    area model against the drawn layout
+# ----------------------------------------------------------------------------
+
+import copy
+import importlib.util
+import sys
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from conftest import CASES, ROOT
+from fenland_sizer import footprint as model
+from fenland_sizer.footprint import FootprintError, footprint, largest, layout_area
+
+FOOTPRINT = CASES / "footprint"
+SIZING = ROOT / "sizing" / "comparator.toml"
+GDS = "build/gds/comparator.gds"
+TOLERANCE = 0.05    # relative, on area
+
+# Bounding-box areas in um2, measured with layout_area on the GDS that
+# layout/build.py wrote for sizing/comparator.toml and for each case file.
+SIGNED_OFF = 232.32
+DRAWN = {
+    "wide_input":   303.86,    # input row sets the width
+    "long_reset":   347.85,    # reset row sets the width
+    "tall_plate":   321.60,    # plate sets the height
+    "wide_plate":   243.70,    # plate's island below wins
+    "narrow_latch": 219.26,    # dogbone latch fingers
+}
+
+
+@pytest.fixture(scope="module")
+def signed_off():
+    with open(SIZING, "rb") as file:
+        return tomllib.load(file)
+
+
+@pytest.fixture
+def built_gds():
+    """The signed-off sizing's layout, a product of make layout that the tests do not build."""
+    path = ROOT / GDS
+    if not path.is_file():
+        pytest.fail(f"{GDS} is not built; run 'make layout' first")
+    return path
+
+
+def altered(sizing, changes):
+    """A copy of a sizing with {(device, key): value} changed; None removes the device."""
+    sizing = copy.deepcopy(sizing)
+    for (name, key), value in changes.items():
+        if value is None:
+            del sizing["device"][name]
+        else:
+            sizing["device"][name][key] = value
+    return sizing
+
+
+# ----------------------------------------------------------------------------
+# Drawn areas
+# ----------------------------------------------------------------------------
+
+def test_signed_off_sizing():
+    assert footprint(SIZING).area == pytest.approx(SIGNED_OFF, rel=TOLERANCE)
+
+
+def test_built_layout(built_gds):
+    assert footprint(SIZING).area == pytest.approx(layout_area(built_gds), rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("case", DRAWN)
+def test_altered_sizing(case):
+    assert footprint(FOOTPRINT / f"{case}.toml").area == pytest.approx(DRAWN[case], rel=TOLERANCE)
+
+
+def layout_script(name, monkeypatch):
+    """A module of the layout folder, loaded for one test only."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    monkeypatch.setitem(sys.modules, name, module)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_constants_follow_layout_script(monkeypatch):
+    # comparator.py puts its folder on sys.path and imports devices.py
+    monkeypatch.setattr(sys, "path", list(sys.path))
+    devices = layout_script("devices", monkeypatch)
+    script = layout_script("comparator", monkeypatch)
+    names = ["ACTIV_SPACE", "TGO_ACTIV", "TGO_GATE", "NWELL_TIE", "NWELL_PTAP", "PSD_TAP", "POLY_SPACE",
+             "M1_SPACE", "MX_SPACE", "WIRE", "TOPVIA", "TOPVIA_M5", "TOPVIA_TM1", "STRIP_PAD",
+             "STRIP_LONG", "COLUMN_PAD", "SHORT", "TAP", "OUTPUT_GAP", "ISLANDS"]
+    assert {name: getattr(model, name) for name in names} == {name: getattr(script, name) for name in names}
+    assert model.DUMMY_LENGTH == model.nm(devices.DUMMY_LENGTH)
+
+
+# ----------------------------------------------------------------------------
+# Larger of two blocks
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("candidates", [{"input row": 2.0, "reset row": 1.0}, {"reset row": 1.0, "input row": 2.0}])
+def test_largest_in_either_order(candidates):
+    assert largest(candidates) == ("input row", 2.0)
+
+
+# The input row is 15.01 um and the reset row 14.63 um on the signed-off
+# sizing; longer reset gates turn the order round.
+@pytest.mark.parametrize("changes, wider, narrower", [
+    ({("N1", "fingers"): 3, ("N2", "fingers"): 3}, "input row", "reset row"),
+    ({("RN", "l"): 8.0, ("RP", "l"): 8.0}, "reset row", "input row"),
+])
+def test_wider_row_sets_width(signed_off, changes, wider, narrower):
+    result = footprint(altered(signed_off, changes))
+    assert result.blocks[wider].width > result.blocks[narrower].width
+    assert result.width_from == wider
+    margins = 2 * (model.TAP + 2 * model.TGO_ACTIV) + 2 * model.PSD_TAP
+    assert result.width == pytest.approx(result.blocks[wider].width + model.um(margins))
+
+
+# The n-well's top stands 13.39 um above the ring's pSD on the signed-off
+# sizing, and the plate 13.2 um.
+@pytest.mark.parametrize("plate_l, taller", [(12.0, "n-well"), (18.0, "MIM")])
+def test_taller_block_sets_height(signed_off, plate_l, taller):
+    result = footprint(altered(signed_off, {("CS", "l"): plate_l}))
+    assert result.height_from == taller
+    assert result.height == pytest.approx(max(result.blocks["MIM"].height, 13.39))
+
+
+# ----------------------------------------------------------------------------
+# Refused sizings
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("names, l_min", [(("P3",), 0.40), (("N4",), 0.45), (("P1", "P2"), 0.13)])
+def test_length_minimum(signed_off, names, l_min):
+    below = altered(signed_off, {(name, "l"): round(l_min - 0.005, 3) for name in names})
+    with pytest.raises(FootprintError, match=rf"device {names[0]}: l = {l_min - 0.005:g} um is below"):
+        footprint(below)
+    assert footprint(altered(signed_off, {(name, "l"): l_min for name in names})).area > 0
+
+
+@pytest.mark.parametrize("key, value", [("w", 0.0), ("w", -1.0), ("l", "5.0"), ("w", True)])
+def test_size_not_positive(signed_off, key, value):
+    with pytest.raises(FootprintError, match=rf"device RN: {key} = .* is not a positive number"):
+        footprint(altered(signed_off, {("RN", key): value}))
+
+
+def test_missing_file():
+    assert not (FOOTPRINT / "absent.toml").exists()
+    with pytest.raises(FootprintError, match="absent.toml: sizing cannot be read"):
+        footprint(FOOTPRINT / "absent.toml")
+
+
+def test_garbled_file():
+    with pytest.raises(FootprintError, match="garbled.toml: sizing is not valid TOML"):
+        footprint(FOOTPRINT / "garbled.toml")
+
+
+@pytest.mark.parametrize("name", ["N4", "CS", "P1"])
+def test_missing_device(signed_off, name):
+    with pytest.raises(FootprintError, match=f"device {name}: missing from the sizing"):
+        footprint(altered(signed_off, {(name, None): None}))
+
+
+# ----------------------------------------------------------------------------
+# Drawn area errors
+# ----------------------------------------------------------------------------
+
+def test_layout_area_missing_gds(tmp_path):
+    with pytest.raises(FootprintError, match="no GDS to measure"):
+        layout_area(tmp_path / "comparator.gds")
+
+
+def test_layout_area_garbled_gds(tmp_path):
+    path = tmp_path / "comparator.gds"
+    path.write_bytes(b"not a stream file")
+    with pytest.raises(FootprintError, match="GDS cannot be read"):
+        layout_area(path)
+
+
+def test_layout_area_missing_cell(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("other").shapes(layout.layer(1, 0)).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "other.gds"
+    layout.write(str(path))
+    assert layout_area(path, cell="other") == pytest.approx(1.0)
+    with pytest.raises(FootprintError, match="no cell comparator"):
+        layout_area(path)

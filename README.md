@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` is the main job. It sets up a Python venv in `.venv`, builds the comparator's netlist and layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, runs the unit tests and then the whole sign-off. CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 4.
+`make` is the main job. It sets up a Python venv in `.venv`, builds the comparator's netlist and layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, runs the unit tests and the sizing equations' predictions against ngspice (`make predict`), and then the whole sign-off. CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 4.
 
 The sizing tool's own steps can be run alone:
 
@@ -22,10 +22,11 @@ The sizing tool's own steps can be run alone:
 | `make tables` | gm/ID tables of the four MOS devices at every corner and temperature, `build/tables/*.npz` |
 | `make pelgrom` | Pelgrom coefficients from the kit's mismatch models, `build/tables/pelgrom.json` |
 | `make plots` | gm/ID curves and Pelgrom fits, `build/plots/*.png` |
+| `make predict` | every figure that the sizing equations predict for the cell in `sizing/comparator.toml`, at every corner and against ngspice at tt 0 C, printed; fails when a figure misses its tolerance |
 | `make stages` | window of the level-shifter stage count at every corner, printed |
 | `make buffer-study` | decide, flip and energy benches on every output buffer probe, `build/probes/study.csv` |
 
-The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, and the stage equation and the buffer probes in *Output buffer study*.
+The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations and their predictions in *Sizing equations*, and the stage equation and the buffer probes in *Output buffer study*.
 
 ## 3. Tools
 
@@ -57,13 +58,14 @@ The repository is organised as follows:
 
 | Folder | Contents |
 | --- | --- |
+| `specs/` | design inputs of the sizing, written by hand and held against the specification's limits |
 | `sizing/` | device sizes of the comparator |
 | `cells/` | schematic netlist and the script that writes it |
-| `benches/` | testbenches, and the probes of earlier design attempts |
+| `benches/` | testbenches, the benches of the predictions (`benches/predict/`), and the probes of earlier design attempts |
 | `layout/` | layout generator |
 | `signoff/` | sign-off configuration, the specification's limits, pending and met lists |
-| `doc/` | first-cut note, device tables, output buffer study, design review table and CI run times |
-| `tests/` | unit tests and their input cases |
-| `fenland_sizer/` | Python package: device tables, mismatch fit, stage equation, plots and the met/pending check |
+| `doc/` | first-cut note, device tables, sizing equations, output buffer study, design review table and CI run times |
+| `tests/` | unit tests, their input cases and the patches of the sign-off faults (`tests/faults/`) |
+| `fenland_sizer/` | Python package: device tables and their lookup, mismatch fit, comparator equations, footprint model, predictions, stage equation, plots and the met/pending check |
 | `fenland_sizer/decks/` | ngspice deck templates of the table sweep, the mismatch samples and the accuracy points |
 | `build/` | build products, never committed |
