@@ -93,8 +93,9 @@ signoff: netlist layout
 
 # pytest exits 5 when it collects no test, and make stops on that as on
 # any other non-zero exit. The tests hold the built tables and coefficients
-# against fresh simulations, so they come first.
-unit: tables pelgrom plots | .venv/bin/pytest
+# against fresh simulations, so they come first. The footprint tests read
+# the built layout.
+unit: tables pelgrom plots $(GDS) | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
 test: unit predict signoff

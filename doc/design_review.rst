@@ -46,8 +46,8 @@ The plan was reviewed before any work started, with eleven findings (R1 to R11) 
      - The pmos_table_for_nmos fault is not caught at a factor of 2
      - The current in N1 and N2 is set by charge balance on C_S, so gm, overdrive, offset, energy and levels of the oversized circuit agreed with ngspice within 2x. Only V_S moved, by about 0.1 V of 0.8 V.
      - medium
-     - V_S at the clock peak and the VGS of N1 at its predicted current are to be held within 30 mV of ngspice, and the fault entry names that test. The tables are stored on the magnitudes of the biases.
-     - In part. The device tables are stored on the magnitudes of VGS, VDS and VSB, one file for each device, and ``tests/test_tables.py`` holds a PMOS lookup below half the NMOS current at the same bias. V_S at the clock peak is predicted by charge balance on C_S for the stage equation, and ``tests/test_shifter.py`` holds it within 30 mV of ngspice at ff 85 C and vref 1.00 V (9.6 mV in *Output buffer study*, section 3.2). The VGS comparison of N1 and the fault come with the sizing equations, and the fault row stands in ``signoff/pending``.
+     - V_S at the clock peak and the VGS of N1 at its predicted current are held within 30 mV of ngspice by ``make predict``, and the fault entry names that command. The tables are stored on the magnitudes of the biases.
+     - The device tables are stored on the magnitudes of VGS, VDS and VSB, one file for each device, and ``tests/test_tables.py`` holds a PMOS lookup below half the NMOS current at the same bias. ``make predict`` (inside ``make test``) holds V_S at the split, at the peak and at the minimum, and the VGS of N1 at the peak, within 30 mV of ngspice at tt 0 C and vref 0.80 V (1.4 mV for V_S at the peak and for VGS, *Sizing equations*, section 4). The sign-off fault ``pmos_table_for_nmos`` patches the lookup to read the PMOS table for an NMOS and expects ``make predict`` to fail. On that copy V_S at the peak moved 87 mV and the VGS of N1 87 mV, while the energy and the offset stayed within 25% (*Sizing equations*, section 6).
    * - R5
      - The decide bench hides the previous decision
      - At ss 0 C and vref 0.8 V, +3 mV held from t = 0 gave outp 1.20 V and outn 0.86 V. With the two cycles before at -100 mV the reading flipped to outp 1.01 V and outn 1.18 V, because the losing output returns only to about the PMOS threshold.
@@ -77,7 +77,7 @@ The plan was reviewed before any work started, with eleven findings (R1 to R11) 
      - At ff 85 C and vref 1.0 V with PMOS of 1 um by 3 um, C_S of 183 fF lost the decision and 387 fF was needed. At 1.5 fF/um2 with the Metal5 enclosure that MIM alone is 296 um2, against 250 um2 for the cell. PMOS of 0.3 um by 10 um held with 183 fF.
      - high
      - C_S is one 15 um by 12 um MIM placed over the devices, and the hold condition is met through narrow, long PMOS (P1 and P2 of 0.35 um by 10 um).
-     - The area row is measured by sign-off on the layout in CI. The footprint model of the sizing is a later step.
+     - The area row is measured by sign-off on the layout in CI. ``make predict`` holds the footprint model of the sizing against the layout's bounding box (232.32 um2 both, *Sizing equations*, section 4), and ``tests/test_footprint.py`` holds it against five altered sizings. The hold margin is predicted at every corner, least at ff 85 C and vref 0.65 V (1.7), and held against ngspice at ff 85 C and vref 0.80 V (2.00 against 2.03, *Sizing equations*, sections 3 and 4).
    * - R10
      - CI run time is not budgeted
      - 400 offset samples of 10 steps took 2.6 s to 5.7 s a sample at 0.5 us to 1 us steps before extraction, and a 5 us step gave the same trip in 0.82 s. The table build at 60 sets took about 11 CPU-minutes, and float64 tables near 1 GB would be copied into every fault copy.

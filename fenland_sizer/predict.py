@@ -5,6 +5,7 @@
 import math
 import statistics
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,8 +33,8 @@ HOLD_VREFS = (0.65, 0.80, 1.00)
 # printed and is listed in signoff/pending; a listed miss that comes within
 # its tolerance fails the run, so that the list is kept true.
 MISSES = {
-    "energy, latch nodes and leakage": "the low latch node drifts up to about 0.63 V at the peak, fed through "
-                                       "the far PMOS, and the equations carry no model of that drift",
+    "energy, latch nodes and leakage": "the low latch node rises with the clock after the split, to about "
+                                       "0.63 V at the peak, and the equations carry no model of it",
 }
 
 
@@ -56,7 +57,7 @@ class Comparison:
     def error(self):
         if self.absolute is not None:
             return self.predicted - self.simulated
-        return self.predicted / self.simulated - 1
+        return quotient(self.predicted, self.simulated) - 1
 
     @property
     def within(self):
@@ -78,6 +79,11 @@ class Comparison:
     @property
     def passed(self):
         return self.within != (self.name in MISSES)
+
+
+def quotient(numerator, denominator):
+    """numerator over denominator, NaN where the denominator is 0, so that the figure misses."""
+    return numerator / denominator if denominator != 0 else math.nan
 
 
 def voltage(name, predicted, simulated, source):
@@ -125,7 +131,7 @@ def simulate(kit, spec, point=POINT, hold_point=HOLD_POINT, netlist=NETLIST, wor
     results = kitmod.run_all("predict", tasks, work, jobs, out)
     figures = dict(results["point"])
     figures.update(results["split"])
-    figures["hold_margin"] = results["hold"]["n1_id"] / results["hold"]["p1_id"]
+    figures["hold_margin"] = quotient(results["hold"]["n1_id"], results["hold"]["p1_id"])
     offsets = [results[("offset", seed)] for seed in range(1, samples + 1)]
     figures["offset_sigma"] = statistics.stdev(offsets) * 1e-3
     return figures
@@ -169,7 +175,7 @@ def compare(predicted, simulated, area_predicted, area_drawn):
         voltage("VGS of N1 at the peak", n1["vgs"], simulated["n1_vgs"], point),
         relative("ID of N1 at the peak", "pA", 1e12, n1["id"], simulated["n1_id"], point),
         relative("gm of N1 at the peak", "nS", 1e9, n1["gm"], simulated["n1_gm"], point),
-        relative("gm/ID of N1 at the peak", "1/V", 1.0, n1["gm_id"], simulated["n1_gm"] / simulated["n1_id"], point),
+        relative("gm/ID of N1 at the peak", "1/V", 1.0, n1["gm_id"], quotient(simulated["n1_gm"], simulated["n1_id"]), point),
         relative("VGS - VTH of N1 at the peak", "V", 1.0, n1["overdrive"],
                  simulated["n1_vgs"] - simulated["n1_vth"], point),
         relative("hold margin at ff 85 C", "x", 1.0, predicted["hold"].margin, simulated["hold_margin"],
@@ -252,11 +258,13 @@ def report(rows, predicted, point=POINT, out=sys.stdout):
     if failed:
         print(f"predict: FAIL ({', '.join(failed)})", file=out)
     else:
-        print(f"predict: PASS ({len(rows)} figures, {sum(row.name in MISSES for row in rows)} listed miss)", file=out)
+        listed = sum(row.name in MISSES for row in rows)
+        print(f"predict: PASS ({len(rows)} figures, {listed} listed {'miss' if listed == 1 else 'misses'})", file=out)
     return not failed
 
 
 def run(tables, coefficients, cell, spec, kit, sizing, gds=GDS, work=WORK, jobs=None, out=sys.stdout):
+    start = time.monotonic()
     corner_table(tables, coefficients, cell, spec, out=out)
     print(file=out)
     predicted = predict(tables, coefficients, cell, spec)
@@ -265,4 +273,6 @@ def run(tables, coefficients, cell, spec, kit, sizing, gds=GDS, work=WORK, jobs=
     simulated = simulate(kit, spec, work=work, jobs=jobs, out=out)
     rows = compare(predicted, simulated, shape.area, drawn)
     print(file=out)
-    return report(rows, predicted, out=out)
+    passed = report(rows, predicted, out=out)
+    print(f"predict: done in {time.monotonic() - start:.1f} s", file=out)
+    return passed

@@ -82,6 +82,8 @@ class Limits:
     def common(self, field):
         """A corner field that every corner shares, such as vdd or cload."""
         values = {getattr(corner, field) for corner in self.corners}
+        if any(math.isnan(value) for value in values):
+            raise SpecificationError(f"{self.path}: a corner gives no {field}")
         if len(values) != 1:
             raise SpecificationError(f"{self.path}: corners differ in {field} ({sorted(values)})")
         return values.pop()
@@ -111,8 +113,9 @@ def read_limits(path=LIMITS):
             most = number(entry["max"], f"{path}: {name} max") if "max" in entry else None
             rows[name] = Row(name, str(entry["figure"]), least, most, str(entry.get("unit", "")),
                              bool(entry.get("stretch", False)), dict(entry.get("at", {})))
-        except (KeyError, TypeError) as error:
-            raise SpecificationError(f"{path}: a row lacks its name or figure ({error})") from error
+        except (KeyError, TypeError, ValueError) as error:
+            raise SpecificationError(f"{path}: a row lacks its name or figure, or its conditions are not a "
+                                     f"table ({error})") from error
         if least is None and most is None:
             raise SpecificationError(f"{path}: row {name} has no limit")
     return Limits(path, tuple(corners), rows)
@@ -156,7 +159,7 @@ class Specification:
 
 
 def agree(value, expected, where):
-    if abs(value - expected) > 1e-9 * max(1.0, abs(expected)):
+    if not math.isclose(value, expected, rel_tol=1e-9, abs_tol=0.0):
         raise SpecificationError(f"{where} is {value:g}, but the specification's limits give {expected:g}")
 
 
@@ -177,10 +180,11 @@ def load(spec=SPEC, limits=LIMITS):
         raise SpecificationError(f"{spec}: lacks {error}; it needs [input] overdrive and vref, [load] cload, "
                                  f"[clock] amplitude and frequency, [targets] offset_sigma and area") from error
 
-    overdrives = limits.condition("decision_vref_0p8", "overdrive")
-    if overdrive <= 0 or not any(abs(abs(value) - overdrive) < 1e-12 for value in overdrives):
-        raise SpecificationError(f"{spec}: overdrive {overdrive:g} V is not one of the decision rows' "
-                                 f"{sorted(overdrives)}")
+    for row in ("decision_vref_0p8", "decision_vref_range"):
+        overdrives = limits.condition(row, "overdrive")
+        if overdrive <= 0 or not any(abs(abs(value) - overdrive) < 1e-12 for value in overdrives):
+            raise SpecificationError(f"{spec}: overdrive {overdrive:g} V is not one of the {row} row's "
+                                     f"{sorted(overdrives)}")
     vrefs = tuple(sorted(limits.condition("decision_vref_range", "vref")))
     if len(span) != 2:
         raise SpecificationError(f"{spec}: input vref must be a range of two values")
