@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from fenland_sizer import kit as kitmod
+from fenland_sizer.specification import read_toml
 
 SIZING = Path("sizing/comparator.toml")
 
@@ -75,15 +75,8 @@ class Cell:
         if isinstance(sizing, dict):
             devices, where = sizing.get("device"), "sizing"
         else:
-            path = Path(sizing)
-            where = str(path)
-            try:
-                with open(path, "rb") as handle:
-                    devices = tomllib.load(handle).get("device")
-            except OSError as error:
-                raise EquationError(f"{path}: cannot be read ({error.strerror})") from error
-            except tomllib.TOMLDecodeError as error:
-                raise EquationError(f"{path}: not valid TOML ({error})") from error
+            where = str(sizing)
+            devices = read_toml(sizing, EquationError).get("device")
         if not isinstance(devices, dict):
             raise EquationError(f"{where}: no [device.*] tables")
         parts = {}
@@ -172,7 +165,6 @@ class Cycle:
     time: np.ndarray
     clock: np.ndarray
     source: np.ndarray
-    charge_current: np.ndarray
     decision: int | None
     cs: float
 
@@ -205,7 +197,10 @@ def gates(vref, overdrive):
 
 
 def pair_current(tables, cell, corner, temp, vref, overdrive, source, clock, decided):
-    """Current into C_S (negative when it empties) and whether the latch nodes are still held at S."""
+    """Current into C_S (negative when it empties) and whether the latch has split.
+
+    The two sides are matched, so RN and P1 stand for RP and P2 as well.
+    """
     if clock < source:
         # both sides empty C_S through the reset devices into the clock
         drop = source - clock
@@ -237,7 +232,6 @@ def cycle(tables, cell, spec, corner, temp, vref, overdrive, steps=STEPS, start=
     times = np.linspace(0.0, period, steps + 1)
     clock = np.array([spec.clock(time) for time in times])
     source = np.empty_like(times)
-    charge = np.zeros_like(times)
     source[0] = start
     decided, decision = False, None
     step = period / steps
@@ -254,11 +248,11 @@ def cycle(tables, cell, spec, corner, temp, vref, overdrive, steps=STEPS, start=
         else:
             low, high = sorted((previous, level))
             value = brentq(balance, low, high, xtol=1e-7)
-        flow, held = pair_current(tables, cell, corner, temp, vref, overdrive, value, level, decided)
-        if rising and not decided and held:
+        _, split = pair_current(tables, cell, corner, temp, vref, overdrive, value, level, decided)
+        if rising and not decided and split:
             decided, decision = True, index
-        source[index], charge[index] = value, flow
-    return Cycle(corner, temp, vref, overdrive, times, clock, source, charge, decision, cs)
+        source[index] = value
+    return Cycle(corner, temp, vref, overdrive, times, clock, source, decision, cs)
 
 
 # ----------------------------------------------------------------------------
@@ -301,10 +295,8 @@ def offset(tables, coefficients, cell, cycle):
     what its PMOS and reset NMOS feed in. A threshold step in either of those
     moves the trip point by its gm over the gm of the input NMOS.
     """
-    index = cycle.decision
-    if index is None:
-        cycle.at_decision()
-    source, clock = cycle.source[index], cycle.clock[index]
+    source = cycle.at_decision()
+    clock = cycle.clock[cycle.decision]
     headroom = clock - source
     corner, temp, vref = cycle.corner, cycle.temp, cycle.vref
     feeders = {
@@ -436,19 +428,15 @@ def energy(tables, cell, spec, cycle):
     """Energy of one conversion, J, split by where it is lost.
 
     C_S is charged and emptied through a drop from the clock, and its loss
-    is the integral of that drop over its charge. An output is left behind
-    the clock by one step of P3's gate drive when the clock rises past the
-    low latch node, and again when it falls, so each conversion loses
-    C_L times that step squared. The high latch node jumps from S to the
-    clock at the split, through the gate capacitance of the far PMOS and of
-    the output PMOS.
+    is the integral of that drop over its charge. The selected output is
+    solved through the cycle in the same way, twice so that its level at
+    the minimum settles. The high latch node jumps from S to the clock at
+    the split, through the gate capacitance of the far PMOS and of the
+    output PMOS.
     """
     corner, temp = cycle.corner, cycle.temp
-    index = cycle.decision
-    if index is None:
-        cycle.at_decision()
-    source, clock = cycle.source[index], cycle.clock[index]
-    headroom = clock - source
+    source = cycle.at_decision()
+    headroom = cycle.clock[cycle.decision] - source
 
     level, outputs = output_cycle(tables, cell, spec, cycle)
     level, outputs = output_cycle(tables, cell, spec, cycle, level[-1])

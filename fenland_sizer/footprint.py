@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import tomllib
 from collections.abc import Mapping
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from fenland_sizer import kit
+from fenland_sizer.specification import read_toml
 
 # The model follows layout/comparator.py step by step in nm, as the script
 # does, but from the sizing alone: each device cell's Activ and extent come
@@ -97,14 +97,7 @@ class Part:
 def read(sizing):
     if isinstance(sizing, Mapping):
         return sizing
-    path = Path(sizing)
-    try:
-        with open(path, "rb") as file:
-            return tomllib.load(file)
-    except OSError as error:
-        raise FootprintError(f"{path}: sizing cannot be read ({error.strerror})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise FootprintError(f"{path}: sizing is not valid TOML ({error})") from error
+    return read_toml(sizing, FootprintError, "sizing ")
 
 
 def entry(sizing, name):

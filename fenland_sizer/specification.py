@@ -15,15 +15,16 @@ class SpecificationError(Exception):
     pass
 
 
-def read_toml(path):
+def read_toml(path, failure=SpecificationError, what=""):
+    """A TOML file, or failure raised with what the file is."""
     path = Path(path)
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
     except OSError as error:
-        raise SpecificationError(f"{path}: cannot be read ({error.strerror})") from error
+        raise failure(f"{path}: {what}cannot be read ({error.strerror})") from error
     except tomllib.TOMLDecodeError as error:
-        raise SpecificationError(f"{path}: not valid TOML ({error})") from error
+        raise failure(f"{path}: {what}is not valid TOML ({error})") from error
 
 
 def number(value, where):

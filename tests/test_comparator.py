@@ -156,7 +156,7 @@ def test_unknown_corner_is_refused(tables, cell, spec):
 def synthetic(source, clock, decision=None, cs=100e-15):
     time = np.linspace(0.0, 1e-3, len(source))
     return comparator.Cycle("tt", 27, 0.8, 0.003, time, np.asarray(clock, float), np.asarray(source, float),
-                            np.zeros(len(source)), decision, cs)
+                            decision, cs)
 
 
 def test_loss_of_c_s_against_a_hand_calculation():

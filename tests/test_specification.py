@@ -159,13 +159,13 @@ def test_missing_limits_refused(tmp_path):
 
 
 def test_garbled_spec_refused(tmp_path):
-    with pytest.raises(SpecificationError, match=r"comparator\.toml: not valid TOML"):
+    with pytest.raises(SpecificationError, match=r"comparator\.toml: is not valid TOML"):
         load_altered(tmp_path, "[load]", "[load")
 
 
 def test_garbled_limits_refused(tmp_path):
     path = altered(tmp_path, LIMITS, "[[spec]]", "[[spec]", count=1)
-    with pytest.raises(SpecificationError, match=r"comparator\.limits\.toml: not valid TOML"):
+    with pytest.raises(SpecificationError, match=r"comparator\.limits\.toml: is not valid TOML"):
         specification.read_limits(path)
 
 

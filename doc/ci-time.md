@@ -6,23 +6,25 @@ CI must end within 60 minutes on a machine with two cores, and the plan keeps `.
 
 ## 2. Measured run
 
-The whole of `.ci/run` was run on a clean clone of commit e658f75 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1107 s (18.5 minutes). The stages are listed in the following table.
+The whole of `.ci/run` was run on a clean clone of commit 15f7298 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1079 s (18.0 minutes). The stages are listed in the following table.
 
 | Stage | Time (s) | Source |
 |---|---|---|
-| venv | 4 | `.ci/run` stage stamps |
+| venv | 3 | `.ci/run` stage stamps |
 | install (pip, from PyPI) | 21 | `.ci/run` stage stamps |
-| tables (`make tables`: 60 sweeps and 800 accuracy points) | 44 | `.ci/run` stage stamps |
-| pelgrom (`make pelgrom`: 20 mismatch runs) | 39 | `.ci/run` stage stamps |
-| test (`make test`, all of the rows below) | 998 | `.ci/run` stage stamps |
-| unit tests (178) | 38.8 | pytest |
-| DRC | 10 | sign-off |
-| LVS | 1 | sign-off |
+| tables (`make tables`: 60 sweeps and 800 accuracy points) | 40 | `.ci/run` stage stamps |
+| pelgrom (`make pelgrom`: 20 mismatch runs) | 36 | `.ci/run` stage stamps |
+| test (`make test`, all of the rows below) | 979 | `.ci/run` stage stamps |
+| unit tests (316) | 36.2 | pytest |
+| predictions (`make predict`: 30 cycles of the equations and 43 ngspice runs) | 38.8 | `make predict` |
+| DRC | 9 | sign-off |
+| LVS | 0 | sign-off |
 | extraction (pex) | 1 | sign-off |
-| spec, all benches | 950 | sign-off |
-| met and pending check | 1 | `.ci/run` stage stamps |
+| spec, all benches | 811 | sign-off |
+| faults (`pmos_table_for_nmos`: a copy of the project and `make predict` in it) | 85 | sign-off |
+| met and pending check | 0 | `.ci/run` stage stamps |
 
-The unit tests take 29 s more than in the run of section 4, most of it in the stage equation's tests, which build V_S over the rise at the ten corners and run ngspice at two points. The stage equation and the buffer study (`make stages`, `make buffer-study`) are not part of `make test`. Every row was met on the extracted netlist with the same figures as the run of section 4.
+The predictions and the fault are new in this run and add about two minutes. The run before, of commit e658f75, ended in 1107 s with 178 unit tests (38.8 s) and a spec check of 950 s on the same benches. Every row was met on the extracted netlist with the same figures as the run of section 4.
 
 ## 3. Benches
 

@@ -6,7 +6,7 @@ The comparator's equations are written on the device tables and the Pelgrom coef
 
 The design inputs are written by hand in `specs/comparator.toml`: the overdrive, the reference range, the load, the clock's amplitude and frequency, and the offset and area targets. The limits themselves are read from the specification (`signoff/comparator.limits.toml`), and each input that the specification also states is held against it when the file is read, so that a value typed differently is refused. The targets are shares of the limits, 0.75 of the offset row (3.0 mV) and 0.95 of the area row (237.5 um2), because a sigma from 40 samples has a standard error of about 11%.
 
-Every figure below comes from `make predict` in `.ci/run` on a clean clone of commit 2336eb0 (the run of section 7), unless another run is named.
+Every figure below comes from `make predict` in `.ci/run` on a clean clone of commit 15f7298 (the run of section 7), unless another run is named.
 
 ## 2. Equations
 
@@ -68,7 +68,7 @@ At the peak the high output is the clock less the drop across P3 (gate on the lo
 
 The hold margin is least at ff 85 C and vref 0.65 V, where the input NMOS sinks 15.8 pA against 9.3 pA of PMOS off-current, a margin of 1.7. The largest predicted offset sigma is 2.72 mV, under the target of 3.0 mV, and the largest energy 33.6 fJ against the limit of 300 fJ. The output levels are within 1 mV of the ideal at every corner (high 1.2000 V, low at most 0.16 uV).
 
-The sign-off run of commit 3361a52 (after extraction, *CI run times*) gave 25.6 fJ to 33.8 fJ of energy and an offset sigma of 3.13 mV to 3.26 mV over the same corners. The predicted energy at vref 0.80 V lies within 9% of it at every corner, and the predicted sigma 14% to 17% under it.
+The sign-off run of the same CI run (after extraction) gave 25.6 fJ to 33.8 fJ of energy and an offset sigma of 3.13 mV to 3.26 mV over the same corners. The predicted energy at vref 0.80 V lies within 9% of it at every corner, and the predicted sigma 14% to 17% under it.
 
 ## 4. Predicted against ngspice
 
@@ -94,20 +94,20 @@ The sign-off run of commit 3361a52 (after extraction, *CI run times*) gave 25.6 
 | Output low at the peak | 0.05 uV | -2.5 uV | below 0.1 mV | point.sp |
 | Area | 232.32 um2 | 232.32 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
 
-In ngspice the latch nodes first differ by 100 mV at pc of 0.642 V, and the equations place the split at 0.610 V. The hold margin in ngspice is the drain current of N1 over that of P1 at the peak. At ff 85 C the two agree, while at tt 0 C the channel current of P1 (0.018 pA) is well under the tables' off-current (0.12 pA), which also holds junction leakage, so the predicted margin is the lower one there. The offset of the schematic Monte Carlo (3.08 mV) lies close to that of the sign-off run after extraction at the same corner (3.17 mV, commit 3361a52).
+In ngspice the latch nodes first differ by 100 mV at pc of 0.642 V, and the equations place the split at 0.610 V. The hold margin in ngspice is the drain current of N1 over that of P1 at the peak. At ff 85 C the two agree, while at tt 0 C the channel current of P1 (0.018 pA) is well under the tables' off-current (0.12 pA), which also holds junction leakage, so the predicted margin is the lower one there. The offset of the schematic Monte Carlo (3.08 mV) lies close to that of the sign-off run after extraction at the same corner (3.17 mV).
 
-The energy part of the latch nodes and leakage misses by a factor of ten, and it stays listed in `signoff/pending` as `sizer:predictions:energy_latch_nodes`. In ngspice the low latch node rises with the clock after the split, by about 0.58 V for each volt of clock, to 0.63 V at the peak, and it falls with the clock to below S before the minimum. This is most likely coupling through the gate capacitance of the far PMOS, whose channel is at the clock, and the equations have no model of it. The part of C_S is 16% high, partly because V_S in ngspice already falls by about 30 mV before the clock passes under it, through the low latch node. The two errors cancel in the total, which is 2.5% low.
+The energy part of the latch nodes and leakage misses by a factor of ten, and it stays listed in `signoff/pending` as `sizer:predictions:energy_latch_nodes`. In ngspice (a probe run by hand on the schematic with the energy bench's input at tt 0 C and vref 0.80 V, cycle 4) the low latch node rises with the clock after the split, by about 0.58 V for each volt of clock, to 0.63 V at the peak, and it falls with the clock to below S before the minimum. This is most likely coupling through the gate capacitance of the far PMOS, whose channel is at the clock, and the equations have no model of it. The part of C_S is 16% high, partly because V_S in ngspice already falls by about 30 mV before the clock passes under it, through the low latch node. The two errors cancel in the total, which is 2.5% low.
 
 ## 5. Where the energy goes
 
-At tt 0 C and vref 0.80 V, with the input alternating, 75% of the 27.3 fJ that the clock source loses in a conversion is lost on the way into and out of C_S (20.4 fJ in ngspice, 23.6 fJ predicted). C_S follows the clock up to about 0.17 V, and then charges to 0.41 V through the input pair while the clock rises to its peak, with the drop from the clock to S across the latch PMOS or the reset NMOS and the input NMOS. It is emptied through the reset NMOS near the minimum, lagging the clock by up to about 0.1 V. The outputs and their loads lose 2.8 fJ (10%), since each output lags the clock by a step of P3's gate drive as it rises and again as it falls. The rest, 4.1 fJ (15%), is lost in the latch nodes, in the device capacitances and to leakage. Leakage itself is under 0.01 fJ at tt 0 C and 2.0 fJ at ff 85 C.
+At tt 0 C and vref 0.80 V, with the input alternating, 75% of the 27.3 fJ that the clock source loses in a conversion is lost on the way into and out of C_S (20.4 fJ in ngspice, 23.6 fJ predicted). In the probe of section 4, C_S follows the clock up to about 0.17 V, and then charges to 0.41 V through the input pair while the clock rises to its peak, with the drop from the clock to S across the latch PMOS or the reset NMOS and the input NMOS. It is emptied through the reset NMOS near the minimum, lagging the clock by up to about 0.1 V. The outputs and their loads lose 2.8 fJ (10%), since the output that goes high lags the clock until P3 turns on, and again as the clock falls away from it. The rest, 4.1 fJ (15%), is lost in the latch nodes, in the device capacitances and to leakage. The predicted leakage is under 0.01 fJ at tt 0 C and 2.0 fJ at ff 85 C.
 
-The energy is nearly the same in every corner (24.6 fJ to 33.6 fJ predicted), because the charge of C_S is set by the clock and the reference, not by the device currents. A smaller C_S is therefore the lever on the energy, and the hold margin at ff 85 C and the offset are the limits that it must respect.
+The energy varies little across the corners (24.6 fJ to 33.6 fJ predicted), because the loss of C_S follows the clock and V_S, and V_S at the peak moves by only about 0.2 V between them. A smaller C_S is therefore the lever on the energy. It leaves less current in the input pair late in the rise, so the hold margin at ff 85 C (1.7 at vref 0.65 V) is the limit that it must respect.
 
 ## 6. Fault
 
-The sign-off configuration plants the fault `pmos_table_for_nmos` (`tests/faults/pmos_table_for_nmos.patch`, whose first lines say that it is a deliberate test bug), which makes the table lookup read the PMOS table whenever an NMOS is asked for, and expects `make predict` to fail. On a copy of commit 2336eb0 with the patch applied, V_S at the peak was predicted 87 mV low and the VGS of N1 87 mV high, V_S at the split 94 mV low, and the gm of N1 and the loss of the outputs 28% and 30% off. The energy, the offset sigma, gm/ID and the overdrive stayed within 25%, so only the two voltages, V_S and VGS, catch this fault at a tolerance that a factor of 2 would also pass.
+The sign-off configuration plants the fault `pmos_table_for_nmos` (`tests/faults/pmos_table_for_nmos.patch`, whose first lines say that it is a deliberate test bug), which makes the table lookup read the PMOS table whenever an NMOS is asked for, and expects `make predict` to fail. In the sign-off run of section 7 the patched copy printed `predict: FAIL`, which caught the fault. V_S at the peak was predicted 87 mV low and the VGS of N1 87 mV high, V_S at the split 94 mV low, and the gm of N1 and the loss of the outputs 28% and 30% off. The energy, the offset sigma, the hold margin, gm/ID and the overdrive stayed within 25%, so it is the two voltages, V_S and VGS, that catch this fault, at a tolerance that a factor of 2 in current would also pass.
 
 ## 7. Runs
 
-The figures of sections 3 to 6 come from `make predict` in `.ci/run` on a clean clone of commit 2336eb0, run under `taskset -c 0,1` with an empty HOME, except the fault figures of section 6, which come from the same command on a copy of that commit with the patch applied, run by hand. The time of the step is recorded in *CI run times*.
+The figures of sections 3 to 6 come from `.ci/run` on a clean clone of commit 15f7298 in a fresh folder, with an empty HOME, under `taskset -c 0,1`. `make predict` took 38.8 s of it, and the fault 85 s of the sign-off run, which ended with `SIGNOFF PASS comparator` (*CI run times*, section 2). The prediction figures were the same as those of a run by hand on the working tree before that commit.
