@@ -34,10 +34,10 @@ The hv NMOS model bends sharply in L at about 1.165 um, so that length is a grid
 
 ## 3. Lookup
 
-`fenland_sizer.tables.Tables` reads the tables of a build folder on first use. A lookup names the quantity, the device, the corner, the temperature, L in um and the bias magnitudes in V, and may give a width in um, to which every quantity but vth is scaled.
+`fenland_sizer.lookup.Tables` reads the tables of a build folder on first use. The lookup is kept apart from the sweep in `fenland_sizer/tables.py`, so that a change to the lookup does not make the tables out of date. A lookup names the quantity, the device, the corner, the temperature, L in um and the bias magnitudes in V, and may give a width in um, to which every quantity but vth is scaled.
 
 ```
-from fenland_sizer.tables import Tables
+from fenland_sizer.lookup import Tables
 tables = Tables()
 gm = tables.lookup("gm", "sg13_hv_nmos", "ff", 85, l=2.5, vgs=0.55, vds=0.4, vsb=0.2, w=9.0)
 ```
