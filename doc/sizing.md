@@ -47,11 +47,11 @@ At the peak the high output is the clock less the drop across P3 (gate on the lo
 
 ### 2.7 Area
 
-`fenland_sizer.footprint` computes the bounding box of the layout from the sizing alone. It repeats the placement of `layout/comparator.py` in whole nanometres with the kit generator's own device rules: rows of fingers with their dummies (the input pair row and the reset and output-hold row), the latch PMOS stack inside the n-well ring with P3 and P4, the substrate guard ring, and the MIM over the devices with the via island of its top plate on whichever side gives the smaller box. `tests/test_footprint.py` holds it against the drawn area of the signed-off sizing and of five altered sizings (N1 and N2 wider, longer reset and latch devices, a taller plate, a wider plate and a narrower latch), which the model gave to 0.01 um2 in each case.
+`fenland_sizer.footprint` computes the bounding box of the layout from the sizing alone. It repeats the placement of `layout/comparator.py` in whole nanometres with the kit generator's own device rules: rows of fingers with their dummies (the input pair row and the reset and output-hold row), the latch PMOS stack inside the n-well ring with P3 and P4, the substrate guard ring, and the MIM over the devices with the via island of its top plate on whichever side gives the smaller box. `tests/test_footprint.py` holds it against the drawn area of the signed-off sizing and of five altered sizings (N1 and N2 wider, longer reset and latch devices, a taller plate, a wider plate and a narrower latch), which the model gave to within 0.01 um2 in each case.
 
 ## 3. Predictions at every corner
 
-`make predict` prints the following figures for the signed-off cell, with the input 3 mV above vref. V_S is in volts at the split and at the peak, gm/ID and VGS - VTH are those of N1 at the peak, and the energy is the total of the split of section 2.5.
+`make predict` prints the following figures for the signed-off cell, with the input 3 mV above vref. V_S is in volts at the split and at the peak. gm/ID and VGS - VTH are those of N1 at the peak, and they and the offset sigma are given at vref 0.80 V. The hold margin is the least of the three vrefs, and the energy is the total of the split of section 2.5.
 
 | Corner | V_S at split, vref 0.65 / 0.80 / 1.00 V | V_S at peak, vref 0.80 V | gm/ID (1/V) | VGS - VTH (V) | Least hold margin | Offset sigma (mV) | Energy, vref 0.65 / 0.80 / 1.00 V (fJ) |
 |---|---|---|---|---|---|---|---|
@@ -94,13 +94,13 @@ The sign-off run of the same CI run (after extraction) gave 25.6 fJ to 33.8 fJ o
 | Output low at the peak | 0.05 uV | -2.5 uV | below 0.1 mV | point.sp |
 | Area | 232.32 um2 | 232.32 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
 
-In ngspice the latch nodes first differ by 100 mV at pc of 0.642 V, and the equations place the split at 0.610 V. The hold margin in ngspice is the drain current of N1 over that of P1 at the peak. At ff 85 C the two agree, while at tt 0 C the channel current of P1 (0.018 pA) is well under the tables' off-current (0.12 pA), which also holds junction leakage, so the predicted margin is the lower one there. The offset of the schematic Monte Carlo (3.08 mV) lies close to that of the sign-off run after extraction at the same corner (3.17 mV).
+The split is defined differently in the two. In ngspice it is where the latch nodes first differ by 100 mV (pc of 0.642 V in point.sp), and in the equations where the feed reaches the current of the weaker input NMOS (pc of 0.610 V, from the equations run by hand at this point). V_S at the two instants agrees within 6.5 mV. The hold margin in ngspice is the drain current of N1 over that of P1 at the peak. At ff 85 C the two agree, while at tt 0 C the channel current of P1 (0.018 pA, point.sp run by hand at tt 0 C) is well under the tables' off-current (0.12 pA), which also holds junction leakage, so the predicted margin is the lower one there. The offset of the schematic Monte Carlo (3.08 mV) lies close to that of the sign-off run after extraction at the same corner (3.17 mV).
 
-The energy part of the latch nodes and leakage misses by a factor of ten, and it stays listed in `signoff/pending` as `sizer:predictions:energy_latch_nodes`. In ngspice (a probe run by hand on the schematic with the energy bench's input at tt 0 C and vref 0.80 V, cycle 4) the low latch node rises with the clock after the split, by about 0.58 V for each volt of clock, to 0.63 V at the peak, and it falls with the clock to below S before the minimum. This is most likely coupling through the gate capacitance of the far PMOS, whose channel is at the clock, and the equations have no model of it. The part of C_S is 16% high, partly because V_S in ngspice already falls by about 30 mV before the clock passes under it, through the low latch node. The two errors cancel in the total, which is 2.5% low.
+The energy part of the latch nodes and leakage misses by a factor of ten, and it stays listed in `signoff/pending` as `sizer:predictions:energy_latch_nodes`. In ngspice (`benches/probes/levels.sp` at the same point) the low latch node rises with the clock after the split, from 0.33 V at the split to 0.52 V at 135 degrees of the clock and 0.63 V at the peak, about 0.5 V to 0.7 V for each volt of clock, and it falls with the clock to 0.37 V at 270 degrees, below S (0.40 V). This is most likely coupling through the gate capacitance of the far PMOS, whose channel is at the clock, and the equations have no model of it. The part of C_S is 16% high, partly because V_S in ngspice already falls by 20 mV between 225 and 270 degrees, while the clock is still above it, into the low latch node, where the equations hold it. The two errors cancel in the total, which is 2.5% low.
 
 ## 5. Where the energy goes
 
-At tt 0 C and vref 0.80 V, with the input alternating, 75% of the 27.3 fJ that the clock source loses in a conversion is lost on the way into and out of C_S (20.4 fJ in ngspice, 23.6 fJ predicted). In the probe of section 4, C_S follows the clock up to about 0.17 V, and then charges to 0.41 V through the input pair while the clock rises to its peak, with the drop from the clock to S across the latch PMOS or the reset NMOS and the input NMOS. It is emptied through the reset NMOS near the minimum, lagging the clock by up to about 0.1 V. The outputs and their loads lose 2.8 fJ (10%), since the output that goes high lags the clock until P3 turns on, and again as the clock falls away from it. The rest, 4.1 fJ (15%), is lost in the latch nodes, in the device capacitances and to leakage. The predicted leakage is under 0.01 fJ at tt 0 C and 2.0 fJ at ff 85 C.
+At tt 0 C and vref 0.80 V, with the input alternating, 75% of the 27.3 fJ that the clock source loses in a conversion is lost on the way into and out of C_S (20.4 fJ in ngspice, 23.6 fJ predicted). In `benches/probes/levels.sp` at the same point, V_S is 0.317 V at 90 degrees of the clock (pc of 0.6 V), 0.407 V at the peak and 0.397 V at 270 degrees, so C_S charges through the input pair while the clock rises far above it, with the drop from the clock to S across the latch PMOS or the reset NMOS and the input NMOS. It is emptied through the reset NMOS near the minimum, where it follows the clock down (0.122 V at 323 degrees, with the clock at 0.12 V). The outputs and their loads lose 2.8 fJ (10%), since the output that goes high lags the clock until P3 turns on, and again as the clock falls away from it. The rest, 4.1 fJ (15%), is lost in the latch nodes, in the device capacitances and to leakage. The predicted leakage is under 0.01 fJ at tt 0 C and 2.0 fJ at ff 85 C.
 
 The energy varies little across the corners (24.6 fJ to 33.6 fJ predicted), because the loss of C_S follows the clock and V_S, and V_S at the peak moves by only about 0.2 V between them. A smaller C_S is therefore the lever on the energy. It leaves less current in the input pair late in the rise, so the hold margin at ff 85 C (1.7 at vref 0.65 V) is the limit that it must respect.
 
@@ -110,4 +110,4 @@ The sign-off configuration plants the fault `pmos_table_for_nmos` (`tests/faults
 
 ## 7. Runs
 
-The figures of sections 3 to 6 come from `.ci/run` on a clean clone of commit 15f7298 in a fresh folder, with an empty HOME, under `taskset -c 0,1`. `make predict` took 38.8 s of it, and the fault 85 s of the sign-off run, which ended with `SIGNOFF PASS comparator` (*CI run times*, section 2). The prediction figures were the same as those of a run by hand on the working tree before that commit.
+The figures of sections 3 to 6 come from `.ci/run` on a clean clone of commit 15f7298 in a fresh folder, with an empty HOME, under `taskset -c 0,1`. `make predict` took 38.8 s of it, and the fault 85 s of the sign-off run, which ended with `SIGNOFF PASS comparator` (*CI run times*, section 2). The prediction figures were the same as those of a run by hand on the working tree before that commit. The levels of sections 4 and 5 come from `benches/probes/levels.sp` at tt 0 C, vref 0.80 V and +3 mV on the schematic netlist of the signed-off cell, run by hand through the tool's bench reader on the tree of commit 9f51177.
