@@ -84,31 +84,32 @@ class Cell:
             entry = devices.get(name)
             if not isinstance(entry, dict):
                 raise EquationError(f"{where}: no device {name} ({ROLES[name]})")
-            parts[name] = part(entry, f"{where}: {name}", name == "CS")
+            parts[name] = part(entry, f"{where}: device {name}", name == "CS")
         return cls(parts)
 
 
 def part(entry, where, capacitor):
+    """A device entry of a sizing, checked against the kit: positive W and L, L at least the minimum."""
     model = entry.get("model")
     values = {}
     for key in ("w", "l"):
         value = entry.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise EquationError(f"{where} {key} must be a positive number in um, not {value!r}")
+            raise EquationError(f"{where}: {key} = {value!r} is not a positive number of um")
         values[key] = float(value)
     if capacitor:
         if model != "cap_cmim":
-            raise EquationError(f"{where} must be a cap_cmim, not {model!r}")
+            raise EquationError(f"{where}: model {model!r} is not cap_cmim")
         return Part(model, values["w"], values["l"])
     try:
         device = kitmod.device(model)
-    except kitmod.KitError as error:
-        raise EquationError(f"{where}: {error}") from error
+    except (kitmod.KitError, TypeError) as error:
+        raise EquationError(f"{where}: model {model!r} is not a MOS device of the kit ({error})") from None
     if values["l"] < device.l_min - 1e-9:
-        raise EquationError(f"{where} l {values['l']:g} um is below the {model} minimum of {device.l_min:g} um")
+        raise EquationError(f"{where}: l = {values['l']:g} um is below the {device.l_min:g} um minimum of {model}")
     fingers = entry.get("fingers", 1)
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise EquationError(f"{where} fingers must be a whole number of at least 1, not {fingers!r}")
+        raise EquationError(f"{where}: fingers = {fingers!r} is not a whole number of one or more")
     return Part(model, values["w"], values["l"], fingers)
 
 

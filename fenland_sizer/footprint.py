@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from fenland_sizer import kit
+from fenland_sizer import comparator
 from fenland_sizer.specification import read_toml
 
 # The model follows layout/comparator.py step by step in nm, as the script
@@ -107,30 +107,20 @@ def entry(sizing, name):
     return devices[name]
 
 
-def positive(name, device, key):
-    value = device.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise FootprintError(f"device {name}: {key} = {value!r} is not a positive number of um")
-    return float(value)
+def checked(name, device, capacitor=False):
+    """The checks of the sizing equations, which every size must pass first."""
+    try:
+        return comparator.part(device, f"device {name}", capacitor)
+    except comparator.EquationError as error:
+        raise FootprintError(str(error)) from None
 
 
 def mos(sizing, name):
-    device = entry(sizing, name)
-    model = device.get("model")
-    try:
-        part = kit.device(model)
-    except (kit.KitError, TypeError):
-        raise FootprintError(f"device {name}: model {model!r} is not a MOS device of the kit") from None
-    w, l = positive(name, device, "w"), positive(name, device, "l")
-    if nm(l) < nm(part.l_min):
-        raise FootprintError(f"device {name}: l = {l:g} um is below the {part.l_min:g} um minimum of {model}")
-    fingers = device.get("fingers", 1)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise FootprintError(f"device {name}: fingers = {fingers!r} is not a whole number of one or more")
-    if nm(w / fingers) < FINGER_WIDTH_MIN:
-        raise FootprintError(f"device {name}: w = {w:g} um over {fingers} fingers is below "
+    part = checked(name, entry(sizing, name))
+    if nm(part.w / part.fingers) < FINGER_WIDTH_MIN:
+        raise FootprintError(f"device {name}: w = {part.w:g} um over {part.fingers} fingers is below "
                              f"the generator's {um(FINGER_WIDTH_MIN):g} um a finger")
-    return Part(name, model, w, l, fingers)
+    return Part(name, part.model, part.w, part.l, part.fingers)
 
 
 def matched(sizing, group):
@@ -159,12 +149,10 @@ def single(sizing, name):
 
 def plate(sizing, name="CS"):
     """The MIM capacitor's (w, l) in nm."""
-    device = entry(sizing, name)
-    if device.get("model") != "cap_cmim":
-        raise FootprintError(f"device {name}: model {device.get('model')!r} is not cap_cmim")
+    capacitor = checked(name, entry(sizing, name), capacitor=True)
     sides = []
     for key in ("w", "l"):
-        value = nm(positive(name, device, key))
+        value = nm(getattr(capacitor, key))
         if not PLATE_MIN <= value <= PLATE_MAX:
             raise FootprintError(f"device {name}: {key} = {um(value):g} um is outside the generator's "
                                  f"{um(PLATE_MIN):g} to {um(PLATE_MAX):g} um")

@@ -57,16 +57,16 @@ def test_length_at_and_just_below_the_minimum(length, accepted):
     if accepted:
         assert comparator.Cell.from_sizing(values)["N3"].l == length
     else:
-        with pytest.raises(comparator.EquationError, match="N3 l 0.449 um is below"):
+        with pytest.raises(comparator.EquationError, match="device N3: l = 0.449 um is below"):
             comparator.Cell.from_sizing(values)
 
 
 @pytest.mark.parametrize("device, key, value, message", [
-    ("N1", "w", 0.0, "N1 w must be a positive number"),
-    ("N1", "w", "9", "N1 w must be a positive number"),
-    ("P1", "fingers", 0, "P1 fingers must be a whole number"),
-    ("P1", "model", "nokit_pmos", "unknown device 'nokit_pmos'"),
-    ("CS", "model", "sg13_hv_nmos", "CS must be a cap_cmim"),
+    ("N1", "w", 0.0, "device N1: w = 0.0 is not a positive number"),
+    ("N1", "w", "9", "device N1: w = '9' is not a positive number"),
+    ("P1", "fingers", 0, "device P1: fingers = 0 is not a whole number"),
+    ("P1", "model", "nokit_pmos", "device P1: model 'nokit_pmos' is not a MOS device"),
+    ("CS", "model", "sg13_hv_nmos", "device CS: model 'sg13_hv_nmos' is not cap_cmim"),
 ])
 def test_bad_device_entries_are_refused(device, key, value, message):
     values = sizing()
