@@ -123,8 +123,8 @@ def mos(sizing, name):
     return Part(name, part.model, part.w, part.l, part.fingers)
 
 
-def matched(sizing, group):
-    """The part that both devices of a matched group share, and its dummy count."""
+def members(sizing, group):
+    """The two parts of a matched group and its dummy count."""
     groups = sizing.get("match")
     table = groups.get(group) if isinstance(groups, Mapping) else None
     if not isinstance(table, Mapping):
@@ -135,9 +135,25 @@ def matched(sizing, group):
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         raise FootprintError(f"match.{group}: dummies = {dummies!r} is not a whole number")
     first, second = (mos(sizing, name) for name in names)
+    return first, second, dummies
+
+
+def matched(sizing, group):
+    """The part that both devices of a matched group share, and its dummy count."""
+    first, second, dummies = members(sizing, group)
     if (first.model, first.w, first.l, first.fingers) != (second.model, second.w, second.l, second.fingers):
-        raise FootprintError(f"match.{group}: {' and '.join(names)} must have one size to be drawn as a matched group")
+        raise FootprintError(f"match.{group}: {first.name} and {second.name} must have one size to be drawn as a matched group")
     return first, dummies
+
+
+def input_pair(sizing):
+    """Both input parts, which may differ in width alone, and their dummy count."""
+    first, second, dummies = members(sizing, "input")
+    differ = [key for key in ("model", "l", "fingers") if getattr(first, key) != getattr(second, key)]
+    if differ:
+        raise FootprintError(f"match.input: {first.name} and {second.name} differ in {' and '.join(differ)}, but the "
+                             f"input row draws them with one model, length and finger count")
+    return first, second, dummies
 
 
 def single(sizing, name):
@@ -243,22 +259,28 @@ def largest(candidates):
 
 def place(sizing, island):
     """The bounding box with the top plate's island on one side."""
-    pair, input_dummies = matched(sizing, "input")
+    first, second, input_dummies = input_pair(sizing)
     latch, latch_dummies = matched(sizing, "latch")
     if latch.fingers != 1:
         raise FootprintError(f"device {latch.name}: fingers = {latch.fingers} but the latch is drawn with one finger")
     rn, rp, p3, p4, n3, n4 = (single(sizing, name) for name in SINGLES)
     plate_w, plate_l = plate(sizing)
 
-    unit_width = pair.w / pair.fingers
-    input_cell = device_cell(unit_width, pair.l, fingers=2)
-    dummy_cell = device_cell(unit_width, min(pair.l, um(DUMMY_LENGTH)))
+    # A pair cell holds a finger of each device, and every other one is
+    # mirrored. Devices of two widths have a cell for each finger instead.
+    fingers = first.fingers
+    if first.w == second.w:
+        pair = [device_cell(first.w / fingers, first.l, fingers=2)]
+    else:
+        pair = [device_cell(part.w / fingers, part.l) for part in (first, second)]
+    inputs = (pair + pair[::-1]) * (fingers // 2) + pair * (fingers % 2)
+    dummy_cell = device_cell(max(first.w, second.w) / fingers, min(first.l, um(DUMMY_LENGTH)))
     unit = device_cell(latch.w, latch.l, bottom_contact=False)
     reset_n, reset_p, output_p3, output_p4, output_n3, output_n4 = (
         device_cell(part.w, part.l, bottom_contact=False) for part in (rn, rp, p3, p4, n3, n4))
 
     # across: input row, reset row, n-well and plate
-    kinds = [dummy_cell] * input_dummies + [input_cell] * pair.fingers + [dummy_cell] * input_dummies
+    kinds = [dummy_cell] * input_dummies + inputs + [dummy_cell] * input_dummies
     row_x = TAP + 2 * TGO_ACTIV
     row = sum(kind.width for kind in kinds) + ACTIV_SPACE * (len(kinds) - 1)
 
@@ -287,8 +309,9 @@ def place(sizing, island):
     reset_top = max(max(part.height + part.above for part in (reset_n, reset_p, output_n4)),
                     output_n3.height + output_n3.below)
     row_y = reset_y + reset_top + POLY_SPACE
-    first = kinds[0]
-    row_top = row_y + first.below + first.height
+    # cells of two widths share their Activ centre
+    lift = max(kind.below + kind.height // 2 for kind in kinds)
+    row_top = row_y + lift + max(kind.height - kind.height // 2 for kind in kinds)
     band_y = row_top + TGO_GATE + TGO_ACTIV
     nwell_y = band_y + TAP + NWELL_PTAP
     ntap_y = nwell_y + NWELL_TIE
@@ -317,7 +340,7 @@ def place(sizing, island):
 
     reset_height = max(part.extent for part in (reset_n, reset_p, output_n3, output_n4))
     blocks = {
-        "input row":      Block(um(row), um(input_cell.extent)),
+        "input row":      Block(um(row), um(lift + max(kind.height - kind.height // 2 + kind.above for kind in kinds))),
         "reset row":      Block(um(bottom_row), um(reset_height)),
         "latch stack":    Block(um(unit.width), um(top - bottom)),
         "n-well":         Block(um(nwell_width), um(nwell_top - nwell_y)),

@@ -286,9 +286,9 @@ def build(sizing, folder, layers, island):
     cap = import_cell(layout, "CS", devices.gds(folder, "CS"))
     cap_box = cap.bbox()
 
-    input_size, input_dummies = devices.matched(sizing, "input")
+    input_pair, input_dummies = devices.input_pair(sizing)
     latch_size, latch_dummies = devices.matched(sizing, "latch")
-    pair, dummy, unit = named["input_pair"], named["input_dummy"], named["latch_unit"]
+    dummy, unit = named["input_dummy"], named["latch_unit"]
     rn, rp, p3, p4, n3, n4 = (named[name] for name in ("RN", "RP", "P3", "P4", "N3", "N4"))
     # P3's gate reaches B's contact strip past the dp line, which more
     # fingers would extend into its way.
@@ -302,7 +302,8 @@ def build(sizing, folder, layers, island):
     # The substrate ring runs round the input row, the reset devices and N3
     # and N4 between them. The n-well above holds the latch between P4 on its
     # left and P3 on its right.
-    kinds = [dummy] * input_dummies + [pair] * input_size["fingers"] + [dummy] * input_dummies
+    order = input_order(named, input_pair)
+    kinds = [dummy] * input_dummies + [kind for kind, _, _ in order] + [dummy] * input_dummies
     row_x = TAP + 2 * TGO_ACTIV
     row_right = row_x + sum(kind.activ.width() for kind in kinds) + ACTIV_SPACE * (len(kinds) - 1)
 
@@ -343,18 +344,18 @@ def build(sizing, folder, layers, island):
     output_n3 = place(drawing, n3, middle + ACTIV_SPACE // 2, reset_y, mirror=True)
 
     row_y = max(placed.extent.top for placed in (reset_n, reset_p, output_n3, output_n4)) + POLY_SPACE
+    # Cells of two widths line up on their Activ centres, so that the
+    # tracks along the row cross every one of them.
+    lifts = {kind: kind.activ.bottom - kind.extent.bottom + kind.activ.height() / 2 for kind in kinds}
     row, x = [], row_x
     for kind in kinds:
-        placed = place(drawing, kind, x, row_y, anchor="extent")
+        placed = place(drawing, kind, x, row_y + grid(max(lifts.values()) - lifts[kind]), anchor="extent")
         row.append(placed)
         x = placed.activ.right + ACTIV_SPACE
-    left_dummies, pairs, right_dummies = row[:input_dummies], row[input_dummies:len(row) - input_dummies], row[len(row) - input_dummies:]
-    row_top = row[0].activ.top
-
-    # A pair cell is drain, source, drain; every other one swaps its nets.
-    for number, placed in enumerate(pairs):
-        placed.nets = ("dn", "s", "dp") if number % 2 == 0 else ("dp", "s", "dn")
-        placed.gate_nets = ("inp", "vref") if number % 2 == 0 else ("vref", "inp")
+    left_dummies, inputs, right_dummies = row[:input_dummies], row[input_dummies:len(row) - input_dummies], row[len(row) - input_dummies:]
+    row_top = max(placed.activ.top for placed in row)
+    for placed, (_, nets, gate_nets) in zip(inputs, order):
+        placed.nets, placed.gate_nets = nets, gate_nets
 
     # ------------------------------------------------------------------------
     # N-well: latch stack and output PMOS
@@ -450,7 +451,7 @@ def build(sizing, folder, layers, island):
 
     wire_dummies(drawing, left_dummies, TAP)
     wire_dummies(drawing, right_dummies, width - TAP)
-    tracks = wire_row(drawing, pairs, reset_n, reset_p)
+    tracks = wire_row(drawing, inputs, reset_n, reset_p)
     wire_resets(drawing, reset_n, reset_p, tracks, db.Box(ntap_left, ntap_y, ntap_right + TAP, ntap_y + TAP))
     straps = (latch_x - side // 2, latch_x + unit.activ.width() + side // 2)
     for x in straps:
@@ -495,7 +496,7 @@ def build(sizing, folder, layers, island):
     def square(y, size):
         return lambda x: db.Region(centred(x, y, size, size))
 
-    sources = [placed.columns[1].center().x for placed in pairs]
+    sources = [column.center().x for column in net_columns(inputs, "s")]
     if island == "right":
         cap_bottom = -PSD_TAP
         offset = cap_box.width() + MX_SPACE + TOPVIA // 2 + TOPVIA_M5
@@ -531,6 +532,32 @@ def build(sizing, folder, layers, island):
     return layout
 
 
+def input_order(named, pair):
+    """The input cells from left to right, each with the nets of its contact columns and of its gates.
+
+    A pair cell is drain, source, drain, and every other one swaps its nets.
+    Single-finger cells of N1 and N2 stand in for a pair cell in the same order.
+    """
+    if "input_pair" in named:
+        cells = [(named["input_pair"], ("dn", "s", "dp"), ("inp", "vref"))]
+    else:
+        first, second = (named[f"input_{name}"] for name in pair)
+        cells = [(first, ("dn", "s"), ("inp",)), (second, ("s", "dp"), ("vref",))]
+    fingers = next(iter(pair.values()))["fingers"]
+    order = []
+    for number in range(fingers):
+        if number % 2 == 0:
+            order += cells
+        else:
+            order += [(kind, nets[::-1], gate_nets[::-1]) for kind, nets, gate_nets in reversed(cells)]
+    return order
+
+
+def net_columns(inputs, net):
+    """The contact columns of the input cells on one net, from left to right."""
+    return [column for placed in inputs for column, name in zip(placed.columns, placed.nets) if name == net]
+
+
 def wire_dummies(drawing, group, ring_x):
     """Dummies with gate, drain and source tied to the substrate ring.
 
@@ -549,27 +576,25 @@ def wire_dummies(drawing, group, ring_x):
         reach = inner.center().x
 
 
-def wire_row(drawing, pairs, reset_n, reset_p):
+def wire_row(drawing, inputs, reset_n, reset_p):
     """Metal2 tracks along the input row; returns each net's track height."""
-    middle = pairs[0].centre
+    middle = inputs[0].centre
     tracks = {"dn": middle + TRACK_STEP, "s": middle, "dp": middle - TRACK_STEP}
 
     # dn and dp run the same length, from the reset device on one end to the other
     left, right = reset_n.columns[0].center().x, reset_p.columns[-1].center().x
     for net in ("dn", "dp"):
         drawing.wire("Metal2", left, tracks[net], right, tracks[net], TRACK)
-        for placed in pairs:
-            for column, name in zip(placed.columns, placed.nets):
-                if name == net:
-                    drawing.column_via(column, tracks[net])
-    sources = [placed.columns[1].center().x for placed in pairs]
-    drawing.wire("Metal2", min(sources), tracks["s"], max(sources), tracks["s"], TRACK)
-    for placed in pairs:
-        drawing.column_via(placed.columns[1], tracks["s"])
+        for column in net_columns(inputs, net):
+            drawing.column_via(column, tracks[net])
+    sources = net_columns(inputs, "s")
+    drawing.wire("Metal2", sources[0].center().x, tracks["s"], sources[-1].center().x, tracks["s"], TRACK)
+    for column in sources:
+        drawing.column_via(column, tracks["s"])
 
     # inp on the upper gate contacts, vref on the lower ones and on the reset gates
     for net, side in (("inp", "top"), ("vref", "bottom")):
-        strips = [placed.strip(side, gate) for placed in pairs for gate, name in enumerate(placed.gate_nets) if name == net]
+        strips = [placed.strip(side, gate) for placed in inputs for gate, name in enumerate(placed.gate_nets) if name == net]
         y = tracks[net] = strips[0].center().y
         xs = [strip.center().x for strip in strips]
         if net == "vref":
@@ -583,7 +608,7 @@ def wire_row(drawing, pairs, reset_n, reset_p):
             drawing.strip_via(strip, strip.center().x)
         drawing.text("Metal2", net, strips[0].center().x, y)
     for net in ("dn", "dp", "s"):
-        drawing.text("Metal2", net, pairs[0].columns[1].center().x, tracks[net])
+        drawing.text("Metal2", net, sources[0].center().x, tracks[net])
     return tracks
 
 

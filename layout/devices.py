@@ -40,6 +40,17 @@ def matched(sizing, group):
     return first, sizing["match"][group]["dummies"]
 
 
+def input_pair(sizing):
+    """The two input devices by name, which may differ in width alone, and their dummy count."""
+    names = sizing["match"]["input"]["devices"]
+    first, second = (sizing["device"][name] for name in names)
+    differ = sorted(key for key in first.keys() | second.keys() if key != "w" and first.get(key) != second.get(key))
+    if differ:
+        raise ValueError(f"{' and '.join(names)} differ in {' and '.join(differ)}, but the input row draws them "
+                         f"with one model, length and finger count")
+    return dict(zip(names, (first, second))), sizing["match"]["input"]["dummies"]
+
+
 def single(device, **options):
     if device.get("fingers", 1) != 1:
         raise ValueError("the reset and output devices are drawn with one finger")
@@ -49,14 +60,22 @@ def single(device, **options):
 def cells(sizing):
     """Every device cell of the comparator, by name."""
     devices = sizing["device"]
-    pair, _ = matched(sizing, "input")
+    pair, _ = input_pair(sizing)
     latch, _ = matched(sizing, "latch")
-    unit_width = pair["w"] / pair["fingers"]
-    found = [
+    first, second = pair.values()
+    unit_width = max(device["w"] / device["fingers"] for device in pair.values())
+    if first["w"] == second["w"]:
         # An input cell holds one finger of each device around a shared source.
-        Cell("input_pair",  pair["model"],  {"w": unit_width, "l": pair["l"], "nf": 2, "conn_gates": 0} | BARE),
+        row = [Cell("input_pair", first["model"], {"w": unit_width, "l": first["l"], "nf": 2, "conn_gates": 0} | BARE)]
+    else:
+        # Fingers of two widths cannot share a source diffusion, so each has a cell of its own.
+        row = [Cell(f"input_{name}", device["model"], {"w": device["w"] / device["fingers"], "l": device["l"], "nf": 1} | BARE)
+               for name, device in pair.items()]
+    found = [
+        *row,
         # The dummies' short contacts keep their vss metal away from the dn drains beside them.
-        Cell("input_dummy", pair["model"],  {"w": unit_width, "l": min(pair["l"], DUMMY_LENGTH), "nf": 1, "diffcov": 20} | BARE),
+        # They take the wider finger's width, to cover every finger beside them.
+        Cell("input_dummy", first["model"], {"w": unit_width, "l": min(first["l"], DUMMY_LENGTH), "nf": 1, "diffcov": 20} | BARE),
         # Stacked units and the devices beside them have one gate contact each.
         Cell("latch_unit",  latch["model"], {"w": latch["w"] / latch["fingers"], "l": latch["l"], "nf": 1, "botc": 0} | BARE),
         *(Cell(name, devices[name]["model"], single(devices[name], botc=0)) for name in ("RN", "RP", "P3", "P4", "N3", "N4")),

@@ -28,6 +28,7 @@ DRAWN = {
     "tall_plate":   321.60,    # plate sets the height
     "wide_plate":   243.70,    # plate's island below wins
     "narrow_latch": 219.26,    # dogbone latch fingers
+    "skewed_pair":  237.94,    # N1 at half the width of N2
 }
 
 
@@ -125,6 +126,48 @@ def test_taller_block_sets_height(signed_off, plate_l, taller):
     result = footprint(altered(signed_off, {("CS", "l"): plate_l}))
     assert result.height_from == taller
     assert result.height == pytest.approx(max(result.blocks["MIM"].height, 13.39))
+
+
+# ----------------------------------------------------------------------------
+# Input pair of two widths
+# ----------------------------------------------------------------------------
+
+def test_pair_cell_for_one_width(signed_off, monkeypatch):
+    cells = layout_script("devices", monkeypatch).cells(signed_off)
+    assert cells["input_pair"].parameters["nf"] == 2
+    assert "input_N1" not in cells
+
+
+def test_finger_cells_for_two_widths(signed_off, monkeypatch):
+    cells = layout_script("devices", monkeypatch).cells(altered(signed_off, {("N1", "w"): 4.5}))
+    assert "input_pair" not in cells
+    assert [cells[name].parameters["nf"] for name in ("input_N1", "input_N2")] == [1, 1]
+    assert [cells[name].parameters["w"] for name in ("input_N1", "input_N2", "input_dummy")] == [2.25, 4.5, 4.5]
+
+
+# Two cells and a space take the place of each pair cell.
+def test_two_widths_widen_row(signed_off):
+    equal = footprint(signed_off).blocks["input row"]
+    skewed = footprint(altered(signed_off, {("N1", "w"): 4.5})).blocks["input row"]
+    assert skewed.width > equal.width
+    assert skewed.height == equal.height
+
+
+@pytest.mark.parametrize("key, value", [("model", "sg13_lv_nmos"), ("l", 2.0), ("fingers", 3)])
+def test_input_pair_differs_past_width(signed_off, monkeypatch, key, value):
+    sizing = altered(signed_off, {("N1", "w"): 4.5, ("N1", key): value})
+    with pytest.raises(FootprintError, match=f"match.input: N1 and N2 differ in {key}, but"):
+        footprint(sizing)
+    with pytest.raises(ValueError, match=f"N1 and N2 differ in {key}, but"):
+        layout_script("devices", monkeypatch).cells(sizing)
+
+
+def test_latch_refuses_two_widths(signed_off, monkeypatch):
+    sizing = altered(signed_off, {("P1", "w"): 0.7})
+    with pytest.raises(FootprintError, match="match.latch: P1 and P2 must have one size"):
+        footprint(sizing)
+    with pytest.raises(ValueError, match="P1 and P2 must have one size"):
+        layout_script("devices", monkeypatch).cells(sizing)
 
 
 # ----------------------------------------------------------------------------

@@ -47,7 +47,7 @@ At the peak the high output is the clock less the drop across P3 (gate on the lo
 
 ### 2.7 Area
 
-`fenland_sizer.footprint` computes the bounding box of the layout from the sizing alone. It repeats the placement of `layout/comparator.py` in whole nanometres with the kit generator's own device rules: rows of fingers with their dummies (the input pair row and the reset and output-hold row), the latch PMOS stack inside the n-well ring with P3 and P4, the substrate guard ring, and the MIM over the devices with the via island of its top plate on whichever side gives the smaller box. `tests/test_footprint.py` holds it against the drawn area of the signed-off sizing and of five altered sizings (N1 and N2 wider, longer reset and latch devices, a taller plate, a wider plate and a narrower latch), which the model gave to within 0.01 um2 in each case.
+`fenland_sizer.footprint` computes the bounding box of the layout from the sizing alone. It repeats the placement of `layout/comparator.py` in whole nanometres with the kit generator's own device rules: rows of fingers with their dummies (the input pair row and the reset and output-hold row), the latch PMOS stack inside the n-well ring with P3 and P4, the substrate guard ring, and the MIM over the devices with the via island of its top plate on whichever side gives the smaller box. `tests/test_footprint.py` holds it against the drawn area of the signed-off sizing and of six altered sizings (N1 and N2 wider, longer reset and latch devices, a taller plate, a wider plate, a narrower latch and N1 at half the width of N2), which the model gave to within 0.01 um2 in each case. When N1 and N2 differ in width alone, the input row has a single-finger cell for each finger in the same order, centred on one line, and the dummies take the wider finger's width.
 
 ## 3. Predictions at every corner
 
