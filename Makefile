@@ -5,7 +5,9 @@
 PYTHON ?= .venv/bin/python
 SIZER   = $(PYTHON) -m fenland_sizer.cli
 
+SPEC    = specs/comparator.toml
 SIZING  = sizing/comparator.toml
+SIZED   = build/sizing/comparator.toml
 NETLIST = build/netlist/comparator.spice
 GDS     = build/gds/comparator.gds
 SIGNOFF = signoff/comparator.toml
@@ -15,7 +17,7 @@ PELGROM = build/tables/pelgrom.json
 SOURCES = fenland_sizer/kit.py fenland_sizer/tables.py $(wildcard fenland_sizer/decks/*.sp)
 
 # signoff, cells and layout are also folder names, so every target is phony
-.PHONY: all cells netlist layout tables pelgrom plots predict stages buffer-study signoff unit test venv clean
+.PHONY: all size sizing tradeoff cells netlist layout tables pelgrom plots predict stages buffer-study signoff unit test venv clean
 
 all: netlist layout signoff
 
@@ -37,6 +39,27 @@ $(PELGROM): $(SOURCES) fenland_sizer/pelgrom.py | .venv/bin/pytest
 # make plots DOCS=doc/devices, and are committed.
 plots: $(TABLES) $(PELGROM)
 	$(SIZER) plots $(if $(DOCS),--docs $(DOCS))
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+# make size chooses the sizes afresh into build/, which sign-off holds the
+# committed sizing against. make sizing writes the committed file.
+size: $(SIZED)
+
+$(SIZED): $(SPEC) signoff/comparator.limits.toml $(TABLES) $(PELGROM) $(wildcard fenland_sizer/*.py) | .venv/bin/pytest
+	$(SIZER) size $(SPEC) --out $@
+
+sizing: $(SIZED)
+	cp $(SIZED) $(SIZING)
+
+# Least energy and area against the offset target, the hold factor and the
+# regeneration, with the area target lifted. It is a study of about twelve
+# sizings, so make test does not run it. The plot of the sizing page comes
+# from make tradeoff DOCS=doc/sizing, and is committed.
+tradeoff: $(TABLES) $(PELGROM) | .venv/bin/pytest
+	$(SIZER) tradeoff $(SPEC) $(if $(DOCS),--docs $(DOCS))
 
 # ----------------------------------------------------------------------------
 # Sizing equations
@@ -88,7 +111,7 @@ $(GDS): layout/build.py $(wildcard layout/*.py) layout/devices.tcl $(SIZING) | .
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: netlist layout
+signoff: size netlist layout
 	signoff run $(SIGNOFF)
 
 # pytest exits 5 when it collects no test, and make stops on that as on

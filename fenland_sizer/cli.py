@@ -74,6 +74,22 @@ def predict_command(args):
     return 0 if passed else 1
 
 
+def size_command(args):
+    from fenland_sizer import sizer, specification
+
+    spec = specification.load(args.spec, args.limits, args.signoff)
+    sizer.run(args.tables, args.pelgrom, spec, args.spec, args.out, jobs=args.jobs)
+    return 0
+
+
+def tradeoff_command(args):
+    from fenland_sizer import specification, tradeoff
+
+    spec = specification.load(args.spec, args.limits, args.signoff)
+    tradeoff.run(args.tables, args.pelgrom, spec, docs=args.docs, jobs=args.jobs)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fenland-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -116,18 +132,38 @@ def main(argv=None):
     prediction.add_argument("--kit", default=kit.KIT)
     prediction.add_argument("--jobs", type=int)
 
+    sizing = commands.add_parser("size", help="choose the comparator's sizes from its design inputs")
+    sizing.add_argument("spec", type=Path, help="design inputs, such as specs/comparator.toml")
+    sizing.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
+    sizing.add_argument("--signoff", type=Path, default=Path("signoff/comparator.toml"))
+    sizing.add_argument("--tables", type=Path, default=Path("build/tables"))
+    sizing.add_argument("--pelgrom", type=Path, default=Path("build/tables/pelgrom.json"))
+    sizing.add_argument("--out", type=Path, default=Path("sizing/comparator.toml"))
+    sizing.add_argument("--jobs", type=int, help="worker processes (default: the cores this process may use)")
+
+    margins = commands.add_parser("tradeoff", help="least energy and area against the offset target and the hold factor")
+    margins.add_argument("spec", type=Path)
+    margins.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
+    margins.add_argument("--signoff", type=Path, default=Path("signoff/comparator.toml"))
+    margins.add_argument("--tables", type=Path, default=Path("build/tables"))
+    margins.add_argument("--pelgrom", type=Path, default=Path("build/tables/pelgrom.json"))
+    margins.add_argument("--docs", type=Path, help="also write the plot of the sizing page here")
+    margins.add_argument("--jobs", type=int)
+
     args = parser.parse_args(argv)
     if args.command == "pending-check":
         return pending.main([args.met, args.pending])
 
-    from fenland_sizer import comparator, footprint, pelgrom, shifter, specification, tables
+    from fenland_sizer import comparator, footprint, pelgrom, shifter, sizer, specification, tables
 
     handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command,
-                "stages": stages_command, "predict": predict_command}
+                "stages": stages_command, "predict": predict_command, "size": size_command,
+                "tradeoff": tradeoff_command}
     try:
         return handlers[args.command](args)
     except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError, shifter.WindowError,
-            comparator.EquationError, specification.SpecificationError, footprint.FootprintError) as error:
+            comparator.EquationError, specification.SpecificationError, footprint.FootprintError,
+            sizer.SizingError) as error:
         print(f"fenland-sizer {args.command}: {error}", file=sys.stderr)
         return 1
 

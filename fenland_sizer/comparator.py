@@ -133,11 +133,15 @@ def current(tables, part, corner, temp, vgs, vds, vsb):
 
 
 def off_current(tables, part, corner, temp, vds):
-    """Off-current at VGS = 0 with the body on the source, read at the drain terminal."""
+    """Off-current at VGS = 0 with the body on the source, read at the drain terminal at the part's width.
+
+    Wider than the tables' widest, it scales with width from there.
+    """
     table = tables[part.model]
     vds_axis = table.axes[2]
     drain = min(max(vds, vds_axis[0]), vds_axis[-1])
-    return table.value("ioff", corner, temp, part.l, 0.0, drain, 0.0, part.w)
+    width = min(part.w, table.widths[-1])
+    return table.off(corner, temp, part.l, drain, width) * part.w / width
 
 
 def small_signal(tables, part, corner, temp, vgs, vds, vsb):
@@ -158,7 +162,7 @@ def small_signal(tables, part, corner, temp, vgs, vds, vsb):
 
 @dataclass
 class Cycle:
-    """V_S through one clock period from a minimum, with the decision instant."""
+    """V_S and the latch nodes through one clock period from a minimum, with the decision instant."""
     corner: str
     temp: float
     vref: float
@@ -168,6 +172,9 @@ class Cycle:
     source: np.ndarray
     decision: int | None
     cs: float
+    low: np.ndarray | None = None     # latch node that the winning input NMOS holds
+    high: np.ndarray | None = None    # latch node that follows the clock
+    nodes: "Nodes | None" = None      # coupling and device capacitances of the latch nodes and S
 
     @property
     def peak(self):
@@ -192,13 +199,29 @@ class Cycle:
         return float(self.cs * np.sum(drop * rise))
 
 
+def loop(clock, node):
+    """The integral of the clock over a node's rise, V2; times a capacitance to ground it is the clock's work."""
+    return float(np.sum(0.5 * (clock[1:] + clock[:-1]) * np.diff(node)))
+
+
 def gates(vref, overdrive):
     """Gate levels of N1 (inp) and N2 (vref)."""
     return vref + overdrive, vref
 
 
+def channel(tables, part, corner, temp, gate, drain, source):
+    """Current of a part from its drain terminal to its source terminal, of either sign.
+
+    Terminals are given as node voltages of an NMOS, whose body is on vss,
+    so the source is whichever terminal is lower.
+    """
+    if drain >= source:
+        return current(tables, part, corner, temp, gate - source, drain - source, max(source, 0.0))
+    return -current(tables, part, corner, temp, gate - drain, source - drain, max(drain, 0.0))
+
+
 def pair_current(tables, cell, corner, temp, vref, overdrive, source, clock, decided):
-    """Current into C_S (negative when it empties) and whether the latch has split.
+    """Current into C_S (negative when it empties) before the split, and whether the latch has split.
 
     The two sides are matched, so RN and P1 stand for RP and P2 as well.
     """
@@ -220,8 +243,86 @@ def pair_current(tables, cell, corner, temp, vref, overdrive, source, clock, dec
     return sum(min(side, supply) for side in strong), supply >= min(strong) and headroom > 0
 
 
+COUPLING_POINTS = 25    # gate drives at which the coupling charge of the low node is tabulated
+LEAK_STRIDE     = 10    # steps between leakage samples
+
+
+@dataclass(frozen=True)
+class Nodes:
+    """Charge of the low latch node's coupling to the clock, and capacitances to vss, inp and vref."""
+    drive: np.ndarray      # clock minus low node, V
+    charge: np.ndarray     # coupling charge at each drive, C
+    grounded: float        # low node to vss, inp and vref, F
+    source: float          # S to vss, inp and vref, besides C_S, F
+
+    def coupling(self, drive):
+        """Charge held between the clock and the low node at a drive, C."""
+        return float(np.interp(drive, self.drive, self.charge))
+
+
+def node_capacitances(tables, cell, spec, corner, temp, source):
+    """Coupling of the low latch node to the clock, and the device capacitances of it and of S.
+
+    The low node is the gate of the far latch PMOS and of the output PMOS,
+    whose channels and wells sit at the clock, so it is coupled to the clock
+    through their gate capacitance, which grows tenfold from weak to strong
+    inversion. It is the drain of its own PMOS and the source of the other
+    output PMOS, both in the clock's well. It sees vss, inp and vref through
+    the drains of its input and reset NMOS, and S through the sources of the
+    pair.
+    """
+    def clamped(table, value, axis):
+        return min(max(value, table.axes[axis][0]), table.axes[axis][-1])
+
+    def cap(name, quantity, bias, drive=0.0):
+        part = cell[name]
+        table = tables[part.model]
+        if quantity == "cgg":
+            return table.value("cgg", corner, temp, part.l, clamped(table, drive, 3), table.axes[2][0], 0.0, part.w)
+        return table.value(quantity, corner, temp, part.l, 0.0, clamped(table, bias, 2), 0.0, part.w)
+
+    drives = np.linspace(0.0, spec.vdd, COUPLING_POINTS)
+    gate = np.array([cap("P2", "cgg", 0.0, drive) + cap("P3", "cgg", 0.0, drive) for drive in drives])
+    level = spec.vdd / 2
+    fixed = sum(cap(name, quantity, level) for name in ("P1", "P4") for quantity in ("cj", "cov"))
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (gate[1:] + gate[:-1]) * np.diff(drives)))) + fixed * drives
+    # past the ends the coupling is taken as linear
+    slope_low, slope_high = gate[0] + fixed, gate[-1] + fixed
+    drives = np.concatenate(([-spec.vdd], drives, [2 * spec.vdd]))
+    charge = np.concatenate(([-spec.vdd * slope_low], charge, [charge[-1] + spec.vdd * slope_high]))
+    grounded = sum(cap(name, quantity, source) for name in ("N1", "RN") for quantity in ("cj", "cov"))
+    pair = 2 * (cap("N1", "cj", source) + cap("N1", "cov", source))
+    return Nodes(drives, charge, grounded, pair)
+
+
+def low_balance(tables, cell, corner, temp, vref, overdrive, nodes, step, clock, last_clock, low, previous, source):
+    """Charge balance on the low latch node over one step: coupling, feed from the clock and the input NMOS."""
+    winner = gates(vref, overdrive)[0 if overdrive >= 0 else 1]
+    reset = channel(tables, cell["RN"], corner, temp, vref, clock, low)
+    leak = off_current(tables, cell["P1"], corner, temp, clock - low) if clock > low else 0.0
+    sink = channel(tables, cell["N1"], corner, temp, winner, low, source)
+    coupled = nodes.coupling(clock - low) - nodes.coupling(last_clock - previous)
+    return nodes.grounded * (low - previous) - coupled - step * (reset + leak - sink)
+
+
+def source_flow(tables, cell, corner, temp, vref, overdrive, clock, source, low):
+    """Current into C_S after the split, from the low node and from the high node at the clock."""
+    winner, loser = (gates(vref, overdrive) if overdrive >= 0 else gates(vref, overdrive)[::-1])
+    flow = channel(tables, cell["N1"], corner, temp, winner, low, source)
+    if clock >= source:
+        return flow + current(tables, cell["N2"], corner, temp, loser - source, clock - source, source)
+    # The high node has come down to S, and the reset NMOS empties it into the clock.
+    return flow - current(tables, cell["RP"], corner, temp, vref - clock, source - clock, clock)
+
+
 def cycle(tables, cell, spec, corner, temp, vref, overdrive, steps=STEPS, start=0.0):
-    """Backward Euler on C_S through one period that starts at a clock minimum."""
+    """Backward Euler on C_S and the low latch node through one period that starts at a clock minimum.
+
+    Until the split both latch nodes sit at S. After it the high node
+    follows the clock, down to S in the fall, and the low node is solved
+    for its own charge, so it rises with the clock through its coupling
+    and takes charge back from C_S once it falls below S.
+    """
     for name, gate in zip(("N1", "N2"), gates(vref, overdrive)):
         if not 0 < gate < spec.vdd:
             raise EquationError(f"the gate of {name} at {gate:g} V is outside the clock's range, 0 V to "
@@ -233,12 +334,44 @@ def cycle(tables, cell, spec, corner, temp, vref, overdrive, steps=STEPS, start=
     times = np.linspace(0.0, period, steps + 1)
     clock = np.array([spec.clock(time) for time in times])
     source = np.empty_like(times)
-    source[0] = start
-    decided, decision = False, None
+    low = np.empty_like(times)
+    source[0] = low[0] = start
+    decided, decision, nodes, merged = False, None, None, False
     step = period / steps
+    span = (-0.1, spec.vdd + 0.1)
     for index in range(1, steps + 1):
         level, previous = clock[index], source[index - 1]
         rising = times[index] <= period / 2
+
+        if decided and (merged or level < min(previous, low[index - 1])):
+            # Once the clock is below S and the low node, N1 joins them,
+            # and both reset NMOS empty them into the clock.
+            merged, held = True, low[index - 1]
+            total = cs + nodes.source + nodes.grounded
+
+            def reset(value):
+                coupled = nodes.coupling(level - value) - nodes.coupling(clock[index - 1] - held)
+                drain = 2 * current(tables, cell["RN"], corner, temp, vref - level, value - level, level)
+                return total * value - cs * previous - (nodes.source + nodes.grounded) * held - coupled + step * drain
+
+            source[index] = low[index] = brentq(reset, *span, xtol=1e-7)
+            continue
+
+        if decided:
+            held = low[index - 1]
+
+            def charge(value):
+                return low_balance(tables, cell, corner, temp, vref, overdrive, nodes, step, level,
+                                   clock[index - 1], value, held, previous)
+
+            low[index] = brentq(charge, *span, xtol=1e-7)
+
+            def balance(value):
+                flow = source_flow(tables, cell, corner, temp, vref, overdrive, level, value, low[index])
+                return (cs + nodes.source) * (value - previous) - step * flow
+
+            source[index] = brentq(balance, *span, xtol=1e-7)
+            continue
 
         def balance(value):
             flow, _ = pair_current(tables, cell, corner, temp, vref, overdrive, value, level, decided)
@@ -247,13 +380,15 @@ def cycle(tables, cell, spec, corner, temp, vref, overdrive, steps=STEPS, start=
         if abs(level - previous) < 1e-12:
             value = level
         else:
-            low, high = sorted((previous, level))
-            value = brentq(balance, low, high, xtol=1e-7)
+            value = brentq(balance, *sorted((previous, level)), xtol=1e-7)
         _, split = pair_current(tables, cell, corner, temp, vref, overdrive, value, level, decided)
-        if rising and not decided and split:
+        source[index] = low[index] = value
+        if rising and split:
             decided, decision = True, index
-        source[index] = value
-    return Cycle(corner, temp, vref, overdrive, times, clock, source, decision, cs)
+            nodes = node_capacitances(tables, cell, spec, corner, temp, value)
+    high = np.where(np.arange(steps + 1) >= (decision if decision is not None else steps + 1),
+                    np.maximum(clock, source), source)
+    return Cycle(corner, temp, vref, overdrive, times, clock, source, decision, cs, low, high, nodes)
 
 
 # ----------------------------------------------------------------------------
@@ -365,22 +500,69 @@ def worst_hold(holds):
 
 
 # ----------------------------------------------------------------------------
+# Regeneration
+# ----------------------------------------------------------------------------
+
+# An output must reach the clock by its peak, which it does when the latch
+# has split by 150 degrees, in the offset search after extraction.
+DEADLINE = 150.0    # degrees of the clock
+
+
+@dataclass(frozen=True)
+class Regeneration:
+    corner: str
+    temp: float
+    vref: float
+    gain: float           # e-folds of the latch's growth from the split to the deadline
+    transconductance: float    # gm of the latch PMOS less the conductance of the reset NMOS, S
+    capacitance: float    # of a latch node with its wiring, F
+    time: float           # from the split to the deadline, s
+
+
+def regeneration(tables, cell, spec, cycle, wiring):
+    """How far a latch that is just balanced at the split can grow apart before the deadline.
+
+    At the split both latch nodes sit at S. The far PMOS drives the
+    difference up with its gm, and the reset NMOS, whose current falls as its
+    source rises, holds it back. The node carries the coupling to the clock,
+    its devices to vss and its wiring.
+    """
+    index = cycle.decision
+    if index is None:
+        cycle.at_decision()
+    corner, temp, vref = cycle.corner, cycle.temp, cycle.vref
+    clock, source = cycle.clock[index], cycle.source[index]
+    drive = clock - source
+    latch = small_signal(tables, cell["P1"], corner, temp, drive, drive, 0.0)["gm"]
+    step = 1e-3
+    reset = (current(tables, cell["RN"], corner, temp, vref - source + step, drive - step, source - step)
+             - current(tables, cell["RN"], corner, temp, vref - source - step, drive + step, source + step)) / (2 * step)
+    coupled = (cycle.nodes.coupling(drive + step) - cycle.nodes.coupling(drive - step)) / (2 * step)
+    capacitance = coupled + cycle.nodes.grounded + wiring
+    time = DEADLINE / 360 * spec.period - cycle.time[index]
+    transconductance = latch - reset
+    return Regeneration(corner, temp, vref, transconductance / capacitance * time, transconductance, capacitance, time)
+
+
+# ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
 
 def output_levels(tables, cell, spec, cycle):
     """High and low output at the clock peak, each set by the leakage that its on device carries."""
     index = cycle.peak
-    source, clock = cycle.source[index], cycle.clock[index]
+    clock = cycle.clock[index]
+    node = (cycle.low if cycle.low is not None else cycle.source)[index]
     corner, temp = cycle.corner, cycle.temp
     floor = tables[cell["P3"].model].axes[2][0]
 
     # The high output is fed by P3, gated by the low latch node, against
-    # the off-current of N3. The low one is held by N4 against P4.
+    # the off-current of N3. The low one is held by N4 against the drain of
+    # P4, which leaks from the clock's well.
     hold_current = off_current(tables, cell["N3"], corner, temp, clock)
-    conductance = current(tables, cell["P3"], corner, temp, clock - source, floor, 0.0) / floor
+    conductance = current(tables, cell["P3"], corner, temp, clock - node, floor, 0.0) / floor
     high = clock - hold_current / conductance
-    leak = off_current(tables, cell["P4"], corner, temp, source)
+    leak = off_current(tables, cell["P4"], corner, temp, clock)
     conductance = current(tables, cell["N4"], corner, temp, high, floor, 0.0) / floor
     low = leak / conductance
     return high, low
@@ -398,56 +580,92 @@ def output_current(tables, cell, corner, temp, output, clock, node):
     return -current(tables, part, corner, temp, output - node, output - clock, 0.0)
 
 
-def output_cycle(tables, cell, spec, cycle, start=0.0):
-    """The selected output through the cycle, driven by P3 from the clock, and its loss, J.
+def output_capacitance(tables, cell, corner, temp, level):
+    """Device capacitance of an output to vss and the other output: drain of its hold NMOS and gate of the other's."""
+    def clamp(table, value, axis):
+        return min(max(value, table.axes[axis][0]), table.axes[axis][-1])
 
-    The low latch node is taken at S, and the far latch node at the clock
-    after the split. Before the split both nodes sit at S and P3 is off.
+    hold, gate = cell["N3"], cell["N4"]
+    table = tables[hold.model]
+    drain = (table.value("cj", corner, temp, hold.l, 0.0, clamp(table, level, 2), 0.0, hold.w)
+             + table.value("cov", corner, temp, hold.l, 0.0, clamp(table, level, 2), 0.0, hold.w))
+    table = tables[gate.model]
+    return drain + table.value("cgg", corner, temp, gate.l, clamp(table, level, 3), table.axes[2][0], 0.0, gate.w)
+
+
+def output_cycle(tables, cell, spec, cycle, start=0.0):
+    """The selected output through the cycle, driven by P3 from the clock with its gate on the low latch node.
+
+    Before the split both latch nodes sit at S and P3 is off.
     """
     corner, temp = cycle.corner, cycle.temp
     steps = len(cycle.time) - 1
+    load = spec.cload + output_capacitance(tables, cell, corner, temp, spec.vdd / 2)
+    gate = cycle.low if cycle.low is not None else cycle.source
     level = np.empty(steps + 1)
     level[0] = start
     for index in range(1, steps + 1):
         step = cycle.time[index] - cycle.time[index - 1]
-        clock, node, previous = cycle.clock[index], cycle.source[index], level[index - 1]
+        clock, node, previous = cycle.clock[index], gate[index], level[index - 1]
         if cycle.decision is None or index < cycle.decision or abs(clock - previous) < 1e-12:
             level[index] = previous
             continue
 
         def balance(value):
-            return value - previous - step * output_current(tables, cell, corner, temp, value, clock, node) / spec.cload
+            return value - previous - step * output_current(tables, cell, corner, temp, value, clock, node) / load
 
         low, high = sorted((previous, clock))
         level[index] = brentq(balance, low, high, xtol=1e-7)
-    rise = np.diff(level)
-    drop = 0.5 * (cycle.clock[1:] + cycle.clock[:-1]) - 0.5 * (level[1:] + level[:-1])
-    return level, float(spec.cload * np.sum(drop * rise))
+    return level
 
 
 def energy(tables, cell, spec, cycle):
-    """Energy of one conversion, J, split by where it is lost.
+    """Energy of one conversion with the input alternating, J, split as the split bench measures it.
 
-    C_S is charged and emptied through a drop from the clock, and its loss
-    is the integral of that drop over its charge. The selected output is
-    solved through the cycle in the same way, twice so that its level at
-    the minimum settles. The high latch node jumps from S to the clock at
-    the split, through the gate capacitance of the far PMOS and of the
-    output PMOS.
+    C_S and the loads are charged and emptied through a drop from the clock,
+    and each loses the integral of that drop over its charge. The selected
+    output starts from 0 V, where the hold NMOS left it one cycle before, and
+    ends the cycle at the level that P3 lets it fall to. The other output
+    starts at that level and is emptied into vss as soon as the selected one
+    turns its hold NMOS on. The rest of the clock's energy goes into the
+    device capacitances from the latch nodes, S and the outputs to vss, each
+    loses the clock's work over its charge, and into the leakage of the hold
+    NMOS of the high output.
     """
     corner, temp = cycle.corner, cycle.temp
-    source = cycle.at_decision()
-    headroom = cycle.clock[cycle.decision] - source
+    clock = cycle.clock
+    level = output_cycle(tables, cell, spec, cycle)
+    left = level[-1]
 
-    level, outputs = output_cycle(tables, cell, spec, cycle)
-    level, outputs = output_cycle(tables, cell, spec, cycle, level[-1])
-    node = (tables[cell["P1"].model].value("cgg", corner, temp, cell["P1"].l, headroom, headroom, 0.0, cell["P1"].w)
-            + tables[cell["P3"].model].value("cgg", corner, temp, cell["P3"].l, headroom, headroom, 0.0,
-                                             cell["P3"].w))
-    leak = (off_current(tables, cell["N3"], corner, temp, spec.vdd) * 0.5 * spec.vdd * spec.period)
+    # the hold NMOS of the other output turns on at its threshold
+    hold = cell["N4"]
+    table = tables[hold.model]
+    drain = min(max(left, table.axes[2][0]), table.axes[2][-1])
+    threshold = table.value("vth", corner, temp, hold.l, min(max(left, 0.0), table.axes[3][-1]), drain, 0.0)
+    over = np.nonzero(level >= threshold)[0]
+    dump = clock[over[0]] if len(over) else 0.0
+
+    load = spec.cload * (loop(clock, level) - 0.5 * left ** 2) - spec.cload * (dump * left - 0.5 * left ** 2)
+    devices = output_capacitance(tables, cell, corner, temp, spec.vdd / 2)
+    latch = source = 0.0
+    if cycle.nodes is not None:
+        latch = cycle.nodes.grounded * (loop(clock, cycle.low) + loop(clock, cycle.high))
+        source = cycle.nodes.source * loop(clock, cycle.source)
+    outputs = devices * loop(clock, level) + dump * spec.cload * left
+
+    # leakage of the high output's hold NMOS, and of the other output PMOS's
+    # drain once the low output is held
+    middle = 0.5 * (clock[1:] + clock[:-1])
+    step = np.diff(cycle.time)
+    held = 0.5 * (level[1:] + level[:-1])
+    leak = 0.0
+    for index in range(0, len(step), LEAK_STRIDE):
+        flow = off_current(tables, cell["N3"], corner, temp, held[index])
+        if held[index] >= threshold:
+            flow += off_current(tables, cell["P4"], corner, temp, middle[index])
+        leak += middle[index] * flow * step[index] * LEAK_STRIDE
     return {
         "C_S": cycle.loss(),
-        "latch nodes": 0.5 * node * headroom ** 2,
-        "outputs and loads": outputs,
-        "leakage": leak,
+        "outputs and loads": load,
+        "latch nodes and leakage": latch + source + outputs + leak,
     }

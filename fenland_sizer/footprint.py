@@ -43,6 +43,7 @@ TAP          = 300    # comparator.py drawing choices
 OUTPUT_GAP   = 400    # comparator.py drawing choices
 ISLANDS      = ("right", "below")    # comparator.py drawing choices
 DUMMY_LENGTH = 450    # devices.py DUMMY_LENGTH
+INPUT_FINGER_MIN = 1800    # devices.py INPUT_FINGER_MIN
 
 # ----------------------------------------------------------------------------
 # Kit generator rules, in nm
@@ -265,6 +266,11 @@ def place(sizing, island):
         raise FootprintError(f"device {latch.name}: fingers = {latch.fingers} but the latch is drawn with one finger")
     rn, rp, p3, p4, n3, n4 = (single(sizing, name) for name in SINGLES)
     plate_w, plate_l = plate(sizing)
+
+    for part in (first, second):
+        if nm(part.w / part.fingers) < INPUT_FINGER_MIN:
+            raise FootprintError(f"device {part.name}: fingers of {part.w / part.fingers:g} um are narrower than the "
+                                 f"{um(INPUT_FINGER_MIN):g} um that the tracks across the input row need")
 
     # A pair cell holds a finger of each device, and every other one is
     # mirrored. Devices of two widths have a cell for each finger instead.

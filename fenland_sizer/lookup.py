@@ -11,7 +11,7 @@ from scipy.interpolate import NdBSpline, make_interp_spline
 from scipy.optimize import brentq
 
 from fenland_sizer import kit as kitmod
-from fenland_sizer.tables import FOLDER, LOGARITHMIC, QUANTITIES, STORED, TableError
+from fenland_sizer.tables import EDGE, FOLDER, LOGARITHMIC, NARROW, QUANTITIES, STORED, TableError
 
 AXES = ("corners", "temps", "l", "vsb", "vds", "vgs")
 
@@ -36,7 +36,8 @@ class DeviceTable:
                 contents = {key: data[key] for key in data.files}
         except (zipfile.BadZipFile, ValueError, OSError, EOFError) as error:
             raise TableError(f"{path}: table cannot be read ({error})") from error
-        missing = [key for key in AXES + STORED + ("ioff", "device", "kit", "w_ref") if key not in contents]
+        missing = [key for key in AXES + STORED + EDGE + (NARROW, "widths", "device", "kit", "w_ref")
+                   if key not in contents]
         if missing:
             raise TableError(f"{path}: table lacks {', '.join(missing)}")
         if str(contents["kit"]) != kit_name:
@@ -51,12 +52,17 @@ class DeviceTable:
         for quantity in STORED:
             if contents[quantity].shape != shape:
                 raise TableError(f"{path}: {quantity} has shape {contents[quantity].shape}, not {shape}")
-        if contents["ioff"].shape != shape[:-1]:
-            raise TableError(f"{path}: ioff has shape {contents['ioff'].shape}, not {shape[:-1]}")
-        for quantity in STORED + ("ioff",):
+        for quantity in EDGE:
+            if contents[quantity].shape != shape[:-1]:
+                raise TableError(f"{path}: {quantity} has shape {contents[quantity].shape}, not {shape[:-1]}")
+        self.widths = np.asarray(contents["widths"], dtype=float)
+        narrow = shape[:3] + (len(self.widths), len(self.axes[2]))
+        if contents[NARROW].shape != narrow:
+            raise TableError(f"{path}: {NARROW} has shape {contents[NARROW].shape}, not {narrow}")
+        for quantity in STORED + EDGE + (NARROW,):
             if not np.all(np.isfinite(contents[quantity])):
                 raise TableError(f"{path}: {quantity} holds values that are not finite")
-        self.data = {quantity: contents[quantity] for quantity in STORED + ("ioff",)}
+        self.data = {quantity: contents[quantity] for quantity in STORED + EDGE + (NARROW,)}
         self._interpolators = {}
 
     def _select(self, corner, temp):
@@ -75,8 +81,10 @@ class DeviceTable:
             # L and VDS on their logarithm, as the current goes near 1/L and
             # near VDS in the linear region
             axes = (np.log(self.axes[0]), self.axes[1], np.log(self.axes[2]), self.axes[3])
-            if quantity == "ioff":
+            if quantity in EDGE:
                 axes = axes[:3]
+            if quantity == NARROW:
+                axes = (axes[0], np.log(self.widths), axes[2])
             if quantity in LOGARITHMIC:
                 values = np.log(values)
             self._interpolators[key] = spline(axes, values)
@@ -85,14 +93,20 @@ class DeviceTable:
     def _check_range(self, l, vgs, vds, vsb):
         for name, value, axis in (("l", l, self.axes[0]), ("vsb", vsb, self.axes[1]),
                                   ("vds", vds, self.axes[2]), ("vgs", vgs, self.axes[3])):
-            value = np.asarray(value, dtype=float)
             low, high = axis[0], axis[-1]
+            # scalar fast path, the equations' usual call
+            if isinstance(value, float) and low - 1e-12 <= value <= high + 1e-12:
+                continue
+            value = np.asarray(value, dtype=float)
             if np.any(~np.isfinite(value)) or np.any(value < low - 1e-12) or np.any(value > high + 1e-12):
                 raise TableError(f"{self.device.name}: {name} = {value} is outside the grid "
                                  f"[{low:g}, {high:g}] (pass magnitudes)")
 
     def value(self, quantity, corner, temp, l, vgs, vds, vsb=0.0, w=None):
-        """A quantity at a bias, in SI units; id, gm, gds, gmb, cgg and ioff scale with w (um)."""
+        """A quantity at a bias, in SI units; all but vth and gm_id scale with w (um).
+
+        ioff, cj and cov are stored at VGS = 0 only, so vgs is not read for them.
+        """
         if quantity not in QUANTITIES:
             raise TableError(f"unknown quantity '{quantity}' (known: {', '.join(QUANTITIES)})")
         if quantity == "gm_id":
@@ -101,8 +115,16 @@ class DeviceTable:
         if quantity == "id_w":
             return self.value("id", corner, temp, l, vgs, vds, vsb) / self.w_ref
         self._check_range(l, vgs, vds, vsb)
+        if all(isinstance(value, float) for value in (l, vgs, vds, vsb)):
+            point = [math.log(l), vsb, math.log(vds)] + ([] if quantity in EDGE else [vgs])
+            result = float(self._interpolator(quantity, corner, temp)(np.array([point]))[0])
+            if quantity in LOGARITHMIC:
+                result = math.exp(result)
+            if w is not None and quantity != "vth":
+                result *= w / self.w_ref
+            return result
         l, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vsb)))
-        points = [np.log(l), vsb, np.log(vds)] + ([] if quantity == "ioff" else [vgs])
+        points = [np.log(l), vsb, np.log(vds)] + ([] if quantity in EDGE else [vgs])
         flat = np.stack([point.ravel() for point in points], axis=-1)
         result = self._interpolator(quantity, corner, temp)(flat).reshape(l.shape)
         if quantity in LOGARITHMIC:
@@ -110,6 +132,19 @@ class DeviceTable:
         if w is not None and quantity != "vth":
             result = result * (w / self.w_ref)
         return float(result) if result.ndim == 0 else result
+
+    def off(self, corner, temp, l, vds, w):
+        """Off-current of a device of width w (um), with gate, source and body together, A.
+
+        It is read from the width axis, since narrow devices leak more for
+        each um than the reference width.
+        """
+        self._check_range(l, 0.0, vds, 0.0)
+        low, high = self.widths[0], self.widths[-1]
+        if not isinstance(w, (int, float)) or not low - 1e-12 <= w <= high + 1e-12:
+            raise TableError(f"{self.device.name}: w = {w} is outside the grid [{low:g}, {high:g}] of widths")
+        point = np.array([[math.log(l), math.log(w), math.log(vds)]])
+        return math.exp(float(self._interpolator(NARROW, corner, temp)(point)[0])) * w
 
     def vgs_at(self, id_w, corner, temp, l, vds, vsb=0.0):
         """The gate drive at which the drain current per um of width is id_w (A/um)."""

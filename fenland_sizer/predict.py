@@ -32,10 +32,7 @@ HOLD_VREFS = (0.65, 0.80, 1.00)
 # Comparisons known to miss their tolerance, with the reason. Each stays
 # printed and is listed in signoff/pending; a listed miss that comes within
 # its tolerance fails the run, so that the list is kept true.
-MISSES = {
-    "energy, latch nodes and leakage": "the low latch node rises with the clock after the split, to about "
-                                       "0.63 V at the peak, and the equations carry no model of it",
-}
+MISSES = {}
 
 
 # ----------------------------------------------------------------------------
@@ -166,7 +163,6 @@ def compare(predicted, simulated, area_predicted, area_drawn):
     """Predicted against simulated figures, each with its tolerance."""
     n1 = predicted["n1"]
     energy = predicted["energy"]
-    rest = energy["latch nodes"] + energy["leakage"]
     point, split, offset = "point.sp", "split.sp, cycle 4", f"offset.sp, {SAMPLES} seeds"
     rows = [
         voltage("V_S at the split", predicted["source_split"], simulated["source_split"], point),
@@ -185,7 +181,7 @@ def compare(predicted, simulated, area_predicted, area_drawn):
         relative("energy, C_S", "fJ", 1e15, energy["C_S"], simulated["source_4"] * 1e-15, split),
         relative("energy, outputs and loads", "fJ", 1e15, energy["outputs and loads"],
                  simulated["load_4"] * 1e-15, split),
-        relative("energy, latch nodes and leakage", "fJ", 1e15, rest,
+        relative("energy, latch nodes and leakage", "fJ", 1e15, energy["latch nodes and leakage"],
                  (simulated["net_4"] - simulated["source_4"] - simulated["load_4"]) * 1e-15, split),
         voltage("output high at the peak", predicted["high_v"], simulated["high_v"], point),
         voltage("output low at the peak", predicted["low_v"], simulated["low_v"], point),

@@ -9,6 +9,8 @@ from pathlib import Path
 
 LIMITS = Path("signoff/comparator.limits.toml")
 SPEC = Path("specs/comparator.toml")
+SIGNOFF = Path("signoff/comparator.toml")
+OUTPUT_STAGE = ("P3", "P4", "N3", "N4")
 
 
 class SpecificationError(Exception):
@@ -136,6 +138,11 @@ class Specification:
     frequency: float
     offset_target: float
     area_target: float
+    hold_factor: float
+    reset_limit: float
+    output_stage: dict
+    regeneration: float
+    latch_wiring: float
 
     @property
     def vref_range(self):
@@ -164,7 +171,7 @@ def agree(value, expected, where):
         raise SpecificationError(f"{where} is {value:g}, but the specification's limits give {expected:g}")
 
 
-def load(spec=SPEC, limits=LIMITS):
+def load(spec=SPEC, limits=LIMITS, signoff=SIGNOFF):
     """The hand-written design inputs, each condition held against the limits file."""
     spec = Path(spec)
     limits = read_limits(limits)
@@ -177,9 +184,16 @@ def load(spec=SPEC, limits=LIMITS):
         frequency = number(inputs["clock"]["frequency"], f"{spec}: clock frequency")
         offset_share = number(inputs["targets"]["offset_sigma"], f"{spec}: targets offset_sigma")
         area_share = number(inputs["targets"]["area"], f"{spec}: targets area")
+        hold_factor = number(inputs["targets"]["hold"], f"{spec}: targets hold")
+        regeneration = number(inputs["targets"]["regeneration"], f"{spec}: targets regeneration")
+        latch_wiring = number(inputs["layout"]["latch_wiring"], f"{spec}: layout latch_wiring")
+        stage = inputs["output_stage"]
+        output_stage = {name: (number(stage[name]["w"], f"{spec}: output_stage {name} w"),
+                               number(stage[name]["l"], f"{spec}: output_stage {name} l")) for name in OUTPUT_STAGE}
     except (KeyError, TypeError) as error:
         raise SpecificationError(f"{spec}: lacks {error}; it needs [input] overdrive and vref, [load] cload, "
-                                 f"[clock] amplitude and frequency, [targets] offset_sigma and area") from error
+                                 f"[clock] amplitude and frequency, [targets] offset_sigma, area, hold and regeneration, "
+                                 f"[layout] latch_wiring and [output_stage] w and l of {', '.join(OUTPUT_STAGE)}") from error
 
     for row in ("decision_vref_0p8", "decision_vref_range"):
         overdrives = limits.condition(row, "overdrive")
@@ -198,7 +212,31 @@ def load(spec=SPEC, limits=LIMITS):
     for name, share in (("offset_sigma", offset_share), ("area", area_share)):
         if not 0 < share <= 1:
             raise SpecificationError(f"{spec}: target {name} is a share of its limit, above 0 and at most 1")
+    if hold_factor <= 1:
+        raise SpecificationError(f"{spec}: target hold is a factor over the PMOS off-current, above 1")
+    if regeneration <= 0:
+        raise SpecificationError(f"{spec}: target regeneration is a count of e-folds, above 0")
+    if latch_wiring < 0:
+        raise SpecificationError(f"{spec}: layout latch_wiring is a capacitance, 0 F or more")
+    for name, (w, l) in output_stage.items():
+        if w <= 0 or l <= 0:
+            raise SpecificationError(f"{spec}: output_stage {name} needs a positive w and l")
 
     offset_row, area_row = limits.row("offset_sigma"), limits.row("area")
     return Specification(limits, overdrive, vrefs, cload, amplitude, frequency,
-                         offset_share * offset_row.most * 1e-3, area_share * area_row.most)
+                         offset_share * offset_row.most * 1e-3, area_share * area_row.most,
+                         hold_factor, project_row(signoff, "cs_reset").most, output_stage, regeneration,
+                         latch_wiring)
+
+
+def project_row(path, name):
+    """A row that the sign-off configuration adds to the specification's."""
+    path = Path(path)
+    configuration = read_toml(path)
+    for entry in configuration.get("spec", []):
+        if entry.get("name") == name:
+            if "max" not in entry:
+                raise SpecificationError(f"{path}: row {name} has no max")
+            return Row(name, str(entry.get("figure", "")), None, number(entry["max"], f"{path}: {name} max"),
+                       str(entry.get("unit", "")), bool(entry.get("stretch", False)), dict(entry.get("at", {})))
+    raise SpecificationError(f"{path}: no row {name}")

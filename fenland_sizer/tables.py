@@ -23,11 +23,22 @@ SIZE_LIMIT = 50e6
 OPERATING = ("ids", "gm", "gds", "gmb", "vth", "cgg")
 STORED = ("id", "gm", "gds", "gmb", "vth", "cgg")
 DERIVED = ("gm_id", "id_w")
-QUANTITIES = STORED + ("ioff",) + DERIVED
+
+# Quantities of the device with its gate off, stored without the VGS axis:
+# the off-current, and the drain junction and gate-drain overlap
+# capacitances, which the energy of the latch nodes needs.
+OFF_STATE = {"cj": "cjd", "cov": "cgdol"}
+EDGE = ("ioff",) + tuple(OFF_STATE)
+
+# Off-current for each um of width, against length, width and VDS, with
+# gate, source and body together. Narrow devices leak up to twice as much
+# for each um as the reference width.
+NARROW = "ioff_w"
+QUANTITIES = STORED + EDGE + DERIVED
 
 # Currents and conductances span decades across the grid and cgg scales with
 # L, so these are interpolated on their logarithm.
-LOGARITHMIC = {"id", "gm", "gds", "gmb", "ioff", "cgg"}
+LOGARITHMIC = {"id", "gm", "gds", "gmb", "ioff", "cgg", "cj", "cov", NARROW}
 
 class TableError(Exception):
     pass
@@ -47,6 +58,7 @@ class Grid:
     vgs_max: float = 1.2
     vds: list = field(default_factory=lambda: [0.01, 0.03, 0.06, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2])
     vsb: list = field(default_factory=lambda: [0.0, 0.2, 0.4, 0.6, 0.9, 1.2])
+    widths: list = field(default_factory=lambda: [0.15, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0])
     lengths: dict = field(default_factory=lambda: {
         "sg13_lv_nmos": [0.13, 0.15, 0.18, 0.22, 0.27, 0.35, 0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0],
         "sg13_lv_pmos": [0.13, 0.15, 0.18, 0.22, 0.27, 0.35, 0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0],
@@ -81,13 +93,15 @@ class Grid:
         for corner in self.corners:
             if corner not in offered:
                 raise TableError(f"corner '{corner}' is not in the kit's MOS corner library ({', '.join(offered)})")
-        for name, axis in (("vds", self.vds), ("vsb", self.vsb)):
+        for name, axis in (("vds", self.vds), ("vsb", self.vsb), ("widths", self.widths)):
             if list(axis) != sorted(set(axis)):
                 raise TableError(f"grid axis {name} must rise strictly")
         # VDS is interpolated on its logarithm, since the current is near
         # proportional to it in the linear region.
         if self.vds[0] <= 0:
             raise TableError("grid axis vds must start above 0 V")
+        if self.widths[0] <= 0:
+            raise TableError("grid axis widths must start above 0 um")
 
 
 # ----------------------------------------------------------------------------
@@ -99,9 +113,12 @@ def sweep_deck(kit, grid, name, corner, temp):
     units = [{"index": index, "l": length, "body": body}
              for index, (length, body) in enumerate(
                  (length, body) for length in grid.lengths[name] for body in range(len(grid.vsb)))]
+    leaks = [{"index": index, "l": length, "w": width}
+             for index, (length, width) in enumerate(
+                 (length, width) for length in grid.lengths[name] for width in grid.widths)]
     return DECKS.get_template("sweep.sp").render(
-        device=part, corner=corner, temp=temp, grid=grid, units=units, sign=part.sign,
-        library=kit.library(part.flavour), quantities=OPERATING)
+        device=part, corner=corner, temp=temp, grid=grid, units=units, leaks=leaks, sign=part.sign,
+        library=kit.library(part.flavour), quantities=OPERATING + tuple(OFF_STATE.values()))
 
 
 def sweep(kit, grid, name, corner, temp, folder):
@@ -111,7 +128,8 @@ def sweep(kit, grid, name, corner, temp, folder):
     lengths, bodies, vgs = grid.lengths[name], len(grid.vsb), grid.vgs
     shape = (len(lengths), bodies, len(grid.vds), len(vgs))
     values = {quantity: np.empty(shape) for quantity in STORED}
-    ioff = np.empty(shape[:3])
+    edge = {quantity: np.empty(shape[:3]) for quantity in EDGE}
+    edge[NARROW] = np.empty((len(lengths), len(grid.widths), len(grid.vds)))
     for column in range(len(grid.vds)):
         traces = read_raw(Path(folder) / f"vds{column}.raw")
         swept = traces.get("v(g)")
@@ -124,15 +142,26 @@ def sweep(kit, grid, name, corner, temp, folder):
                 if key not in traces:
                     raise kitmod.SimulationError(f"{folder}: no trace {key}")
                 values[stored][row, body, column] = traces[key]
+            for stored, operating in OFF_STATE.items():
+                key = f"@n.x{index}.{part.instance}[{operating}]"
+                if key not in traces:
+                    raise kitmod.SimulationError(f"{folder}: no trace {key}")
+                edge[stored][row, body, column] = traces[key][0]
             if f"i(vm{index})" not in traces:
                 raise kitmod.SimulationError(f"{folder}: no drain current of x{index}")
-            ioff[row, body, column] = traces[f"i(vm{index})"][0]
-    for quantity in LOGARITHMIC - {"ioff"}:
+            edge["ioff"][row, body, column] = traces[f"i(vm{index})"][0]
+        for index in range(len(lengths) * len(grid.widths)):
+            row, width = divmod(index, len(grid.widths))
+            if f"i(vl{index})" not in traces:
+                raise kitmod.SimulationError(f"{folder}: no drain current of xl{index}")
+            edge[NARROW][row, width, column] = traces[f"i(vl{index})"][0] / grid.widths[width]
+    for quantity in LOGARITHMIC - set(EDGE) - {NARROW}:
         if np.any(values[quantity] <= 0):
             raise kitmod.SimulationError(f"{folder}: {quantity} is not positive everywhere")
-    if np.any(ioff <= 0):
-        raise kitmod.SimulationError(f"{folder}: ioff is not positive everywhere")
-    return values, ioff
+    for quantity in EDGE + (NARROW,):
+        if np.any(edge[quantity] <= 0):
+            raise kitmod.SimulationError(f"{folder}: {quantity} is not positive everywhere")
+    return values, edge
 
 
 def build(kit, grid, folder=FOLDER, jobs=None, out=sys.stdout, work=WORK):
@@ -150,13 +179,15 @@ def build(kit, grid, folder=FOLDER, jobs=None, out=sys.stdout, work=WORK):
         arrays = {quantity: np.stack([np.stack([results[(name, corner, temp)][0][quantity]
                                                 for temp in grid.temps]) for corner in grid.corners])
                   .astype(np.float32) for quantity in STORED}
-        arrays["ioff"] = np.stack([np.stack([results[(name, corner, temp)][1] for temp in grid.temps])
-                                   for corner in grid.corners]).astype(np.float32)
+        for quantity in EDGE + (NARROW,):
+            arrays[quantity] = np.stack([np.stack([results[(name, corner, temp)][1][quantity] for temp in grid.temps])
+                                         for corner in grid.corners]).astype(np.float32)
         np.savez_compressed(
             path, **arrays,
             device=name, kit=kit.name, corners=np.array(grid.corners), temps=np.array(grid.temps, dtype=float),
             l=np.array(grid.lengths[name], dtype=float), vsb=np.array(grid.vsb, dtype=float),
             vds=np.array(grid.vds, dtype=float), vgs=grid.vgs, w_ref=grid.w_ref,
+            widths=np.array(grid.widths, dtype=float),
             generator="fenland-sizer tables (fenland_sizer/tables.py)")
         total += path.stat().st_size
     print(f"tables: {len(grid.devices)} tables, {total / 1e6:.1f} MB, in {time.monotonic() - start:.1f} s",

@@ -460,6 +460,10 @@ def build(sizing, folder, layers, island):
     jog_y = max(band_y + TAP // 2, tracks["inp"] + VIA_PAD // 2 + MX_SPACE + STACK_PAD // 2)
     for net, (x, y) in (("dn", dn_end), ("dp", dp_end)):
         riser = risers[net]
+        # A jog shorter than a via pad would overlap its two vias (V2.a), so
+        # the riser moves along its track to the latch's side instead.
+        if abs(riser - x) < VIA_PAD:
+            riser = x
         drawing.via(2, riser, tracks[net], below=(STACK_PAD, STACK_PAD))
         drawing.via(2, x, y, below=(STACK_PAD, STACK_PAD))
         if riser == x:

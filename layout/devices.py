@@ -14,6 +14,11 @@ BARE = {"viasrc": 0, "viadrn": 0, "viagate": 0}
 # its diffusion at the same spacing as the fingers at the middle of the row.
 DUMMY_LENGTH = 0.45
 
+# The dn, s and dp tracks cross every input finger in Metal2, with their via
+# pads clear of the gate strips. A finger of 1.8 um was drawn DRC clean and
+# one of 1.75 um was not (M1.b and M2.b), so narrower ones are refused.
+INPUT_FINGER_MIN = 1.8
+
 
 @dataclasses.dataclass(frozen=True)
 class Cell:
@@ -63,6 +68,10 @@ def cells(sizing):
     pair, _ = input_pair(sizing)
     latch, _ = matched(sizing, "latch")
     first, second = pair.values()
+    for name, device in pair.items():
+        if device["w"] / device["fingers"] < INPUT_FINGER_MIN - 1e-9:
+            raise ValueError(f"{name} has fingers of {device['w'] / device['fingers']:g} um, narrower than the "
+                             f"{INPUT_FINGER_MIN:g} um that the tracks across the input row need")
     unit_width = max(device["w"] / device["fingers"] for device in pair.values())
     if first["w"] == second["w"]:
         # An input cell holds one finger of each device around a shared source.

@@ -8,10 +8,10 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import ROOT, built
+from conftest import CASES, ROOT, built
 from fenland_sizer import comparator, lookup, specification
 
-SIZING = ROOT / "sizing" / "comparator.toml"
+SIZING = CASES / "sizing" / "first_cut.toml"
 
 
 @pytest.fixture(scope="module")
@@ -256,8 +256,64 @@ def test_output_levels(tables, cell, spec, cycle):
 
 def test_energy_parts(tables, cell, spec, cycle):
     parts = comparator.energy(tables, cell, spec, cycle)
-    assert set(parts) == {"C_S", "latch nodes", "outputs and loads", "leakage"}
+    assert set(parts) == {"C_S", "outputs and loads", "latch nodes and leakage"}
     assert all(value >= 0 for value in parts.values())
     assert parts["C_S"] == pytest.approx(cycle.loss())
     # C_S can lose no more than the clock's full swing over its charge
     assert parts["C_S"] < cell.cs * spec.vdd * cycle.at_peak()
+
+
+def test_loop_against_a_hand_calculation():
+    # a node that rises 0.2 V while the clock sits at 1 V and falls back at
+    # 0.5 V takes 0.2 * (1 - 0.5) V2 of the clock's work
+    clock = np.array([1.0, 1.0, 0.5, 0.5])
+    node = np.array([0.0, 0.2, 0.2, 0.0])
+    assert comparator.loop(clock, node) == pytest.approx(0.2 * 1.0 - 0.2 * 0.5)
+    # a node that follows the clock takes none over a period
+    wave = 0.6 * (1 - np.cos(np.linspace(0, 2 * np.pi, 361)))
+    assert comparator.loop(wave, wave) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_channel_current_changes_sign_with_the_terminals(tables, cell):
+    forward = comparator.channel(tables, cell["N1"], "tt", 27, 0.8, 0.5, 0.3)
+    backward = comparator.channel(tables, cell["N1"], "tt", 27, 0.8, 0.3, 0.5)
+    assert forward > 0 > backward
+    assert comparator.channel(tables, cell["N1"], "tt", 27, 0.8, 0.4, 0.4) == 0.0
+
+
+def test_low_node_rises_with_the_clock_and_falls_back(cycle):
+    split, peak = cycle.decision, cycle.peak
+    # coupled through the far PMOS's gate, the low node rises after the split
+    assert cycle.low[peak] - cycle.low[split] > 0.1
+    # while the high node follows the clock
+    assert cycle.high[peak] == pytest.approx(cycle.clock[peak])
+    # and every node is back near the clock's minimum at the end
+    assert max(cycle.low[-1], cycle.high[-1], cycle.source[-1]) < 0.02
+
+
+def test_coupling_charge_grows_with_the_drive(cycle):
+    nodes = cycle.nodes
+    charges = [nodes.coupling(drive) for drive in (0.0, 0.3, 0.6, 0.9)]
+    assert charges[0] == pytest.approx(0.0)
+    assert all(low < high for low, high in zip(charges, charges[1:]))
+    # the far PMOS is in strong inversion past 0.5 V, so the slope grows
+    assert charges[3] - charges[2] > charges[1] - charges[0]
+
+
+def test_regeneration_falls_with_node_capacitance(tables, cell, spec, cycle):
+    bare = comparator.regeneration(tables, cell, spec, cycle, 0.0)
+    wired = comparator.regeneration(tables, cell, spec, cycle, 10e-15)
+    assert wired.gain < bare.gain
+    assert wired.capacitance == pytest.approx(bare.capacitance + 10e-15)
+    assert wired.gain == pytest.approx(wired.transconductance / wired.capacitance * wired.time)
+    assert 0 < wired.time < comparator.DEADLINE / 360 * spec.period
+
+
+def test_regeneration_falls_with_a_wider_output_pmos(tables, cell, spec):
+    parts = dict(cell.parts)
+    parts["P3"] = comparator.Part("sg13_hv_pmos", 8.0, 0.5)
+    wide = comparator.Cell(parts)
+    gains = [comparator.regeneration(tables, chosen, spec,
+                                     comparator.cycle(tables, chosen, spec, "ss", 85, 0.80, 0.003), 13e-15).gain
+             for chosen in (cell, wide)]
+    assert gains[1] < gains[0]

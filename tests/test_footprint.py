@@ -16,12 +16,14 @@ from fenland_sizer.footprint import FootprintError, footprint, largest, layout_a
 
 FOOTPRINT = CASES / "footprint"
 SIZING = ROOT / "sizing" / "comparator.toml"
+FIRST_CUT = CASES / "sizing" / "first_cut.toml"
 GDS = "build/gds/comparator.gds"
 TOLERANCE = 0.05    # relative, on area
 
 # Bounding-box areas in um2, measured with layout_area on the GDS that
-# layout/build.py wrote for sizing/comparator.toml and for each case file.
-SIGNED_OFF = 232.32
+# layout/build.py wrote for the first cut and for each case file, which
+# alters the first cut.
+FIRST_CUT_AREA = 232.32
 DRAWN = {
     "wide_input":   303.86,    # input row sets the width
     "long_reset":   347.85,    # reset row sets the width
@@ -33,14 +35,14 @@ DRAWN = {
 
 
 @pytest.fixture(scope="module")
-def signed_off():
-    with open(SIZING, "rb") as file:
+def first_cut():
+    with open(FIRST_CUT, "rb") as file:
         return tomllib.load(file)
 
 
 @pytest.fixture
 def built_gds():
-    """The signed-off sizing's layout, a product of make layout that the tests do not build."""
+    """The committed sizing's layout, a product of make layout that the tests do not build."""
     path = ROOT / GDS
     if not path.is_file():
         pytest.fail(f"{GDS} is not built; run 'make layout' first")
@@ -62,8 +64,8 @@ def altered(sizing, changes):
 # Drawn areas
 # ----------------------------------------------------------------------------
 
-def test_signed_off_sizing():
-    assert footprint(SIZING).area == pytest.approx(SIGNED_OFF, rel=TOLERANCE)
+def test_first_cut():
+    assert footprint(FIRST_CUT).area == pytest.approx(FIRST_CUT_AREA, rel=TOLERANCE)
 
 
 def test_built_layout(built_gds):
@@ -94,6 +96,22 @@ def test_constants_follow_layout_script(monkeypatch):
              "STRIP_LONG", "COLUMN_PAD", "SHORT", "TAP", "OUTPUT_GAP", "ISLANDS"]
     assert {name: getattr(model, name) for name in names} == {name: getattr(script, name) for name in names}
     assert model.DUMMY_LENGTH == model.nm(devices.DUMMY_LENGTH)
+    assert model.INPUT_FINGER_MIN == model.nm(devices.INPUT_FINGER_MIN)
+
+
+@pytest.mark.parametrize("width, accepted", [(3.6, True), (3.58, False)])
+def test_input_finger_just_at_and_past_the_track_limit(first_cut, monkeypatch, width, accepted):
+    sizing = altered(first_cut, {("N1", "w"): width, ("N2", "w"): width})
+    monkeypatch.setattr(sys, "path", list(sys.path))
+    devices = layout_script("devices", monkeypatch)
+    if accepted:
+        assert footprint(sizing).area > 0
+        assert "input_pair" in devices.cells(sizing)
+    else:
+        with pytest.raises(FootprintError, match="fingers of 1.79 um are narrower than the 1.8 um"):
+            footprint(sizing)
+        with pytest.raises(ValueError, match="N1 has fingers of 1.79 um, narrower than the 1.8 um"):
+            devices.cells(sizing)
 
 
 # ----------------------------------------------------------------------------
@@ -105,25 +123,25 @@ def test_largest_in_either_order(candidates):
     assert largest(candidates) == ("input row", 2.0)
 
 
-# The input row is 15.01 um and the reset row 14.63 um on the signed-off
-# sizing; longer reset gates turn the order round.
+# The input row is 15.01 um and the reset row 14.63 um on the first cut;
+# longer reset gates turn the order round.
 @pytest.mark.parametrize("changes, wider, narrower", [
     ({("N1", "fingers"): 3, ("N2", "fingers"): 3}, "input row", "reset row"),
     ({("RN", "l"): 8.0, ("RP", "l"): 8.0}, "reset row", "input row"),
 ])
-def test_wider_row_sets_width(signed_off, changes, wider, narrower):
-    result = footprint(altered(signed_off, changes))
+def test_wider_row_sets_width(first_cut, changes, wider, narrower):
+    result = footprint(altered(first_cut, changes))
     assert result.blocks[wider].width > result.blocks[narrower].width
     assert result.width_from == wider
     margins = 2 * (model.TAP + 2 * model.TGO_ACTIV) + 2 * model.PSD_TAP
     assert result.width == pytest.approx(result.blocks[wider].width + model.um(margins))
 
 
-# The n-well's top stands 13.39 um above the ring's pSD on the signed-off
-# sizing, and the plate 13.2 um.
+# The n-well's top stands 13.39 um above the ring's pSD on the first cut,
+# and the plate 13.2 um.
 @pytest.mark.parametrize("plate_l, taller", [(12.0, "n-well"), (18.0, "MIM")])
-def test_taller_block_sets_height(signed_off, plate_l, taller):
-    result = footprint(altered(signed_off, {("CS", "l"): plate_l}))
+def test_taller_block_sets_height(first_cut, plate_l, taller):
+    result = footprint(altered(first_cut, {("CS", "l"): plate_l}))
     assert result.height_from == taller
     assert result.height == pytest.approx(max(result.blocks["MIM"].height, 13.39))
 
@@ -132,38 +150,38 @@ def test_taller_block_sets_height(signed_off, plate_l, taller):
 # Input pair of two widths
 # ----------------------------------------------------------------------------
 
-def test_pair_cell_for_one_width(signed_off, monkeypatch):
-    cells = layout_script("devices", monkeypatch).cells(signed_off)
+def test_pair_cell_for_one_width(first_cut, monkeypatch):
+    cells = layout_script("devices", monkeypatch).cells(first_cut)
     assert cells["input_pair"].parameters["nf"] == 2
     assert "input_N1" not in cells
 
 
-def test_finger_cells_for_two_widths(signed_off, monkeypatch):
-    cells = layout_script("devices", monkeypatch).cells(altered(signed_off, {("N1", "w"): 4.5}))
+def test_finger_cells_for_two_widths(first_cut, monkeypatch):
+    cells = layout_script("devices", monkeypatch).cells(altered(first_cut, {("N1", "w"): 4.5}))
     assert "input_pair" not in cells
     assert [cells[name].parameters["nf"] for name in ("input_N1", "input_N2")] == [1, 1]
     assert [cells[name].parameters["w"] for name in ("input_N1", "input_N2", "input_dummy")] == [2.25, 4.5, 4.5]
 
 
 # Two cells and a space take the place of each pair cell.
-def test_two_widths_widen_row(signed_off):
-    equal = footprint(signed_off).blocks["input row"]
-    skewed = footprint(altered(signed_off, {("N1", "w"): 4.5})).blocks["input row"]
+def test_two_widths_widen_row(first_cut):
+    equal = footprint(first_cut).blocks["input row"]
+    skewed = footprint(altered(first_cut, {("N1", "w"): 4.5})).blocks["input row"]
     assert skewed.width > equal.width
     assert skewed.height == equal.height
 
 
 @pytest.mark.parametrize("key, value", [("model", "sg13_lv_nmos"), ("l", 2.0), ("fingers", 3)])
-def test_input_pair_differs_past_width(signed_off, monkeypatch, key, value):
-    sizing = altered(signed_off, {("N1", "w"): 4.5, ("N1", key): value})
+def test_input_pair_differs_past_width(first_cut, monkeypatch, key, value):
+    sizing = altered(first_cut, {("N1", "w"): 4.5, ("N1", key): value})
     with pytest.raises(FootprintError, match=f"match.input: N1 and N2 differ in {key}, but"):
         footprint(sizing)
     with pytest.raises(ValueError, match=f"N1 and N2 differ in {key}, but"):
         layout_script("devices", monkeypatch).cells(sizing)
 
 
-def test_latch_refuses_two_widths(signed_off, monkeypatch):
-    sizing = altered(signed_off, {("P1", "w"): 0.7})
+def test_latch_refuses_two_widths(first_cut, monkeypatch):
+    sizing = altered(first_cut, {("P1", "w"): 0.7})
     with pytest.raises(FootprintError, match="match.latch: P1 and P2 must have one size"):
         footprint(sizing)
     with pytest.raises(ValueError, match="P1 and P2 must have one size"):
@@ -175,17 +193,17 @@ def test_latch_refuses_two_widths(signed_off, monkeypatch):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("names, l_min", [(("P3",), 0.40), (("N4",), 0.45), (("P1", "P2"), 0.13)])
-def test_length_minimum(signed_off, names, l_min):
-    below = altered(signed_off, {(name, "l"): round(l_min - 0.005, 3) for name in names})
+def test_length_minimum(first_cut, names, l_min):
+    below = altered(first_cut, {(name, "l"): round(l_min - 0.005, 3) for name in names})
     with pytest.raises(FootprintError, match=rf"device {names[0]}: l = {l_min - 0.005:g} um is below"):
         footprint(below)
-    assert footprint(altered(signed_off, {(name, "l"): l_min for name in names})).area > 0
+    assert footprint(altered(first_cut, {(name, "l"): l_min for name in names})).area > 0
 
 
 @pytest.mark.parametrize("key, value", [("w", 0.0), ("w", -1.0), ("l", "5.0"), ("w", True)])
-def test_size_not_positive(signed_off, key, value):
+def test_size_not_positive(first_cut, key, value):
     with pytest.raises(FootprintError, match=rf"device RN: {key} = .* is not a positive number"):
-        footprint(altered(signed_off, {("RN", key): value}))
+        footprint(altered(first_cut, {("RN", key): value}))
 
 
 def test_missing_file():
@@ -200,9 +218,9 @@ def test_garbled_file():
 
 
 @pytest.mark.parametrize("name", ["N4", "CS", "P1"])
-def test_missing_device(signed_off, name):
+def test_missing_device(first_cut, name):
     with pytest.raises(FootprintError, match=f"device {name}: missing from the sizing"):
-        footprint(altered(signed_off, {(name, None): None}))
+        footprint(altered(first_cut, {(name, None): None}))
 
 
 # ----------------------------------------------------------------------------

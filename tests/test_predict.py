@@ -167,7 +167,7 @@ def predicted_figures():
         "source_split": 0.40, "source_peak": 0.50, "source_minimum": 0.010,
         "n1": {"vgs": 0.40, "id": 100e-12, "gm": 2e-9, "gm_id": 20.0, "overdrive": -0.05},
         "offset_sigma": 3e-3,
-        "energy": {"C_S": 50e-15, "latch nodes": 5e-15, "outputs and loads": 100e-15, "leakage": 1e-15},
+        "energy": {"C_S": 50e-15, "outputs and loads": 100e-15, "latch nodes and leakage": 6e-15},
         "high_v": 1.15, "low_v": 1e-6, "hold": SimpleNamespace(margin=8.0),
     }
 
@@ -196,7 +196,7 @@ PUSHED = [
     ("offset sigma", "predicted", "offset_sigma", 3.78e-3),
     ("energy, C_S", "energy", "C_S", 63e-15),
     ("energy, outputs and loads", "energy", "outputs and loads", 74e-15),
-    ("energy, latch nodes and leakage", "energy", "latch nodes", 6.6e-15),
+    ("energy, latch nodes and leakage", "energy", "latch nodes and leakage", 7.6e-15),
     ("output high at the peak", "predicted", "high_v", 1.15 - 0.031),
     ("output low at the peak", "predicted", "low_v", 1e-6 + 0.031),
 ]

@@ -221,7 +221,7 @@ def test_sweep_rebuilds_the_test_tables(tmp_path):
     for name in grid.devices:
         with np.load(SMALL / f"{name}.npz") as committed, np.load(tmp_path / f"{name}.npz") as fresh:
             assert sorted(committed.files) == sorted(fresh.files)
-            for key in tables.STORED + ("ioff",):
+            for key in tables.STORED + tables.EDGE:
                 np.testing.assert_allclose(fresh[key], committed[key], rtol=1e-5, err_msg=f"{name} {key}")
 
 

@@ -19,10 +19,21 @@ vm{{ unit.index }} d d{{ unit.index }} 0
 x{{ unit.index }} d{{ unit.index }} g 0 b{{ unit.body }} {{ device.name }} w={{ grid.w_ref }}u l={{ unit.l }}u
 {% endfor %}
 
+* Off-current against width: narrow devices leak more for each um, so
+* these units are held off at every length and width of the grid.
+vg0 g0 0 0
+{% for unit in leaks %}
+vl{{ unit.index }} d dl{{ unit.index }} 0
+xl{{ unit.index }} dl{{ unit.index }} g0 0 0 {{ device.name }} w={{ unit.w }}u l={{ unit.l }}u
+{% endfor %}
+
 .save v(g)
 {% for unit in units %}
 .save i(vm{{ unit.index }}){% for quantity in quantities %} @n.x{{ unit.index }}.{{ device.instance }}[{{ quantity }}]{% endfor %}
 
+{% endfor %}
+{% for unit in leaks %}
+.save i(vl{{ unit.index }})
 {% endfor %}
 
 .control

@@ -15,6 +15,11 @@ Each point of a table holds the quantities listed below, read from the PSP insta
 | vth | V | threshold at the bias point |
 | cgg | F | total gate capacitance |
 | ioff | A | drain terminal current at VGS = 0, so junction leakage and GIDL are included |
+| cj | F | drain junction capacitance at VGS = 0 (`cjd`) |
+| cov | F | gate-drain overlap capacitance at VGS = 0 (`cgdol`) |
+| ioff_w | A/um | off-current for each um of width, with gate, source and body together, against L, W and VDS |
+
+ioff, cj and cov have no VGS axis. The capacitances give the latch nodes and S their load to vss in the energy of a conversion (*Sizing equations*, section 2.6). ioff_w is swept over widths of 0.15, 0.2, 0.3, 0.5, 1, 2 and 4 um by units held off beside the others in the same run, because narrow devices leak more for each um than the reference width: at ff 85 C and 0.6 V, 1.34 times as much for an `sg13_lv_pmos` of 0.31 um by 8.35 um and 2.0 times for an `sg13_hv_nmos` of 0.31 um by 0.45 um, from an ngspice operating point run by hand. The equations read every off-current from ioff_w at the device's own width.
 
 ## 2. Grid
 
@@ -28,9 +33,9 @@ The grid is fixed in `fenland_sizer/tables.py` and is given in the following tab
 | L, lv devices | 0.13, 0.15, 0.18, 0.22, 0.27, 0.35, 0.45, 0.6, 0.8, 1, 1.5, 2, 3, 5, 7, 10 um |
 | L, sg13_hv_nmos | 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1, 1.165, 1.3, 1.5, 2, 2.5, 3.5, 5, 7, 10 um |
 | L, sg13_hv_pmos | 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 1, 1.25, 1.5, 2, 2.5, 3.5, 5, 7, 10 um |
-| W | 1 um |
+| W | 1 um; 0.15, 0.2, 0.3, 0.5, 1, 2, 4 um for ioff_w |
 
-The hv NMOS model bends sharply in L at about 1.165 um, so that length is a grid point, and a spline across the bend would ring. The four tables take 42.5 MB, and `make tables` fails when they pass 50 MB.
+The hv NMOS model bends sharply in L at about 1.165 um, so that length is a grid point, and a spline across the bend would ring. The four tables take 42.8 MB, and `make tables` fails when they pass 50 MB.
 
 ## 3. Lookup
 
