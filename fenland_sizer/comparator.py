@@ -653,17 +653,14 @@ def energy(tables, cell, spec, cycle):
         source = cycle.nodes.source * loop(clock, cycle.source)
     outputs = devices * loop(clock, level) + dump * spec.cload * left
 
-    # leakage of the high output's hold NMOS, and of the other output PMOS's
-    # drain once the low output is held
+    # leakage of the high output's hold NMOS; the other output PMOS is held
+    # off past VGS = 0 by the clock on its gate, and leaks far less
     middle = 0.5 * (clock[1:] + clock[:-1])
     step = np.diff(cycle.time)
     held = 0.5 * (level[1:] + level[:-1])
     leak = 0.0
     for index in range(0, len(step), LEAK_STRIDE):
-        flow = off_current(tables, cell["N3"], corner, temp, held[index])
-        if held[index] >= threshold:
-            flow += off_current(tables, cell["P4"], corner, temp, middle[index])
-        leak += middle[index] * flow * step[index] * LEAK_STRIDE
+        leak += middle[index] * off_current(tables, cell["N3"], corner, temp, held[index]) * step[index] * LEAK_STRIDE
     return {
         "C_S": cycle.loss(),
         "outputs and loads": load,

@@ -24,6 +24,9 @@ OFFSET_BENCH = Path("benches/offset.sp")
 POINT = ("tt", 0.0, 0.80, 0.003)
 # The hold condition is tightest at ff 85 C, so it is held there as well.
 HOLD_POINT = ("ff", 85.0, 0.80, 0.003)
+# The energy is largest at ff 85 C and vref 0.65 V, where leakage adds to
+# it, so its split is held there as well.
+ENERGY_POINT = ("ff", 85.0, 0.65, 0.003)
 SAMPLES = 40                 # mismatch samples, seeds 1 to 40 as in sign-off
 VOLTAGE_TOLERANCE = 0.030    # V
 RELATIVE_TOLERANCE = 0.25
@@ -32,7 +35,11 @@ HOLD_VREFS = (0.65, 0.80, 1.00)
 # Comparisons known to miss their tolerance, with the reason. Each stays
 # printed and is listed in signoff/pending; a listed miss that comes within
 # its tolerance fails the run, so that the list is kept true.
-MISSES = {}
+MISSES = {
+    "energy, latch nodes and leakage at ff 85 C": "the low output's hold NMOS carries charge that the equations do "
+                                                  "not follow, 1.25 fJ in a branch probe of the first cut at ff 85 C "
+                                                  "and vref 0.65 V",
+}
 
 
 # ----------------------------------------------------------------------------
@@ -111,8 +118,8 @@ SPLIT_FIGURES = ("net_4", "source_4", "load_4")
 HOLD_FIGURES = ("n1_id", "p1_id")
 
 
-def simulate(kit, spec, point=POINT, hold_point=HOLD_POINT, netlist=NETLIST, work=WORK, samples=SAMPLES, jobs=None,
-             out=sys.stdout):
+def simulate(kit, spec, point=POINT, hold_point=HOLD_POINT, energy_point=ENERGY_POINT, netlist=NETLIST, work=WORK,
+             samples=SAMPLES, jobs=None, out=sys.stdout):
     """The point's figures from ngspice on the schematic, one run a worker."""
     corner, temp, vref, overdrive = point
     params = {"vdd": spec.vdd, "cload": spec.cload, "vref": vref}
@@ -122,12 +129,16 @@ def simulate(kit, spec, point=POINT, hold_point=HOLD_POINT, netlist=NETLIST, wor
              ("split", "split", bench_figures, (kit, SPLIT_BENCH, netlist, corner, temp, params, SPLIT_FIGURES)),
              ("hold", "hold", bench_figures,
               (kit, POINT_BENCH, netlist, hold_corner, hold_temp,
-               dict(params, vref=hold_vref, overdrive=hold_overdrive), HOLD_FIGURES))]
+               dict(params, vref=hold_vref, overdrive=hold_overdrive), HOLD_FIGURES)),
+             ("worst", "split_worst", bench_figures,
+              (kit, SPLIT_BENCH, netlist, energy_point[0], energy_point[1], dict(params, vref=energy_point[2]),
+               SPLIT_FIGURES))]
     tasks += [(("offset", seed), f"offset_{seed}", sample, (kit, netlist, corner, temp, params, seed))
               for seed in range(1, samples + 1)]
     results = kitmod.run_all("predict", tasks, work, jobs, out)
     figures = dict(results["point"])
     figures.update(results["split"])
+    figures.update({f"worst_{name}": value for name, value in results["worst"].items()})
     figures["hold_margin"] = quotient(results["hold"]["n1_id"], results["hold"]["p1_id"])
     offsets = [results[("offset", seed)] for seed in range(1, samples + 1)]
     figures["offset_sigma"] = statistics.stdev(offsets) * 1e-3
@@ -142,9 +153,10 @@ def sample(kit, netlist, corner, temp, params, seed, folder):
 # Predictions
 # ----------------------------------------------------------------------------
 
-def predict(tables, coefficients, cell, spec, point=POINT, hold_point=HOLD_POINT):
+def predict(tables, coefficients, cell, spec, point=POINT, hold_point=HOLD_POINT, energy_point=ENERGY_POINT):
     """Every predicted figure at the point of the comparison."""
     corner, temp, vref, overdrive = point
+    worst = comparator.energy(tables, cell, spec, comparator.cycle(tables, cell, spec, *energy_point))
     cycle = comparator.cycle(tables, cell, spec, corner, temp, vref, overdrive)
     held = comparator.hold(tables, cell, spec, comparator.cycle(tables, cell, spec, *hold_point))
     peak = comparator.pair_bias(tables, cell, cycle, cycle.peak)["N1"]
@@ -155,7 +167,7 @@ def predict(tables, coefficients, cell, spec, point=POINT, hold_point=HOLD_POINT
         "cycle": cycle, "source_split": cycle.at_decision(), "split_pc": cycle.clock[cycle.decision],
         "source_peak": cycle.at_peak(), "source_minimum": cycle.at_minimum(), "n1": peak,
         "offset_sigma": sigma, "offset_shares": shares, "energy": energy, "high_v": high, "low_v": low,
-        "hold": held,
+        "hold": held, "energy_worst": worst,
     }
 
 
@@ -177,17 +189,25 @@ def compare(predicted, simulated, area_predicted, area_drawn):
         relative("hold margin at ff 85 C", "x", 1.0, predicted["hold"].margin, simulated["hold_margin"],
                  "point.sp at ff 85 C"),
         relative("offset sigma", "mV", 1e3, predicted["offset_sigma"], simulated["offset_sigma"], offset),
-        relative("energy per conversion", "fJ", 1e15, sum(energy.values()), simulated["net_4"] * 1e-15, split),
-        relative("energy, C_S", "fJ", 1e15, energy["C_S"], simulated["source_4"] * 1e-15, split),
-        relative("energy, outputs and loads", "fJ", 1e15, energy["outputs and loads"],
-                 simulated["load_4"] * 1e-15, split),
-        relative("energy, latch nodes and leakage", "fJ", 1e15, energy["latch nodes and leakage"],
-                 (simulated["net_4"] - simulated["source_4"] - simulated["load_4"]) * 1e-15, split),
+        *energy_rows(energy, simulated, "", "", split),
+        *energy_rows(predicted["energy_worst"], simulated, "worst_", " at ff 85 C", "split.sp at ff 85 C, cycle 4"),
         voltage("output high at the peak", predicted["high_v"], simulated["high_v"], point),
         voltage("output low at the peak", predicted["low_v"], simulated["low_v"], point),
         relative("area", "um2", 1.0, area_predicted, area_drawn, "layout bounding box"),
     ]
     return rows
+
+
+def energy_rows(energy, simulated, prefix, suffix, source):
+    """The energy of a conversion and its three parts, as the split bench measures them."""
+    net, charged, loads = (simulated[f"{prefix}{name}_4"] * 1e-15 for name in ("net", "source", "load"))
+    return [
+        relative(f"energy per conversion{suffix}", "fJ", 1e15, sum(energy.values()), net, source),
+        relative(f"energy, C_S{suffix}", "fJ", 1e15, energy["C_S"], charged, source),
+        relative(f"energy, outputs and loads{suffix}", "fJ", 1e15, energy["outputs and loads"], loads, source),
+        relative(f"energy, latch nodes and leakage{suffix}", "fJ", 1e15, energy["latch nodes and leakage"],
+                 net - charged - loads, source),
+    ]
 
 
 # ----------------------------------------------------------------------------
@@ -237,11 +257,11 @@ def report(rows, predicted, point=POINT, out=sys.stdout):
     print(f"predict: {corner} {temp:g} C, vref {vref:.2f} V, overdrive {overdrive * 1e3:+.0f} mV, schematic "
           f"netlist; voltages within {VOLTAGE_TOLERANCE * 1e3:.0f} mV, other figures within "
           f"{RELATIVE_TOLERANCE:.0%}", file=out)
-    print(f"predict: {'figure':32s} {'predicted':>10s} {'ngspice':>10s} {'unit':5s} {'error':>8s}  "
+    print(f"predict: {'figure':44s} {'predicted':>10s} {'ngspice':>10s} {'unit':5s} {'error':>8s}  "
           f"{'verdict':24s} ngspice run", file=out)
     for row in rows:
         error = (f"{row.error * 1e3:+7.1f}mV" if row.absolute is not None else f"{row.error:+8.1%}")
-        print(f"predict: {row.name:32s} {row.predicted * row.scale:10.4g} {row.simulated * row.scale:10.4g} "
+        print(f"predict: {row.name:44s} {row.predicted * row.scale:10.4g} {row.simulated * row.scale:10.4g} "
               f"{row.unit:5s} {error:>8s}  {row.verdict:24s} {row.source}", file=out)
     print("predict: offset sigma by pair: " + ", ".join(
         f"{name} {share * 1e3:.2f} mV" for name, share in predicted["offset_shares"].items()), file=out)

@@ -169,6 +169,7 @@ def predicted_figures():
         "offset_sigma": 3e-3,
         "energy": {"C_S": 50e-15, "outputs and loads": 100e-15, "latch nodes and leakage": 6e-15},
         "high_v": 1.15, "low_v": 1e-6, "hold": SimpleNamespace(margin=8.0),
+        "energy_worst": {"C_S": 60e-15, "outputs and loads": 20e-15, "latch nodes and leakage": 10e-15},
     }
 
 
@@ -178,6 +179,7 @@ def simulated_figures():
         "n1_vgs": 0.40, "n1_id": 100e-12, "n1_gm": 2e-9, "n1_vth": 0.45,
         "offset_sigma": 3e-3, "net_4": 156.0, "source_4": 50.0, "load_4": 100.0,
         "high_v": 1.15, "low_v": 1e-6, "hold_margin": 8.0,
+        "worst_net_4": 90.0, "worst_source_4": 60.0, "worst_load_4": 20.0,
     }
 
 
@@ -197,6 +199,9 @@ PUSHED = [
     ("energy, C_S", "energy", "C_S", 63e-15),
     ("energy, outputs and loads", "energy", "outputs and loads", 74e-15),
     ("energy, latch nodes and leakage", "energy", "latch nodes and leakage", 7.6e-15),
+    ("energy, C_S at ff 85 C", "worst", "C_S", 75.6e-15),
+    ("energy, outputs and loads at ff 85 C", "worst", "outputs and loads", 14.8e-15),
+    ("energy, latch nodes and leakage at ff 85 C", "worst", "latch nodes and leakage", 12.6e-15),
     ("output high at the peak", "predicted", "high_v", 1.15 - 0.031),
     ("output low at the peak", "predicted", "low_v", 1e-6 + 0.031),
 ]
@@ -206,7 +211,8 @@ def test_hand_figures_all_within(monkeypatch):
     monkeypatch.setattr(predict, "MISSES", {})
     rows = predict.compare(predicted_figures(), simulated_figures(), 200.0, 200.0)
     names = [row.name for row in rows]
-    assert {name for name, *_ in PUSHED} | {"energy per conversion", "area"} == set(names)
+    assert {name for name, *_ in PUSHED} | {"energy per conversion", "energy per conversion at ff 85 C",
+                                             "area"} == set(names)
     assert all(row.within for row in rows), [row.name for row in rows if not row.within]
 
 
@@ -215,7 +221,7 @@ def test_one_row_pushed_past(monkeypatch, name, group, key, value):
     monkeypatch.setattr(predict, "MISSES", {})
     predicted, simulated = predicted_figures(), simulated_figures()
     figures = {"predicted": predicted, "simulated": simulated, "n1": predicted["n1"],
-               "energy": predicted["energy"]}[group]
+               "energy": predicted["energy"], "worst": predicted["energy_worst"]}[group]
     figures[key] = value
     rows = predict.compare(predicted, simulated, 200.0, 200.0)
     assert [row.name for row in rows if not row.within] == [name]
