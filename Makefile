@@ -16,6 +16,13 @@ TABLES  = $(DEVICES:%=build/tables/%.npz)
 PELGROM = build/tables/pelgrom.json
 SOURCES = fenland_sizer/kit.py fenland_sizer/tables.py $(wildcard fenland_sizer/decks/*.sp)
 
+# The optimiser's path follows the rounding of the OpenBLAS kernel, which
+# OpenBLAS picks by the processor, and make size must give the committed
+# sizing on every machine. One kernel, which runs on every x86-64 processor
+# with AVX2, and one thread fix it.
+export OPENBLAS_CORETYPE    = Haswell
+export OPENBLAS_NUM_THREADS = 1
+
 # signoff, cells and layout are also folder names, so every target is phony
 .PHONY: all size sizing tradeoff cells netlist layout tables pelgrom plots predict stages buffer-study signoff unit test venv clean
 

@@ -47,7 +47,7 @@ The plan was reviewed before any work started, with eleven findings (R1 to R11) 
      - The current in N1 and N2 is set by charge balance on C_S, so gm, overdrive, offset, energy and levels of the oversized circuit agreed with ngspice within 2x. Only V_S moved, by about 0.1 V of 0.8 V.
      - medium
      - V_S at the clock peak and the VGS of N1 at its predicted current are held within 30 mV of ngspice by ``make predict``, and the fault entry names that command. The tables are stored on the magnitudes of the biases.
-     - The device tables are stored on the magnitudes of VGS, VDS and VSB, one file for each device, and ``tests/test_tables.py`` holds a PMOS lookup below half the NMOS current at the same bias. ``make predict`` (inside ``make test``) holds V_S at the split, at the peak and at the minimum, and the VGS of N1 at the peak, within 30 mV of ngspice at tt 0 C and vref 0.80 V (1.4 mV for V_S at the peak and for VGS, *Sizing equations*, section 4). The sign-off fault ``pmos_table_for_nmos`` patches the lookup to read the PMOS table for an NMOS and expects ``make predict`` to fail. On that copy V_S at the peak moved 87 mV and the VGS of N1 87 mV, while the energy and the offset stayed within 25% (*Sizing equations*, section 6).
+     - The device tables are stored on the magnitudes of VGS, VDS and VSB, one file for each device, and ``tests/test_tables.py`` holds a PMOS lookup below half the NMOS current at the same bias. ``make predict`` (inside ``make test``) holds V_S at the split, at the peak and at the minimum, and the VGS of N1 at the peak, within 30 mV of ngspice at tt 0 C and vref 0.80 V (0.6 mV for V_S at the peak and for VGS, *Sizing equations*, section 6). The sign-off fault ``pmos_table_for_nmos`` patches the lookup to read the PMOS table for an NMOS and expects ``make predict`` to fail, which it does in the run of *Sizing equations*, section 9. On the first cut's copy V_S at the peak moved 87 mV and the VGS of N1 87 mV, while the energy and the offset stayed within 25%.
    * - R5
      - The decide bench hides the previous decision
      - At ss 0 C and vref 0.8 V, +3 mV held from t = 0 gave outp 1.20 V and outn 0.86 V. With the two cycles before at -100 mV the reading flipped to outp 1.01 V and outn 1.18 V, because the losing output returns only to about the PMOS threshold.
@@ -77,7 +77,7 @@ The plan was reviewed before any work started, with eleven findings (R1 to R11) 
      - At ff 85 C and vref 1.0 V with PMOS of 1 um by 3 um, C_S of 183 fF lost the decision and 387 fF was needed. At 1.5 fF/um2 with the Metal5 enclosure that MIM alone is 296 um2, against 250 um2 for the cell. PMOS of 0.3 um by 10 um held with 183 fF.
      - high
      - C_S is one 15 um by 12 um MIM placed over the devices, and the hold condition is met through narrow, long PMOS (P1 and P2 of 0.35 um by 10 um).
-     - The area row is measured by sign-off on the layout in CI. ``make predict`` holds the footprint model of the sizing against the layout's bounding box (232.32 um2 both, *Sizing equations*, section 4), and ``tests/test_footprint.py`` holds it against five altered sizings. The hold margin is predicted at every corner, least at ff 85 C and vref 0.65 V (1.7), and held against ngspice at ff 85 C and vref 0.80 V (2.00 against 2.03, *Sizing equations*, sections 3 and 4).
+     - The area row is measured by sign-off on the layout in CI. ``make predict`` holds the footprint model of the sizing against the layout's bounding box (234.85 um2 both, *Sizing equations*, section 6), and ``tests/test_footprint.py`` holds it against the first cut and six altered sizings. The sizer keeps the least hold margin over every corner and vref at 1.5 or more and the area under 237.5 um2 (*Sizing equations*, section 3), and ``make predict`` holds the margin against ngspice at ff 85 C and vref 0.80 V (1.78 against 1.89, *Sizing equations*, section 6).
    * - R10
      - CI run time is not budgeted
      - 400 offset samples of 10 steps took 2.6 s to 5.7 s a sample at 0.5 us to 1 us steps before extraction, and a 5 us step gave the same trip in 0.82 s. The table build at 60 sets took about 11 CPU-minutes, and float64 tables near 1 GB would be copied into every fault copy.
@@ -170,3 +170,61 @@ After the first cut, the plan was changed to put the reference paper's buffer on
      - high
      - The cell keeps the specification's single clock, and every row is read at its peak.
      - The single clock of the cell. Every bench and probe reads its rows at the peak of pc, and the cell has no second clock. The study's record and its figures are in *Output buffer study*, section 4.
+
+5. Findings of the generated sizing
+===================================
+
+Sizing the cell with the tool raised seven cases that the plan had not named, each found by a probe or a sign-off run of this project. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 7 20 23
+
+   * - Key
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - S1
+     - A step of the offset search can land in the latch's metastable window
+     - The first generated sizing, chosen without a regeneration constraint (C_S 234 fF, P1 and P2 0.29/10 um, RN and RP 0.63/4.14 um), failed offset_sigma in a sign-off run by hand: at ss 85 C, sample 17, step 9 stood within about 0.1 uV of the trip point (a bisection of 24 steps on the extracted netlist, run by hand), the latch split at 159 degrees and sense_v read 0.914 V. The 14-step search gave no value in 13 of 400 runs. The first cut had decided all 800.
+     - high
+     - The sizer keeps a regeneration figure (the latch PMOS's gm less the reset NMOS's conductance, over the latch node's capacitance with its wiring, times the time from the split to 150 degrees) at 43 or more at vref 0.80 V, the first cut's least (*Sizing equations*, section 2.5). The window cannot be closed, only narrowed.
+     - The offset rows in sign-off. In the run of *Sizing equations*, section 9, all 400 searches of 10 steps decided, and 398 of 400 of 14 steps, where the stretch row offset_margin is noted as not measured.
+   * - S2
+     - Narrow devices leak more for each um than the tables' reference width
+     - The hold margin of a sizing with P1 of 0.31 um was predicted at 2.49 against 1.94 from ngspice at ff 85 C and vref 0.80 V (+28%), because the off-current was scaled from 1 um. An sg13_lv_pmos of 0.31 um leaks 1.34 times as much for each um, and an sg13_hv_nmos of 0.31 um twice as much.
+     - high
+     - The tables gain ioff_w, the off-current against width, and the equations read every off-current at the device's own width (*Device tables and mismatch*, section 1).
+     - ``make predict`` holds the hold margin within 25% (-6.2%), and ``tests/test_tables.py`` holds the rebuilt test tables.
+   * - S3
+     - The reset NMOS slows the latch
+     - A wider reset NMOS lowers the predicted loss of C_S, and the first search widened RN and RP from 0.3 um to 0.63 um. Its current falls as the latch node rises, so it holds the nodes' difference back, and in the bisection probes of S1 the split near the trip point came a few degrees earlier with RN and RP put back to 0.3/5 um.
+     - medium
+     - The regeneration figure subtracts the reset NMOS's conductance, so the search weighs the reset against the latch.
+     - ``tests/test_comparator.py`` holds the figure falling with a wider output PMOS and with more node capacitance. The sign-off run of S1.
+   * - S4
+     - A jog of a latch riser shorter than a via pad overlaps two vias
+     - The layout of a generated sizing placed the Via2 of the dn and dp risers 15 nm from the Via2 of their jogs, and the kit's deck found V2.a twice.
+     - high
+     - A riser within a via pad of the latch's side moves along its track to that side instead of jogging. The first cut's layout is unchanged, byte for byte.
+     - DRC in sign-off on the committed sizing.
+   * - S5
+     - Narrow input fingers leave no room for the tracks across the input row
+     - N1 and N2 of 3 um in two fingers (1.5 um a finger) failed M1.b and M2.b, and so did 1.75 um a finger. 1.8 um was clean.
+     - medium
+     - The layout and the footprint model refuse input fingers under 1.8 um, and the sizer's least input width is 3.6 um.
+     - ``tests/test_footprint.py`` at 3.6 um and 3.58 um of input width.
+   * - S6
+     - The search's path follows the OpenBLAS kernel, and where it stalls it is slow to get inside or finds no sizing
+     - The same tables and specification, sized by hand runs with ``OPENBLAS_CORETYPE`` forced: the Haswell kernel gave the committed sizing with 4 and with 8 workers; the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ against 28.72 fJ. A CI run of commit bbe7a1c on a clean clone, without the setting, picked the SkylakeX kernel and failed ``make size`` on the regeneration and the area. Four constraints leave only a few percent between them, and COBYLA stalls where they meet.
+     - medium
+     - The Makefile sets ``OPENBLAS_CORETYPE=Haswell`` and one OpenBLAS thread, so that ``make size`` repeats the committed file and ``[[rebuilt]]`` holds it. A search that does not stall is open; it is named in *Sizing equations*, section 3.4.
+     - ``[[rebuilt]]`` of sign-off on every CI run. The kernel runs are hand runs and gate nothing.
+   * - S7
+     - Latch and reset devices under 0.29 um fail DRC
+     - The search chose RN and RP of 0.17 um, and the layout failed TGO.b and M1.b. The reset pair failed M1.b from 0.17 um to 0.28 um and the latch pair from 0.15 um to 0.28 um; both were clean at 0.29 um and 0.30 um.
+     - medium
+     - The layout and the footprint model refuse a latch, reset or output device under 0.29 um, and the sizer's least latch and reset widths are 0.29 um.
+     - ``tests/test_footprint.py`` at 0.29 um and 0.28 um for P1 and RN.

@@ -44,6 +44,7 @@ OUTPUT_GAP   = 400    # comparator.py drawing choices
 ISLANDS      = ("right", "below")    # comparator.py drawing choices
 DUMMY_LENGTH = 450    # devices.py DUMMY_LENGTH
 INPUT_FINGER_MIN = 1800    # devices.py INPUT_FINGER_MIN
+SINGLE_WIDTH_MIN = 290     # devices.py SINGLE_WIDTH_MIN
 
 # ----------------------------------------------------------------------------
 # Kit generator rules, in nm
@@ -267,6 +268,10 @@ def place(sizing, island):
     rn, rp, p3, p4, n3, n4 = (single(sizing, name) for name in SINGLES)
     plate_w, plate_l = plate(sizing)
 
+    for part in (latch, rn, rp, p3, p4, n3, n4):
+        if nm(part.w / part.fingers) < SINGLE_WIDTH_MIN:
+            raise FootprintError(f"device {part.name}: w = {part.w:g} um is narrower than the "
+                                 f"{um(SINGLE_WIDTH_MIN):g} um that its contact strip is drawn clean at")
     for part in (first, second):
         if nm(part.w / part.fingers) < INPUT_FINGER_MIN:
             raise FootprintError(f"device {part.name}: fingers of {part.w / part.fingers:g} um are narrower than the "

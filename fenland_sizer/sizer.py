@@ -37,9 +37,12 @@ PLATE_GRID    = 0.05     # um
 AIM           = 0.02     # the search aims this share inside every bound, so rounding stays within it
 AREA_WEIGHT   = 1e-3     # fJ a um2, breaks ties between sizings of equal energy
 RHO_FEASIBLE  = 0.5      # first trust radius of the search for feasibility, in natural log of a size
-RHO_START     = 0.1      # first trust radius of the search for least energy
+RHO_SHRINK    = 0.3      # of the search for feasibility's first radius, at each attempt after the first
+RHO_STARTS    = (0.1, 0.03, 0.01)    # first trust radius of each call of COBYLA for least energy
 RHO_END       = 2e-3
-MAX_EVALUATIONS = 600    # of the objective, in one round
+MAX_EVALUATIONS = 600    # of the objective, in one call of COBYLA
+MARGIN          = 2e-3   # share inside every bound at which the search for feasibility stops
+ATTEMPTS        = 3      # of the two searches in a round, while the best point is outside a bound
 MAX_ROUNDS    = 4        # of adding the cases that bind at the last point
 FAILED        = -1.0     # constraint value of a point whose equations fail
 
@@ -76,15 +79,15 @@ def variables(tables):
         axis = tables[model].axes[0]
         return float(axis[0]), float(axis[-1])
 
-    finger = footprint.FINGER_WIDTH_MIN / 1000
+    single = footprint.SINGLE_WIDTH_MIN / 1000
     plate = (footprint.PLATE_MIN / 1000, footprint.PLATE_MAX / 1000)
     input_finger = footprint.INPUT_FINGER_MIN / 1000
     return (
         Variable("input width",  ("N1", "N2"), "w", INPUT_FINGERS * input_finger, WIDEST["input"], 2 * GRID),
         Variable("input length", ("N1", "N2"), "l", *lengths(MODELS["N1"]), GRID),
-        Variable("latch width",  ("P1", "P2"), "w", finger, WIDEST["latch"], GRID),
+        Variable("latch width",  ("P1", "P2"), "w", single, WIDEST["latch"], GRID),
         Variable("latch length", ("P1", "P2"), "l", *lengths(MODELS["P1"]), GRID),
-        Variable("reset width",  ("RN", "RP"), "w", finger, WIDEST["reset"], GRID),
+        Variable("reset width",  ("RN", "RP"), "w", single, WIDEST["reset"], GRID),
         Variable("reset length", ("RN", "RP"), "l", *lengths(MODELS["RN"]), GRID),
         Variable("plate area",   ("CS",), "area", plate[0] ** 2, plate[1] ** 2, PLATE_GRID ** 2),
     )
@@ -359,8 +362,12 @@ def objective(evaluation):
 
 
 def violation(evaluation):
-    """Sum of squares of the shares by which constraints are outside their bounds; 0 inside."""
-    return sum(min(0.0, constraint.value) ** 2 for constraint in evaluation.constraints)
+    """Sum of the shares by which constraints are outside their bounds; 0 inside.
+
+    A sum of the shares, not of their squares, keeps its slope up to the
+    bound, so the search for feasibility reaches the inside in a finite step.
+    """
+    return sum(max(0.0, -constraint.value) for constraint in evaluation.constraints)
 
 
 def binding(figures):
@@ -374,53 +381,115 @@ def binding(figures):
     return found
 
 
+class Search:
+    """COBYLA over the chosen cases, in natural logs of the sizes, every point kept.
+
+    COBYLA may end a little outside a bound, and where it does the point
+    it returns is not the one used: the search takes the point of least
+    energy among those it evaluated inside every bound. The points are kept
+    in the order they were evaluated, so a tie goes to the first.
+    """
+
+    def __init__(self, problem, chosen, out):
+        self.problem, self.chosen, self.out = problem, chosen, out
+        self.low = np.array([math.log(variable.low) for variable in problem.space])
+        self.high = np.array([math.log(variable.high) for variable in problem.space])
+        self.memo = {}
+        self.count = len(CONSTRAINTS)
+
+    def evaluate(self, log_values):
+        # The tables cannot follow a point past a bound. COBYLA as pinned
+        # evaluates none there, and the clip holds the rest of the search to it.
+        log_values = np.clip(np.asarray(log_values, dtype=float), self.low, self.high)
+        key = tuple(np.round(log_values, 12))
+        if key not in self.memo:
+            self.memo[key] = (log_values, self.problem.evaluate(np.exp(log_values), self.chosen, AIM))
+        return self.memo[key][1]
+
+    def shares(self, log_values):
+        """Each constraint, at its worst over the chosen cases, as a share inside its bound."""
+        found = self.evaluate(log_values).constraints
+        if len(found) == 1:
+            return [found[0].value] * self.count
+        return [constraint.value for constraint in found]
+
+    def best(self):
+        """The kept point of least energy inside every bound, or else the least outside."""
+        inside = [(objective(found), index, point) for index, (point, found) in enumerate(self.memo.values())
+                  if violation(found) == 0]
+        if inside:
+            return min(inside, key=lambda item: item[:2])[2]
+        outside = [(violation(found), index, point) for index, (point, found) in enumerate(self.memo.values())]
+        return min(outside, key=lambda item: item[:2])[2]
+
+    def report(self, what, points):
+        found = self.evaluate(self.best())
+        outside = [constraint.name for constraint in found.constraints if constraint.value < 0]
+        print(f"size:   {what} over {len(self.chosen)} cases, {points} points, "
+              f"worst energy {found.energy * 1e15:.2f} fJ, outside by {violation(found):.2e}"
+              + (f" ({', '.join(outside)})" if outside else ""), file=self.out, flush=True)
+
+    def feasible(self, point, attempt=0):
+        """From point to the first point inside every bound, or the nearest found.
+
+        COBYLA raises the least share t by which the point lies inside its
+        bounds, with t searched beside the sizes and each constraint held at
+        t or more, and stops once t reaches MARGIN. A point already inside
+        is returned as it is. Each attempt after the first starts with a
+        smaller radius.
+        """
+        points = 0
+        if violation(self.evaluate(point)) > 0:
+            least = min(self.shares(point))
+            result = minimize(lambda values: -values[-1], np.append(point, least), method="COBYLA",
+                              bounds=list(zip(self.low, self.high)) + [(FAILED, 1.0)],
+                              constraints=[{"type": "ineq", "fun": lambda values, index=index:
+                                            self.shares(values[:-1])[index] - values[-1]}
+                                           for index in range(self.count)],
+                              options={"rhobeg": RHO_FEASIBLE * RHO_SHRINK ** attempt, "tol": RHO_END,
+                                       "maxiter": MAX_EVALUATIONS, "f_target": -MARGIN})
+            points = result.nfev
+        self.report("feasibility", points)
+        return self.best()
+
+    def least_energy(self, point):
+        """From a point inside every bound, the least worst energy inside them.
+
+        COBYLA's first steps of RHO_STARTS[0] break the bounds that meet near
+        the least energy, and it can stop there having lowered nothing, so
+        it is called again from the best point with each smaller radius.
+        """
+        points = 0
+        for rho in RHO_STARTS:
+            result = minimize(lambda log_values: objective(self.evaluate(log_values)), point, method="COBYLA",
+                              bounds=list(zip(self.low, self.high)),
+                              constraints=[{"type": "ineq", "fun": lambda log_values, index=index:
+                                            self.shares(log_values)[index]} for index in range(self.count)],
+                              options={"rhobeg": rho, "tol": min(RHO_END, rho), "maxiter": MAX_EVALUATIONS,
+                                       "catol": 0.0})
+            points += result.nfev
+            point = self.best()
+        self.report("least energy", points)
+        return point
+
+
 def search(problem, point, chosen, out, feasibility=False):
-    """COBYLA from point over the chosen cases; returns the best point in log sizes.
+    """The best point in log sizes over the chosen cases, inside every bound where one was found.
 
     With feasibility, it only brings the constraints inside their bounds,
     which it does from far more starts than the search for least energy.
     """
-    space = problem.space
-    low = np.array([math.log(variable.low) for variable in space])
-    high = np.array([math.log(variable.high) for variable in space])
-    memo = {}
-
-    def evaluate(log_values):
-        # COBYLA may step past a bound, which the tables cannot follow
-        log_values = np.clip(log_values, low, high)
-        key = tuple(np.round(log_values, 12))
-        if key not in memo:
-            memo[key] = problem.evaluate(np.exp(log_values), chosen, AIM)
-        return memo[key]
-
-    def bound(index):
-        def value(log_values):
-            found = evaluate(log_values).constraints
-            return found[0].value if len(found) == 1 else found[index].value
-        return value
-
-    if feasibility:
-        result = minimize(lambda log_values: violation(evaluate(log_values)), point, method="COBYLA",
-                          bounds=list(zip(low, high)),
-                          options={"rhobeg": RHO_FEASIBLE, "tol": RHO_END, "maxiter": MAX_EVALUATIONS})
-    else:
-        count = len(CONSTRAINTS)
-        result = minimize(lambda log_values: objective(evaluate(log_values)), point, method="COBYLA",
-                          bounds=list(zip(low, high)),
-                          constraints=[{"type": "ineq", "fun": bound(index)} for index in range(count)],
-                          options={"rhobeg": RHO_START, "tol": RHO_END, "maxiter": MAX_EVALUATIONS})
-    best = np.clip(np.asarray(result.x, dtype=float), low, high)
-    found = evaluate(best)
-    print(f"size:   {'feasibility' if feasibility else 'least energy'} over {len(chosen)} cases, "
-          f"{result.nfev} points, worst energy {found.energy * 1e15:.2f} fJ, outside by {violation(found):.2e}",
-          file=out, flush=True)
-    return best
+    found = Search(problem, chosen, out)
+    return found.feasible(point) if feasibility else found.least_energy(point)
 
 
 def size(problem, out=sys.stdout, begin=None):
     """The least-energy sizing that holds every constraint at every case, rounded to the grid.
 
     The search starts at the middle of every range, or at begin (sizes in um).
+    Each round first brings the point inside every bound over its cases, if
+    it is not, and then lowers the energy; both again, up to ATTEMPTS
+    times, while the best point is still outside a bound.
     """
     space = problem.space
     every = cases(problem.spec)
@@ -431,9 +500,11 @@ def size(problem, out=sys.stdout, begin=None):
     print(f"size: start at {where}; {len(every)} cases, searched over those that bind", file=out, flush=True)
     for round_number in range(1, MAX_ROUNDS + 1):
         print(f"size: round {round_number}: " + ", ".join(str(case) for case in chosen), file=out, flush=True)
-        if round_number == 1:
-            point = search(problem, point, chosen, out, feasibility=True)
-        point = search(problem, point, chosen, out)
+        searched = Search(problem, chosen, out)
+        for attempt in range(ATTEMPTS):
+            point = searched.least_energy(searched.feasible(point, attempt))
+            if violation(searched.evaluate(point)) == 0:
+                break
         found = problem.evaluate(np.exp(point), every, AIM)
         if found.constraints[0].name in ("decision", "device limits"):
             raise SizingError(f"the search ended where {found.constraints[0].shown}")

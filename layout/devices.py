@@ -19,6 +19,12 @@ DUMMY_LENGTH = 0.45
 # one of 1.75 um was not (M1.b and M2.b), so narrower ones are refused.
 INPUT_FINGER_MIN = 1.8
 
+# The latch units and the single devices of the reset row and the output
+# stage take a via strip on their narrow diffusion contacts. Drawn at
+# 0.29 um, as the latch pair and as the reset pair, the cell was DRC clean,
+# and at 0.28 um it was not (M1.b), so narrower ones are refused.
+SINGLE_WIDTH_MIN = 0.29
+
 
 @dataclasses.dataclass(frozen=True)
 class Cell:
@@ -72,6 +78,10 @@ def cells(sizing):
         if device["w"] / device["fingers"] < INPUT_FINGER_MIN - 1e-9:
             raise ValueError(f"{name} has fingers of {device['w'] / device['fingers']:g} um, narrower than the "
                              f"{INPUT_FINGER_MIN:g} um that the tracks across the input row need")
+    for name in ("P1", "P2", "RN", "RP", "P3", "P4", "N3", "N4"):
+        if devices[name]["w"] < SINGLE_WIDTH_MIN - 1e-9:
+            raise ValueError(f"{name} is {devices[name]['w']:g} um wide, narrower than the {SINGLE_WIDTH_MIN:g} um "
+                             f"that its contact strip is drawn clean at")
     unit_width = max(device["w"] / device["fingers"] for device in pair.values())
     if first["w"] == second["w"]:
         # An input cell holds one finger of each device around a shared source.

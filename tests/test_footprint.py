@@ -29,7 +29,6 @@ DRAWN = {
     "long_reset":   347.85,    # reset row sets the width
     "tall_plate":   321.60,    # plate sets the height
     "wide_plate":   243.70,    # plate's island below wins
-    "narrow_latch": 219.26,    # dogbone latch fingers
     "skewed_pair":  237.94,    # N1 at half the width of N2
 }
 
@@ -77,6 +76,13 @@ def test_altered_sizing(case):
     assert footprint(FOOTPRINT / f"{case}.toml").area == pytest.approx(DRAWN[case], rel=TOLERANCE)
 
 
+def test_narrow_latch_is_refused():
+    # Drawn at 219.26 um2 before the strip limit was measured; its latch of
+    # 0.25 um fails M1.b, so the model now refuses it.
+    with pytest.raises(FootprintError, match="device P1: w = 0.25 um is narrower than the 0.29 um"):
+        footprint(FOOTPRINT / "narrow_latch.toml")
+
+
 def layout_script(name, monkeypatch):
     """A module of the layout folder, loaded for one test only."""
     spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
@@ -97,20 +103,40 @@ def test_constants_follow_layout_script(monkeypatch):
     assert {name: getattr(model, name) for name in names} == {name: getattr(script, name) for name in names}
     assert model.DUMMY_LENGTH == model.nm(devices.DUMMY_LENGTH)
     assert model.INPUT_FINGER_MIN == model.nm(devices.INPUT_FINGER_MIN)
+    assert model.SINGLE_WIDTH_MIN == model.nm(devices.SINGLE_WIDTH_MIN)
 
 
-@pytest.mark.parametrize("width, accepted", [(3.6, True), (3.58, False)])
-def test_input_finger_just_at_and_past_the_track_limit(first_cut, monkeypatch, width, accepted):
-    sizing = altered(first_cut, {("N1", "w"): width, ("N2", "w"): width})
+# Each width just at and just past a limit of the layout: changes, and the
+# messages of the footprint model and of the layout script, or None if drawn.
+WIDTH_LIMITS = {
+    "input at 1.8 um a finger":   ({("N1", "w"): 3.6, ("N2", "w"): 3.6}, None, None),
+    "input at 1.79 um a finger":  ({("N1", "w"): 3.58, ("N2", "w"): 3.58},
+                                   "fingers of 1.79 um are narrower than the 1.8 um",
+                                   "N1 has fingers of 1.79 um, narrower than the 1.8 um"),
+    "latch at 0.29 um":           ({("P1", "w"): 0.29, ("P2", "w"): 0.29}, None, None),
+    "latch at 0.28 um":           ({("P1", "w"): 0.28, ("P2", "w"): 0.28},
+                                   "device P1: w = 0.28 um is narrower than the 0.29 um",
+                                   "P1 is 0.28 um wide, narrower than the 0.29 um"),
+    "reset at 0.29 um":           ({("RN", "w"): 0.29, ("RP", "w"): 0.29}, None, None),
+    "reset at 0.28 um":           ({("RN", "w"): 0.28, ("RP", "w"): 0.28},
+                                   "device RN: w = 0.28 um is narrower than the 0.29 um",
+                                   "RN is 0.28 um wide, narrower than the 0.29 um"),
+}
+
+
+@pytest.mark.parametrize("case", WIDTH_LIMITS)
+def test_width_just_at_and_past_a_layout_limit(first_cut, monkeypatch, case):
+    changes, model_message, layout_message = WIDTH_LIMITS[case]
+    sizing = altered(first_cut, changes)
     monkeypatch.setattr(sys, "path", list(sys.path))
     devices = layout_script("devices", monkeypatch)
-    if accepted:
+    if model_message is None:
         assert footprint(sizing).area > 0
-        assert "input_pair" in devices.cells(sizing)
+        assert {"latch_unit", "RN"} <= set(devices.cells(sizing))
     else:
-        with pytest.raises(FootprintError, match="fingers of 1.79 um are narrower than the 1.8 um"):
+        with pytest.raises(FootprintError, match=model_message):
             footprint(sizing)
-        with pytest.raises(ValueError, match="N1 has fingers of 1.79 um, narrower than the 1.8 um"):
+        with pytest.raises(ValueError, match=layout_message):
             devices.cells(sizing)
 
 

@@ -173,7 +173,8 @@ def test_plate_past_the_generator_is_refused(tables, spec):
 
 def test_bounds_follow_the_generators_and_tables(tables):
     space = {variable.name: variable for variable in sizer.variables(tables)}
-    assert space["latch width"].low == pytest.approx(0.15)
+    assert space["latch width"].low == pytest.approx(0.29)
+    assert space["reset width"].low == pytest.approx(0.29)
     assert space["input width"].low == pytest.approx(3.6)
     assert space["latch length"].high == pytest.approx(10.0)
     assert space["reset length"].low == pytest.approx(0.45)
@@ -215,11 +216,11 @@ class Small:
     FREE = (6, 2)
 
     def __init__(self, tables, coefficients, spec):
-        lifted = dataclasses.replace(spec, offset_target=1.0, area_target=math.inf, hold_factor=4.0)
+        lifted = dataclasses.replace(spec, offset_target=1.0, area_target=math.inf)
         self.problem = sizer.Problem(tables, coefficients, lifted, ROOT / "build" / "tables", steps=90)
         full = self.problem.space
         self.space = tuple(dataclasses.replace(full[index], low=low, high=high)
-                           for index, (low, high) in zip(self.FREE, ((40.0, 300.0), (0.15, 0.6))))
+                           for index, (low, high) in zip(self.FREE, ((40.0, 300.0), (0.29, 0.6))))
         self.evaluations = 0
 
     def evaluate(self, values, chosen, aim=0.0):
@@ -235,12 +236,12 @@ def test_search_against_a_brute_force_grid(tables, coefficients, spec):
     chosen = [OTHER]
     grid = []
     for plate in np.geomspace(40.0, 300.0, 8):
-        for width in np.geomspace(0.15, 0.6, 6):
+        for width in np.geomspace(0.29, 0.6, 6):
             found = small.evaluate(np.array([plate, width]), chosen, sizer.AIM)
             if found.feasible:
                 grid.append(sizer.objective(found))
     assert grid, "the grid holds no feasible point"
-    start = np.log([300.0, 0.15])
+    start = np.log([300.0, 0.29])
     point = sizer.search(small, start, chosen, out=None, feasibility=False)
     found = small.evaluate(np.exp(point), chosen, sizer.AIM)
     assert found.feasible
@@ -255,3 +256,70 @@ def test_values_read_back_from_a_sizing_table(tables, spec):
     assert found[:-1] == pytest.approx(POINT[:-1])
     # the plate is fitted on the grid, within a grid step of each side
     assert found[-1] == pytest.approx(POINT[-1], rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Best kept point
+# ----------------------------------------------------------------------------
+
+class Kept:
+    """A problem whose evaluations are given in advance, point by point."""
+
+    def __init__(self, space, given):
+        self.space = space
+        self.given = given
+
+    def evaluate(self, values, chosen, aim=0.0):
+        return self.given[round(float(values[0]), 6)]
+
+
+def kept(energy, share):
+    """An evaluation of a given worst energy in fJ and least share inside a bound."""
+    return sizer.Evaluation(np.zeros(1), {}, [], 200.0, energy * 1e-15, None,
+                            [sizer.Constraint("hold", share, "")])
+
+
+SPACE = (sizer.Variable("input width", ("N1", "N2"), "w", 1.0, 10.0, 0.01),)
+
+
+@pytest.mark.parametrize("order", [(2.0, 3.0), (3.0, 2.0)])
+def test_best_is_the_least_energy_inside(order):
+    given = {2.0: kept(20.0, +0.01), 3.0: kept(18.0, +0.02), 4.0: kept(10.0, -0.01)}
+    search = sizer.Search(Kept(SPACE, given), [CASE], None)
+    for value in order + (4.0,):
+        search.evaluate(np.log([value]))
+    # the point of 10 fJ is outside, so it is not taken however low its energy
+    assert math.exp(search.best()[0]) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [(2.0, 3.0), (3.0, 2.0)])
+def test_best_outside_is_the_least_violation(order):
+    given = {2.0: kept(20.0, -0.05), 3.0: kept(25.0, -0.01)}
+    search = sizer.Search(Kept(SPACE, given), [CASE], None)
+    for value in order:
+        search.evaluate(np.log([value]))
+    assert math.exp(search.best()[0]) == pytest.approx(3.0)
+
+
+def test_best_of_a_tie_is_the_first_evaluated():
+    given = {2.0: kept(20.0, +0.01), 3.0: kept(20.0, +0.01)}
+    search = sizer.Search(Kept(SPACE, given), [CASE], None)
+    for value in (3.0, 2.0):
+        search.evaluate(np.log([value]))
+    assert math.exp(search.best()[0]) == pytest.approx(3.0)
+
+
+def test_violation_is_the_sum_of_the_shares_outside():
+    found = sizer.Evaluation(np.zeros(1), {}, [], 200.0, 20e-15, None,
+                             [sizer.Constraint("hold", -0.02, ""), sizer.Constraint("area", -0.01, ""),
+                              sizer.Constraint("offset_sigma", +0.5, "")])
+    assert sizer.violation(found) == pytest.approx(0.03)
+
+
+def test_feasibility_search_reaches_inside_from_outside(tables, coefficients, spec):
+    small = Small(tables, coefficients, spec)
+    # the widest latch PMOS and the least plate: the hold factor is not met
+    start = np.log([40.0, 0.6])
+    assert not small.evaluate(np.exp(start), [OTHER], sizer.AIM).feasible
+    point = sizer.search(small, start, [OTHER], out=None, feasibility=True)
+    assert small.evaluate(np.exp(point), [OTHER], sizer.AIM).feasible

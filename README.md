@@ -29,6 +29,8 @@ The sizing tool's own steps can be run alone:
 | `make stages` | window of the level-shifter stage count at every corner, printed |
 | `make buffer-study` | decide, flip and energy benches on every output buffer probe, `build/probes/study.csv` |
 
+The Makefile runs every step with one OpenBLAS kernel (`OPENBLAS_CORETYPE=Haswell`) and one OpenBLAS thread, since the sizing search's path follows the kernel's rounding and `make size` must repeat the committed sizing; a machine without AVX2 cannot run it.
+
 The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, and the stage equation and the buffer probes in *Output buffer study*.
 
 ## 3. Tools

@@ -2,112 +2,230 @@
 
 ## 1. Design
 
-The comparator's equations are written on the device tables and the Pelgrom coefficients of *Device tables and mismatch*, in `fenland_sizer.comparator`, one function for each quantity. For the cell in `sizing/comparator.toml` they predict V_S through the clock cycle, the bias of the input pair, the hold condition, the offset sigma, the energy of a conversion with its parts, the output levels and the area. `make predict` prints every prediction at the ten corners of the specification and holds each one against ngspice at one point, tt 0 C and vref 0.80 V with the input 3 mV above vref. It is part of `make test`, and it fails when a figure misses its tolerance.
+The comparator's sizes are chosen by the tool. `fenland-sizer size specs/comparator.toml` minimises the worst predicted energy of a conversion over the ten corners of the specification and three reference voltages, under constraints that each name a row of the specification or a rule of the design, and writes `sizing/comparator.toml`. Every prediction comes from the equations of section 2, written on the device tables and the Pelgrom coefficients of *Device tables and mismatch*, in `fenland_sizer.comparator`, one function for each quantity. `make size` writes the sizing afresh into `build/sizing/`, and sign-off holds the committed file against it, so the committed sizing is always the one the tool chooses. `make sizing` writes the committed file.
 
-The design inputs are written by hand in `specs/comparator.toml`: the overdrive, the reference range, the load, the clock's amplitude and frequency, and the offset and area targets. The limits themselves are read from the specification (`signoff/comparator.limits.toml`), and each input that the specification also states is held against it when the file is read, so that a value typed differently is refused. The targets are shares of the limits, 0.75 of the offset row (3.0 mV) and 0.95 of the area row (237.5 um2), because a sigma from 40 samples has a standard error of about 11%.
+`make predict` prints every prediction for the committed sizing at every corner and holds each one against ngspice, at tt 0 C and vref 0.80 V with the input 3 mV above vref, and for the hold and the worst energy at ff 85 C. It is part of `make test`, and it fails when a figure misses its tolerance.
 
-Every figure below comes from `make predict` in `.ci/run` on a clean clone of commit 15f7298 (the run of section 7), unless another run is named.
+Every figure below comes from the runs of section 9, unless another run is named.
 
 ## 2. Equations
 
-### 2.1 V_S through the cycle
+### 2.1 V_S and the latch nodes through the cycle
 
-C_S is charged through N1 and N2 in the rise of the clock and emptied through RN and RP near its minimum. V_S follows from charge balance on C_S, C_S dV_S/dt = I(V_S, t), solved by backward Euler in 360 steps of a period from a clock minimum. Every current is read from the tables at its own VGS, VDS and VSB, so the body effect of the input pair (VSB = V_S) and of the reset devices is included. C_S is taken from the kit's cmim model (1.5 fF/um2 of plate and 40 aF/um of edge), 272.2 fF for 15 um by 12 um.
+C_S is charged through N1 and N2 in the rise of the clock and emptied through RN and RP near its minimum. Its voltage V_S, and the voltage of the latch node that the winning input NMOS holds (the low node), are solved by backward Euler in 360 steps of a period from a clock minimum. Every current is read from the tables at its own VGS, VDS and VSB, so the body effect of the input pair (VSB = V_S) and of the reset devices is included. C_S is taken from the kit's cmim model (1.5 fF/um2 of plate and 40 aF/um of edge).
 
-The current I has three regimes:
+The cycle has four regimes:
 - Before the split, each latch node is held at S by its input NMOS, so each side carries the smaller of the input NMOS's current with its drain at the clock and the current that its reset NMOS (VGS = vref - V_S) and its PMOS (VSG = VSD = pc - V_S) feed in from the clock.
-- The latch splits when the feed reaches the current of the weaker input NMOS (N2, gate at vref). From then on both input NMOS carry their own current, with drains above S by more than four thermal voltages.
-- When the clock falls below V_S, C_S is emptied through both reset NMOS into the clock (VGS = vref - pc, VDS = V_S - pc).
+- The latch splits when the feed reaches the current of the weaker input NMOS (N2, gate at vref).
+- After the split the high node follows the clock, and the low node keeps its own charge. It is the gate of the far latch PMOS and of the output PMOS, whose channels and wells sit at the clock, so it rises with the clock through their gate charge, which grows about fourfold from weak to strong inversion. It loses charge to S through its input NMOS and gains it through its reset NMOS and the off-current of its own PMOS. In the fall it comes down with the clock and, once below S, takes charge back from C_S.
+- Once the clock is below S and the low node, both are joined through N1 and emptied through both reset NMOS into the clock.
 
-V_S at the split, at the peak and at the following minimum are read from the solution. Nothing is set to vref minus VTN.
+The coupling charge is tabulated from the tables' gate capacitance at 25 drives from 0 V to 1.2 V. The low node's capacitance to vss, inp and vref (drain junction and gate overlap of N1 and of RN) and that of S (the sources of the pair) come from the tables' `cj` and `cov`. At tt 0 C and vref 0.80 V the low node of the committed cell rises from 0.34 V at the split to 0.55 V at the peak, where `point.sp` reads 0.60 V in the run of `make predict`.
 
 ### 2.2 Input pair
 
-gm, gm/ID, VTH and VGS - VTH of N1 and N2 are read from the tables at the predicted V_S, with VGS = vin - V_S, VDS = pc - V_S and VSB = V_S. At the peak of the point of section 4 they are deep in weak inversion (VGS - VTH of -0.31 V, gm/ID of 33 /V at 0 C).
+gm, gm/ID, VTH and VGS - VTH of N1 and N2 are read from the tables at the predicted V_S, with VGS = vin - V_S, VDS = pc - V_S and VSB = V_S. At the peak they are deep in weak inversion (VGS - VTH of -0.32 V, gm/ID of 33 /V at 0 C).
 
 ### 2.3 Hold condition
 
-The low latch node is held while its input NMOS can sink more than its PMOS leaks. The margin is the current of the input NMOS at the clock peak divided by the off-current of the latch PMOS with vdd - V_S across it (the tables' off-current, read at the drain terminal, so that it holds junction leakage). It is computed at every corner for vref 0.65 V, 0.80 V and 1.00 V, and the least is reported.
+The low latch node is held while its input NMOS can sink more than its PMOS leaks. The margin is the current of the input NMOS at the clock peak divided by the off-current of the latch PMOS with vdd - V_S across it. The off-current is read at the drain terminal, so that it holds junction leakage, and at the device's own width from the tables' width axis, because a PMOS of 0.31 um leaks 1.34 times as much for each um as one of 1 um. Read at 1 um, the margin of the first generated sizing at ff 85 C came out 28% above ngspice. The margin is computed at every corner for vref 0.65 V, 0.80 V and 1.00 V, and the least is reported.
 
 ### 2.4 Offset
 
-Until the split each latch node is held at S, so its input NMOS carries what its PMOS and its reset NMOS feed in. A threshold step in either of those moves the trip point by its gm over the gm of the input NMOS, all three read at the split. With the pair sigmas A_VT/sqrt(WL) and A_beta/sqrt(WL) of *Device tables and mismatch*, section 6, the input-referred sigma is the root sum of squares of sigma_VT times the gm ratio and sigma_beta times ID over the gm of the input NMOS, over the input pair, the latch PMOS and the reset NMOS.
+Until the split each latch node is held at S, so its input NMOS carries what its PMOS and its reset NMOS feed in. A threshold step in either of those moves the trip point by its gm over the gm of the input NMOS, all three read at the split. With the pair sigmas A_VT/sqrt(WL) and A_beta/sqrt(WL) of *Device tables and mismatch*, section 6, the input-referred sigma is the root sum of squares of sigma_VT times the gm ratio and sigma_beta times ID over the gm of the input NMOS, over the input pair, the latch PMOS and the reset NMOS. The latch PMOS carries nearly all the feed at the split, so its share is close to its own sigma_VT, and it is as large as the input pair's.
 
-### 2.5 Energy
+### 2.5 Regeneration
 
-The energy of a conversion is split by where it is lost:
+The offset search steps its input to within microvolts of the trip point, and every step must decide. There the latch starts from an almost balanced state and must grow apart before the output stage can reach the clock by its peak, which it does when the latch has split by 150 degrees of the clock. The regeneration figure is the number of e-folds by which a difference between the latch nodes can grow from the split to 150 degrees: the gm of the latch PMOS less the conductance of the reset NMOS, whose current falls as its source rises, over the capacitance of a latch node, times the time. The node's capacitance is the slope of its coupling charge at the split, its devices to vss, and a wiring allowance of 13 fF, from the extraction of the first cut (11.1 fF of wiring on each latch node, 2.0 fF of it to the other node, which counts twice for their difference).
+
+The figure is a rank, not a time constant. Its scale was set by the extracted netlists of four sizings, the first cut and three changes of the first generated sizing, in a bisection of 24 steps at ss 85 C with the split angle of each step printed (run by hand through ngspice). Near the trip point the split came later in the same order as the figure fell, by about one degree for each unit, and a step failed to decide once its split came after about 150 degrees. A wider output PMOS adds gate capacitance to the latch nodes, and one of 4 um or 8 um instead of 1 um lowered the figure from 38 to 33 and 28 and moved the split later by 10 to 20 degrees.
+
+### 2.6 Energy
+
+The energy of a conversion is split as `benches/predict/split.sp` measures it, with the input alternating:
 - C_S: the integral of the drop from the clock to S over the charge of C_S, through the rise and the emptying.
-- Outputs and loads: the selected output is solved through the cycle like V_S, driven by P3 from the clock with its gate on the low latch node (taken at S) and 10 fF of load, and its loss is the integral of the drop from the clock over its charge.
-- Latch nodes: the high node jumps from S to the clock at the split through the gate capacitance of the far PMOS and of the output PMOS, and loses half that capacitance times the jump squared.
-- Leakage: the off-current of the hold NMOS of the high output with half the clock across it over a period.
+- Outputs and loads: the same integral over the charge of the two 10 fF loads. The selected output starts from 0 V, where its hold NMOS left it, is driven by P3 from the clock with its gate on the low latch node, and ends the cycle at the level that P3 lets it fall to. The other output starts at that level and is emptied into vss as soon as the selected one turns its hold NMOS on, which the bench counts as a credit of the drop over that charge.
+- Latch nodes and leakage: everything else that the clock loses. Over a period, the clock's loss into a node with capacitance to vss (or to inp or vref, which are held) is that capacitance times the integral of the clock over the node's rise, so a node that rises and falls with the clock costs nothing, and the loss comes from the jump of the high node at the split, the rise of the low node and the emptying of S. The same integral is taken for the outputs' own devices. The output that is emptied costs the clock at that instant times its charge, and the hold NMOS of the high output leaks for the rest of the cycle, read at its own width.
 
-### 2.6 Output levels
+At tt 0 C and vref 0.80 V the committed cell loses 16.3 fJ in C_S, 2.3 fJ in the outputs and loads, and 3.7 fJ in the latch nodes and to leakage, 22.3 fJ in all. The first cut's latch-node part was predicted at 0.37 fJ against 4.11 fJ from ngspice before the low node and the emptied output were modelled.
 
-At the peak the high output is the clock less the drop across P3 (gate on the low latch node) carrying the off-current of N3, and the low output is the off-current of P4 over the conductance of N4 with its gate at the high output. Both differ from the ideal levels by microvolts.
+### 2.7 Output levels
 
-### 2.7 Area
+At the peak the high output is the clock less the drop across P3 (gate on the low latch node) carrying the off-current of N3, and the low output is the off-current of P4's drain over the conductance of N4 with its gate at the high output. Both differ from the ideal levels by microvolts.
 
-`fenland_sizer.footprint` computes the bounding box of the layout from the sizing alone. It repeats the placement of `layout/comparator.py` in whole nanometres with the kit generator's own device rules: rows of fingers with their dummies (the input pair row and the reset and output-hold row), the latch PMOS stack inside the n-well ring with P3 and P4, the substrate guard ring, and the MIM over the devices with the via island of its top plate on whichever side gives the smaller box. `tests/test_footprint.py` holds it against the drawn area of the signed-off sizing and of six altered sizings (N1 and N2 wider, longer reset and latch devices, a taller plate, a wider plate, a narrower latch and N1 at half the width of N2), which the model gave to within 0.01 um2 in each case. When N1 and N2 differ in width alone, the input row has a single-finger cell for each finger in the same order, centred on one line, and the dummies take the wider finger's width.
+### 2.8 Area
 
-## 3. Predictions at every corner
+`fenland_sizer.footprint` computes the bounding box of the layout from the sizing alone. It repeats the placement of `layout/comparator.py` in whole nanometres with the kit generator's own device rules: rows of fingers with their dummies (the input pair row and the reset and output-hold row), the latch PMOS stack inside the n-well ring with P3 and P4, the substrate guard ring, and the MIM over the devices with the via island of its top plate on whichever side gives the smaller box. `tests/test_footprint.py` holds it against the drawn area of the first cut and of five altered sizings, and refuses a sixth, whose latch of 0.25 um is narrower than the layout draws clean (section 3.2), and `make predict` against the committed sizing's layout.
 
-`make predict` prints the following figures for the signed-off cell, with the input 3 mV above vref. V_S is in volts at the split and at the peak. gm/ID and VGS - VTH are those of N1 at the peak, and they and the offset sigma are given at vref 0.80 V. The hold margin is the least of the three vrefs, and the energy is the total of the split of section 2.5.
+## 3. Choice of the sizes
 
-| Corner | V_S at split, vref 0.65 / 0.80 / 1.00 V | V_S at peak, vref 0.80 V | gm/ID (1/V) | VGS - VTH (V) | Least hold margin | Offset sigma (mV) | Energy, vref 0.65 / 0.80 / 1.00 V (fJ) |
-|---|---|---|---|---|---|---|---|
-| tt 0 C | 0.215 / 0.329 / 0.490 | 0.408 | 33.0 | -0.314 | 79.5 | 2.69 | 26.3 / 26.6 / 26.5 |
-| tt 85 C | 0.332 / 0.446 / 0.600 | 0.539 | 24.9 | -0.417 | 4.7 | 2.69 | 31.9 / 31.6 / 30.6 |
-| ss 0 C | 0.185 / 0.299 / 0.453 | 0.373 | 32.7 | -0.317 | 280 | 2.70 | 27.5 / 28.1 / 28.1 |
-| ss 85 C | 0.296 / 0.410 / 0.563 | 0.505 | 24.6 | -0.420 | 8.4 | 2.70 | 33.6 / 33.4 / 32.5 |
-| ff 0 C | 0.253 / 0.367 / 0.524 | 0.446 | 33.3 | -0.312 | 21.4 | 2.68 | 24.8 / 24.9 / 24.6 |
-| ff 85 C | 0.364 / 0.478 / 0.640 | 0.577 | 25.1 | -0.413 | 1.7 | 2.68 | 31.1 / 30.6 / 29.6 |
-| sf 0 C | 0.199 / 0.312 / 0.467 | 0.392 | 32.8 | -0.317 | 37.7 | 2.70 | 25.4 / 25.8 / 25.7 |
-| sf 85 C | 0.316 / 0.429 / 0.584 | 0.524 | 24.7 | -0.420 | 2.8 | 2.70 | 30.6 / 30.3 / 29.4 |
-| fs 0 C | 0.233 / 0.353 / 0.508 | 0.426 | 33.1 | -0.311 | 167 | 2.68 | 27.1 / 27.4 / 27.1 |
-| fs 85 C | 0.349 / 0.464 / 0.617 | 0.556 | 25.0 | -0.413 | 7.0 | 2.69 | 33.4 / 33.0 / 31.8 |
+### 3.1 Design inputs
 
-The hold margin is least at ff 85 C and vref 0.65 V, where the input NMOS sinks 15.8 pA against 9.3 pA of PMOS off-current, a margin of 1.7. The largest predicted offset sigma is 2.72 mV, under the target of 3.0 mV, and the largest energy 33.6 fJ against the limit of 300 fJ. The output levels are within 1 mV of the ideal at every corner (high 1.2000 V, low at most 0.16 uV).
+The design inputs are written by hand in `specs/comparator.toml`, and each one that the specification also states is held against it when the file is read, so that a value typed differently is refused. The targets are given in the following table.
 
-The sign-off run of the same CI run (after extraction) gave 25.6 fJ to 33.8 fJ of energy and an offset sigma of 3.13 mV to 3.26 mV over the same corners. The predicted energy at vref 0.80 V lies within 9% of it at every corner, and the predicted sigma 14% to 17% under it.
+| Target | Value | Reason |
+|---|---|---|
+| offset sigma | 0.70 of the offset row, 2.8 mV | the row is judged on 40 samples, whose sigma has a standard error of about 11%, and the equations read 12% under the Monte Carlo of the schematic |
+| area | 0.95 of the area row, 237.5 um2 | room for a change of the layout |
+| hold | factor 1.5 | the first cut signed off with a least predicted margin of 1.56 |
+| regeneration | 43 e-folds | the first cut decided every step of 800 offset searches after extraction with a least figure of 43.1 |
+| output stage | P3 and P4 1/0.5 um, N3 and N4 0.3/0.45 um | not searched, since its loss is set by the loads and a wider P3 slows the latch |
 
-## 4. Predicted against ngspice
+### 3.2 Searched sizes
 
-`make predict` runs `benches/predict/point.sp` (the input sequence of the decide bench, with the operating point of N1 and P1 saved through the transient), `benches/predict/split.sp` (the input pattern of the energy bench, with the losses of C_S and the loads integrated) and the offset bench at 40 mismatch seeds, on the schematic netlist at tt 0 C and vref 0.80 V, one thread a run. The hold margin is also simulated at ff 85 C, where it is least. Voltages must agree within 30 mV, and every other figure within 25%, which catches a factor of 2 or a swapped sense. The results are given in the following table.
+Seven sizes are searched, each on a log scale, within the bounds given in the following table. The lower bounds are the narrowest latch and reset devices that the layout draws clean (0.29 um), the narrowest input finger that the tracks across the input row allow (1.8 um), the shortest lengths of the kit, and the plate limits of the cmim generator. The latch units and the single devices take a via strip on their narrow diffusion contacts: drawn by hand runs of `layout/build.py` and sign-off's DRC with the reset pair at 0.17 um to 0.30 um and, apart, the latch pair at 0.15 um to 0.30 um, each was clean at 0.29 um and failed M1.b at 0.28 um and below, so the layout and the footprint model refuse narrower ones. The upper lengths are those of the device tables. The plate is searched as an area, and its sides are chosen for each area as the pair, on a 50 nm grid, that gives the cell the least box, since the plate lies over the devices. The flavours are those of the first cut.
+
+| Size | Devices | Least | Most | Grid |
+|---|---|---|---|---|
+| input width | N1, N2 (two fingers) | 3.6 um | 40 um | 20 nm |
+| input length | N1, N2 | 0.45 um | 10 um | 10 nm |
+| latch width | P1, P2 | 0.29 um | 4 um | 10 nm |
+| latch length | P1, P2 | 0.13 um | 10 um | 10 nm |
+| reset width | RN, RP | 0.29 um | 4 um | 10 nm |
+| reset length | RN, RP | 0.45 um | 10 um | 10 nm |
+| plate area | CS | 4 um2 | 900 um2 | 50 nm a side |
+
+### 3.3 Constraints and objective
+
+Each constraint is taken at its worst over the cases, each corner at vref 0.65 V, 0.80 V and 1.00 V with the input 3 mV above vref, except the regeneration, which is taken at the offset row's vref alone. The constraints are given in the following table.
+
+| Constraint | Names | Bound |
+|---|---|---|
+| offset_sigma | row offset_sigma | predicted sigma at most the target |
+| hold | the hold condition (plan, section 9) | least margin at least the factor |
+| regeneration | every step of the offset search decides (plan, section 4) | least figure at least the target |
+| output_high | row output_high | at least 1.05 V |
+| output_low | row output_low | at most 0.1 V |
+| cs_reset | project row cs_reset | V_S at the clock minimum at most 50 mV |
+| area | row area | footprint at most the target |
+
+The generators' limits bound the search itself, and a point whose equations fail (no split, a bias off the tables) counts as outside every bound. The objective is the worst predicted energy in fJ plus 0.001 fJ for each um2 of area, which only breaks ties between sizings of the same energy.
+
+### 3.4 Search
+
+The search starts at the middle of every range and evaluates all 30 cases there. It then works on the cases that set a worst value, in rounds. Each round runs SciPy's COBYLA over its cases, each constraint pulled in by 2% so that rounding to the grid stays inside:
+
+1. Feasibility. If the point is outside a bound, COBYLA raises the least share t by which the point lies inside its bounds, with t searched beside the sizes and each constraint held at t or more, and stops once t reaches 0.002. Its first trust radius is 0.5 in the natural log of a size.
+2. Least energy. From there COBYLA minimises the objective under the constraints, three times, from first trust radii of 0.1, 0.03 and 0.01. Steps of 0.1 break the bounds that meet near the least energy, and a call from that radius alone often ended where it began.
+
+COBYLA may end a little outside a bound, so the point taken from each call is the one of least objective among all points it evaluated inside every bound, the first on a tie, or the least outside if none is inside. While that point is outside, both steps are run again, up to three times, each time with the first radius of the feasibility step cut to 0.3 of the one before. The sizes reached are evaluated at all 30 cases, any case that now sets a worst value is added, and the next round goes on from there, up to four rounds. The sizes are rounded to the grid and checked once more at every case, and a sizing that breaks a constraint is refused with an error that names each one and its figure. The cases are shared among worker processes, one for each core.
+
+The search is deterministic, and numpy and SciPy are pinned in `pyproject.toml`, but COBYLA's path follows the last bits of its arithmetic, which depend on the OpenBLAS kernel that OpenBLAS picks for the processor. In hand runs on the same tables with the kernel forced, the Haswell kernel gave the committed sizing with 4 and with 8 workers, and the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ. The Makefile therefore sets `OPENBLAS_CORETYPE=Haswell` and `OPENBLAS_NUM_THREADS=1`, which any x86-64 processor with AVX2 runs, so that `make size` gives the committed file to the last digit. The four constraints of section 3.5 leave only a few percent between them, and where COBYLA stalls on their boundary the search is slow to get inside, which is open work (finding S6 of the design review).
+
+In the hand run of `make sizing` on the committed tree, with 8 workers, the search took three rounds over five, eight and nine cases and 3432 evaluations of the equations at one case, in 288 s. Its time on two cores is given in *CI run time*, section 2. The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.725 V), which needs at least three stages.
+
+### 3.5 The generated sizing
+
+The committed sizing is given in the following table, beside the first cut.
+
+| Device | Generated W / L (um) | First cut W / L (um) |
+|---|---|---|
+| N1, N2 | 7.90 / 2.87, two fingers | 9 / 2.5, two fingers |
+| P1, P2 | 0.33 / 10.0 | 0.35 / 10 |
+| RN, RP | 0.30 / 5.30 | 0.3 / 5 |
+| CS | 15.0 / 11.55 um plate, 262.0 fF | 15 / 12 um plate, 272.2 fF |
+| P3, P4, N3, N4 | as the first cut | 1 / 0.5 and 0.3 / 0.45 |
+
+`make size` prints each constraint as the share by which the rounded sizing lies inside its bound. Four are active, each within 0.5% of the 2% by which the search pulls every bound in: the offset sigma +0.020 (2.745 mV at ss 0 C and vref 0.65 V), the area +0.021 (232.61 um2), the hold +0.023 (1.535 at ff 85 C and vref 0.65 V) and the regeneration +0.025 (44.05 at ss 85 C). The output levels and the reset of C_S are far inside, and the latch PMOS is at the longest length of the tables. The energy is held by the four together: a smaller C_S saves energy but lowers the hold margin and the regeneration, which a narrower latch PMOS would restore only at the cost of its offset share, and a larger input pair that took that share back needs area that the target does not leave.
+
+## 4. Predictions at every corner
+
+`make size` prints the following figures for the committed sizing, with the input 3 mV above vref. The energy is the total of the split of section 2.6 and the hold margin is the least of the three vrefs. The offset sigma and the regeneration are given at vref 0.80 V.
+
+| Corner | Energy, vref 0.65 / 0.80 / 1.00 V (fJ) | Least hold margin | Offset sigma (mV) | Regeneration |
+|---|---|---|---|---|
+| tt 0 C | 21.4 / 22.3 / 23.3 | 94.0 | 2.71 | 60.7 |
+| tt 85 C | 25.6 / 25.6 / 25.7 | 5.53 | 2.71 | 44.7 |
+| ss 0 C | 22.7 / 23.9 / 25.1 | 335 | 2.73 | 54.2 |
+| ss 85 C | 26.6 / 26.9 / 27.3 | 10.7 | 2.73 | 44.1 |
+| ff 0 C | 20.1 / 20.7 / 21.5 | 23.1 | 2.70 | 68.5 |
+| ff 85 C | 28.7 / 28.1 / 27.2 | 1.54 | 2.70 | 49.8 |
+| sf 0 C | 20.4 / 21.3 / 22.2 | 43.1 | 2.72 | 61.7 |
+| sf 85 C | 25.0 / 24.9 / 24.6 | 2.94 | 2.72 | 51.8 |
+| fs 0 C | 22.4 / 23.4 / 24.5 | 199 | 2.71 | 50.4 |
+| fs 85 C | 27.2 / 27.3 / 27.5 | 8.66 | 2.71 | 46.4 |
+
+The worst energy is 28.72 fJ at ff 85 C and vref 0.65 V, where the leakage of the hold NMOS adds to the loss of C_S. The output levels are within 0.2 uV of the ideal at every corner, and V_S at the clock minimum is at most 40 uV.
+
+## 5. Trade-off
+
+`make tradeoff` sizes the cell again with one margin moved at a time and the area target lifted, so that the area is what the margin costs, each point started from the committed sizing. The results are given in the following table and plot, from a run by hand on the tree of commit bbe7a1c. A point where the search found no sizing names the constraint it could not meet.
+
+TRADEOFF_TABLE
+
+![Least energy and area against each margin](sizing/tradeoff.png)
+
+TRADEOFF_TEXT
+
+## 6. Predicted against ngspice
+
+`make predict` runs `benches/predict/point.sp` (the input sequence of the decide bench, with the operating point of N1 and P1 saved through the transient), `benches/predict/split.sp` (the input pattern of the energy bench, with the losses of C_S and the loads integrated) and the offset bench at 40 mismatch seeds, on the schematic netlist at tt 0 C and vref 0.80 V, one thread a run. The hold margin is also simulated at ff 85 C and vref 0.80 V, and the energy split at ff 85 C and vref 0.65 V, where the energy is largest. Voltages must agree within 30 mV, and every other figure within 25%, which catches a factor of 2 or a swapped sense. The results are given in the following table.
 
 | Figure | Predicted | ngspice | Error | ngspice run |
 |---|---|---|---|---|
-| V_S at the split | 0.3288 V | 0.3353 V | -6.5 mV | point.sp |
-| V_S at the peak | 0.4080 V | 0.4066 V | +1.4 mV | point.sp |
-| V_S at the minimum | 3.8 uV | 4.66 mV | -4.7 mV | point.sp |
-| VGS of N1 at the peak | 0.3950 V | 0.3964 V | -1.4 mV | point.sp |
-| ID of N1 at the peak | 13.53 pA | 14.83 pA | -8.8% | point.sp |
-| gm of N1 at the peak | 0.446 nS | 0.487 nS | -8.3% | point.sp |
-| gm/ID of N1 at the peak | 32.97 /V | 32.81 /V | +0.5% | point.sp |
-| VGS - VTH of N1 at the peak | -0.3141 V | -0.3106 V | +1.1% | point.sp |
-| Hold margin at ff 85 C | 2.00 | 2.03 | -1.6% | point.sp at ff 85 C |
-| Offset sigma | 2.69 mV | 3.08 mV | -12.6% | offset.sp, seeds 1 to 40 |
-| Energy per conversion | 26.59 fJ | 27.27 fJ | -2.5% | split.sp, cycle 4 |
-| Energy, C_S | 23.58 fJ | 20.39 fJ | +15.6% | split.sp, cycle 4 |
-| Energy, outputs and loads | 2.64 fJ | 2.76 fJ | -4.5% | split.sp, cycle 4 |
-| Energy, latch nodes and leakage | 0.37 fJ | 4.11 fJ | -91% (listed miss) | split.sp, cycle 4 |
-| Output high at the peak | 1.2000 V | 1.1999 V | +0.1 mV | point.sp |
-| Output low at the peak | 0.05 uV | -2.5 uV | below 0.1 mV | point.sp |
-| Area | 232.32 um2 | 232.32 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
+| V_S at the split | 0.3279 V | 0.3323 V | -4.4 mV | point.sp |
+| V_S at the peak | 0.4009 V | 0.4037 V | -2.8 mV | point.sp |
+| V_S at the minimum | 4.2 mV | 4.7 mV | -4.7 mV | point.sp |
+| VGS of N1 at the peak | 0.4021 V | 0.3993 V | +2.8 mV | point.sp |
+| ID of N1 at the peak | 14.79 pA | 14.19 pA | +4.2% | point.sp |
+| gm of N1 at the peak | 0.487 nS | 0.465 nS | +4.7% | point.sp |
+| gm/ID of N1 at the peak | 32.94 /V | 32.78 /V | +0.5% | point.sp |
+| VGS - VTH of N1 at the peak | -0.3026 V | -0.3042 V | -0.5% | point.sp |
+| Hold margin at ff 85 C | 1.810 | 2.012 | -10.0% | point.sp at ff 85 C |
+| Offset sigma | 2.715 mV | 3.094 mV | -12.2% | offset.sp, seeds 1 to 40 |
+| Energy per conversion | 22.31 fJ | 26.08 fJ | -14.5% | split.sp, cycle 4 |
+| Energy, C_S | 16.30 fJ | 19.46 fJ | -16.3% | split.sp, cycle 4 |
+| Energy, outputs and loads | 2.343 fJ | 2.695 fJ | -13.0% | split.sp, cycle 4 |
+| Energy, latch nodes and leakage | 3.662 fJ | 3.916 fJ | -6.5% | split.sp, cycle 4 |
+| Energy per conversion at ff 85 C | 28.72 fJ | 32.87 fJ | -12.6% | split.sp at ff 85 C |
+| Energy, C_S at ff 85 C | 21.74 fJ | 24.15 fJ | -10.0% | split.sp at ff 85 C |
+| Energy, outputs and loads at ff 85 C | 1.862 fJ | 1.664 fJ | +11.9% | split.sp at ff 85 C |
+| Energy, latch nodes and leakage at ff 85 C | 5.121 fJ | 7.056 fJ | -27.4% (listed miss) | split.sp at ff 85 C |
+| Output high at the peak | 1.2000 V | 1.2000 V | +0.1 mV | point.sp |
+| Output low at the peak | 0.07 uV | -2.2 uV | below 0.1 mV | point.sp |
+| Area | 232.61 um2 | 232.61 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
 
-The split is defined differently in the two. In ngspice it is where the latch nodes first differ by 100 mV (pc of 0.642 V in point.sp), and in the equations where the feed reaches the current of the weaker input NMOS (pc of 0.610 V, from the equations run by hand at this point). V_S at the two instants agrees within 6.5 mV. The hold margin in ngspice is the drain current of N1 over that of P1 at the peak. At ff 85 C the two agree, while at tt 0 C the channel current of P1 (0.018 pA, point.sp run by hand at tt 0 C) is well under the tables' off-current (0.12 pA), which also holds junction leakage, so the predicted margin is the lower one there. The offset of the schematic Monte Carlo (3.08 mV) lies close to that of the sign-off run after extraction at the same corner (3.17 mV).
+The split is defined differently in the two. In ngspice it is where the latch nodes first differ by 100 mV, and in the equations where the feed reaches the current of the weaker input NMOS. The hold margin in ngspice is the drain current of N1 over the channel current of P1 at the peak, while the equations take P1's terminal current, which holds its junction leakage, so the predicted margin is the lower one.
 
-The energy part of the latch nodes and leakage misses by a factor of ten, and it stays listed in `signoff/pending` as `sizer:predictions:energy_latch_nodes`. In ngspice (`benches/probes/levels.sp` at the same point) the low latch node rises with the clock after the split, from 0.33 V at the split to 0.52 V at 135 degrees of the clock and 0.63 V at the peak, about 0.5 V to 0.7 V for each volt of clock, and it falls with the clock to 0.37 V at 270 degrees, below S (0.40 V). This is most likely coupling through the gate capacitance of the far PMOS, whose channel is at the clock, and the equations have no model of it. The part of C_S is 16% high, partly because V_S in ngspice already falls by 20 mV between 225 and 270 degrees, while the clock is still above it, into the low latch node, where the equations hold it. The two errors cancel in the total, which is 2.5% low.
+The latch-node and leakage part at ff 85 C misses by 27%, and it stands in `predict.MISSES` as a listed miss, which fails the run once it comes within its tolerance. A branch probe of the first cut at that point, run by hand with a zero-volt source in each device's path to vss, found 3.8 fJ in the hold NMOS of the high output, which the equations give as 3.6 fJ, and 1.25 fJ in the other hold NMOS, which carries the coupled current of the selected output and empties the other output before it is held, of which the equations follow little. The same split at five more points, run by hand through `split.sp` on the schematic netlist of the sizing of commit bbe7a1c (N1 and N2 11.7/2.14 um, C_S 277.1 fF), is given in the following table, as predicted against ngspice (fJ). It was not run again on the committed sizing.
 
-## 5. Where the energy goes
+| Point | Energy per conversion | C_S | Outputs and loads | Latch nodes and leakage |
+|---|---|---|---|---|
+| ff 85 C, vref 1.00 V | 28.0 / 31.7 | 18.4 / 19.2 | 4.06 / 3.53 | 5.56 / 8.93 |
+| ss 0 C, vref 0.65 V | 23.7 / 26.8 | 17.8 / 20.2 | 1.35 / 1.89 | 4.60 / 4.74 |
+| ss 85 C, vref 0.80 V | 28.0 / 30.3 | 21.7 / 23.2 | 2.83 / 2.94 | 3.49 / 4.19 |
+| fs 0 C, vref 1.00 V | 25.4 / 26.8 | 15.7 / 16.8 | 4.34 / 4.54 | 5.36 / 5.44 |
+| sf 85 C, vref 0.80 V | 25.8 / 29.3 | 20.7 / 23.1 | 2.52 / 1.99 | 2.56 / 4.20 |
 
-At tt 0 C and vref 0.80 V, with the input alternating, 75% of the 27.3 fJ that the clock source loses in a conversion is lost on the way into and out of C_S (20.4 fJ in ngspice, 23.6 fJ predicted). In `benches/probes/levels.sp` at the same point, V_S is 0.317 V at 90 degrees of the clock (pc of 0.6 V), 0.407 V at the peak and 0.397 V at 270 degrees, so C_S charges through the input pair while the clock rises far above it, with the drop from the clock to S across the latch PMOS or the reset NMOS and the input NMOS. It is emptied through the reset NMOS near the minimum, where it follows the clock down (0.122 V at 323 degrees, with the clock at 0.12 V). The outputs and their loads lose 2.8 fJ (10%), since the output that goes high lags the clock until P3 turns on, and again as the clock falls away from it. The rest, 4.1 fJ (15%), is lost in the latch nodes, in the device capacitances and to leakage. The predicted leakage is under 0.01 fJ at tt 0 C and 2.0 fJ at ff 85 C.
+The total lies 5% to 12% under ngspice at every point, so the worst predicted energy, which the search minimises, is low by about the same share everywhere. Beyond the listed miss, the latch-node part misses by more than 25% at ff 85 C and vref 1.00 V (-38%) and sf 85 C (-39%), and the outputs at ss 0 C and vref 0.65 V (-29%) and sf 85 C (+27%). These points are not held by `make predict`, and each miss is at 85 C or in the output that is emptied, where the same probe found the charge that the equations do not follow.
 
-The energy varies little across the corners (24.6 fJ to 33.6 fJ predicted), because the loss of C_S follows the clock and V_S, and V_S at the peak moves by only about 0.2 V between them. A smaller C_S is therefore the lever on the energy. It leaves less current in the input pair late in the rise, so the hold margin at ff 85 C (1.7 at vref 0.65 V) is the limit that it must respect.
+## 7. Generated cell against the first cut
 
-## 6. Fault
+The generated cell and the hand-sized first cut are compared figure by figure in the following table. The predictions are those of the same equations (`make size`'s evaluation of each sizing, run by hand), and the figures after extraction come from sign-off. The first cut's come from the CI run of commit 3361a52 (area from that of ced6dc2), the generated cell's from the sign-off run of section 9.
 
-The sign-off configuration plants the fault `pmos_table_for_nmos` (`tests/faults/pmos_table_for_nmos.patch`, whose first lines say that it is a deliberate test bug), which makes the table lookup read the PMOS table whenever an NMOS is asked for, and expects `make predict` to fail. In the sign-off run of section 7 the patched copy printed `predict: FAIL`, which caught the fault. V_S at the peak was predicted 87 mV low and the VGS of N1 87 mV high, V_S at the split 94 mV low, and the gm of N1 and the loss of the outputs 28% and 30% off. The energy, the offset sigma, the hold margin, gm/ID and the overdrive stayed within 25%, so it is the two voltages, V_S and VGS, that catch this fault, at a tolerance that a factor of 2 in current would also pass.
+| Figure | First cut, predicted | Generated, predicted | First cut, after extraction | Generated, after extraction |
+|---|---|---|---|---|
+| Worst energy per conversion | 30.27 fJ (ff 85 C, 0.65 V) | 28.72 fJ (ff 85 C, 0.65 V) | 33.8 fJ (ff 85 C, 0.65 V) | 32.28 fJ (ff 85 C, 0.65 V) |
+| Offset sigma | 2.72 mV (ss 85 C, 0.65 V) | 2.75 mV (ss 0 C, 0.65 V) | 3.26 mV (ss 85 C) | 2.75 mV (ss 85 C) |
+| Least hold margin | 1.557 (ff 85 C, 0.65 V) | 1.535 (ff 85 C, 0.65 V) | not measured | not measured |
+| Regeneration at vref 0.80 V | 43.1 (ss 85 C) | 44.05 (ss 85 C) | 800 of 800 offset searches decided | 400 of 400 (10 steps), 398 of 400 (14 steps) |
+| Area | 232.32 um2 | 232.61 um2 | 232.3 um2 | 232.61 um2 |
 
-## 7. Runs
+The tool reaches 5.1% less predicted energy than the first cut, and 4.5% less after extraction (32.28 fJ against 33.8 fJ), mostly from a C_S of 262.0 fF against 272.2 fF. It cannot go further because the hold margin, the regeneration, the offset sigma and the area bind together (section 3.5). The offset rows are read at vref 0.80 V in sign-off and over the three vrefs in the prediction, so the two corners differ.
 
-The figures of sections 3 to 6 come from `.ci/run` on a clean clone of commit 15f7298 in a fresh folder, with an empty HOME, under `taskset -c 0,1`. `make predict` took 38.8 s of it, and the fault 85 s of the sign-off run, which ended with `SIGNOFF PASS comparator` (*CI run times*, section 2). The prediction figures were the same as those of a run by hand on the working tree before that commit. The levels of sections 4 and 5 come from `benches/probes/levels.sp` at tt 0 C, vref 0.80 V and +3 mV on the schematic netlist of the signed-off cell, run by hand through the tool's bench reader on the tree of commit 9f51177.
+The offset sigma after extraction, 2.75 mV at ss 85 C, is within 1% of the prediction at that corner and vref (2.73 mV), while the schematic's Monte Carlo at tt 0 C is 14% above its prediction (section 6). A sigma from 40 samples has a standard error of about 11%, and each layout numbers its devices afresh, so the fixed seeds draw each device's mismatch in another order; the ten corners of this layout agree within 2% (2.71 mV to 2.75 mV). Two of the 400 searches of the stretch row offset_margin (14 steps) at ss 85 C gave no value, the metastable steps of finding S1 of the design review, so that row is not measured in this run.
+
+## 8. Faults
+
+The sign-off configuration plants two faults of the sizing. Each patch's first lines say that it is a deliberate test bug.
+
+| Fault | Patch | Build | Caught by | Result in the sign-off run of section 9 |
+|---|---|---|---|---|
+| n1_width_halved | W of N1 in `sizing/comparator.toml` halved, to 3.95 um | `make cells netlist layout` | spec row decision_vref_0p8 | caught: sense_v -1.19998 V at tt 0 C, +3 mV, 10 of 20 values outside the limit |
+| pmos_table_for_nmos | the table lookup reads the PMOS table for an NMOS | none | `make predict` | caught: `predict: FAIL` |
+
+The layout draws an input pair of two widths with a single-finger cell for each finger, in the same order as the pair cells, so the halved N1 is drawn as the sizing says and the spec row sees it after extraction. A pair of one width is drawn as before.
+
+## 9. Runs
+
+The figures of sections 3 to 8 come from hand runs on the tree of the commit that brings this page, on a machine of eight cores, unless another run is named: `make sizing` with 8 workers, `make predict`, and `signoff run signoff/comparator.toml`, which ended with `SIGNOFF PASS comparator`. The trade-off of section 5 was run by hand with `make tradeoff DOCS=doc/sizing`, which writes the plot. The times of `.ci/run` on two cores are given in *CI run time*.
