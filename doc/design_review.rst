@@ -77,7 +77,7 @@ The plan was reviewed before any work started, with eleven findings (R1 to R11) 
      - At ff 85 C and vref 1.0 V with PMOS of 1 um by 3 um, C_S of 183 fF lost the decision and 387 fF was needed. At 1.5 fF/um2 with the Metal5 enclosure that MIM alone is 296 um2, against 250 um2 for the cell. PMOS of 0.3 um by 10 um held with 183 fF.
      - high
      - C_S is one 15 um by 12 um MIM placed over the devices, and the hold condition is met through narrow, long PMOS (P1 and P2 of 0.35 um by 10 um).
-     - The area row is measured by sign-off on the layout in CI. ``make predict`` holds the footprint model of the sizing against the layout's bounding box (234.85 um2 both, *Sizing equations*, section 6), and ``tests/test_footprint.py`` holds it against the first cut and six altered sizings. The sizer keeps the least hold margin over every corner and vref at 1.5 or more and the area under 237.5 um2 (*Sizing equations*, section 3), and ``make predict`` holds the margin against ngspice at ff 85 C and vref 0.80 V (1.78 against 1.89, *Sizing equations*, section 6).
+     - The area row is measured by sign-off on the layout in CI. ``make predict`` holds the footprint model of the sizing against the layout's bounding box (232.61 um2 both, *Sizing equations*, section 6), and ``tests/test_footprint.py`` holds it against the first cut and five altered sizings. The sizer keeps the least hold margin over every corner and vref at 1.5 or more and the area under 237.5 um2 (*Sizing equations*, section 3), and ``make predict`` holds the margin against ngspice at ff 85 C and vref 0.80 V (1.81 against 2.01, *Sizing equations*, section 6).
    * - R10
      - CI run time is not budgeted
      - 400 offset samples of 10 steps took 2.6 s to 5.7 s a sample at 0.5 us to 1 us steps before extraction, and a 5 us step gave the same trip in 0.82 s. The table build at 60 sets took about 11 CPU-minutes, and float64 tables near 1 GB would be copied into every fault copy.
@@ -197,7 +197,7 @@ Sizing the cell with the tool raised seven cases that the plan had not named, ea
      - The hold margin of a sizing with P1 of 0.31 um was predicted at 2.49 against 1.94 from ngspice at ff 85 C and vref 0.80 V (+28%), because the off-current was scaled from 1 um. An sg13_lv_pmos of 0.31 um leaks 1.34 times as much for each um, and an sg13_hv_nmos of 0.31 um twice as much.
      - high
      - The tables gain ioff_w, the off-current against width, and the equations read every off-current at the device's own width (*Device tables and mismatch*, section 1).
-     - ``make predict`` holds the hold margin within 25% (-6.2%), and ``tests/test_tables.py`` holds the rebuilt test tables.
+     - ``make predict`` holds the hold margin within 25% (-10.0%), and ``tests/test_tables.py`` holds the rebuilt test tables.
    * - S3
      - The reset NMOS slows the latch
      - A wider reset NMOS lowers the predicted loss of C_S, and the first search widened RN and RP from 0.3 um to 0.63 um. Its current falls as the latch node rises, so it holds the nodes' difference back, and in the bisection probes of S1 the split near the trip point came a few degrees earlier with RN and RP put back to 0.3/5 um.
@@ -218,7 +218,7 @@ Sizing the cell with the tool raised seven cases that the plan had not named, ea
      - ``tests/test_footprint.py`` at 3.6 um and 3.58 um of input width.
    * - S6
      - The search's path follows the OpenBLAS kernel, and where it stalls it is slow to get inside or finds no sizing
-     - The same tables and specification, sized by hand runs with ``OPENBLAS_CORETYPE`` forced: the Haswell kernel gave the committed sizing with 4 and with 8 workers; the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ against 28.72 fJ. A CI run of commit bbe7a1c on a clean clone, without the setting, picked the SkylakeX kernel and failed ``make size`` on the regeneration and the area. Four constraints leave only a few percent between them, and COBYLA stalls where they meet.
+     - The same tables and specification, sized by hand runs with ``OPENBLAS_CORETYPE`` forced: the Haswell kernel gave the committed sizing with 2, 4 and 8 workers; the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ against 28.72 fJ. A CI run of commit bbe7a1c on a clean clone, without the setting, picked the SkylakeX kernel and failed ``make size`` on the regeneration and the area. Four constraints leave only a few percent between them, and COBYLA stalls where they meet.
      - medium
      - The Makefile sets ``OPENBLAS_CORETYPE=Haswell`` and one OpenBLAS thread, so that ``make size`` repeats the committed file and ``[[rebuilt]]`` holds it. A search that does not stall is open; it is named in *Sizing equations*, section 3.4.
      - ``[[rebuilt]]`` of sign-off on every CI run. The kernel runs are hand runs and gate nothing.

@@ -110,7 +110,7 @@ The search starts at the middle of every range and evaluates all 30 cases there.
 
 COBYLA may end a little outside a bound, so the point taken from each call is the one of least objective among all points it evaluated inside every bound, the first on a tie, or the least outside if none is inside. While that point is outside, both steps are run again, up to three times, each time with the first radius of the feasibility step cut to 0.3 of the one before. The sizes reached are evaluated at all 30 cases, any case that now sets a worst value is added, and the next round goes on from there, up to four rounds. The sizes are rounded to the grid and checked once more at every case, and a sizing that breaks a constraint is refused with an error that names each one and its figure. The cases are shared among worker processes, one for each core.
 
-The search is deterministic, and numpy and SciPy are pinned in `pyproject.toml`, but COBYLA's path follows the last bits of its arithmetic, which depend on the OpenBLAS kernel that OpenBLAS picks for the processor. In hand runs on the same tables with the kernel forced, the Haswell kernel gave the committed sizing with 4 and with 8 workers, and the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ. The Makefile therefore sets `OPENBLAS_CORETYPE=Haswell` and `OPENBLAS_NUM_THREADS=1`, which any x86-64 processor with AVX2 runs, so that `make size` gives the committed file to the last digit. The four constraints of section 3.5 leave only a few percent between them, and where COBYLA stalls on their boundary the search is slow to get inside, which is open work (finding S6 of the design review).
+The search is deterministic, and numpy and SciPy are pinned in `pyproject.toml`, but COBYLA's path follows the last bits of its arithmetic, which depend on the OpenBLAS kernel that OpenBLAS picks for the processor. In hand runs on the same tables with the kernel forced, the Haswell kernel gave the committed sizing with 2, 4 and 8 workers, and the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ. The Makefile therefore sets `OPENBLAS_CORETYPE=Haswell` and `OPENBLAS_NUM_THREADS=1`, which any x86-64 processor with AVX2 runs, so that `make size` gives the committed file to the last digit. The four constraints of section 3.5 leave only a few percent between them, and where COBYLA stalls on their boundary the search is slow to get inside, which is open work (finding S6 of the design review).
 
 In the hand run of `make sizing` on the committed tree, with 8 workers, the search took three rounds over five, eight and nine cases and 3432 evaluations of the equations at one case, in 288 s. Its time on two cores is given in *CI run time*, section 2. The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.725 V), which needs at least three stages.
 
@@ -149,13 +149,28 @@ The worst energy is 28.72 fJ at ff 85 C and vref 0.65 V, where the leakage of th
 
 ## 5. Trade-off
 
-`make tradeoff` sizes the cell again with one margin moved at a time and the area target lifted, so that the area is what the margin costs, each point started from the committed sizing. The results are given in the following table and plot, from a run by hand on the tree of commit bbe7a1c. A point where the search found no sizing names the constraint it could not meet.
+`make tradeoff` sizes the cell again with one margin moved at a time and the area target lifted, so that the area is what the margin costs, each point started from the committed sizing. The results are given in the following table and plot, from the run by hand of section 9. A point where the search found no sizing names the constraint it could not meet.
 
-TRADEOFF_TABLE
+| Margin moved | Offset target (mV) | Hold factor | Regeneration (e-folds) | Least worst energy (fJ) | Area (um2) | C_S (fF) | Within 5% of their bounds |
+|---|---|---|---|---|---|---|---|
+| offset | 2.0 | 1.5 | 43 | no sizing: regeneration 39.34 at fs 85 C | - | - | - |
+| offset | 2.5 | 1.5 | 43 | 31.29 | 388.18 | 275.2 | hold, regeneration |
+| offset | 3.0 | 1.5 | 43 | 27.24 | 287.15 | 241.7 | hold, regeneration |
+| offset | 3.5 | 1.5 | 43 | 26.26 | 251.13 | 248.2 | hold, regeneration |
+| hold | 2.8 | 1.5 | 43 | 27.85 | 273.05 | 266.1 | offset sigma, hold, regeneration |
+| hold | 2.8 | 2 | 43 | 31.38 | 305.12 | 313.4 | hold, regeneration |
+| hold | 2.8 | 3 | 43 | 39.13 | 376.81 | 474.6 | offset sigma, hold, regeneration |
+| hold | 2.8 | 4 | 43 | 49.27 | 703.72 | 687.6 | hold, regeneration |
+| regeneration | 2.8 | 1.5 | 35 | 24.59 | 490.99 | 257.7 | hold, regeneration |
+| regeneration | 2.8 | 1.5 | 40 | 25.11 | 358.42 | 264.5 | offset sigma, hold, regeneration |
+| regeneration | 2.8 | 1.5 | 43 | 27.85 | 273.05 | 266.1 | offset sigma, hold, regeneration |
+| regeneration | 2.8 | 1.5 | 50 | no sizing: regeneration 45.08 at fs 85 C | - | - | - |
 
 ![Least energy and area against each margin](sizing/tradeoff.png)
 
-TRADEOFF_TEXT
+The hold factor costs the most. Each step of it needs a larger C_S to hold the low latch node against the latch PMOS's off-current at ff 85 C, and the energy rises from 27.85 fJ at a factor of 1.5 to 49.27 fJ at 4, with C_S from 266 fF to 688 fF. A looser offset target saves energy at a falling rate, 4.0 fJ from 2.5 mV to 3.0 mV and 1.0 fJ from 3.0 mV to 3.5 mV, with a smaller input pair at each step (11.82 um, 6.80 um and 4.64 um wide). At the specification's own margins the lifted area target saves 0.87 fJ (27.85 fJ against the committed 28.72 fJ), the price of the area target of section 3.1.
+
+The search found no sizing for an offset target of 2.0 mV or a regeneration of 50, each ending short of the regeneration at fs 85 C and vref 0.80 V. A larger input pair and a larger latch PMOS load the latch nodes, so the two targets pull against each other, but the run does not show whether a sizing exists there, since the search can stall on this boundary (finding S6 of the design review). The area is not minimised once its target is lifted, beyond the 0.001 fJ for each um2 that breaks ties, so the area column gives where each search ended and not the least area for that energy: at a regeneration of 35 the search ended at 491 um2.
 
 ## 6. Predicted against ngspice
 
@@ -228,4 +243,4 @@ The layout draws an input pair of two widths with a single-finger cell for each 
 
 ## 9. Runs
 
-The figures of sections 3 to 8 come from hand runs on the tree of the commit that brings this page, on a machine of eight cores, unless another run is named: `make sizing` with 8 workers, `make predict`, and `signoff run signoff/comparator.toml`, which ended with `SIGNOFF PASS comparator`. The trade-off of section 5 was run by hand with `make tradeoff DOCS=doc/sizing`, which writes the plot. The times of `.ci/run` on two cores are given in *CI run time*.
+The figures of sections 3 to 8 come from hand runs on the tree of the commit that brings this page, on a machine of eight cores, unless another run is named: `make sizing` with 8 workers, `make predict`, and `signoff run signoff/comparator.toml`, which ended with `SIGNOFF PASS comparator`. The trade-off of section 5 was run by hand as `fenland-sizer tradeoff specs/comparator.toml --jobs 4` with the Makefile's OpenBLAS settings, which is what `make tradeoff` runs with one worker for each core, and its plot was copied here; `make tradeoff DOCS=doc/sizing` writes it here itself. `.ci/run` on a clean clone of commit 79e4fc0, under `taskset -c 0,1`, wrote the same sizing and printed the same predictions and sign-off figures, and its times are given in *CI run time*, section 2.
