@@ -149,7 +149,7 @@ The worst energy is 28.72 fJ at ff 85 C and vref 0.65 V, where the leakage of th
 
 ## 5. Trade-off
 
-`make tradeoff` sizes the cell again with one margin moved at a time and the area target lifted, so that the area is what the margin costs, each point started from the committed sizing. The results are given in the following table and plot, from the run by hand of section 9. A point where the search found no sizing names the constraint it could not meet.
+`make tradeoff` sizes the cell again with one margin moved at a time and the area target lifted, so that the area holds no margin back, each point started from the committed sizing. The results are given in the following table and plot, from the run by hand of section 9. A point where the search found no sizing names the constraint it could not meet.
 
 | Margin moved | Offset target (mV) | Hold factor | Regeneration (e-folds) | Least worst energy (fJ) | Area (um2) | C_S (fF) | Within 5% of their bounds |
 |---|---|---|---|---|---|---|---|
@@ -228,7 +228,7 @@ The generated cell and the hand-sized first cut are compared figure by figure in
 
 The tool reaches 5.1% less predicted energy than the first cut, and 4.5% less after extraction (32.28 fJ against 33.8 fJ), mostly from a C_S of 262.0 fF against 272.2 fF. It cannot go further because the hold margin, the regeneration, the offset sigma and the area bind together (section 3.5). The offset rows are read at vref 0.80 V in sign-off and over the three vrefs in the prediction, so the two corners differ.
 
-The offset sigma after extraction, 2.75 mV at ss 85 C, is within 1% of the prediction at that corner and vref (2.73 mV), while the schematic's Monte Carlo at tt 0 C is 14% above its prediction (section 6). A sigma from 40 samples has a standard error of about 11%, and each layout numbers its devices afresh, so the fixed seeds draw each device's mismatch in another order; the ten corners of this layout agree within 2% (2.71 mV to 2.75 mV). Two of the 400 searches of the stretch row offset_margin (14 steps) at ss 85 C gave no value, the metastable steps of finding S1 of the design review, so that row is not measured in this run.
+The offset sigma after extraction, 2.75 mV at ss 85 C, is within 1% of the prediction at that corner and vref (2.73 mV), while the schematic's Monte Carlo at tt 0 C is 14% above its prediction (section 6). A sigma from 40 samples has a standard error of about 11%, and each layout numbers its devices afresh, so the fixed seeds draw each device's mismatch in another order; the ten corners of this layout agree within 2% (2.71 mV to 2.75 mV). Two of the 400 searches of the stretch row offset_margin (14 steps) gave no value, the first at ss 85 C and sample 27, where step 13 stood 5.6 mV from vref and gave no decision (sense_v -0.535 V), the case of finding S1 of the design review, so that row is not measured in this run.
 
 ## 8. Faults
 
