@@ -18,8 +18,8 @@ SOURCES = fenland_sizer/kit.py fenland_sizer/tables.py $(wildcard fenland_sizer/
 
 # The optimiser's path follows the rounding of the OpenBLAS kernel, which
 # OpenBLAS picks by the processor, and make size must give the committed
-# sizing on every machine. One kernel, which runs on every x86-64 processor
-# with AVX2, and one thread fix it.
+# sizing. One kernel, which runs on every x86-64 processor with AVX2, and
+# one thread fix that part of the path; the tables must agree as well.
 export OPENBLAS_CORETYPE    = Haswell
 export OPENBLAS_NUM_THREADS = 1
 
@@ -55,7 +55,7 @@ plots: $(TABLES) $(PELGROM)
 # committed sizing against. make sizing writes the committed file.
 size: $(SIZED)
 
-$(SIZED): $(SPEC) signoff/comparator.limits.toml $(TABLES) $(PELGROM) $(wildcard fenland_sizer/*.py) | .venv/bin/pytest
+$(SIZED): $(SPEC) signoff/comparator.limits.toml $(SIGNOFF) $(TABLES) $(PELGROM) $(wildcard fenland_sizer/*.py) | .venv/bin/pytest
 	$(SIZER) size $(SPEC) --out $@
 
 sizing: $(SIZED)

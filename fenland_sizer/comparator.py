@@ -117,6 +117,11 @@ def part(entry, where, capacitor):
 # Device currents
 # ----------------------------------------------------------------------------
 
+def clamped(table, value, axis):
+    """A bias held to one axis of a table: 1 VSB, 2 VDS, 3 VGS."""
+    return min(max(value, table.axes[axis][0]), table.axes[axis][-1])
+
+
 def current(tables, part, corner, temp, vgs, vds, vsb):
     """Drain current magnitude of a part, linear in VDS below the table's first VDS point."""
     table = tables[part.model]
@@ -138,10 +143,8 @@ def off_current(tables, part, corner, temp, vds):
     Wider than the tables' widest, it scales with width from there.
     """
     table = tables[part.model]
-    vds_axis = table.axes[2]
-    drain = min(max(vds, vds_axis[0]), vds_axis[-1])
     width = min(part.w, table.widths[-1])
-    return table.off(corner, temp, part.l, drain, width) * part.w / width
+    return table.off(corner, temp, part.l, clamped(table, vds, 2), width) * part.w / width
 
 
 def small_signal(tables, part, corner, temp, vgs, vds, vsb):
@@ -271,9 +274,6 @@ def node_capacitances(tables, cell, spec, corner, temp, source):
     the drains of its input and reset NMOS, and S through the sources of the
     pair.
     """
-    def clamped(table, value, axis):
-        return min(max(value, table.axes[axis][0]), table.axes[axis][-1])
-
     def cap(name, quantity, bias, drive=0.0):
         part = cell[name]
         table = tables[part.model]
@@ -527,11 +527,9 @@ def regeneration(tables, cell, spec, cycle, wiring):
     source rises, holds it back. The node carries the coupling to the clock,
     its devices to vss and its wiring.
     """
-    index = cycle.decision
-    if index is None:
-        cycle.at_decision()
+    source = cycle.at_decision()    # refuses a cycle without a split
+    clock = cycle.clock[cycle.decision]
     corner, temp, vref = cycle.corner, cycle.temp, cycle.vref
-    clock, source = cycle.clock[index], cycle.source[index]
     drive = clock - source
     latch = small_signal(tables, cell["P1"], corner, temp, drive, drive, 0.0)["gm"]
     step = 1e-3
@@ -539,7 +537,7 @@ def regeneration(tables, cell, spec, cycle, wiring):
              - current(tables, cell["RN"], corner, temp, vref - source - step, drive + step, source + step)) / (2 * step)
     coupled = (cycle.nodes.coupling(drive + step) - cycle.nodes.coupling(drive - step)) / (2 * step)
     capacitance = coupled + cycle.nodes.grounded + wiring
-    time = DEADLINE / 360 * spec.period - cycle.time[index]
+    time = DEADLINE / 360 * spec.period - cycle.time[cycle.decision]
     transconductance = latch - reset
     return Regeneration(corner, temp, vref, transconductance / capacitance * time, transconductance, capacitance, time)
 
@@ -582,15 +580,12 @@ def output_current(tables, cell, corner, temp, output, clock, node):
 
 def output_capacitance(tables, cell, corner, temp, level):
     """Device capacitance of an output to vss and the other output: drain of its hold NMOS and gate of the other's."""
-    def clamp(table, value, axis):
-        return min(max(value, table.axes[axis][0]), table.axes[axis][-1])
-
     hold, gate = cell["N3"], cell["N4"]
     table = tables[hold.model]
-    drain = (table.value("cj", corner, temp, hold.l, 0.0, clamp(table, level, 2), 0.0, hold.w)
-             + table.value("cov", corner, temp, hold.l, 0.0, clamp(table, level, 2), 0.0, hold.w))
+    drain = (table.value("cj", corner, temp, hold.l, 0.0, clamped(table, level, 2), 0.0, hold.w)
+             + table.value("cov", corner, temp, hold.l, 0.0, clamped(table, level, 2), 0.0, hold.w))
     table = tables[gate.model]
-    return drain + table.value("cgg", corner, temp, gate.l, clamp(table, level, 3), table.axes[2][0], 0.0, gate.w)
+    return drain + table.value("cgg", corner, temp, gate.l, clamped(table, level, 3), table.axes[2][0], 0.0, gate.w)
 
 
 def output_cycle(tables, cell, spec, cycle, start=0.0):
@@ -640,8 +635,8 @@ def energy(tables, cell, spec, cycle):
     # the hold NMOS of the other output turns on at its threshold
     hold = cell["N4"]
     table = tables[hold.model]
-    drain = min(max(left, table.axes[2][0]), table.axes[2][-1])
-    threshold = table.value("vth", corner, temp, hold.l, min(max(left, 0.0), table.axes[3][-1]), drain, 0.0)
+    threshold = table.value("vth", corner, temp, hold.l, min(max(left, 0.0), table.axes[3][-1]),
+                            clamped(table, left, 2), 0.0)
     over = np.nonzero(level >= threshold)[0]
     dump = clock[over[0]] if len(over) else 0.0
 

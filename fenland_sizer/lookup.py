@@ -115,23 +115,22 @@ class DeviceTable:
         if quantity == "id_w":
             return self.value("id", corner, temp, l, vgs, vds, vsb) / self.w_ref
         self._check_range(l, vgs, vds, vsb)
-        if all(isinstance(value, float) for value in (l, vgs, vds, vsb)):
+        interpolator = self._interpolator(quantity, corner, temp)
+        # scalar fast path, the equations' usual call, in Python floats
+        scalar = all(isinstance(value, float) for value in (l, vgs, vds, vsb))
+        if scalar:
             point = [math.log(l), vsb, math.log(vds)] + ([] if quantity in EDGE else [vgs])
-            result = float(self._interpolator(quantity, corner, temp)(np.array([point]))[0])
-            if quantity in LOGARITHMIC:
-                result = math.exp(result)
-            if w is not None and quantity != "vth":
-                result *= w / self.w_ref
-            return result
-        l, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vsb)))
-        points = [np.log(l), vsb, np.log(vds)] + ([] if quantity in EDGE else [vgs])
-        flat = np.stack([point.ravel() for point in points], axis=-1)
-        result = self._interpolator(quantity, corner, temp)(flat).reshape(l.shape)
+            result, exp = float(interpolator(np.array([point]))[0]), math.exp
+        else:
+            l, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vsb)))
+            points = [np.log(l), vsb, np.log(vds)] + ([] if quantity in EDGE else [vgs])
+            flat = np.stack([point.ravel() for point in points], axis=-1)
+            result, exp = interpolator(flat).reshape(l.shape), np.exp
         if quantity in LOGARITHMIC:
-            result = np.exp(result)
+            result = exp(result)
         if w is not None and quantity != "vth":
             result = result * (w / self.w_ref)
-        return float(result) if result.ndim == 0 else result
+        return result if scalar or result.ndim else float(result)
 
     def off(self, corner, temp, l, vds, w):
         """Off-current of a device of width w (um), with gate, source and body together, A.

@@ -30,7 +30,6 @@ ENERGY_POINT = ("ff", 85.0, 0.65, 0.003)
 SAMPLES = 40                 # mismatch samples, seeds 1 to 40 as in sign-off
 VOLTAGE_TOLERANCE = 0.030    # V
 RELATIVE_TOLERANCE = 0.25
-HOLD_VREFS = (0.65, 0.80, 1.00)
 
 # Comparisons known to miss their tolerance, with the reason. Each stays
 # printed and is listed in signoff/pending; a listed miss that comes within
@@ -214,7 +213,7 @@ def energy_rows(energy, simulated, prefix, suffix, source):
 # Corners
 # ----------------------------------------------------------------------------
 
-def corner_table(tables, coefficients, cell, spec, vrefs=HOLD_VREFS, out=sys.stdout):
+def corner_table(tables, coefficients, cell, spec, out=sys.stdout):
     """V_S, N1, hold margin, offset, energy and output levels at every corner of the specification."""
     print(f"predict: {'corner':8s} {'vref':>5s} {'VS,split':>8s} {'VS,peak':>8s} {'VS,min':>7s} "
           f"{'gm/ID':>6s} {'VGS-VTH':>8s} {'hold':>8s} {'sigma':>6s} {'energy':>7s} {'high':>6s} {'low':>8s}",
@@ -223,7 +222,7 @@ def corner_table(tables, coefficients, cell, spec, vrefs=HOLD_VREFS, out=sys.std
           f"{'mV':>6s} {'fJ':>7s} {'V':>6s} {'uV':>8s}", file=out)
     holds, sigmas, energies = [], [], []
     for corner in spec.corners:
-        for vref in vrefs:
+        for vref in spec.case_vrefs:
             cycle = comparator.cycle(tables, cell, spec, corner.process, corner.temp, vref, spec.overdrive)
             n1 = comparator.pair_bias(tables, cell, cycle, cycle.peak)["N1"]
             held = comparator.hold(tables, cell, spec, cycle)

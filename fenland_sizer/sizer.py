@@ -29,7 +29,6 @@ MODELS = {
 }
 INPUT_FINGERS = 2    # a pair cell holds one finger of each input device
 DUMMIES       = 1    # at each end of the input row and of the latch stack
-VREFS         = (0.65, 0.80, 1.00)
 
 # Search
 GRID          = 0.01     # um, every searched size is a whole number of these
@@ -114,7 +113,7 @@ def sizing(space, values, spec):
         if name != "CS":
             entry["fingers"] = INPUT_FINGERS if name in ("N1", "N2") else 1
     table = {
-        "cell": {"name": "comparator", "ports": ["pc", "inp", "vref", "outp", "outn", "vss"]},
+        "cell": {"name": "comparator", "ports": list(spec.ports)},
         "device": devices,
         "match": {"input": {"devices": ["N1", "N2"], "dummies": DUMMIES},
                   "latch": {"devices": ["P1", "P2"], "dummies": DUMMIES}},
@@ -179,8 +178,9 @@ class Case:
         return f"{self.corner} vref {self.vref:.2f} V"
 
 
-def cases(spec, vrefs=VREFS):
-    return [Case(corner.name, corner.process, corner.temp, vref) for corner in spec.corners for vref in vrefs]
+def cases(spec):
+    return [Case(corner.name, corner.process, corner.temp, vref) for corner in spec.corners
+            for vref in spec.case_vrefs]
 
 
 @dataclass(frozen=True)
@@ -254,9 +254,6 @@ class Evaluation:
     def feasible(self):
         return all(constraint.value >= 0 for constraint in self.constraints)
 
-    def constraint(self, name):
-        return next(constraint for constraint in self.constraints if constraint.name == name)
-
 
 def worst(figures, key, largest=True):
     """The figures with the largest (or least) value of key; the first listed wins a tie."""
@@ -314,13 +311,11 @@ def constraints(spec, figures, area, aim=0.0):
 class Problem:
     """The equations at a set of cases, for one specification, counted as they run."""
 
-    def __init__(self, tables, coefficients, spec, tables_folder, jobs=1, steps=comparator.STEPS, out=sys.stdout):
+    def __init__(self, tables, coefficients, spec, tables_folder, jobs=1, steps=comparator.STEPS):
         self.tables, self.coefficients, self.spec = tables, coefficients, spec
         self.space = variables(tables)
         self.steps = steps
-        self.out = out
         self.evaluations = 0
-        self.jobs = jobs
         self.pool = None
         if jobs > 1:
             self.pool = ProcessPoolExecutor(jobs, initializer=_initialise,
@@ -364,8 +359,7 @@ def objective(evaluation):
 def violation(evaluation):
     """Sum of the shares by which constraints are outside their bounds; 0 inside.
 
-    A sum of the shares, not of their squares, keeps its slope up to the
-    bound, so the search for feasibility reaches the inside in a finite step.
+    Where no point was found inside, the search keeps the one of least sum.
     """
     return sum(max(0.0, -constraint.value) for constraint in evaluation.constraints)
 
@@ -416,7 +410,7 @@ class Search:
     def best(self):
         """The kept point of least energy inside every bound, or else the least outside."""
         inside = [(objective(found), index, point) for index, (point, found) in enumerate(self.memo.values())
-                  if violation(found) == 0]
+                  if found.feasible]
         if inside:
             return min(inside, key=lambda item: item[:2])[2]
         outside = [(violation(found), index, point) for index, (point, found) in enumerate(self.memo.values())]
@@ -439,7 +433,7 @@ class Search:
         smaller radius.
         """
         points = 0
-        if violation(self.evaluate(point)) > 0:
+        if not self.evaluate(point).feasible:
             least = min(self.shares(point))
             result = minimize(lambda values: -values[-1], np.append(point, least), method="COBYLA",
                               bounds=list(zip(self.low, self.high)) + [(FAILED, 1.0)],
@@ -473,16 +467,6 @@ class Search:
         return point
 
 
-def search(problem, point, chosen, out, feasibility=False):
-    """The best point in log sizes over the chosen cases, inside every bound where one was found.
-
-    With feasibility, it only brings the constraints inside their bounds,
-    which it does from far more starts than the search for least energy.
-    """
-    found = Search(problem, chosen, out)
-    return found.feasible(point) if feasibility else found.least_energy(point)
-
-
 def size(problem, out=sys.stdout, begin=None):
     """The least-energy sizing that holds every constraint at every case, rounded to the grid.
 
@@ -503,7 +487,7 @@ def size(problem, out=sys.stdout, begin=None):
         searched = Search(problem, chosen, out)
         for attempt in range(ATTEMPTS):
             point = searched.least_energy(searched.feasible(point, attempt))
-            if violation(searched.evaluate(point)) == 0:
+            if searched.evaluate(point).feasible:
                 break
         found = problem.evaluate(np.exp(point), every, AIM)
         if found.constraints[0].name in ("decision", "device limits"):
@@ -622,7 +606,7 @@ def run(tables_folder, pelgrom_path, spec, spec_path, output, jobs=None, out=sys
     tables = lookup.Tables(tables_folder)
     coefficients = pelgrom.load(pelgrom_path)
     jobs = jobs or len(os.sched_getaffinity(0))
-    problem = Problem(tables, coefficients, spec, tables_folder, jobs, out=out)
+    problem = Problem(tables, coefficients, spec, tables_folder, jobs)
     try:
         result = size(problem, out)
     finally:

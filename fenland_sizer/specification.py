@@ -143,10 +143,16 @@ class Specification:
     output_stage: dict
     regeneration: float
     latch_wiring: float
+    ports: tuple = ()    # of the cell, in the order of the sign-off configuration
 
     @property
     def vref_range(self):
         return self.vrefs[0], self.vrefs[-1]
+
+    @property
+    def case_vrefs(self):
+        """The vrefs at which the sizing is judged: both ends of the range and the offset row's."""
+        return tuple(sorted(set(self.vref_range) | set(self.limits.condition("offset_sigma", "vref"))))
 
     @property
     def period(self):
@@ -226,7 +232,19 @@ def load(spec=SPEC, limits=LIMITS, signoff=SIGNOFF):
     return Specification(limits, overdrive, vrefs, cload, amplitude, frequency,
                          offset_share * offset_row.most * 1e-3, area_share * area_row.most,
                          hold_factor, project_row(signoff, "cs_reset").most, output_stage, regeneration,
-                         latch_wiring)
+                         latch_wiring, cell_ports(signoff))
+
+
+def cell_ports(path, name="comparator"):
+    """The ports of a cell, in the order that the sign-off configuration gives them."""
+    path = Path(path)
+    for entry in read_toml(path).get("cell", []):
+        if entry.get("name") == name:
+            ports = str(entry.get("ports", "")).split()
+            if not ports:
+                raise SpecificationError(f"{path}: cell {name} has no ports")
+            return tuple(ports)
+    raise SpecificationError(f"{path}: no cell {name}")
 
 
 def project_row(path, name):

@@ -66,8 +66,7 @@ def run(tables_folder, pelgrom_path, spec, sizing=sizer.SIZING, folder=FOLDER, d
     for sweep, changed in points(spec):
         print(f"tradeoff: {sweep}, offset target {changed.offset_target * 1e3:.2f} mV, hold factor "
               f"{changed.hold_factor:g}, regeneration {changed.regeneration:g}", file=out, flush=True)
-        problem = sizer.Problem(tables, coefficients, changed, tables_folder,
-                                jobs or len(os.sched_getaffinity(0)), out=out)
+        problem = sizer.Problem(tables, coefficients, changed, tables_folder, jobs or len(os.sched_getaffinity(0)))
         try:
             result = sizer.size(problem, out, known)
         except sizer.SizingError as error:

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from fenland_sizer import lookup, pelgrom
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s+at=.*)?\s*$")
@@ -62,3 +64,16 @@ def built(relative):
     if not path.exists():
         pytest.fail(f"{relative} is not built; run 'make tables pelgrom' first")
     return path
+
+
+@pytest.fixture(scope="session")
+def tables():
+    """The device tables of make tables."""
+    built("build/tables/sg13_hv_nmos.npz")
+    return lookup.Tables(ROOT / "build" / "tables")
+
+
+@pytest.fixture(scope="session")
+def coefficients():
+    """The Pelgrom coefficients of make pelgrom."""
+    return pelgrom.load(built("build/tables/pelgrom.json"))

@@ -8,16 +8,10 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, built
+from conftest import CASES, ROOT
 from fenland_sizer import comparator, lookup, specification
 
 SIZING = CASES / "sizing" / "first_cut.toml"
-
-
-@pytest.fixture(scope="module")
-def tables():
-    built("build/tables/sg13_hv_nmos.npz")
-    return lookup.Tables(ROOT / "build" / "tables")
 
 
 @pytest.fixture(scope="module")

@@ -9,8 +9,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from conftest import ROOT, built
-from fenland_sizer import comparator, footprint, lookup, pelgrom, sizer, specification
+from conftest import ROOT
+from fenland_sizer import comparator, footprint, sizer, specification
 
 SPEC = ROOT / "specs" / "comparator.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
@@ -20,17 +20,6 @@ SIGNOFF = ROOT / "signoff" / "comparator.toml"
 @pytest.fixture(scope="module")
 def spec():
     return specification.load(SPEC, LIMITS, SIGNOFF)
-
-
-@pytest.fixture(scope="module")
-def tables():
-    built("build/tables/sg13_hv_nmos.npz")
-    return lookup.Tables(ROOT / "build" / "tables")
-
-
-@pytest.fixture(scope="module")
-def coefficients():
-    return pelgrom.load(built("build/tables/pelgrom.json"))
 
 
 CASE = sizer.Case("tt_0c", "tt", 0.0, 0.80)
@@ -242,7 +231,7 @@ def test_search_against_a_brute_force_grid(tables, coefficients, spec):
                 grid.append(sizer.objective(found))
     assert grid, "the grid holds no feasible point"
     start = np.log([300.0, 0.29])
-    point = sizer.search(small, start, chosen, out=None, feasibility=False)
+    point = sizer.Search(small, chosen, None).least_energy(start)
     found = small.evaluate(np.exp(point), chosen, sizer.AIM)
     assert found.feasible
     assert len(grid) < 48, "every grid point is feasible, so the hold does not bind"
@@ -321,5 +310,5 @@ def test_feasibility_search_reaches_inside_from_outside(tables, coefficients, sp
     # the widest latch PMOS and the least plate: the hold factor is not met
     start = np.log([40.0, 0.6])
     assert not small.evaluate(np.exp(start), [OTHER], sizer.AIM).feasible
-    point = sizer.search(small, start, [OTHER], out=None, feasibility=True)
+    point = sizer.Search(small, [OTHER], None).feasible(start)
     assert small.evaluate(np.exp(point), [OTHER], sizer.AIM).feasible

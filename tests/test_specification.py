@@ -47,6 +47,8 @@ def test_committed_files_load():
     assert spec.output_stage["P3"] == pytest.approx((1.0, 0.5))
     assert set(spec.output_stage) == {"P3", "P4", "N3", "N4"}
     assert spec.area_target == pytest.approx(0.95 * 250)
+    assert spec.case_vrefs == pytest.approx((0.65, 0.80, 1.00))
+    assert spec.ports == ("pc", "inp", "vref", "outp", "outn", "vss")
 
 
 def test_limits_rows_and_conditions():
@@ -206,6 +208,17 @@ def test_project_row_read_from_the_signoff_configuration(tmp_path):
         specification.project_row(path, "cs_reset")
     with pytest.raises(SpecificationError, match="cannot be read"):
         specification.load(SPEC, LIMITS, tmp_path / "absent.toml")
+
+
+def test_cell_ports_read_from_the_signoff_configuration(tmp_path):
+    # a reordering is followed, so the order comes from the file
+    path = altered(tmp_path, SIGNOFF, 'ports = "pc inp vref outp outn vss"', 'ports = "inp pc vref outp outn vss"')
+    assert specification.cell_ports(path)[:2] == ("inp", "pc")
+    with pytest.raises(SpecificationError, match="no cell comparators"):
+        specification.cell_ports(SIGNOFF, "comparators")
+    path = altered(tmp_path, SIGNOFF, 'ports = "pc inp vref outp outn vss"', 'ports = ""')
+    with pytest.raises(SpecificationError, match="cell comparator has no ports"):
+        specification.cell_ports(path)
 
 
 def test_row_without_limit_refused(tmp_path):
