@@ -9,6 +9,10 @@ SPEC    = specs/comparator.toml
 SIZING  = sizing/comparator.toml
 SIZED   = build/sizing/comparator.toml
 NETLIST = build/netlist/comparator.spice
+CELL_VIEWS = cells/comparator.sch cells/comparator.sym
+BENCHES = decide span sweep vref_sweep energy offset
+DECKS   = $(BENCHES:%=build/benches/%.spice)
+VIEWS   = build/views/comparator.sch build/views/comparator.sym $(BENCHES:%=build/views/benches/%.sch)
 GDS     = build/gds/comparator.gds
 SIGNOFF = signoff/comparator.toml
 DEVICES = sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos
@@ -23,10 +27,10 @@ SOURCES = fenland_sizer/kit.py fenland_sizer/tables.py $(wildcard fenland_sizer/
 export OPENBLAS_CORETYPE    = Haswell
 export OPENBLAS_NUM_THREADS = 1
 
-# signoff, cells and layout are also folder names, so every target is phony
-.PHONY: all size sizing tradeoff cells netlist layout tables pelgrom plots predict stages buffer-study signoff unit test venv clean
+# signoff, benches and layout are also folder names, so every target is phony
+.PHONY: all size sizing tradeoff schematic benches views netlist decks layout tables pelgrom plots predict stages buffer-study signoff unit test venv clean
 
-all: netlist layout signoff
+all: netlist decks layout signoff
 
 # ----------------------------------------------------------------------------
 # Device tables and mismatch
@@ -75,7 +79,7 @@ tradeoff: $(TABLES) $(PELGROM) | .venv/bin/pytest
 # Every predicted figure of the sized cell at every corner, and at tt 0 C
 # against ngspice on the schematic. It fails when a figure misses its
 # tolerance.
-predict: $(TABLES) $(PELGROM) $(GDS) | .venv/bin/pytest
+predict: $(TABLES) $(PELGROM) $(GDS) $(NETLIST) build/benches/offset.spice | .venv/bin/pytest
 	$(SIZER) predict
 
 # ----------------------------------------------------------------------------
@@ -84,26 +88,48 @@ predict: $(TABLES) $(PELGROM) $(GDS) | .venv/bin/pytest
 
 # Window of the level-shifter stage count at every corner of the
 # specification, from the tables
-stages: $(TABLES)
+stages: $(TABLES) $(NETLIST)
 	$(SIZER) stages
 
 # Decide, flip and energy benches on every buffer probe at ss 0 C, ff 85 C
 # and tt 27 C. It is a study, so make test does not run it.
-buffer-study: | .venv/bin/pytest
+buffer-study: $(NETLIST) $(DECKS) | .venv/bin/pytest
 	$(PYTHON) benches/probes/study.py
 
 # ----------------------------------------------------------------------------
-# Netlist
+# Schematic, symbol and testbenches
 # ----------------------------------------------------------------------------
 
+# make schematic and make benches write the committed xschem views. make
+# views writes them afresh into build/, which sign-off holds the committed
+# ones against.
+schematic: | .venv/bin/pytest
+	$(SIZER) schematic --sizing $(SIZING) --out cells
+
+benches: | .venv/bin/pytest
+	$(SIZER) benches $(SPEC) --out benches
+
+views: $(VIEWS)
+
+$(VIEWS) &: $(SIZING) $(SPEC) $(SIGNOFF) signoff/comparator.limits.toml fenland_sizer/schematic.py $(wildcard fenland_sizer/xschem/*) | .venv/bin/pytest
+	$(SIZER) schematic --sizing $(SIZING) --out build/views
+	$(SIZER) benches $(SPEC) --out build/views/benches
+
+# ----------------------------------------------------------------------------
+# Netlists by xschem
+# ----------------------------------------------------------------------------
+
+# xschem writes the cell's netlist, which sign-off reads as the schematic,
+# and the decks of the benches, in batch mode with the kit's set-up.
 netlist: $(NETLIST)
 
-$(NETLIST): $(SIZING) cells/comparator_netlist.py | .venv/bin/pytest
-	mkdir -p build/netlist
-	$(PYTHON) cells/comparator_netlist.py $(SIZING) $@
+$(NETLIST): $(CELL_VIEWS) $(SIZING) xschemrc | .venv/bin/pytest
+	$(SIZER) netlist cells/comparator.sch --cell comparator --sizing $(SIZING) --out $@
 
-cells: | .venv/bin/pytest
-	$(PYTHON) cells/comparator_netlist.py $(SIZING) cells/comparator.spice
+decks: $(DECKS)
+
+build/benches/%.spice: benches/%.sch $(CELL_VIEWS) xschemrc | .venv/bin/pytest
+	$(SIZER) netlist $< --out $@
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -118,14 +144,14 @@ $(GDS): layout/build.py $(wildcard layout/*.py) layout/devices.tcl $(SIZING) | .
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: size netlist layout
+signoff: size views netlist decks layout
 	signoff run $(SIGNOFF)
 
 # pytest exits 5 when it collects no test, and make stops on that as on
 # any other non-zero exit. The tests hold the built tables and coefficients
 # against fresh simulations, so they come first. The footprint tests read
 # the built layout.
-unit: tables pelgrom plots $(GDS) | .venv/bin/pytest
+unit: tables pelgrom plots $(GDS) $(NETLIST) $(DECKS) | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
 test: unit predict signoff

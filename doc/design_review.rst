@@ -35,7 +35,7 @@ The plan was reviewed before any work started, with eleven findings (R1 to R11) 
      - A 0 V to 1.2 V, 1 kHz sine into 1 MOhm and 10 pF gave the integral of ``v(pc)*i(vpc)`` as -708 fJ against 707 fJ by hand, because ``i(vpc)`` is negative while the source delivers. ``net_fj`` would fail every corner as negative, and ``recovered_ratio`` would read above 1 and pass falsely.
      - high
      - Delivered power is taken as ``-v(pc)*i(vpc)``.
-     - ``benches/energy.sp`` integrates ``-v(pc)*i(vpc)``. ``tests/test_benches.py`` holds it against 1 MOhm and 10 pF (707 fJ by hand) and a lone 1 pF capacitor (720 fJ charged, none lost).
+     - The energy testbench ``benches/energy.sch`` integrates ``-v(pc)*i(vpc)``. ``tests/test_benches.py`` holds the deck that xschem writes of it against 1 MOhm and 10 pF (707 fJ by hand) and a lone 1 pF capacitor (720 fJ charged, none lost).
    * - R3
      - The .noise bias point is dead, and trnoise does not repeat
      - With pc held at 1.2 V, V_S read 0.99 V, both latch nodes 1.198 V and the gm of N1 3.7e-14 S, so the input noise read 114 mV rms. With a fixed seed, trnoise gave -1.0e-4 V and then 1.2e-3 V.
@@ -53,13 +53,13 @@ The plan was reviewed before any work started, with eleven findings (R1 to R11) 
      - At ss 0 C and vref 0.8 V, +3 mV held from t = 0 gave outp 1.20 V and outn 0.86 V. With the two cycles before at -100 mV the reading flipped to outp 1.01 V and outn 1.18 V, because the losing output returns only to about the PMOS threshold.
      - high
      - The cycles before the measured one are driven to the opposite decision, so every reading is a change of decision. The offset search runs a preamble at each step.
-     - ``benches/decide.sp`` drives the cycle before the measured one 100 mV to the other side of vref, and the cycle before that to the far end of the input range. The offset bench runs a preamble cycle on the far side at every step. Tests with stand-in cells read the selected output for both signs.
+     - The decide testbench ``benches/decide.sch`` drives the cycle before the measured one 100 mV to the other side of vref, and the cycle before that to the far end of the input range. The offset bench runs a preamble cycle on the far side at every step. Tests with stand-in cells read the selected output for both signs.
    * - R6
      - An offset window set by the predicted sigma hides a failing sigma
      - A true sigma of 4.46 mV searched in a window of about plus and minus 6 mV clipped seven samples to the edge and read 3.88 mV. A sizing that never decided at ff 85 C still converged to a trip of +0.67 mV.
      - high
      - The window is fixed at plus and minus 30 mV. Every step must give a valid decision, and a trip outside the window gives no figure.
-     - ``benches/offset.sp`` searches a fixed window of plus and minus 30 mV in ten steps. A step without a valid decision, or a trip point outside the window, gives no figure. Tests cover trip points at 29.8 mV and 30.2 mV of either sign and an undecided cell.
+     - The offset testbench ``benches/offset.sch`` searches a fixed window of plus and minus 30 mV in ten steps. A step without a valid decision, or a trip point outside the window, gives no figure. Tests cover trip points at 29.8 mV and 30.2 mV of either sign and an undecided cell.
    * - R7
      - The energy settling rule fails a design within the limit
      - With alternating inputs, consecutive cycles are opposite decisions. At ss 0 C a 0.5 fF load imbalance gave 10.94 fJ and 11.20 fJ (2.3%), and at ff 85 C the two differed by 10%.

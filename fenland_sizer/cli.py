@@ -90,6 +90,43 @@ def tradeoff_command(args):
     return 0
 
 
+def schematic_command(args):
+    from fenland_sizer import schematic
+
+    written = schematic.write_cell(args.sizing, args.signoff, args.out, "fenland-sizer schematic (make schematic)")
+    for path in written:
+        print(f"schematic: wrote {path}")
+    return 0
+
+
+def benches_command(args):
+    from fenland_sizer import schematic, specification
+
+    spec = specification.load(args.spec, args.limits, args.signoff)
+    for path in schematic.write_benches(spec, args.out, "fenland-sizer benches (make benches)"):
+        print(f"benches: wrote {path}")
+    return 0
+
+
+def netlist_command(args):
+    from fenland_sizer import schematic, specification
+
+    cell = None
+    if args.cell:
+        cell = (args.cell, specification.cell_ports(args.signoff, args.cell))
+    schematic.export(args.schematic, args.out, cell, args.rcfile)
+    print(f"netlist: xschem wrote {args.out}")
+    if args.sizing:
+        differences = schematic.netlist_against_sizing(schematic.read_sizing(args.sizing), args.out.read_text())
+        for line in differences:
+            print(f"netlist: {line}")
+        if differences:
+            print(f"netlist: {args.out} differs from {args.sizing}; run make schematic", file=sys.stderr)
+            return 1
+        print(f"netlist: every device of {args.sizing} is in it with its w, l and ng")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fenland-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -150,20 +187,40 @@ def main(argv=None):
     margins.add_argument("--docs", type=Path, help="also write the plot of the sizing page here")
     margins.add_argument("--jobs", type=int)
 
+    drawing = commands.add_parser("schematic", help="xschem schematic and symbol of the comparator from its sizing")
+    drawing.add_argument("--sizing", type=Path, default=Path("sizing/comparator.toml"))
+    drawing.add_argument("--signoff", type=Path, default=Path("signoff/comparator.toml"))
+    drawing.add_argument("--out", type=Path, default=Path("cells"))
+
+    testbenches = commands.add_parser("benches", help="xschem testbenches of the comparator from its design inputs")
+    testbenches.add_argument("spec", type=Path, help="design inputs, such as specs/comparator.toml")
+    testbenches.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
+    testbenches.add_argument("--signoff", type=Path, default=Path("signoff/comparator.toml"))
+    testbenches.add_argument("--out", type=Path, default=Path("benches"))
+
+    export = commands.add_parser("netlist", help="SPICE netlist of a schematic, written by xschem in batch mode")
+    export.add_argument("schematic", type=Path)
+    export.add_argument("--out", type=Path, required=True)
+    export.add_argument("--cell", help="netlist the schematic as this cell's subcircuit (default: a testbench)")
+    export.add_argument("--signoff", type=Path, default=Path("signoff/comparator.toml"))
+    export.add_argument("--rcfile", type=Path, default=Path("xschemrc"))
+    export.add_argument("--sizing", type=Path, help="hold the cell's netlist against this sizing")
+
     args = parser.parse_args(argv)
     if args.command == "pending-check":
         return pending.main([args.met, args.pending])
 
-    from fenland_sizer import comparator, footprint, pelgrom, shifter, sizer, specification, tables
+    from fenland_sizer import comparator, footprint, pelgrom, schematic, shifter, sizer, specification, tables
 
     handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command,
                 "stages": stages_command, "predict": predict_command, "size": size_command,
-                "tradeoff": tradeoff_command}
+                "tradeoff": tradeoff_command, "schematic": schematic_command, "benches": benches_command,
+                "netlist": netlist_command}
     try:
         return handlers[args.command](args)
     except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError, shifter.WindowError,
             comparator.EquationError, specification.SpecificationError, footprint.FootprintError,
-            sizer.SizingError) as error:
+            sizer.SizingError, schematic.SchematicError) as error:
         print(f"fenland-sizer {args.command}: {error}", file=sys.stderr)
         return 1
 

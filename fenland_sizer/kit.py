@@ -147,6 +147,30 @@ def read_figures(log):
     return figures
 
 
+# The kit's model libraries, which a deck written by xschem loads for a run
+# by hand and a run here replaces
+KIT_LIBRARY = re.compile(r"^\.lib\s+\S*corner(MOS[lh]v|CAP|RES|HBT|DIO)\.lib\s", re.IGNORECASE)
+
+
+def deck_body(text, cell="comparator", where="deck"):
+    """The lines of a bench deck under its title, less .end, the kit's model libraries and its own copy of the cell."""
+    lines = text.splitlines()
+    if not lines:
+        raise SimulationError(f"{where}: empty bench")
+    body, inside = [], False
+    for line in lines[1:]:
+        word = line.strip().lower()
+        if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", word):
+            inside = True
+        elif inside:
+            inside = not word.startswith(".ends")
+        elif word != ".end" and not KIT_LIBRARY.match(line.strip()):
+            body.append(line)
+    if inside:
+        raise SimulationError(f"{where}: the copy of {cell} has no .ends")
+    return body
+
+
 def bench_deck(kit, bench, netlist, subckt, corner, temp, params, seed=None):
     """A bench of the comparator pointed at another cell, with corner, temperature and parameters.
 
@@ -155,17 +179,17 @@ def bench_deck(kit, bench, netlist, subckt, corner, temp, params, seed=None):
     """
     bench = Path(bench)
     try:
-        lines = bench.read_text().splitlines()
+        text = bench.read_text()
     except OSError as error:
         raise SimulationError(f"{bench}: cannot be read ({error.strerror})") from error
-    if not lines:
-        raise SimulationError(f"{bench}: empty bench")
-    body = [re.sub(r" comparator$", f" {subckt}", line) for line in lines[1:]
-            if line.strip().lower() != ".end"]
+    body = [re.sub(r" comparator$", f" {subckt}", line) for line in deck_body(text, where=str(bench))]
     if not any(line.startswith("xdut ") and line.endswith(f" {subckt}") for line in body):
         raise SimulationError(f"{bench}: no xdut line of the comparator to point at {subckt}")
+    title = text.splitlines()[0]
+    if title.startswith("** sch_path:"):
+        title = f"* {bench.stem}"
     variant = "" if seed is None else "_mismatch"
-    header = [f"{lines[0]} ({subckt}, {corner} {temp:g} C)",
+    header = [f"{title} ({subckt}, {corner} {temp:g} C)",
               f".lib {kit.library('lv')} mos_{corner}{variant}",
               f".lib {kit.library('hv')} mos_{corner}{variant}",
               f".lib {kit.models / 'cornerCAP.lib'} cap_typ{variant}"]

@@ -12,12 +12,12 @@ from pathlib import Path
 from fenland_sizer import comparator, footprint
 from fenland_sizer import kit as kitmod
 
-NETLIST = Path("cells/comparator.spice")
+NETLIST = Path("build/netlist/comparator.spice")
 GDS = Path("build/gds/comparator.gds")
 WORK = Path("build/runs/predict")
 POINT_BENCH = Path("benches/predict/point.sp")
 SPLIT_BENCH = Path("benches/predict/split.sp")
-OFFSET_BENCH = Path("benches/offset.sp")
+OFFSET_BENCH = Path("build/benches/offset.spice")
 
 # The point of the comparison is a corner of the specification, so that the
 # sign-off figures of the same corner stand beside it.
@@ -34,11 +34,7 @@ RELATIVE_TOLERANCE = 0.25
 # Comparisons known to miss their tolerance, with the reason. Each stays
 # printed and is listed in signoff/pending; a listed miss that comes within
 # its tolerance fails the run, so that the list is kept true.
-MISSES = {
-    "energy, latch nodes and leakage at ff 85 C": "the low output's hold NMOS carries charge that the equations do "
-                                                  "not follow, 1.25 fJ in a branch probe of the first cut at ff 85 C "
-                                                  "and vref 0.65 V",
-}
+MISSES = {}
 
 
 # ----------------------------------------------------------------------------
@@ -174,7 +170,7 @@ def compare(predicted, simulated, area_predicted, area_drawn):
     """Predicted against simulated figures, each with its tolerance."""
     n1 = predicted["n1"]
     energy = predicted["energy"]
-    point, split, offset = "point.sp", "split.sp, cycle 4", f"offset.sp, {SAMPLES} seeds"
+    point, split, offset = "point.sp", "split.sp, cycle 4", f"offset.spice, {SAMPLES} seeds"
     rows = [
         voltage("V_S at the split", predicted["source_split"], simulated["source_split"], point),
         voltage("V_S at the peak", predicted["source_peak"], simulated["source_peak"], point),

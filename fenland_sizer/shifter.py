@@ -16,7 +16,7 @@ from fenland_sizer.kit import DECKS
 
 LIMITS = Path("signoff/comparator.limits.toml")
 SIZING = Path("sizing/comparator.toml")
-NETLIST = Path("cells/comparator.spice")
+NETLIST = Path("build/netlist/comparator.spice")
 LEVELS = Path("benches/probes/levels.sp")
 WORK = Path("build/runs/stages")
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from fenland_sizer import lookup, pelgrom
+from fenland_sizer import kit, lookup, pelgrom
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -27,11 +27,22 @@ def kit_models():
     return models
 
 
+def xschem_deck(bench):
+    """The deck that xschem wrote of a bench in make decks."""
+    return built(f"build/benches/{bench}.spice")
+
+
 def run_bench(tmp_path, bench, standin, params=None, seed=True, section="mos_tt"):
-    """Figures that a bench prints with the stand-in as its comparator, and the log."""
+    """Figures that a bench prints with the stand-in as its comparator, and the log.
+
+    A bench named by its file (probes/flip.sp) is a hand-written deck under
+    benches/; any other is the deck that xschem wrote.
+    """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     models = kit_models()
+    path = ROOT / "benches" / bench if bench.endswith(".sp") else xschem_deck(bench)
+    body = kit.deck_body(path.read_text())
     shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
     lines = [
         f"* {bench} against {standin}",
@@ -40,8 +51,7 @@ def run_bench(tmp_path, bench, standin, params=None, seed=True, section="mos_tt"
         ".option seed=1" if seed else "* no seed option",
         f".include {CASES / 'benches' / standin}",
     ]
-    body = (ROOT / "benches" / bench).read_text().split("\n")[1:]
-    lines += [line for line in body if line.strip().lower() != ".end"]
+    lines += body
     lines += [f".param {name} = {value}" for name, value in (params or {}).items()]
     lines.append(".end")
     deck = tmp_path / "run.sp"
@@ -62,7 +72,7 @@ def built(relative):
     """A product of make tables or make pelgrom, which the tests do not build."""
     path = ROOT / relative
     if not path.exists():
-        pytest.fail(f"{relative} is not built; run 'make tables pelgrom' first")
+        pytest.fail(f"{relative} is not built; run 'make tables pelgrom netlist decks' first")
     return path
 
 

@@ -74,11 +74,11 @@ def test_unsettled_energy_without_cycles_is_refused(monkeypatch, tmp_path):
 
 
 def test_energy_bench_without_its_anchor_is_refused(monkeypatch, tmp_path):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "energy.sp").write_text("* energy\nxdut pc inp vref outp outn 0 comparator\n.end\n")
+    (tmp_path / "build" / "benches").mkdir(parents=True)
+    (tmp_path / "build" / "benches" / "energy.spice").write_text("* energy\nxdut pc inp vref outp outn 0 comparator\n.end\n")
     monkeypatch.setattr(study, "ROOT", tmp_path)
     with pytest.raises(study.StudyError, match="let unsettled = 0"):
-        study.deck(kit.Kit(), "energy", ROOT / "cells" / "comparator.spice", "comparator", "tt", 27, {})
+        study.deck(kit.Kit(), "energy", ROOT / "build" / "netlist" / "comparator.spice", "comparator", "tt", 27, {})
 
 
 # ----------------------------------------------------------------------------

@@ -4,6 +4,9 @@
 # ----------------------------------------------------------------------------
 
 # usage: run.sh NETLIST SUBCKT
+#
+# The probes of the first cut were run with its hand-written decide deck,
+# which is kept among the test cases.
 set -euo pipefail
 netlist=$(cd "$(dirname "$1")" && pwd)/$(basename "$1")
 subckt=$2
@@ -26,7 +29,7 @@ for corner in "tt 0" "tt 85"; do
                 echo ".lib cornerCAP.lib cap_typ"
                 echo ".temp $2"
                 echo ".include $netlist"
-                sed -e '1d' -e "s/ comparator\$/ $subckt/" -e '/^\.end$/d' "$root/benches/decide.sp"
+                sed -e '1d' -e "s/ comparator\$/ $subckt/" -e '/^\.end$/d' "$root/tests/cases/benches/hand/decide.sp"
                 echo ".param vref = $vref overdrive = $overdrive"
                 echo ".end"
             } > "$work/run.sp"

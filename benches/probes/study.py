@@ -18,7 +18,7 @@ OUT = ROOT / "build" / "probes"
 
 # cell name, netlist, subcircuit
 CELLS = [
-    ("signed_off", ROOT / "cells" / "comparator.spice", "comparator"),
+    ("signed_off", ROOT / "build" / "netlist" / "comparator.spice", "comparator"),
     ("pal_first_cut", PROBES / "pal_buffer.spice", "comparator_pal"),
 ]
 for attempt in ("two_stages", "lv_shifter", "from_outputs"):
@@ -45,7 +45,7 @@ class StudyError(Exception):
 
 
 def deck(process_kit, bench, netlist, subckt, process, temp, params):
-    path = PROBES / f"{bench}.sp" if bench in ("flip", "levels", "buffer_levels") else ROOT / "benches" / f"{bench}.sp"
+    path = PROBES / f"{bench}.sp" if bench in ("flip", "levels", "buffer_levels") else ROOT / "build" / "benches" / f"{bench}.spice"
     text = kitmod.bench_deck(process_kit, path, netlist, subckt, process, temp, params)
     if bench == "energy":
         # Each measured cycle is printed as well, so an unsettled run still

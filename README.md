@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The comparator is a charge-recovery discriminator on the IHP SG13G2 process at 1.2 V. It takes no DC supply and is driven instead by a 1 kHz sine power-clock (`pc`), so the charge on its nodes is returned to the clock at the end of each cycle. It is placed behind a charge-sensitive amplifier and decides whether the amplifier's output (`inp`) is above a reference (`vref`). The fenland-sizer tool sizes the comparator, writes its schematic netlist and testbenches, draws its layout and signs it off.
+The comparator is a charge-recovery discriminator on the IHP SG13G2 process at 1.2 V. It takes no DC supply and is driven instead by a 1 kHz sine power-clock (`pc`), so the charge on its nodes is returned to the clock at the end of each cycle. It is placed behind a charge-sensitive amplifier and decides whether the amplifier's output (`inp`) is above a reference (`vref`). The fenland-sizer tool sizes the comparator, writes its xschem schematic, symbol and testbenches, draws its layout and signs it off.
 
 ## 2. Set-up
 
@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` is the main job. It sets up a Python venv in `.venv`, builds the comparator's netlist and layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, sizes the comparator afresh, runs the unit tests and the sizing equations' predictions against ngspice (`make predict`), and then the whole sign-off, which holds the committed sizing against the fresh one. CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 4.
+`make` is the main job. It sets up a Python venv in `.venv`, has xschem write the comparator's netlist and the decks of its testbenches, builds its layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, sizes the comparator afresh, runs the unit tests and the sizing equations' predictions against ngspice (`make predict`), and then the whole sign-off, which holds the committed sizing against the fresh one. CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 5.
 
 The sizing tool's own steps can be run alone:
 
@@ -24,6 +24,11 @@ The sizing tool's own steps can be run alone:
 | `make plots` | gm/ID curves and Pelgrom fits, `build/plots/*.png` |
 | `make size` | the sizing chosen from `specs/comparator.toml` (`fenland-sizer size specs/comparator.toml`), `build/sizing/comparator.toml`, with its progress, chosen point, constraints and predicted figures printed |
 | `make sizing` | the same, copied onto the committed `sizing/comparator.toml` |
+| `make schematic` | the committed xschem schematic and symbol, `cells/comparator.sch` and `cells/comparator.sym`, from `sizing/comparator.toml` (`fenland-sizer schematic`) |
+| `make benches` | the committed xschem testbenches, `benches/*.sch`, from `specs/comparator.toml` (`fenland-sizer benches`) |
+| `make views` | the schematic, symbol and testbenches afresh, `build/views/`, which sign-off holds the committed ones against |
+| `make netlist` | the cell's netlist written by xschem in batch mode, `build/netlist/comparator.spice`, held against the sizing device by device |
+| `make decks` | the decks of the testbenches written by xschem, `build/benches/*.spice`, which sign-off runs |
 | `make tradeoff` | least predicted energy and area against the offset target, the hold factor and the regeneration, `build/tradeoff/` |
 | `make predict` | every figure that the sizing equations predict for the cell in `sizing/comparator.toml`, at every corner and against ngspice at tt 0 C, printed; fails when a figure misses its tolerance |
 | `make stages` | window of the level-shifter stage count at every corner, printed |
@@ -31,7 +36,7 @@ The sizing tool's own steps can be run alone:
 
 The Makefile runs every step with one OpenBLAS kernel (`OPENBLAS_CORETYPE=Haswell`) and one OpenBLAS thread, since the sizing search's path follows the kernel's rounding and `make size` must repeat the committed sizing; a machine without AVX2 cannot run it.
 
-The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, and the stage equation and the buffer probes in *Output buffer study*.
+The schematic, the testbenches and the netlists that xschem writes are described in *Schematic and testbenches*. The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, and the stage equation and the buffer probes in *Output buffer study*.
 
 ## 3. Tools
 
@@ -40,6 +45,7 @@ The project uses the following tools of the machine, none of which is part of th
 | Tool | Use |
 | --- | --- |
 | Python 3.11 or later, GNU make | the tool itself and the build |
+| xschem 3.4 | schematic, symbol and testbenches, and the netlists and decks written from them |
 | ngspice 45 | simulation of the testbenches |
 | Magic | layout extraction for LVS and parasitics |
 | netgen | LVS |
@@ -47,7 +53,25 @@ The project uses the following tools of the machine, none of which is part of th
 | IHP SG13G2 PDK under `$PDK_ROOT` | models, rules and layers |
 | `signoff` | sign-off of the built comparator |
 
-## 4. Sign-off
+## 4. Schematic in xschem
+
+The schematic and the testbenches open in xschem from the root of a clone, with the project's `xschemrc`, which loads the kit's set-up and adds `cells/` to the symbol path:
+
+```
+xschem --rcfile xschemrc cells/comparator.sch
+xschem --rcfile xschemrc benches/decide.sch
+```
+
+A testbench can be simulated from xschem at the typical corner. xschem writes its netlist into `simulations/` and runs ngspice there, which needs the kit's `.spiceinit` beside the deck to find the models:
+
+```
+mkdir -p simulations
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit simulations/
+```
+
+The committed views are generated, so a change is made in the sizing, the design inputs or the templates in `fenland_sizer/xschem/`, followed by `make schematic` or `make benches`. A view edited in xschem differs from a fresh build, and sign-off fails on it.
+
+## 5. Sign-off
 
 Sign-off is run as `signoff run signoff/comparator.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands on the pending list, `signoff/pending`, with one row for each open item (a key, then the reason).
 
@@ -57,7 +81,7 @@ The file `signoff/met` holds the keys that were once met, each followed by the r
 python3 -m fenland_sizer.pending signoff/met signoff/pending
 ```
 
-## 5. Folder layout
+## 6. Folder layout
 
 The repository is organised as follows:
 
@@ -65,12 +89,13 @@ The repository is organised as follows:
 | --- | --- |
 | `specs/` | design inputs of the sizing, written by hand and held against the specification's limits |
 | `sizing/` | device sizes of the comparator, generated by `make sizing` |
-| `cells/` | schematic netlist and the script that writes it |
-| `benches/` | testbenches, the benches of the predictions (`benches/predict/`), and the probes of earlier design attempts |
+| `cells/` | xschem schematic and symbol of the comparator, generated by `make schematic` |
+| `benches/` | xschem testbenches, generated by `make benches`, the benches of the predictions (`benches/predict/`), and the probes of earlier design attempts |
 | `layout/` | layout generator |
 | `signoff/` | sign-off configuration, the specification's limits, pending and met lists |
-| `doc/` | first-cut note, device tables, sizing equations, output buffer study, design review table and CI run times |
+| `doc/` | first-cut note, device tables, sizing equations, schematic and testbenches, output buffer study, design review table and CI run times |
 | `tests/` | unit tests, their input cases and the patches of the sign-off faults (`tests/faults/`) |
-| `fenland_sizer/` | Python package: device tables and their lookup, mismatch fit, comparator equations, footprint model, sizer and trade-off, predictions, stage equation, plots and the met/pending check |
+| `fenland_sizer/` | Python package: device tables and their lookup, mismatch fit, comparator equations, footprint model, sizer and trade-off, predictions, stage equation, xschem views, plots and the met/pending check |
 | `fenland_sizer/decks/` | ngspice deck templates of the table sweep, the mismatch samples and the accuracy points |
+| `fenland_sizer/xschem/` | jinja2 templates of the schematic, the symbol, the testbenches and their ngspice code |
 | `build/` | build products, never committed |

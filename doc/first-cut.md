@@ -4,7 +4,7 @@
 
 The first cut is a hand-sized charge-recovery comparator on IHP SG13G2, driven by a 0 V to 1.2 V, 1 kHz sine power-clock (`pc`). It has no DC supply. The decision circuit is an ECRL-style latch whose input pair returns its current into a MIM capacitor C_S, and the output stage is powered from the two latch nodes, so it cannot move until the latch has split.
 
-The devices are listed below. Sizes come from `sizing/comparator.toml`, which is written by hand for this cut, and `cells/comparator.spice` is typed from it by `cells/comparator_netlist.py`.
+The devices are listed below. Sizes come from `sizing/comparator.toml`, which is written by hand for this cut, and `cells/comparator.spice` was typed from it by `cells/comparator_netlist.py`. Both were retired when xschem came to write the netlist (*Schematic and testbenches*, section 4).
 
 | Device | Type | W / L (um) | Drain, gate, source, body | Function |
 |---|---|---|---|---|

@@ -236,7 +236,7 @@ The sign-off configuration plants two faults of the sizing. Each patch's first l
 
 | Fault | Patch | Build | Caught by | Result in the sign-off run of section 9 |
 |---|---|---|---|---|
-| n1_width_halved | W of N1 in `sizing/comparator.toml` halved, to 3.95 um | `make cells netlist layout` | spec row decision_vref_0p8 | caught: sense_v -1.19998 V at tt 0 C, +3 mV, 10 of 20 values outside the limit |
+| n1_width_halved | W of N1 in `sizing/comparator.toml` halved, to 3.95 um | `make schematic netlist layout` | spec row decision_vref_0p8 | caught: sense_v -1.19998 V at tt 0 C, +3 mV, 10 of 20 values outside the limit |
 | pmos_table_for_nmos | the table lookup reads the PMOS table for an NMOS | none | `make predict` | caught: `predict: FAIL` |
 
 The layout draws an input pair of two widths with a single-finger cell for each finger, in the same order as the pair cells, so the halved N1 is drawn as the sizing says and the spec row sees it after extraction. A pair of one width is drawn as before.
