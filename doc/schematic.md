@@ -56,7 +56,7 @@ The sweep shows the decision near the trip point, where the reference paper repo
 
 ## 4. Netlists
 
-xschem writes every netlist that sign-off reads, in batch mode with the kit's set-up. The project's `xschemrc` sources the kit's and adds `cells/` to the symbol path, and sets the kit name and the working folder that the kit's file reads. `fenland-sizer netlist` (`make netlist` and `make decks`) runs
+xschem writes every netlist that sign-off reads, in batch mode with the kit's set-up. The project's `xschemrc` sources the kit's and adds `cells/` to the symbol path, and sets the kit name and the working folder that the kit's file reads. `fenland-sizer netlist` (`make netlist` and `make decks`) runs, with absolute paths,
 
 ```
 xschem -n -s -q -x -r --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
@@ -71,8 +71,27 @@ The netlist gives each MOS its number of fingers, which the earlier typed netlis
 
 ## 5. Same figures as the hand-written decks
 
-The hand-written decks of the first cut are kept as test inputs in `tests/cases/benches/hand/`. `tests/test_schematic.py` runs each of them and the deck that xschem writes on the netlist that xschem exports, at tt 0 C and vref 0.80 V, with the same mismatch seeds. The energy must agree within 0.5%, the decision and levels within 0.1 mV, and the offset of each of the 40 seeds of the offset prediction within the last step of the bisection (58.6 uV). The test prints its figures when pytest runs with `-s`.
+The hand-written decks of the first cut are kept as test inputs in `tests/cases/benches/hand/`. `tests/test_schematic.py` runs each of them and the deck that xschem writes on the netlist that xschem exports, at tt 0 C and vref 0.80 V, with the same mismatch seeds. The energy must agree within 0.5%, the decision and levels within 0.1 mV, and the offset of each of the 40 seeds of the offset prediction within the last step of the bisection (58.6 uV). The figures of the comparison are given in the following table. They were printed by `pytest -s tests/test_schematic.py -k xschem_deck`, run by hand in the clean clone of commit 07b9f15 after its `.ci/run`.
 
-## 6. Sign-off of the views
+| Figure | Hand-written deck | Deck by xschem |
+|---|---|---|
+| Net energy per conversion | 25.5705 fJ | 25.5705 fJ |
+| Recovered share | 0.55687 | 0.55687 |
+| Offset sigma of seeds 1 to 40 | 2.9020 mV | 2.9020 mV |
+| Largest offset difference of one seed | | 0.00 uV |
 
-The committed schematic, symbol and testbenches are held against a fresh build (`make views`, into `build/views/`) by the sign-off's `rebuilt` check, and the schematic netlist of the LVS is the one that xschem exports.
+The two decks give the same figures to the last printed digit. The xschem deck places its elements in the order of the hand-written one, so the fixed seeds draw each device's mismatch alike.
+
+## 6. Sign-off
+
+The committed schematic, symbol and testbenches are held against a fresh build (`make views`, into `build/views/`) by the sign-off's `rebuilt` check, and LVS compares the layout with the netlist that xschem exports. In `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 2) the `rebuilt` check passed on all nine views, LVS matched 11 devices and 6 ports in the configuration's order, and the run ended with `SIGNOFF PASS comparator`. The sweeps gave the worst figures of the following table over the ten corners, after extraction.
+
+| Row | Kind | Worst figure | Where |
+|---|---|---|---|
+| sweep_decision | project row, at least 0.95 V | 1.19987 V | ff 85 C, -3 mV |
+| sweep_fine | stretch, at least 0.95 V | 1.19987 V | ff 85 C, -2 mV |
+| vref_sweep_decision | stretch, at least 0.95 V | 1.19981 V | fs 85 C, vref 1.10 V, -3 mV |
+| vref_sweep_high | stretch, at least 1.05 V | 1.19981 V | fs 85 C, vref 1.10 V, -3 mV |
+| vref_sweep_low | stretch, at most 0.1 V | 15.6 uV | sf 0 C, vref 0.60 V, -3 mV |
+
+Every step of both sweeps, which run with no mismatch, decided correctly at every corner, down to 0.5 mV of overdrive and from vref 0.50 V to 1.10 V, so the reference sweep does not reach the edge of the cell's working range on either side.

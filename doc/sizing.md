@@ -112,7 +112,7 @@ COBYLA may end a little outside a bound, so the point taken from each call is th
 
 The search is deterministic, and numpy and SciPy are pinned in `pyproject.toml`, but COBYLA's path follows the last bits of its arithmetic, which depend on the OpenBLAS kernel that OpenBLAS picks for the processor. In hand runs on the same tables with the kernel forced, the Haswell kernel gave the committed sizing with 2, 4 and 8 workers, and the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ. The Makefile therefore sets `OPENBLAS_CORETYPE=Haswell` and `OPENBLAS_NUM_THREADS=1`, which any x86-64 processor with AVX2 runs, so that `make size` gives the committed file to the last digit. The four constraints of section 3.5 leave only a few percent between them, and where COBYLA stalls on their boundary the search is slow to get inside, which is open work (finding S6 of the design review).
 
-In the hand run of `make sizing` on the committed tree, with 8 workers, the search took three rounds over five, eight and nine cases and 3432 evaluations of the equations at one case, in 288 s. Its time on two cores is given in *CI run time*, section 2. The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.725 V), which needs at least three stages.
+In the hand run of `make sizing` on the committed tree, with 8 workers, the search took three rounds over five, eight and nine cases and 3432 evaluations of the equations at one case, in 288 s. Its time on two cores is given in *CI run time*, section 3. The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.725 V), which needs at least three stages.
 
 ### 3.5 The generated sizing
 
@@ -178,31 +178,33 @@ The search found no sizing for an offset target of 2.0 mV or a regeneration of 5
 
 | Figure | Predicted | ngspice | Error | ngspice run |
 |---|---|---|---|---|
-| V_S at the split | 0.3279 V | 0.3323 V | -4.4 mV | point.sp |
-| V_S at the peak | 0.4009 V | 0.4037 V | -2.8 mV | point.sp |
-| V_S at the minimum | 4.2 mV | 4.7 mV | -4.7 mV | point.sp |
-| VGS of N1 at the peak | 0.4021 V | 0.3993 V | +2.8 mV | point.sp |
-| ID of N1 at the peak | 14.79 pA | 14.19 pA | +4.2% | point.sp |
-| gm of N1 at the peak | 0.487 nS | 0.465 nS | +4.7% | point.sp |
-| gm/ID of N1 at the peak | 32.94 /V | 32.78 /V | +0.5% | point.sp |
-| VGS - VTH of N1 at the peak | -0.3026 V | -0.3042 V | -0.5% | point.sp |
-| Hold margin at ff 85 C | 1.810 | 2.012 | -10.0% | point.sp at ff 85 C |
-| Offset sigma | 2.715 mV | 3.094 mV | -12.2% | offset.sp, seeds 1 to 40 |
-| Energy per conversion | 22.31 fJ | 26.08 fJ | -14.5% | split.sp, cycle 4 |
-| Energy, C_S | 16.30 fJ | 19.46 fJ | -16.3% | split.sp, cycle 4 |
-| Energy, outputs and loads | 2.343 fJ | 2.695 fJ | -13.0% | split.sp, cycle 4 |
-| Energy, latch nodes and leakage | 3.662 fJ | 3.916 fJ | -6.5% | split.sp, cycle 4 |
-| Energy per conversion at ff 85 C | 28.72 fJ | 32.87 fJ | -12.6% | split.sp at ff 85 C |
-| Energy, C_S at ff 85 C | 21.74 fJ | 24.15 fJ | -10.0% | split.sp at ff 85 C |
-| Energy, outputs and loads at ff 85 C | 1.862 fJ | 1.664 fJ | +11.9% | split.sp at ff 85 C |
-| Energy, latch nodes and leakage at ff 85 C | 5.121 fJ | 7.056 fJ | -27.4% (listed miss) | split.sp at ff 85 C |
+| V_S at the split | 0.3279 V | 0.3314 V | -3.5 mV | point.sp |
+| V_S at the peak | 0.4009 V | 0.4033 V | -2.4 mV | point.sp |
+| V_S at the minimum | 4.2 uV | 4.6 mV | -4.6 mV | point.sp |
+| VGS of N1 at the peak | 0.4021 V | 0.3997 V | +2.4 mV | point.sp |
+| ID of N1 at the peak | 14.79 pA | 14.11 pA | +4.8% | point.sp |
+| gm of N1 at the peak | 0.487 nS | 0.463 nS | +5.2% | point.sp |
+| gm/ID of N1 at the peak | 32.94 /V | 32.81 /V | +0.4% | point.sp |
+| VGS - VTH of N1 at the peak | -0.3026 V | -0.3038 V | -0.4% | point.sp |
+| Hold margin at ff 85 C | 1.810 | 2.000 | -9.5% | point.sp at ff 85 C |
+| Offset sigma | 2.715 mV | 2.902 mV | -6.4% | offset deck written by xschem, seeds 1 to 40 |
+| Energy per conversion | 22.31 fJ | 25.57 fJ | -12.8% | split.sp, cycle 4 |
+| Energy, C_S | 16.30 fJ | 19.24 fJ | -15.3% | split.sp, cycle 4 |
+| Energy, outputs and loads | 2.343 fJ | 2.714 fJ | -13.6% | split.sp, cycle 4 |
+| Energy, latch nodes and leakage | 3.662 fJ | 3.614 fJ | +1.3% | split.sp, cycle 4 |
+| Energy per conversion at ff 85 C | 28.72 fJ | 32.35 fJ | -11.2% | split.sp at ff 85 C |
+| Energy, C_S at ff 85 C | 21.74 fJ | 23.94 fJ | -9.2% | split.sp at ff 85 C |
+| Energy, outputs and loads at ff 85 C | 1.862 fJ | 1.652 fJ | +12.7% | split.sp at ff 85 C |
+| Energy, latch nodes and leakage at ff 85 C | 5.121 fJ | 6.765 fJ | -24.3% | split.sp at ff 85 C |
 | Output high at the peak | 1.2000 V | 1.2000 V | +0.1 mV | point.sp |
-| Output low at the peak | 0.07 uV | -2.2 uV | below 0.1 mV | point.sp |
+| Output low at the peak | 0.07 nV | -2.3 uV | below 0.1 mV | point.sp |
 | Area | 232.61 um2 | 232.61 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
+
+The ngspice figures are those of `make predict` in `.ci/run` on a clean clone of commit 07b9f15, on the netlist that xschem writes (*Schematic and testbenches*, section 4). That netlist gives N1 and N2 their two fingers, so the kit's model shares their source junction between the fingers, as the layout does, where the netlist typed before gave one finger. The simulated figures moved with it: against the run of commit 79e4fc0 on the typed netlist, the offset sigma fell from 3.094 mV to 2.902 mV, the energy per conversion from 26.08 fJ to 25.57 fJ, and the latch-node part at ff 85 C from 7.056 fJ to 6.765 fJ. The predictions did not change. The earlier page gave the predicted V_S at the minimum as 4.2 mV and the predicted output low as 0.07 uV, each a thousand times too high, because `make predict` prints both rows in mV.
 
 The split is defined differently in the two. In ngspice it is where the latch nodes first differ by 100 mV, and in the equations where the feed reaches the current of the weaker input NMOS. The hold margin in ngspice is the drain current of N1 over the channel current of P1 at the peak, while the equations take P1's terminal current, which holds its junction leakage, so the predicted margin is the lower one.
 
-The latch-node and leakage part at ff 85 C misses by 27%, and it stands in `predict.MISSES` as a listed miss, which fails the run once it comes within its tolerance. A branch probe of the first cut at that point, run by hand with a zero-volt source in each device's path to vss, found 3.8 fJ in the hold NMOS of the high output, which the equations give as 3.6 fJ, and 1.25 fJ in the other hold NMOS, which carries the coupled current of the selected output and empties the other output before it is held, of which the equations follow little. The same split at five more points, run by hand through `split.sp` on the schematic netlist of the sizing of commit bbe7a1c (N1 and N2 11.7/2.14 um, C_S 277.1 fF), is given in the following table, as predicted against ngspice (fJ). It was not run again on the committed sizing.
+The latch-node and leakage part at ff 85 C missed by 27% on the typed netlist and stood in `predict.MISSES` as a listed miss, which fails the run once it comes within its tolerance. On the netlist with two fingers it reads -24.3%, within the 25% by 0.7 points, so `make predict` failed on the listed miss until it was taken off the list. The equations still leave out charge there. A branch probe of the first cut at that point, run by hand with a zero-volt source in each device's path to vss, found 3.8 fJ in the hold NMOS of the high output, which the equations give as 3.6 fJ, and 1.25 fJ in the other hold NMOS, which carries the coupled current of the selected output and empties the other output before it is held, of which the equations follow little. The same split at five more points, run by hand through `split.sp` on the schematic netlist of the sizing of commit bbe7a1c (N1 and N2 11.7/2.14 um, C_S 277.1 fF), is given in the following table, as predicted against ngspice (fJ). It was not run again on the committed sizing.
 
 | Point | Energy per conversion | C_S | Outputs and loads | Latch nodes and leakage |
 |---|---|---|---|---|
@@ -212,7 +214,7 @@ The latch-node and leakage part at ff 85 C misses by 27%, and it stands in `pred
 | fs 0 C, vref 1.00 V | 25.4 / 26.8 | 15.7 / 16.8 | 4.34 / 4.54 | 5.36 / 5.44 |
 | sf 85 C, vref 0.80 V | 25.8 / 29.3 | 20.7 / 23.1 | 2.52 / 1.99 | 2.56 / 4.20 |
 
-The total lies 5% to 12% under ngspice at every point, so the worst predicted energy, which the search minimises, is low by about the same share everywhere. Beyond the listed miss, the latch-node part misses by more than 25% at ff 85 C and vref 1.00 V (-38%) and sf 85 C (-39%), and the outputs at ss 0 C and vref 0.65 V (-29%) and sf 85 C (+27%). These points are not held by `make predict`, and each miss is at 85 C or in the output that is emptied, where the same probe found the charge that the equations do not follow.
+The total lies 5% to 12% under ngspice at every point, so the worst predicted energy, which the search minimises, is low by about the same share everywhere. Beyond the point that `make predict` holds, the latch-node part misses by more than 25% at ff 85 C and vref 1.00 V (-38%) and sf 85 C (-39%), and the outputs at ss 0 C and vref 0.65 V (-29%) and sf 85 C (+27%). These points are not held by `make predict`, and each miss is at 85 C or in the output that is emptied, where the same probe found the charge that the equations do not follow.
 
 ## 7. Generated cell against the first cut
 
@@ -243,4 +245,4 @@ The layout draws an input pair of two widths with a single-finger cell for each 
 
 ## 9. Runs
 
-The figures of sections 3 to 8 come from hand runs on the tree of the commit that brings this page, on a machine of eight cores, unless another run is named: `make sizing` with 8 workers, `make predict`, and `signoff run signoff/comparator.toml`, which ended with `SIGNOFF PASS comparator`. The trade-off of section 5 was run by hand as `fenland-sizer tradeoff specs/comparator.toml --jobs 4` with the Makefile's OpenBLAS settings, which is what `make tradeoff` runs with one worker for each core, and its plot was copied here; `make tradeoff DOCS=doc/sizing` writes it here itself. `.ci/run` on a clean clone of commit 79e4fc0, under `taskset -c 0,1`, wrote the same sizing and printed the same predictions and sign-off figures, and its times are given in *CI run time*, section 2.
+The figures of sections 3 to 8 come from hand runs on the tree of the commit that brings this page, on a machine of eight cores, unless another run is named: `make sizing` with 8 workers, `make predict`, and `signoff run signoff/comparator.toml`, which ended with `SIGNOFF PASS comparator`. The trade-off of section 5 was run by hand as `fenland-sizer tradeoff specs/comparator.toml --jobs 4` with the Makefile's OpenBLAS settings, which is what `make tradeoff` runs with one worker for each core, and its plot was copied here; `make tradeoff DOCS=doc/sizing` writes it here itself. `.ci/run` on a clean clone of commit 79e4fc0, under `taskset -c 0,1`, wrote the same sizing and printed the same predictions and sign-off figures, and its times are given in *CI run time*, section 3. The ngspice figures of section 6 come from `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 2), the first run on the netlist that xschem writes, which wrote the same sizing and gave the same sign-off figures and the same results of both faults.
