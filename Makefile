@@ -144,8 +144,9 @@ $(GDS): layout/build.py $(wildcard layout/*.py) layout/devices.tcl $(SIZING) | .
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
+# -v prints every passed item with its worst figure, the sweeps among them.
 signoff: size views netlist decks layout
-	signoff run $(SIGNOFF)
+	signoff run -v $(SIGNOFF)
 
 # pytest exits 5 when it collects no test, and make stops on that as on
 # any other non-zero exit. The tests hold the built tables and coefficients

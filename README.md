@@ -73,7 +73,7 @@ The committed views are generated, so a change is made in the sizing, the design
 
 ## 5. Sign-off
 
-Sign-off is run as `signoff run signoff/comparator.toml`. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands on the pending list, `signoff/pending`, with one row for each open item (a key, then the reason).
+Sign-off is run as `signoff run signoff/comparator.toml`, and `make signoff` adds `-v`, which prints every passed item with its worst figure as well. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands on the pending list, `signoff/pending`, with one row for each open item (a key, then the reason).
 
 The file `signoff/met` holds the keys that were once met, each followed by the run that met it. A met key must never stand in `signoff/pending` again, either by name or through a `*` wildcard, and CI fails when one does. The same check can be run by hand:
 
