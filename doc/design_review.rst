@@ -228,3 +228,25 @@ Sizing the cell with the tool raised seven cases that the plan had not named, ea
      - medium
      - The layout and the footprint model refuse a latch, reset or output device under 0.29 um, and the sizer's least latch and reset widths are 0.29 um.
      - ``tests/test_footprint.py`` at 0.29 um and 0.28 um for P1 and RN.
+
+6. Findings of the noise probe
+==============================
+
+Before the noise bench was built, a probe tried the plan's method for it (*fenland-sizer architecture*, section 4) on the generated cell. It was run by hand in a scratch folder on the netlist that xschem wrote at commit 07b9f15, at tt 0 C and vref 0.80 V with an overdrive of +3 mV, and its decks are not kept in the repository. It raised the finding of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 7 20 23
+
+   * - Key
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - N1
+     - A static .noise at the split, integrated over the band of the integration time, understates the noise of the decision
+     - The transient split (latch nodes 100 mV apart) at 2.2596 ms, with pc at 0.636 V, V_S at 0.331 V and the latch nodes at 0.342 V and 0.442 V. S left the clock by 10 mV 122 us earlier, which gives a band of 4.09 kHz. On that bias (clock at DC, S held by a source, each latch node fed from its common level through 1e15 H) the input-referred density was 1.97 uV per root hertz from 1 kHz to 100 kHz, and the noise over 1 Hz to 4.09 kHz 0.127 mV rms, 96% of it thermal, with N1 and N2 giving 62% of the output noise power and P1 and P2 38%. The latch's sensitivity to a charge of plus and minus 2e-17 C on dn, injected at 40 instants 0.5 us apart before the split, weights only the last 2 us to 5 us before the instant at which the decision is read. Weighted by that sensitivity, the static density of each instant gives 0.86 mV to 1.02 mV input-referred, for the decision read at 100 mV to 10 mV of split. The same sensitivity times the transient gm of N1 gives back the simulated input gain within 7%. At the common level N1 has a VDS of 61 mV against 11 mV in the transient, and a gm of 9.1 nS against 3.7 nS. The source ``trrandom(2 TS SIGMA 0)`` gave no noise, because its third argument is a delay; ``trrandom(2 TS 0 SIGMA 0)`` gives the Gaussian source, and 200 decisions with it took 7 s.
+     - medium
+     - Not built. The noise bench is the next step of the work. Its band must follow the time in which the latch decides, not the integration time, and its figure must be held at one point against an estimate that follows the bias through the decision, since the probe puts the stretch row input_noise near its 1 mV.
+     - Not built, and ``bench:noise`` stands in ``signoff/pending``.
