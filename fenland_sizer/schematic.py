@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from fenland_sizer import kit, specification
+from fenland_sizer import comparator, kit, specification
 
 TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "xschem"),
                                trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True,
@@ -113,50 +113,24 @@ CAPTIONS = (
 PORT_SYMBOLS = {"pc": "iopin", "inp": "ipin", "vref": "ipin", "outp": "opin", "outn": "opin", "vss": "iopin"}
 
 
-@dataclass(frozen=True)
-class Device:
-    name: str
-    model: str
-    w: float
-    l: float
-    fingers: int
-
-
-def positive(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise SchematicError(f"{where} must be a positive number, not {value!r}")
-    return float(value)
-
-
 def read_sizing(path=SIZING):
-    """Every device of the cell from the sizing, each with a kit model of its slot's kind."""
+    """Every device of the cell from the sizing, as the equations read it, each of its slot's kind."""
     path = Path(path)
-    sizing = specification.read_toml(path, SchematicError, "the sizing ")
-    table = sizing.get("device")
-    if not isinstance(table, dict):
-        raise SchematicError(f"{path}: has no [device] tables")
-    unknown = sorted(set(table) - set(SLOT))
+    try:
+        cell = comparator.Cell.from_sizing(path)
+    except comparator.EquationError as error:
+        raise SchematicError(str(error)) from None
+    named = specification.read_toml(path, SchematicError, "the sizing ").get("device", {})
+    unknown = sorted(set(named) - set(SLOT))
     if unknown:
         raise SchematicError(f"{path}: device {', '.join(unknown)} has no place in the {CELL} schematic")
-    devices = {}
     for slot in SLOTS:
-        entry = table.get(slot.name)
-        if not isinstance(entry, dict):
-            raise SchematicError(f"{path}: device {slot.name} is missing")
-        where = f"{path}: device {slot.name}"
-        model = entry.get("model")
-        if not isinstance(model, str):
-            raise SchematicError(f"{where} has no model")
-        _, kind = symbol(model)
+        _, kind = symbol(cell[slot.name].model)
         if kind != slot.kind:
             wanted = {"n": "an NMOS", "p": "a PMOS", "c": f"a {MIM}"}[slot.kind]
-            raise SchematicError(f"{where} is a {model}, but its place in the schematic takes {wanted}")
-        fingers = entry.get("fingers", 1)
-        if slot.kind != "c" and (isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1):
-            raise SchematicError(f"{where} fingers must be a whole number of at least 1, not {fingers!r}")
-        devices[slot.name] = Device(slot.name, model, positive(entry.get("w"), f"{where} w"),
-                                    positive(entry.get("l"), f"{where} l"), fingers)
-    return devices
+            raise SchematicError(f"{path}: device {slot.name} is a {cell[slot.name].model}, but its place in the "
+                                 f"schematic takes {wanted}")
+    return {slot.name: cell[slot.name] for slot in SLOTS}
 
 
 def um(value):
@@ -306,11 +280,11 @@ BENCHES = (
 BENCH = {bench.name: bench for bench in BENCHES}
 
 
-def engineering(value, unit=""):
+def engineering(value):
     """A value with the SPICE prefix that leaves at least 1 before the point."""
     for prefix, scale in (("", 1.0), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
         if abs(value) >= scale * (1 - 1e-12) or prefix == "f":
-            return f"{round(value / scale, 9):.9g}{prefix}{unit}"
+            return f"{round(value / scale, 9):.9g}{prefix}"
 
 
 class Timing:

@@ -44,7 +44,7 @@ def test_missing_device_is_refused(tmp_path):
     end = text.index("[device.N4]")
     path = tmp_path / "comparator.toml"
     path.write_text(text[:start] + text[end:])
-    with pytest.raises(schematic.SchematicError, match="device N3 is missing"):
+    with pytest.raises(schematic.SchematicError, match="no device N3"):
         schematic.read_sizing(path)
 
 
@@ -68,11 +68,11 @@ def test_device_with_no_place_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("w       = 7.9", 'w       = "wide"', "N1 w must be a positive number"),
-    ("w       = 7.9", "w       = -7.9", "N1 w must be a positive number"),
-    ("l       = 2.87", "l       = 0", "N1 l must be a positive number"),
-    ("fingers = 2", "fingers = 1.5", "N1 fingers must be a whole number"),
-    ("fingers = 2", "fingers = 0", "N1 fingers must be a whole number"),
+    ("w       = 7.9", 'w       = "wide"', "N1: w = 'wide' is not a positive number"),
+    ("w       = 7.9", "w       = -7.9", "N1: w = -7.9 is not a positive number"),
+    ("l       = 2.87", "l       = 0", "N1: l = 0 is not a positive number"),
+    ("fingers = 2", "fingers = 1.5", "N1: fingers = 1.5 is not a whole number"),
+    ("fingers = 2", "fingers = 0", "N1: fingers = 0 is not a whole number"),
 ])
 def test_garbled_value_is_refused(tmp_path, old, new, message):
     with pytest.raises(schematic.SchematicError, match=message):
