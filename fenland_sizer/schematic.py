@@ -181,13 +181,11 @@ def cell_drawing(devices):
 
 def cell_schematic(devices, ports, command):
     instances, wires, labels = cell_drawing(devices)
-    unknown = [port for port in ports if port not in PORT_SYMBOLS]
-    if unknown or sorted(ports) != sorted(PORT_SYMBOLS):
+    if sorted(ports) != sorted(PORT_SYMBOLS):
         raise SchematicError(f"the {CELL} has the ports {', '.join(PORT_SYMBOLS)}, not {', '.join(ports)}")
     pins = [(number, port, PORT_SYMBOLS[port]) for number, port in enumerate(ports, 1)]
     return TEMPLATES.get_template("comparator.sch").render(
-        command=command, instances=instances, wires=wires, labels=labels, pins=pins, captions=CAPTIONS,
-        um=um, text=xschem_text)
+        command=command, instances=instances, wires=wires, labels=labels, pins=pins, captions=CAPTIONS, um=um)
 
 
 # Pin places on the symbol
@@ -204,8 +202,7 @@ PIN_DIRECTIONS = {"iopin": "inout", "ipin": "in", "opin": "out"}
 
 
 def cell_symbol(ports, command):
-    unknown = [port for port in ports if port not in SYMBOL_PINS]
-    if unknown or sorted(ports) != sorted(SYMBOL_PINS):
+    if sorted(ports) != sorted(SYMBOL_PINS):
         raise SchematicError(f"the {CELL} symbol has the pins {', '.join(SYMBOL_PINS)}, not {', '.join(ports)}")
     pins = [(port, *SYMBOL_PINS[port], PIN_DIRECTIONS[PORT_SYMBOLS[port]]) for port in ports]
     return TEMPLATES.get_template("comparator.sym").render(command=command, pins=pins)
@@ -276,8 +273,6 @@ BENCHES = (
     Bench("offset", "trip point by bisection in a fixed window",
           "input-referred trip point of one mismatch sample", ("offset_mv",)),
 )
-
-BENCH = {bench.name: bench for bench in BENCHES}
 
 
 def engineering(value):
@@ -458,7 +453,7 @@ SCALE = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
 
 
 def micrometres(value, where):
-    """A length of a netlist in um: 7.9u, 7.9e-6 or 0.5."""
+    """A length of a netlist in um, from 7.9u or from 7.9e-6 in metres."""
     match = SIZE.match(value)
     if not match:
         raise SchematicError(f"{where}: '{value}' is not a length")
