@@ -257,8 +257,10 @@ SEEDS = range(1, 41)
 
 
 def figures(bench, names, folder, params, seed=None):
+    spec = specification.load(ROOT / "specs" / "comparator.toml", ROOT / "signoff" / "comparator.limits.toml", SIGNOFF)
+    bias = {"vdd": spec.vdd, "cload": spec.cload, "vref": schematic.vref_default(spec)}
     return predict.bench_figures(kit.Kit(), bench, built("build/netlist/comparator.spice"), "tt", 0,
-                                 dict({"vdd": 1.2, "cload": 1e-14, "vref": 0.8}, **params), names, folder, seed)
+                                 dict(bias, **params), names, folder, seed)
 
 
 def hand_and_xschem(tmp_path, name, names, params, seeds=(None,)):

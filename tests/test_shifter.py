@@ -8,6 +8,7 @@ from conftest import CASES, ROOT, built
 from fenland_sizer import kit, lookup, shifter, tables
 
 SMALL = CASES / "tables"
+NETLIST = ROOT / "build" / "netlist" / "comparator.spice"
 NMOS = "sg13_lv_nmos"
 
 # The test tables hold only the lv devices at tt and ff, 27 C. The shifter
@@ -200,7 +201,7 @@ def test_source_level_against_ngspice(full, tmp_path):
     latch = shifter.Latch.from_sizing(ROOT / "sizing" / "comparator.toml")
     setting = shifter.Operating.from_limits(ROOT / "signoff" / "comparator.limits.toml")
     predicted = shifter.source_at_peak(full, latch, setting, "ff", 85, 1.0)
-    simulated = shifter.simulated_source(kit.Kit(), "ff", 85, 1.0, tmp_path, ROOT / "build" / "netlist" / "comparator.spice",
+    simulated = shifter.simulated_source(kit.Kit(), "ff", 85, 1.0, tmp_path, NETLIST,
                                          ROOT / "benches" / "probes" / "levels.sp")
     assert 0.5 < simulated < 1.0
     assert abs(predicted - simulated) < 0.030
@@ -211,7 +212,7 @@ def test_log_without_the_figure_is_refused(monkeypatch, tmp_path):
     with pytest.raises(kit.SimulationError, match="printed no v\\(s\\)"):
         shifter.simulated_follower(kit.Kit(), SHIFTER, "tt", 27, 1.2, 1.2, 1e-11, tmp_path)
     with pytest.raises(kit.SimulationError, match="printed no s_180"):
-        shifter.simulated_source(kit.Kit(), "tt", 27, 0.8, tmp_path, ROOT / "build" / "netlist" / "comparator.spice",
+        shifter.simulated_source(kit.Kit(), "tt", 27, 0.8, tmp_path, NETLIST,
                                  ROOT / "benches" / "probes" / "levels.sp")
 
 
@@ -222,13 +223,13 @@ def test_figures_are_read_by_name_and_garbled_values_left_out():
 
 def test_missing_levels_bench_is_refused(tmp_path):
     with pytest.raises(kit.SimulationError, match="cannot be read"):
-        shifter.simulated_source(kit.Kit(), "tt", 27, 0.8, tmp_path, ROOT / "build" / "netlist" / "comparator.spice",
+        shifter.simulated_source(kit.Kit(), "tt", 27, 0.8, tmp_path, NETLIST,
                                  tmp_path / "levels.sp")
 
 
 def test_bench_deck_points_the_bench_at_the_cell():
     deck = kit.bench_deck(kit.Kit(), ROOT / "build" / "benches" / "decide.spice",
-                          ROOT / "build" / "netlist" / "comparator.spice", "comparator_probe", "ss", 0, {"vref": 1.0})
+                          NETLIST, "comparator_probe", "ss", 0, {"vref": 1.0})
     lines = deck.splitlines()
     assert lines[0] == "* decide (comparator_probe, ss 0 C)"
     assert "xdut pc inp vref outp outn 0 comparator_probe" in lines
@@ -242,7 +243,7 @@ def test_garbled_bench_is_refused(tmp_path, text, message):
     bench = tmp_path / "bench.sp"
     bench.write_text(text)
     with pytest.raises(kit.SimulationError, match=message):
-        kit.bench_deck(kit.Kit(), bench, ROOT / "build" / "netlist" / "comparator.spice", "comparator", "tt", 27, {})
+        kit.bench_deck(kit.Kit(), bench, NETLIST, "comparator", "tt", 27, {})
 
 
 def test_signed_off_cell_has_no_window(full):
