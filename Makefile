@@ -10,7 +10,7 @@ SIZING  = sizing/comparator.toml
 SIZED   = build/sizing/comparator.toml
 NETLIST = build/netlist/comparator.spice
 CELL_VIEWS = cells/comparator.sch cells/comparator.sym
-BENCHES = decide span sweep vref_sweep energy offset
+BENCHES = decide span sweep vref_sweep energy offset noise count
 DECKS   = $(BENCHES:%=build/benches/%.spice)
 VIEWS   = build/views/comparator.sch build/views/comparator.sym $(BENCHES:%=build/views/benches/%.sch)
 GDS     = build/gds/comparator.gds
@@ -28,7 +28,7 @@ export OPENBLAS_CORETYPE    = Haswell
 export OPENBLAS_NUM_THREADS = 1
 
 # signoff, benches and layout are also folder names, so every target is phony
-.PHONY: all size sizing tradeoff schematic benches views netlist decks layout tables pelgrom plots predict stages buffer-study signoff unit test venv clean
+.PHONY: all size sizing tradeoff schematic benches views netlist decks layout tables pelgrom plots predict count stages buffer-study signoff unit test venv clean
 
 all: netlist decks layout signoff
 
@@ -79,8 +79,21 @@ tradeoff: $(TABLES) $(PELGROM) | .venv/bin/pytest
 # Every predicted figure of the sized cell at every corner, and at tt 0 C
 # against ngspice on the schematic. It fails when a figure misses its
 # tolerance.
-predict: $(TABLES) $(PELGROM) $(GDS) $(NETLIST) build/benches/offset.spice | .venv/bin/pytest
+predict: $(TABLES) $(PELGROM) $(GDS) $(NETLIST) build/benches/offset.spice build/benches/noise.spice | .venv/bin/pytest
 	$(SIZER) predict
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+# The noise bench at tt 0 C on the schematic, then 200 decisions with a
+# random input of that noise at one sigma and at 3 mV. At another corner:
+# make count CORNER=ss TEMP=85
+CORNER ?= tt
+TEMP   ?= 0
+
+count: $(NETLIST) build/benches/noise.spice build/benches/count.spice | .venv/bin/pytest
+	$(SIZER) count --corner $(CORNER) --temp $(TEMP)
 
 # ----------------------------------------------------------------------------
 # Output buffer study
@@ -155,7 +168,7 @@ signoff: size views netlist decks layout
 unit: tables pelgrom plots $(GDS) $(NETLIST) $(DECKS) | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
-test: unit predict signoff
+test: unit predict count signoff
 
 # ----------------------------------------------------------------------------
 # Python venv

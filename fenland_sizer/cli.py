@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from fenland_sizer import kit, pending
@@ -127,6 +128,23 @@ def netlist_command(args):
     return 0
 
 
+def noise_command(args):
+    from fenland_sizer import noise, specification
+
+    spec = specification.load(args.spec, args.limits)
+    process_kit = kit.Kit(args.kit)
+    start = time.monotonic()
+    figure = noise.simulate(process_kit, spec, args.corner, args.temp, args.work / "noise", args.netlist)
+    print(f"noise: {args.corner} {args.temp:g} C on {args.netlist}, {time.monotonic() - start:.1f} s")
+    noise.report(figure, sources=6)
+    if args.command == "noise":
+        return 0
+    passed, _ = noise.count_check(process_kit, spec, args.corner, args.temp, figure, args.work / "count",
+                                  args.netlist)
+    print(f"count: {time.monotonic() - start:.1f} s in all")
+    return 0 if passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fenland-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -206,21 +224,32 @@ def main(argv=None):
     export.add_argument("--rcfile", type=Path, default=Path("xschemrc"))
     export.add_argument("--sizing", type=Path, help="hold the cell's netlist against this sizing")
 
+    for name, words in (("noise", "input-referred noise of the decision at one corner, on the schematic"),
+                        ("count", "the noise at one corner, then wrong decisions with a random input of that noise")):
+        study = commands.add_parser(name, help=words)
+        study.add_argument("--corner", default="tt")
+        study.add_argument("--temp", type=float, default=0.0)
+        study.add_argument("--spec", type=Path, default=Path("specs/comparator.toml"))
+        study.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
+        study.add_argument("--netlist", type=Path, default=Path("build/netlist/comparator.spice"))
+        study.add_argument("--work", type=Path, default=Path(f"build/runs/{name}"))
+        study.add_argument("--kit", default=kit.KIT)
+
     args = parser.parse_args(argv)
     if args.command == "pending-check":
         return pending.main([args.met, args.pending])
 
-    from fenland_sizer import comparator, footprint, pelgrom, schematic, shifter, sizer, specification, tables
+    from fenland_sizer import comparator, footprint, noise, pelgrom, schematic, shifter, sizer, specification, tables
 
     handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command,
                 "stages": stages_command, "predict": predict_command, "size": size_command,
                 "tradeoff": tradeoff_command, "schematic": schematic_command, "benches": benches_command,
-                "netlist": netlist_command}
+                "netlist": netlist_command, "noise": noise_command, "count": noise_command}
     try:
         return handlers[args.command](args)
     except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError, shifter.WindowError,
             comparator.EquationError, specification.SpecificationError, footprint.FootprintError,
-            sizer.SizingError, schematic.SchematicError) as error:
+            sizer.SizingError, schematic.SchematicError, noise.NoiseError) as error:
         print(f"fenland-sizer {args.command}: {error}", file=sys.stderr)
         return 1
 

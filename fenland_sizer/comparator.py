@@ -456,6 +456,60 @@ def offset(tables, coefficients, cell, cycle):
 
 
 # ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+ELECTRON = 1.602177e-19     # C
+
+
+def shot(drain_current, vds, temp):
+    """Channel noise of a device in weak inversion, A2/Hz: the shot noise of its forward and reverse currents."""
+    thermal = BOLTZMANN_Q * (temp + 273.15)
+    return 2 * ELECTRON * drain_current / math.tanh(max(vds, 1e-6) / (2 * thermal))
+
+
+@dataclass(frozen=True)
+class Noise:
+    density: float        # input-referred, V2/Hz
+    shares: dict          # share of the density of each pair
+    gm: float             # of N1, S
+    vds: float            # of N1, V
+
+
+def noise(tables, cell, cycle):
+    """Input-referred channel noise at the split, V2/Hz, with each pair's share.
+
+    Each latch node sits just above S, where its input NMOS sinks what its
+    PMOS and reset NMOS feed in. The input NMOS has only that small VDS, so
+    its reverse current adds to its noise. The PMOS and reset NMOS inject
+    their own noise current into the node, which the input NMOS's gm refers
+    to the input. Both sides add.
+    """
+    source = cycle.at_decision()    # refuses a cycle without a split
+    clock = cycle.clock[cycle.decision]
+    headroom = clock - source
+    corner, temp, vref = cycle.corner, cycle.temp, cycle.vref
+    gate = vref - source
+
+    def feed(vds):
+        node = source + vds
+        return {"P1": current(tables, cell["P1"], corner, temp, clock - node, clock - node, 0.0),
+                "RN": current(tables, cell["RN"], corner, temp, vref - node, clock - node, node)}
+
+    def balance(vds):
+        return current(tables, cell["N1"], corner, temp, gate, vds, source) - sum(feed(vds).values())
+
+    vds = brentq(balance, 1e-6, headroom - 1e-6, xtol=1e-8)
+    fed = feed(vds)
+    supply = sum(fed.values())
+    gm = small_signal(tables, cell["N1"], corner, temp, gate, vds, source)["gm_id"] * supply
+    parts = {"N1, N2": shot(supply, vds, temp), "P1, P2": shot(fed["P1"], headroom - vds, temp),
+             "RN, RP": shot(fed["RN"], headroom - vds, temp)}
+    total = sum(parts.values())
+    return Noise(2 * total / gm ** 2, {name: value / total for name, value in parts.items()}, gm, vds)
+
+
+# ----------------------------------------------------------------------------
 # Hold
 # ----------------------------------------------------------------------------
 

@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from fenland_sizer import comparator, footprint
+from fenland_sizer import comparator, footprint, noise
 from fenland_sizer import kit as kitmod
 
 NETLIST = Path("build/netlist/comparator.spice")
@@ -128,6 +128,7 @@ def simulate(kit, spec, point=POINT, hold_point=HOLD_POINT, energy_point=ENERGY_
              ("worst", "split_worst", bench_figures,
               (kit, SPLIT_BENCH, netlist, energy_point[0], energy_point[1], dict(params, vref=energy_point[2]),
                SPLIT_FIGURES))]
+    tasks.append(("noise", "noise", noise_figure, (kit, spec, corner, temp, netlist, vref)))
     tasks += [(("offset", seed), f"offset_{seed}", sample, (kit, netlist, corner, temp, params, seed))
               for seed in range(1, samples + 1)]
     results = kitmod.run_all("predict", tasks, work, jobs, out)
@@ -135,9 +136,14 @@ def simulate(kit, spec, point=POINT, hold_point=HOLD_POINT, energy_point=ENERGY_
     figures.update(results["split"])
     figures.update({f"worst_{name}": value for name, value in results["worst"].items()})
     figures["hold_margin"] = quotient(results["hold"]["n1_id"], results["hold"]["p1_id"])
+    figures["noise"] = results["noise"]
     offsets = [results[("offset", seed)] for seed in range(1, samples + 1)]
     figures["offset_sigma"] = statistics.stdev(offsets) * 1e-3
     return figures
+
+
+def noise_figure(kit, spec, corner, temp, netlist, vref, folder):
+    return noise.simulate(kit, spec, corner, temp, folder, netlist, vref=vref)
 
 
 def sample(kit, netlist, corner, temp, params, seed, folder):
@@ -162,7 +168,7 @@ def predict(tables, coefficients, cell, spec, point=POINT, hold_point=HOLD_POINT
         "cycle": cycle, "source_split": cycle.at_decision(), "split_pc": cycle.clock[cycle.decision],
         "source_peak": cycle.at_peak(), "source_minimum": cycle.at_minimum(), "n1": peak,
         "offset_sigma": sigma, "offset_shares": shares, "energy": energy, "high_v": high, "low_v": low,
-        "hold": held, "energy_worst": worst,
+        "hold": held, "energy_worst": worst, "noise": comparator.noise(tables, cell, cycle),
     }
 
 
@@ -170,6 +176,7 @@ def compare(predicted, simulated, area_predicted, area_drawn):
     """Predicted against simulated figures, each with its tolerance."""
     n1 = predicted["n1"]
     energy = predicted["energy"]
+    simulated_noise = simulated["noise"]
     point, split, offset = "point.sp", "split.sp, cycle 4", f"offset.spice, {SAMPLES} seeds"
     rows = [
         voltage("V_S at the split", predicted["source_split"], simulated["source_split"], point),
@@ -184,6 +191,8 @@ def compare(predicted, simulated, area_predicted, area_drawn):
         relative("hold margin at ff 85 C", "x", 1.0, predicted["hold"].margin, simulated["hold_margin"],
                  "point.sp at ff 85 C"),
         relative("offset sigma", "mV", 1e3, predicted["offset_sigma"], simulated["offset_sigma"], offset),
+        relative("input-referred noise", "mV", 1e3, math.sqrt(predicted["noise"].density * simulated_noise.band),
+                 simulated_noise.total, f"noise.spice, over its band of {simulated_noise.band * 1e-3:.1f} kHz"),
         *energy_rows(energy, simulated, "", "", split),
         *energy_rows(predicted["energy_worst"], simulated, "worst_", " at ff 85 C", "split.sp at ff 85 C, cycle 4"),
         voltage("output high at the peak", predicted["high_v"], simulated["high_v"], point),
@@ -260,6 +269,9 @@ def report(rows, predicted, point=POINT, out=sys.stdout):
               f"{row.unit:5s} {error:>8s}  {row.verdict:24s} {row.source}", file=out)
     print("predict: offset sigma by pair: " + ", ".join(
         f"{name} {share * 1e3:.2f} mV" for name, share in predicted["offset_shares"].items()), file=out)
+    print("predict: noise by pair: " + ", ".join(
+        f"{name} {share:.0%}" for name, share in predicted["noise"].shares.items())
+          + f" of {math.sqrt(predicted['noise'].density) * 1e6:.2f} uV/rtHz; the tables hold no flicker noise", file=out)
     print("predict: energy by part: " + ", ".join(
         f"{name} {value * 1e15:.2f} fJ" for name, value in predicted["energy"].items()), file=out)
     for row in rows:

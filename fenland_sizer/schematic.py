@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from fenland_sizer import comparator, kit, specification
+from fenland_sizer import comparator, kit, noise, specification
 
 TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "xschem"),
                                trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True,
@@ -272,6 +272,10 @@ BENCHES = (
           "energy per conversion drawn from the power-clock", ("net_fj", "recovered_ratio")),
     Bench("offset", "trip point by bisection in a fixed window",
           "input-referred trip point of one mismatch sample", ("offset_mv",)),
+    Bench("noise", ".noise at the decision instant",
+          "input-referred noise on the bias of the decision instant", ("input_mv_rms",)),
+    Bench("count", "decisions against a random input",
+          "wrong decisions with a random source on the input", ("decisions", "wrong")),
 )
 
 
@@ -333,7 +337,68 @@ def bench_input(bench, spec, timing):
     if bench.name == "offset":
         return stepped(timing, ["{vref+preamble_v}", "{vref+step_v}"]), (
             "Cycle 0 is the preamble on the far side, and cycle 1 is measured.")
+    if bench.name == "noise":
+        return "dc {in_dc} ac 1 " + stepped(timing, ["0", f"{{vref - {PREAMBLE:g}}}", "{vref + probe_v}"]), (
+            f"Cycle 0 holds the input at 0 V, cycle 1 at {PREAMBLE * 1e3:g} mV below vref, and cycle 2 "
+            "is measured at vref + probe_v, a change of decision. For the .noise the input sits at vref.")
+    if bench.name == "count":
+        period = engineering(timing.period)
+        return (f"pulse({{vref + probe_v}} {{vref - probe_v}} {period} 1n 1n {engineering(timing.period - 2e-9)} "
+                f"{engineering(2 * timing.period)})"), (
+            "The overdrive changes sign at every clock minimum, so every decision is a change of decision. "
+            "vrandom and vtrnoise add the random input.")
     raise SchematicError(f"no bench {bench.name}")
+
+
+def kick(timing):
+    """The kick of one run of the noise bench's weight search, from kick_from to kick_to in the measured cycle."""
+    start = timing.at(2)
+    return pwl([("0", "0"), (f"{{{start}+kick_from}}", "0"), (f"{{{start}+kick_from+1n}}", "{kick_v}"),
+                (f"{{{start}+kick_to}}", "{kick_v}"), (f"{{{start}+kick_to+1n}}", "0")])
+
+
+def comb(timing):
+    """Breakpoints over the window of the weight search, which give every run the same time steps."""
+    start = timing.at(2)
+    first = noise.PULSES * noise.WIDTH + noise.LEAD
+    count = round((first + noise.AFTER) / noise.COMB) + 1
+    points = [("0", "0")] + [(f"{{{start}+read_at-{engineering(first - index * noise.COMB)}}}", "0")
+                             for index in range(count) if first - index * noise.COMB > 1e-12]
+    points += [(f"{{{start}+read_at+{engineering(index * noise.COMB)}}}", "0")
+               for index in range(1, round(noise.AFTER / noise.COMB) + 1)]
+    return pwl(points)
+
+
+def bench_parts(bench, timing):
+    """Sources in series with the input, the other parts of a bench, and what they do in words."""
+    if bench.name == "noise":
+        series = [{"name": "vkick", "net": "kick", "x": -180, "value": kick(timing)}]
+        parts = [
+            {"symbol": "vsource.sym", "name": "vcomb", "net": "comb", "below": "0", "x": -600, "value": comb(timing)},
+            {"symbol": "res.sym", "name": "rcomb", "net": "comb", "below": "0", "x": -460, "value": "1k"},
+            {"symbol": "vsource.sym", "name": "vhold", "net": "hold", "below": "0", "x": -320, "value": "{s_dc}"},
+            {"symbol": "res.sym", "name": "rhold", "net": "hold", "below": "xdut.s", "x": -180,
+             "value": "{hold_ohm}"},
+            {"symbol": "vsource.sym", "name": "vcommon", "net": "common", "below": "0", "x": -40,
+             "value": "{common_dc}"},
+            {"symbol": "ind.sym", "name": "ldn", "net": "xdut.dn", "below": "common", "x": 100,
+             "value": engineering(noise.CHOKE) if noise.CHOKE < 1e3 else f"{noise.CHOKE:g}"},
+            {"symbol": "ind.sym", "name": "ldp", "net": "xdut.dp", "below": "common", "x": 240,
+             "value": engineering(noise.CHOKE) if noise.CHOKE < 1e3 else f"{noise.CHOKE:g}"},
+        ]
+        notes = [("vkick adds the step or the pulse of each run of the weight search to the input. vcomb only "
+                  "sets breakpoints.", -640, 290),
+                 (f"For the .noise, vhold holds S through rhold, which is {noise.OPEN_OHM:.0e} ohm in the transients, and "
+                  f"each latch node is fed its common level through {noise.CHOKE:.0e} H.", -640, 320)]
+        return series, parts, notes
+    if bench.name == "count":
+        series = [{"name": "vrandom", "net": "random", "below": "chain", "x": -180,
+                   "value": "trrandom(2 {noise_step} 0 {noise_v} 0)"},
+                  {"name": "vtrnoise", "net": "chain", "x": -40, "value": "trnoise({trnoise_v} {noise_step} 0 0)"}]
+        notes = [("vrandom repeats at a fixed seed and gates the count. vtrnoise does not repeat, and its count "
+                  "is only recorded.", -640, 290)]
+        return series, [], notes
+    return [], [], []
 
 
 def bench_code(bench, spec, timing):
@@ -350,9 +415,27 @@ def bench_code(bench, spec, timing):
     if bench.name == "energy":
         return TEMPLATES.get_template("energy.spice").render(
             period=f"{timing.period:g}", settle_share=0.02, settle_fj=0.5, **common)
-    return TEMPLATES.get_template("offset.spice").render(
-        preamble=PREAMBLE, window=WINDOW, window_mv=f"{WINDOW * 1e3:g}", steps=STEPS,
-        decision=spec.limits.row('decision_vref_0p8').least, **common)
+    if bench.name == "offset":
+        return TEMPLATES.get_template("offset.spice").render(
+            preamble=PREAMBLE, window=WINDOW, window_mv=f"{WINDOW * 1e3:g}", steps=STEPS,
+            decision=spec.limits.row('decision_vref_0p8').least, **common)
+    if bench.name == "noise":
+        return TEMPLATES.get_template("noise.spice").render(
+            probe=engineering(noise.PROBE), read_v=f"{noise.READ:g}", read_mv=f"{noise.READ * 1e3:g}",
+            start=f"{2 * timing.period:g}", after=f"{noise.AFTER:g}", settle=f"{noise.SETTLE:g}",
+            step_v=f"{noise.STEP:g}", step_uv=f"{noise.STEP * 1e6:g}", pulse_v=f"{noise.PULSE:g}",
+            pulse_mv=f"{noise.PULSE * 1e3:g}", width=f"{noise.WIDTH:g}", width_us=f"{noise.WIDTH * 1e6:g}",
+            pulses=noise.PULSES, window=f"{noise.PULSES * noise.WIDTH:g}",
+            window_us=f"{noise.PULSES * noise.WIDTH * 1e6:g}", comb_us=f"{noise.COMB * 1e6:g}",
+            lead_us=f"{noise.LEAD * 1e6:g}",
+            open_ohm=f"{noise.OPEN_OHM:g}", hold_ohm=f"{noise.HOLD_OHM:g}", choke_h=f"{noise.CHOKE:g}",
+            per_decade=noise.PER_DECADE, f_start=f"{noise.F_START:g}", f_stop=f"{noise.F_STOP:g}",
+            raw=noise.RAW, **common)
+    if bench.name == "count":
+        return TEMPLATES.get_template("count.spice").render(
+            period=f"{timing.period:g}", warm=noise.WARM_CYCLES, decisions=noise.DECISIONS, seed=noise.SEED,
+            decision=spec.limits.row('decision_vref_0p8').least, **common)
+    raise SchematicError(f"no bench {bench.name}")
 
 
 def vref_default(spec):
@@ -363,18 +446,20 @@ def vref_default(spec):
 def bench_schematic(bench, spec, command):
     timing = Timing(spec.frequency)
     value, note = bench_input(bench, spec, timing)
+    series, parts, part_notes = bench_parts(bench, timing)
+    clock = f"sin({{vdd/2}} {{vdd/2}} {spec.frequency:g} 0 0 -90)"
     sources = [
-        {"name": "vpc", "net": "pc", "x": -600,
-         "value": f"sin({{vdd/2}} {{vdd/2}} {spec.frequency:g} 0 0 -90)"},
+        {"name": "vpc", "net": "pc", "x": -600, "value": "dc {pc_dc} " + clock if bench.name == "noise" else clock},
         {"name": "vvref", "net": "vref", "x": -460, "value": "{vref}"},
-        {"name": "vin", "net": "inp", "x": -320, "value": value},
-    ]
+        {"name": "vin", "net": "inp", "x": -320, "value": value, "below": series[0]["net"] if series else "0"},
+    ] + series
     notes = [("Power-clock from 0 V to vdd, zero at t = 0 and peaking in the middle of every cycle.", -640, -300),
              (note, -640, -110)]
     return TEMPLATES.get_template("bench.sch").render(
         name=bench.name, banner=bench.banner, title=bench.title, command=command, sources=sources, notes=notes,
         dut_labels=DUT_LABELS, loads=(("cp", "outp", 260), ("cn", "outn", 380)),
-        sentinel=bench.name == "offset", code=bench_code(bench, spec, timing).rstrip("\n"), text=xschem_text)
+        sentinel=bench.name == "offset", parts=parts, part_notes=part_notes,
+        code=bench_code(bench, spec, timing).rstrip("\n"), text=xschem_text)
 
 
 def write_benches(spec, folder, command):

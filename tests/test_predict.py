@@ -14,7 +14,8 @@ LISTED = "energy of a made-up part"
 
 
 def report_text(rows, predicted=None):
-    predicted = predicted or {"offset_shares": {"N1, N2": 2e-3}, "energy": {"C_S": 50e-15}}
+    predicted = predicted or {"offset_shares": {"N1, N2": 2e-3}, "energy": {"C_S": 50e-15},
+                              "noise": SimpleNamespace(density=1e-11, shares={"N1, N2": 0.7, "P1, P2": 0.3})}
     out = io.StringIO()
     passed = predict.report(rows, predicted, out=out)
     return passed, out.getvalue()
@@ -170,6 +171,7 @@ def predicted_figures():
         "energy": {"C_S": 50e-15, "outputs and loads": 100e-15, "latch nodes and leakage": 6e-15},
         "high_v": 1.15, "low_v": 1e-6, "hold": SimpleNamespace(margin=8.0),
         "energy_worst": {"C_S": 60e-15, "outputs and loads": 20e-15, "latch nodes and leakage": 10e-15},
+        "noise": SimpleNamespace(density=1e-11, shares={"N1, N2": 0.7, "P1, P2": 0.3}),
     }
 
 
@@ -180,6 +182,7 @@ def simulated_figures():
         "offset_sigma": 3e-3, "net_4": 156.0, "source_4": 50.0, "load_4": 100.0,
         "high_v": 1.15, "low_v": 1e-6, "hold_margin": 8.0,
         "worst_net_4": 90.0, "worst_source_4": 60.0, "worst_load_4": 20.0,
+        "noise": SimpleNamespace(total=math.sqrt(1e-11 * 40e3), band=40e3),
     }
 
 
@@ -196,6 +199,7 @@ PUSHED = [
     ("VGS - VTH of N1 at the peak", "n1", "overdrive", -0.063),
     ("hold margin at ff 85 C", "simulated", "hold_margin", 6.3),
     ("offset sigma", "predicted", "offset_sigma", 3.78e-3),
+    ("input-referred noise", "noise", "total", math.sqrt(1e-11 * 40e3) / 1.26),
     ("energy, C_S", "energy", "C_S", 63e-15),
     ("energy, outputs and loads", "energy", "outputs and loads", 74e-15),
     ("energy, latch nodes and leakage", "energy", "latch nodes and leakage", 7.6e-15),
@@ -220,9 +224,12 @@ def test_hand_figures_all_within(monkeypatch):
 def test_one_row_pushed_past(monkeypatch, name, group, key, value):
     monkeypatch.setattr(predict, "MISSES", {})
     predicted, simulated = predicted_figures(), simulated_figures()
-    figures = {"predicted": predicted, "simulated": simulated, "n1": predicted["n1"],
-               "energy": predicted["energy"], "worst": predicted["energy_worst"]}[group]
-    figures[key] = value
+    if group == "noise":
+        setattr(simulated["noise"], key, value)
+    else:
+        figures = {"predicted": predicted, "simulated": simulated, "n1": predicted["n1"],
+                   "energy": predicted["energy"], "worst": predicted["energy_worst"]}[group]
+        figures[key] = value
     rows = predict.compare(predicted, simulated, 200.0, 200.0)
     assert [row.name for row in rows if not row.within] == [name]
     assert [row.name for row in rows if not row.passed] == [name]
