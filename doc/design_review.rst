@@ -41,7 +41,7 @@ The plan was reviewed before any work started, with eleven findings (R1 to R11) 
      - With pc held at 1.2 V, V_S read 0.99 V, both latch nodes 1.198 V and the gm of N1 3.7e-14 S, so the input noise read 114 mV rms. With a fixed seed, trnoise gave -1.0e-4 V and then 1.2e-3 V.
      - medium
      - S is to be biased by a source at the V_S of the transient at the decision instant, with the latch opened at its common level and the noise referred to the input with the gain at that point. The gating transient is to use trrandom at a fixed seed, and a trnoise run gates nothing.
-     - Not built. The noise bench is a later step of the work, and its row stands in ``signoff/pending``.
+     - The noise bench holds S by a source at V_S and feeds each latch node its common level through an inductor, at the instant that the decision's weight on the input centres on, and ``make count`` runs its time-domain check with ``trrandom`` at seed 1. A ``trnoise`` run of the same source is printed beside it and gates nothing (*Input-referred noise*, sections 2 and 5).
    * - R4
      - The pmos_table_for_nmos fault is not caught at a factor of 2
      - The current in N1 and N2 is set by charge balance on C_S, so gm, overdrive, offset, energy and levels of the oversized circuit agreed with ngspice within 2x. Only V_S moved, by about 0.1 V of 0.8 V.
@@ -248,5 +248,5 @@ Before the noise bench was built, a probe tried the plan's method for it (*fenla
      - A static .noise at the split, integrated over the band of the integration time, understates the noise of the decision
      - The transient split (latch nodes 100 mV apart) at 2.2596 ms, with pc at 0.636 V, V_S at 0.331 V and the latch nodes at 0.342 V and 0.442 V. S left the clock by 10 mV 122 us earlier, which gives a band of 4.09 kHz. On that bias (clock at DC, S held by a source, each latch node fed from its common level through 1e15 H) the input-referred density was 1.97 uV per root hertz from 1 kHz to 100 kHz, and the noise over 1 Hz to 4.09 kHz 0.127 mV rms, 96% of it thermal, with N1 and N2 giving 62% of the output noise power and P1 and P2 38%. The latch's sensitivity to a charge of plus and minus 2e-17 C on dn, injected at 40 instants 0.5 us apart before the split, weights only the last 2 us to 5 us before the instant at which the decision is read. Weighted by that sensitivity, the static density of each instant gives 0.86 mV to 1.02 mV input-referred, for the decision read at 100 mV to 10 mV of split. The same sensitivity times the transient gm of N1 gives back the simulated input gain within 7%. At the common level N1 has a VDS of 61 mV against 11 mV in the transient, and a gm of 9.1 nS against 3.7 nS. The source ``trrandom(2 TS SIGMA 0)`` gave no noise, because its third argument is a delay; ``trrandom(2 TS 0 SIGMA 0)`` gives the Gaussian source, and 200 decisions with it took 7 s.
      - medium
-     - Not built. The noise bench is the next step of the work. Its band must follow the time in which the latch decides, not the integration time, and its figure must be held at one point against an estimate that follows the bias through the decision, since the probe puts the stretch row input_noise near its 1 mV.
-     - Not built, and ``bench:noise`` stands in ``signoff/pending``.
+     - The noise bench measures the decision's weight on the input with pulses in a transient, takes its noise bandwidth (39.4 kHz at tt 0 C on the schematic, not 4.09 kHz) and runs ``.noise`` on the bias at the weight's centroid, about 10 us before the latch nodes are 30 mV apart, where they are still within a few millivolts of each other (*Input-referred noise*, section 2).
+     - ``make predict`` holds the figure at tt 0 C against the channel noise that the equations give at the split, over the same band (0.699 mV against 0.677 mV, +3.2%). ``make count`` holds it against 200 decisions with a ``trrandom`` input of its density at one sigma, and sign-off measures the stretch row input_noise at every corner (*Input-referred noise*, sections 3 to 5).

@@ -134,6 +134,23 @@ def noise_command(args):
     spec = specification.load(args.spec, args.limits)
     process_kit = kit.Kit(args.kit)
     start = time.monotonic()
+    if args.corner == "all":
+        if args.command == "count":
+            print("fenland-sizer count: give one corner; 'all' is for the noise alone", file=sys.stderr)
+            return 1
+        tasks = [(corner.name, corner.name, noise.corner_run,
+                  (process_kit, spec, corner.process, corner.temp, args.netlist)) for corner in spec.corners]
+        results = kit.run_all("noise", tasks, args.work / "noise")
+        print(f"noise: every corner on {args.netlist}, {time.monotonic() - start:.1f} s")
+        print(f"noise: {'corner':8s} {'total':>7s} {'thermal':>8s} {'flicker':>8s} {'band':>7s} {'coverage':>9s}")
+        print(f"noise: {'':8s} {'mV':>7s} {'mV':>8s} {'mV':>8s} {'kHz':>7s} {'':>9s}")
+        for corner in spec.corners:
+            figure = results[corner.name]
+            print(f"noise: {corner.name:8s} {figure.total * 1e3:7.4f} {figure.thermal * 1e3:8.4f} "
+                  f"{figure.flicker * 1e3:8.4f} {figure.band * 1e-3:7.2f} {figure.coverage:9.3f}")
+        name, value = noise.largest_corner({name: figure.total for name, figure in results.items()})
+        print(f"noise: largest {value * 1e3:.4f} mV at {name}")
+        return 0
     figure = noise.simulate(process_kit, spec, args.corner, args.temp, args.work / "noise", args.netlist)
     print(f"noise: {args.corner} {args.temp:g} C on {args.netlist}, {time.monotonic() - start:.1f} s")
     noise.report(figure, sources=6)
@@ -227,7 +244,8 @@ def main(argv=None):
     for name, words in (("noise", "input-referred noise of the decision at one corner, on the schematic"),
                         ("count", "the noise at one corner, then wrong decisions with a random input of that noise")):
         study = commands.add_parser(name, help=words)
-        study.add_argument("--corner", default="tt")
+        study.add_argument("--corner", default="tt", help="process corner, or 'all' for every corner of the "
+                           "specification (noise only)")
         study.add_argument("--temp", type=float, default=0.0)
         study.add_argument("--spec", type=Path, default=Path("specs/comparator.toml"))
         study.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))

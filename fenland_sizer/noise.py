@@ -398,6 +398,10 @@ def count_check(kit, spec, corner, temp, figure, work, netlist=Path("build/netli
     return not failures, counts
 
 
+def corner_run(kit, spec, corner, temp, netlist, folder):
+    return simulate(kit, spec, corner, temp, folder, netlist)
+
+
 def post(folder=None, out=None):
     """The figures of a sign-off run of the noise bench, printed as sign-off reads them."""
     folder = folder or os.environ.get("SIGNOFF_DIR")

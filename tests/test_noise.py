@@ -10,7 +10,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from fenland_sizer import comparator, noise
+from fenland_sizer import comparator, kit, noise, specification
+
+from conftest import ROOT, built
 
 BOLTZMANN = 1.380649e-23
 
@@ -359,3 +361,37 @@ def test_shot_noise_near_zero_vds_is_the_thermal_noise_of_the_channel():
     conductance = current / vds
     thermal = 4 * BOLTZMANN * 273.15 * conductance
     assert comparator.shot(current, vds, temp) == pytest.approx(thermal, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# The bench at tt 0 C against a hand calculation
+# ----------------------------------------------------------------------------
+
+def test_parts_of_the_bench_match_a_hand_calculation_from_its_spectrum(tmp_path):
+    """White density at 10 kHz and flicker at 1 Hz, each through the pole in closed form."""
+    spec = specification.load(ROOT / "specs" / "comparator.toml", ROOT / "signoff" / "comparator.limits.toml")
+    result = noise.simulate(kit.Kit(), spec, "tt", 0.0, tmp_path, built("build/netlist/comparator.spice"),
+                            built("build/benches/noise.spice"))
+    spectra = noise.read_spectra(tmp_path / noise.RAW)
+
+    def at(values, frequency):
+        return float(values[np.argmin(abs(spectra.frequency - frequency))])
+
+    flicker2 = spectra.flicker() / spectra.gain ** 2
+    white2 = at(spectra.input ** 2, 1e4) - at(flicker2, 1e4)
+    level = at(flicker2, 1.0)
+    pole = 2 * result.band / math.pi
+    thermal = math.sqrt(white2 * pole * (math.pi / 2 - math.atan(noise.F_LOW / pole)))
+    flicker = math.sqrt(level * 0.5 * math.log(1 + (pole / noise.F_LOW) ** 2))
+    print(f"noise: tt 0 C, band {result.band * 1e-3:.2f} kHz, thermal {result.thermal * 1e3:.4f} mV against "
+          f"{thermal * 1e3:.4f} mV by hand, flicker {result.flicker * 1e3:.4f} mV against {flicker * 1e3:.4f} mV")
+    assert 0.9 <= result.coverage <= 1.1
+    assert result.thermal == pytest.approx(thermal, rel=0.05)
+    assert result.flicker == pytest.approx(flicker, rel=0.02)
+
+
+def test_count_at_every_corner_is_refused(capsys):
+    from fenland_sizer import cli
+
+    assert cli.main(["count", "--corner", "all"]) == 1
+    assert "give one corner" in capsys.readouterr().err

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -16,8 +17,9 @@ SEEDS = (1, 2, 3, 4)
 
 
 def run(process_kit, spec, corner, temp, params, netlist, seed, folder):
-    bench = Path(folder).with_suffix(".spice")
-    Path(folder).parent.mkdir(parents=True, exist_ok=True)
+    folder = Path(folder)
+    bench = folder.parent / f"{folder.name}.spice"
+    folder.parent.mkdir(parents=True, exist_ok=True)
     text = (ROOT / noise.COUNT_BENCH).read_text()
     bench.write_text(text.replace(f".option seed = {noise.SEED}", f".option seed = {seed}", 1))
     return noise.count_run(process_kit, spec, corner, temp, params, netlist, folder, bench=bench)
@@ -39,19 +41,19 @@ def main():
         for seed in SEEDS:
             params = {"vref": 0.80, "noise_step": source.step, "noise_v": source.rms, "trnoise_v": 0,
                       "probe_v": scale * figure.total}
-            tasks.append(((scale, seed), f"scale_{scale:g}_seed_{seed}", run,
+            tasks.append(((scale, seed), f"overdrive_{scale * 100:.0f}_seed_{seed}", run,
                           (process_kit, spec, args.corner, args.temp, params, args.netlist, seed)))
     results = kitmod.run_all("count_study", tasks, WORK / "runs")
 
     print(f"count_study: {args.corner} {args.temp:g} C on {args.netlist}, noise {figure.total * 1e3:.4g} mV rms "
           f"over {figure.band * 1e-3:.4g} kHz")
-    print(f"count_study: {'overdrive':>10s} {'seeds':>6s} " + " ".join(f"{seed:>5d}" for seed in SEEDS)
+    print(f"count_study: {'sigmas':>6s} " + " ".join(f"{'seed ' + str(seed):>7s}" for seed in SEEDS)
           + f" {'share':>7s} {'Gaussian':>8s}")
     for scale in SCALES:
         missed = [results[(scale, seed)]["wrong"] + results[(scale, seed)]["undecided"] for seed in SEEDS]
         share = sum(missed) / (len(SEEDS) * noise.DECISIONS)
-        gaussian = 0.5 * noise.math.erfc(scale / noise.math.sqrt(2))
-        print(f"count_study: {scale:8.2f} s {len(SEEDS):6d} " + " ".join(f"{value:5d}" for value in missed)
+        gaussian = 0.5 * math.erfc(scale / math.sqrt(2))
+        print(f"count_study: {scale:6.2f} " + " ".join(f"{value:7d}" for value in missed)
               + f" {share:7.1%} {gaussian:8.1%}")
     return 0
 

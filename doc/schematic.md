@@ -49,8 +49,10 @@ The benches are given in the following table.
 | vref_sweep | as decide, at plus and minus 3 mV and vref from 0.50 V to 1.10 V in 50 mV steps | sense_v, high_v, low_v | vref_sweep_decision, vref_sweep_high, vref_sweep_low (stretch) |
 | energy | vref plus and minus 3 mV alternating for six cycles, then held at each sign | net_fj, recovered_ratio | energy_per_conversion, recovered_energy (stretch) |
 | offset | a bisection of the trip point in a window of plus and minus 30 mV, each step a preamble cycle on the far side and a measured cycle | offset_mv | offset_sigma, offset_margin (stretch, 14 steps) |
+| noise | vref plus 0.5 mV after a cycle at 0 V and a cycle 100 mV below vref, then 26 more runs with a step or a pulse added, then .noise on the bias of the decision instant | input_mv_rms, thermal_mv_rms, flicker_mv_rms, band_khz | input_noise (stretch) |
+| count | plus and minus one overdrive, changing sign at every clock minimum, with a `trrandom` or a `trnoise` source in series, for 200 decisions | decisions, wrong, undecided | none; `make count` judges it |
 
-The offset bench also holds a sentinel, a kit NMOS read at every step of the search, so that a new mismatch draw between steps fails the measure. Its decision limit of 0.95 V is read from the decision row of the specification.
+The noise and count benches are described in *Input-referred noise*. The noise bench adds a source in series with the input, a source that only sets breakpoints, a source that holds S through a resistor and a source of the latch nodes' common level behind an inductor on each node. The count bench adds its two random sources in series with the input and sets its own seed. The offset bench also holds a sentinel, a kit NMOS read at every step of the search, so that a new mismatch draw between steps fails the measure. Its decision limit of 0.95 V is read from the decision row of the specification.
 
 The sweep shows the decision near the trip point, where the reference paper reports a discrimination of 1 mV, and the reference sweep shows where the cell stops deciding outside the specification's range of 0.65 V to 1.00 V. Both are printed by every sign-off run for the datasheet.
 
@@ -84,7 +86,7 @@ The two decks give the same figures to the last printed digit. The xschem deck p
 
 ## 6. Sign-off
 
-The committed schematic, symbol and testbenches are held against a fresh build (`make views`, into `build/views/`) by the sign-off's `rebuilt` check, and LVS compares the layout with the netlist that xschem exports. In `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 2) the `rebuilt` check passed on all nine views, LVS matched 11 devices and 6 ports in the configuration's order, and the run ended with `SIGNOFF PASS comparator`. The sweeps gave the worst figures of the following table over the ten corners, after extraction.
+The committed schematic, symbol and testbenches are held against a fresh build (`make views`, into `build/views/`) by the sign-off's `rebuilt` check, and LVS compares the layout with the netlist that xschem exports. In `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 3) the `rebuilt` check passed on all nine views, LVS matched 11 devices and 6 ports in the configuration's order, and the run ended with `SIGNOFF PASS comparator`. The sweeps gave the worst figures of the following table over the ten corners, after extraction.
 
 | Row | Kind | Worst figure | Where |
 |---|---|---|---|

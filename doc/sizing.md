@@ -57,6 +57,10 @@ At the peak the high output is the clock less the drop across P3 (gate on the lo
 
 `fenland_sizer.footprint` computes the bounding box of the layout from the sizing alone. It repeats the placement of `layout/comparator.py` in whole nanometres with the kit generator's own device rules: rows of fingers with their dummies (the input pair row and the reset and output-hold row), the latch PMOS stack inside the n-well ring with P3 and P4, the substrate guard ring, and the MIM over the devices with the via island of its top plate on whichever side gives the smaller box. `tests/test_footprint.py` holds it against the drawn area of the first cut and of five altered sizings, and refuses a sixth, whose latch of 0.25 um is narrower than the layout draws clean (section 3.2), and `make predict` against the committed sizing's layout.
 
+### 2.9 Noise
+
+At the split each latch node sits just above S, at the VDS of the input NMOS that sinks what the node's PMOS and reset NMOS feed in, which is solved from the tables (20 mV at tt 0 C and vref 0.80 V). The channel noise of each device is the shot noise of its forward and reverse currents, 2qI coth(VDS/2U_T), which is 2qI for the saturated PMOS and reset NMOS and about three times that for the input NMOS. All three noise currents enter the latch node, and the gm of the input NMOS at that bias refers them to the input, both sides adding. At tt 0 C the density is 3.52 uV per root hertz, 71% of it from N1 and N2, 28% from P1 and P2 and 1% from RN and RP. Over the band that the noise bench measures it is held against the bench by `make predict` (section 6). The equations give no flicker noise and no band of their own (*Input-referred noise*, section 4).
+
 ## 3. Choice of the sizes
 
 ### 3.1 Design inputs
@@ -112,7 +116,7 @@ COBYLA may end a little outside a bound, so the point taken from each call is th
 
 The search is deterministic, and numpy and SciPy are pinned in `pyproject.toml`, but COBYLA's path follows the last bits of its arithmetic, which depend on the OpenBLAS kernel that OpenBLAS picks for the processor. In hand runs on the same tables with the kernel forced, the Haswell kernel gave the committed sizing with 2, 4 and 8 workers, and the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ. The Makefile therefore sets `OPENBLAS_CORETYPE=Haswell` and `OPENBLAS_NUM_THREADS=1`, which any x86-64 processor with AVX2 runs, so that `make size` gives the committed file to the last digit. The four constraints of section 3.5 leave only a few percent between them, and where COBYLA stalls on their boundary the search is slow to get inside, which is open work (finding S6 of the design review).
 
-In the hand run of `make sizing` on the committed tree, with 8 workers, the search took three rounds over five, eight and nine cases and 3432 evaluations of the equations at one case, in 288 s. Its time on two cores is given in *CI run time*, section 3. The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.725 V), which needs at least three stages.
+In the hand run of `make sizing` on the committed tree, with 8 workers, the search took three rounds over five, eight and nine cases and 3432 evaluations of the equations at one case, in 288 s. Its time on two cores is given in *CI run time*, section 4. The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.725 V), which needs at least three stages.
 
 ### 3.5 The generated sizing
 
@@ -188,6 +192,7 @@ The search found no sizing for an offset target of 2.0 mV or a regeneration of 5
 | VGS - VTH of N1 at the peak | -0.3026 V | -0.3038 V | -0.4% | point.sp |
 | Hold margin at ff 85 C | 1.810 | 2.000 | -9.5% | point.sp at ff 85 C |
 | Offset sigma | 2.715 mV | 2.902 mV | -6.4% | offset deck written by xschem, seeds 1 to 40 |
+| Input-referred noise | 0.6985 mV | 0.6768 mV | +3.2% | noise deck written by xschem, over its band of 39.4 kHz |
 | Energy per conversion | 22.31 fJ | 25.57 fJ | -12.8% | split.sp, cycle 4 |
 | Energy, C_S | 16.30 fJ | 19.24 fJ | -15.3% | split.sp, cycle 4 |
 | Energy, outputs and loads | 2.343 fJ | 2.714 fJ | -13.6% | split.sp, cycle 4 |
@@ -200,7 +205,7 @@ The search found no sizing for an offset target of 2.0 mV or a regeneration of 5
 | Output low at the peak | 0.07 nV | -2.3 uV | below 0.1 mV | point.sp |
 | Area | 232.61 um2 | 232.61 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
 
-The ngspice figures are those of `make predict` in `.ci/run` on a clean clone of commit 07b9f15, on the netlist that xschem writes (*Schematic and testbenches*, section 4). That netlist gives N1 and N2 their two fingers, so the kit's model shares their source junction between the fingers, as the layout does, where the netlist typed before gave one finger. The simulated figures moved with it: against the run of commit 79e4fc0 on the typed netlist, the offset sigma fell from 3.094 mV to 2.902 mV, the energy per conversion from 26.08 fJ to 25.57 fJ, and the latch-node part at ff 85 C from 7.056 fJ to 6.765 fJ. The predictions did not change. The earlier page gave the predicted V_S at the minimum as 4.2 mV and the predicted output low as 0.07 uV, each a thousand times too high, because `make predict` prints both rows in mV.
+The ngspice figures are those of `make predict` in `.ci/run` on a clean clone of commit 07b9f15, except the noise, which is that of the run of commit 861308d (*Input-referred noise*, section 4), where every other figure repeated, on the netlist that xschem writes (*Schematic and testbenches*, section 4). That netlist gives N1 and N2 their two fingers, so the kit's model shares their source junction between the fingers, as the layout does, where the netlist typed before gave one finger. The simulated figures moved with it: against the run of commit 79e4fc0 on the typed netlist, the offset sigma fell from 3.094 mV to 2.902 mV, the energy per conversion from 26.08 fJ to 25.57 fJ, and the latch-node part at ff 85 C from 7.056 fJ to 6.765 fJ. The predictions did not change. The earlier page gave the predicted V_S at the minimum as 4.2 mV and the predicted output low as 0.07 uV, each a thousand times too high, because `make predict` prints both rows in mV.
 
 The split is defined differently in the two. In ngspice it is where the latch nodes first differ by 100 mV, and in the equations where the feed reaches the current of the weaker input NMOS. The hold margin in ngspice is the drain current of N1 over the channel current of P1 at the peak, while the equations take P1's terminal current, which holds its junction leakage, so the predicted margin is the lower one.
 
@@ -245,4 +250,4 @@ The layout draws an input pair of two widths with a single-finger cell for each 
 
 ## 9. Runs
 
-The figures of sections 3 to 8 come from hand runs on the tree of the commit that brings this page, on a machine of eight cores, unless another run is named: `make sizing` with 8 workers, `make predict`, and `signoff run signoff/comparator.toml`, which ended with `SIGNOFF PASS comparator`. The trade-off of section 5 was run by hand as `fenland-sizer tradeoff specs/comparator.toml --jobs 4` with the Makefile's OpenBLAS settings, which is what `make tradeoff` runs with one worker for each core, and its plot was copied here; `make tradeoff DOCS=doc/sizing` writes it here itself. `.ci/run` on a clean clone of commit 79e4fc0, under `taskset -c 0,1`, wrote the same sizing and printed the same predictions and sign-off figures, and its times are given in *CI run time*, section 3. The ngspice figures of section 6 come from `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 2), the first run on the netlist that xschem writes, which wrote the same sizing and gave the same sign-off figures and the same results of both faults.
+The figures of sections 3 to 8 come from hand runs on the tree of the commit that brings this page, on a machine of eight cores, unless another run is named: `make sizing` with 8 workers, `make predict`, and `signoff run signoff/comparator.toml`, which ended with `SIGNOFF PASS comparator`. The trade-off of section 5 was run by hand as `fenland-sizer tradeoff specs/comparator.toml --jobs 4` with the Makefile's OpenBLAS settings, which is what `make tradeoff` runs with one worker for each core, and its plot was copied here; `make tradeoff DOCS=doc/sizing` writes it here itself. `.ci/run` on a clean clone of commit 79e4fc0, under `taskset -c 0,1`, wrote the same sizing and printed the same predictions and sign-off figures, and its times are given in *CI run time*, section 4. The ngspice figures of section 6 come from `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 3), the first run on the netlist that xschem writes, which wrote the same sizing and gave the same sign-off figures and the same results of both faults.
