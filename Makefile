@@ -28,7 +28,7 @@ export OPENBLAS_CORETYPE    = Haswell
 export OPENBLAS_NUM_THREADS = 1
 
 # signoff, benches and layout are also folder names, so every target is phony
-.PHONY: all size sizing tradeoff schematic benches views netlist decks layout tables pelgrom plots predict count stages buffer-study signoff unit test venv clean
+.PHONY: all size sizing tradeoff schematic benches views netlist decks layout check check-structure tables pelgrom plots predict count stages buffer-study signoff unit test venv clean
 
 all: netlist decks layout signoff
 
@@ -153,6 +153,14 @@ layout: $(GDS)
 $(GDS): layout/build.py $(wildcard layout/*.py) layout/devices.tcl $(SIZING) | .venv/bin/pytest
 	$(PYTHON) layout/build.py
 
+# Own measurement of LU.b and the wide-metal spacing, and the dummies of the
+# matched rows and the guard rings, read from the built layout
+check: $(GDS) | .venv/bin/pytest
+	$(PYTHON) checks/rules.py $(GDS)
+
+check-structure: $(GDS) | .venv/bin/pytest
+	$(PYTHON) checks/structure.py $(GDS) --sizing $(SIZING)
+
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
@@ -168,7 +176,7 @@ signoff: size views netlist decks layout
 unit: tables pelgrom plots $(GDS) $(NETLIST) $(DECKS) | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
-test: unit predict count signoff
+test: unit check check-structure predict count signoff
 
 # ----------------------------------------------------------------------------
 # Python venv

@@ -174,7 +174,7 @@ After the first cut, the plan was changed to put the reference paper's buffer on
 5. Findings of the generated sizing
 ===================================
 
-Sizing the cell with the tool raised seven cases that the plan had not named, each found by a probe or a sign-off run of this project. They are given in the following table.
+Sizing the cell with the tool raised eight cases that the plan had not named, each found by a probe or a sign-off run of this project. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +228,12 @@ Sizing the cell with the tool raised seven cases that the plan had not named, ea
      - medium
      - The layout and the footprint model refuse a latch, reset or output device under 0.29 um, and the sizer's least latch and reset widths are 0.29 um.
      - ``tests/test_footprint.py`` at 0.29 um and 0.28 um for P1 and RN.
+   * - S8
+     - The input pair's dummies are shorter than the pair
+     - The first cut drew the input dummies 0.45 um long against the pair's 2.5 um to save area, and the generated cell kept 0.45 um against 2.87 um. The edge fingers then see another gate beside them than the middle ones. ``checks/structure.py`` flags both dummies of the input row of commit 27e9e7a (3.95/0.45 um, not the row's 3.95/2.87 um).
+     - medium
+     - The dummies take the row's gate length, and the footprint model follows. That sizing would have drawn 294.37 um2, so the sizing was rebuilt, with the area target at 0.98 of the row, since 0.95 left no sizing (*Own layout checks*, section 4).
+     - ``make check-structure`` inside ``make test``, and the sign-off fault ``missing_dummy``.
 
 6. Findings of the noise probe
 ==============================

@@ -42,7 +42,6 @@ SHORT        = 350    # comparator.py via pads on contacts
 TAP          = 300    # comparator.py drawing choices
 OUTPUT_GAP   = 400    # comparator.py drawing choices
 ISLANDS      = ("right", "below")    # comparator.py drawing choices
-DUMMY_LENGTH = 450    # devices.py DUMMY_LENGTH
 INPUT_FINGER_MIN = 1800    # devices.py INPUT_FINGER_MIN
 SINGLE_WIDTH_MIN = 290     # devices.py SINGLE_WIDTH_MIN
 
@@ -285,7 +284,7 @@ def place(sizing, island):
     else:
         pair = [device_cell(part.w / fingers, part.l) for part in (first, second)]
     inputs = (pair + pair[::-1]) * (fingers // 2) + pair * (fingers % 2)
-    dummy_cell = device_cell(max(first.w, second.w) / fingers, min(first.l, um(DUMMY_LENGTH)))
+    dummy_cell = device_cell(max(first.w, second.w) / fingers, first.l)
     unit = device_cell(latch.w, latch.l, bottom_contact=False)
     reset_n, reset_p, output_p3, output_p4, output_n3, output_n4 = (
         device_cell(part.w, part.l, bottom_contact=False) for part in (rn, rp, p3, p4, n3, n4))

@@ -11,6 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
+from xml.etree import ElementTree
 
 import jinja2
 import numpy as np
@@ -19,6 +20,30 @@ from spicelib import RawRead
 KIT = "ihp-sg13g2"
 CORNER_LIBRARIES = {"lv": "cornerMOSlv.lib", "hv": "cornerMOShv.lib"}
 MISMATCH_LIBRARIES = {"lv": "sg13g2_moslv_mismatch.lib", "hv": "sg13g2_moshv_mismatch.lib"}
+
+
+LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def layer_map(root=None):
+    """{name.purpose: (layer, datatype)} from the kit's KLayout layer properties."""
+    root = root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's layer map cannot be found")
+    path = Path(root) / LAYER_PROPERTIES
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitError(f"{path}: cannot be read as the kit's layer properties ({error})") from None
+    layers = {}
+    for entry in tree.getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source") or ""
+        if name and "/" in source:
+            layer, datatype = source.split("@")[0].split("/")
+            layers[name] = (int(layer), int(datatype))
+    if not layers:
+        raise KitError(f"{path}: no layer with a source")
+    return layers
 
 
 DECKS = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "decks"),

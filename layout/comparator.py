@@ -2,12 +2,12 @@
 # comparator.py    placement and wiring of the comparator
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
-from xml.etree import ElementTree
 
 import klayout.db as db
+
+from fenland_sizer import kit
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -76,22 +76,6 @@ OUTPUT_GAP  = um(0.40)   # between a reset device and N3 or N4, room for both dr
 PLATE_TIE   = um(1.00)   # substrate vias in from the plate's ends
 CAP_STEP    = um(0.05)   # search step for the capacitor's place
 ISLANDS     = ("right", "below")   # sides of the plate for the top plate's via
-
-
-# ----------------------------------------------------------------------------
-# Kit layers
-# ----------------------------------------------------------------------------
-
-def kit_layers():
-    """{name.purpose: (layer, datatype)} from the kit's layer properties."""
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-    layers = {}
-    for entry in ElementTree.parse(path).getroot().iter("properties"):
-        name, source = entry.findtext("name"), entry.findtext("source") or ""
-        if name and "/" in source:
-            layer, datatype = source.split("@")[0].split("/")
-            layers[name] = (int(layer), int(datatype))
-    return layers
 
 
 # ----------------------------------------------------------------------------
@@ -755,7 +739,7 @@ def wire_cap(drawing, cap, shift, island, via, track_y, track_end):
 def main():
     sizing_path, folder, target = sys.argv[1:4]
     sizing = devices.read_sizing(sizing_path)
-    layers = kit_layers()
+    layers = kit.layer_map()
 
     # The island goes where it makes the smaller cell, on the right if
     # both are the same.

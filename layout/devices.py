@@ -9,11 +9,6 @@ from pathlib import Path
 # Contacts only: the wiring in comparator.py places every via itself.
 BARE = {"viasrc": 0, "viadrn": 0, "viagate": 0}
 
-# The input dummies are drawn with the shortest thick-oxide gate, to keep
-# the cell within its area row. The edge fingers still see a dummy gate and
-# its diffusion at the same spacing as the fingers at the middle of the row.
-DUMMY_LENGTH = 0.45
-
 # The dn, s and dp tracks cross every input finger in Metal2, with their via
 # pads clear of the gate strips. A finger of 1.8 um was drawn DRC clean and
 # one of 1.75 um was not (M1.b and M2.b), so narrower ones are refused.
@@ -93,8 +88,9 @@ def cells(sizing):
     found = [
         *row,
         # The dummies' short contacts keep their vss metal away from the dn drains beside them.
-        # They take the wider finger's width, to cover every finger beside them.
-        Cell("input_dummy", first["model"], {"w": unit_width, "l": min(first["l"], DUMMY_LENGTH), "nf": 1, "diffcov": 20} | BARE),
+        # They take the row's gate length and the wider finger's width, so that the edge
+        # fingers see the same neighbour as the fingers in the middle of the row.
+        Cell("input_dummy", first["model"], {"w": unit_width, "l": first["l"], "nf": 1, "diffcov": 20} | BARE),
         # Stacked units and the devices beside them have one gate contact each.
         Cell("latch_unit",  latch["model"], {"w": latch["w"] / latch["fingers"], "l": latch["l"], "nf": 1, "botc": 0} | BARE),
         *(Cell(name, devices[name]["model"], single(devices[name], botc=0)) for name in ("RN", "RP", "P3", "P4", "N3", "N4")),

@@ -22,14 +22,15 @@ TOLERANCE = 0.05    # relative, on area
 
 # Bounding-box areas in um2, measured with layout_area on the GDS that
 # layout/build.py wrote for the first cut and for each case file, which
-# alters the first cut.
-FIRST_CUT_AREA = 232.32
+# alters the first cut, with dummies of the input row's own gate length.
+FIRST_CUT_AREA = 279.18
 DRAWN = {
-    "wide_input":   303.86,    # input row sets the width
+    "wide_input":   357.98,    # input row sets the width
     "long_reset":   347.85,    # reset row sets the width
-    "tall_plate":   321.60,    # plate sets the height
-    "wide_plate":   243.70,    # plate's island below wins
-    "skewed_pair":  237.94,    # N1 at half the width of N2
+    "tall_plate":   400.32,    # plate sets the height
+    "wide_plate":   279.18,    # input row still sets the width
+    "wider_plate":  350.82,    # plate sets the width, its island below wins
+    "skewed_pair":  292.84,    # N1 at half the width of N2
 }
 
 
@@ -101,7 +102,6 @@ def test_constants_follow_layout_script(monkeypatch):
              "M1_SPACE", "MX_SPACE", "WIRE", "TOPVIA", "TOPVIA_M5", "TOPVIA_TM1", "STRIP_PAD",
              "STRIP_LONG", "COLUMN_PAD", "SHORT", "TAP", "OUTPUT_GAP", "ISLANDS"]
     assert {name: getattr(model, name) for name in names} == {name: getattr(script, name) for name in names}
-    assert model.DUMMY_LENGTH == model.nm(devices.DUMMY_LENGTH)
     assert model.INPUT_FINGER_MIN == model.nm(devices.INPUT_FINGER_MIN)
     assert model.SINGLE_WIDTH_MIN == model.nm(devices.SINGLE_WIDTH_MIN)
 

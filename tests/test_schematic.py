@@ -68,9 +68,9 @@ def test_device_with_no_place_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("w       = 7.9", 'w       = "wide"', "N1: w = 'wide' is not a positive number"),
-    ("w       = 7.9", "w       = -7.9", "N1: w = -7.9 is not a positive number"),
-    ("l       = 2.87", "l       = 0", "N1: l = 0 is not a positive number"),
+    ("w       = 11.34", 'w       = "wide"', "N1: w = 'wide' is not a positive number"),
+    ("w       = 11.34", "w       = -11.34", "N1: w = -11.34 is not a positive number"),
+    ("l       = 1.77", "l       = 0", "N1: l = 0 is not a positive number"),
     ("fingers = 2", "fingers = 1.5", "N1: fingers = 1.5 is not a whole number"),
     ("fingers = 2", "fingers = 0", "N1: fingers = 0 is not a whole number"),
 ])
@@ -150,15 +150,15 @@ def test_exported_netlist_holds_every_device_of_the_sizing():
     text = built("build/netlist/comparator.spice").read_text()
     assert schematic.netlist_against_sizing(schematic.read_sizing(SIZING), text) == []
     found = schematic.netlist_devices(text)
-    assert found["N1"] == ("sg13_hv_nmos", pytest.approx(7.9), pytest.approx(2.87), 2)
+    assert found["N1"] == ("sg13_hv_nmos", pytest.approx(11.34), pytest.approx(1.77), 2)
 
 
 def test_swapped_width_and_length_fail():
     text = built("build/netlist/comparator.spice").read_text()
-    swapped = re.sub(r"^(XN2 .* )w=7\.9u l=2\.87u", r"\1w=2.87u l=7.9u", text, flags=re.MULTILINE)
+    swapped = re.sub(r"^(XN2 .* )w=11\.34u l=1\.77u", r"\1w=1.77u l=11.34u", text, flags=re.MULTILINE)
     assert swapped != text
     differences = schematic.netlist_against_sizing(schematic.read_sizing(SIZING), swapped)
-    assert len(differences) == 1 and differences[0].startswith("N2 is sg13_hv_nmos w=2.87 l=7.9")
+    assert len(differences) == 1 and differences[0].startswith("N2 is sg13_hv_nmos w=1.77 l=11.34")
 
 
 def test_fingers_missing_and_extra_devices_fail():
@@ -168,7 +168,7 @@ def test_fingers_missing_and_extra_devices_fail():
     changed = changed.replace(".ends", "XN5 a b c d sg13_hv_nmos w=1u l=1u ng=1 m=1\n.ends")
     differences = schematic.netlist_against_sizing(schematic.read_sizing(SIZING), changed)
     assert differences == ["N5 is not in the sizing",
-                           "N1 is sg13_hv_nmos w=7.9 l=2.87 ng=1, the sizing sg13_hv_nmos w=7.9 l=2.87 ng=2",
+                           "N1 is sg13_hv_nmos w=11.34 l=1.77 ng=1, the sizing sg13_hv_nmos w=11.34 l=1.77 ng=2",
                            "RP is missing"]
 
 

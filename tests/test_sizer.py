@@ -61,7 +61,7 @@ def test_constraint_just_inside_and_outside(spec, name, inside, outside):
 
 
 def test_area_just_inside_and_outside(spec):
-    target = 0.95 * 250
+    target = 0.98 * 250
     assert named(sizer.constraints(spec, [figures()], target * 0.999), "area").value > 0
     assert named(sizer.constraints(spec, [figures()], target * 1.001), "area").value < 0
 

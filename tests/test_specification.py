@@ -46,7 +46,7 @@ def test_committed_files_load():
     assert spec.reset_limit == pytest.approx(0.05)
     assert spec.output_stage["P3"] == pytest.approx((1.0, 0.5))
     assert set(spec.output_stage) == {"P3", "P4", "N3", "N4"}
-    assert spec.area_target == pytest.approx(0.95 * 250)
+    assert spec.area_target == pytest.approx(0.98 * 250)
     assert spec.case_vrefs == pytest.approx((0.65, 0.80, 1.00))
     assert spec.ports == ("pc", "inp", "vref", "outp", "outn", "vss")
 
@@ -85,8 +85,8 @@ PAST = [
     ("frequency = 1000.0", "frequency = 0.0", r"clock frequency must be above 0 Hz"),
     ("offset_sigma = 0.70", "offset_sigma = 1.01", r"target offset_sigma is a share of its limit"),
     ("offset_sigma = 0.70", "offset_sigma = 0", r"target offset_sigma is a share of its limit"),
-    ("area         = 0.95", "area         = 1.01", r"target area is a share of its limit"),
-    ("area         = 0.95", "area         = 0", r"target area is a share of its limit"),
+    ("area         = 0.98", "area         = 1.01", r"target area is a share of its limit"),
+    ("area         = 0.98", "area         = 0", r"target area is a share of its limit"),
     ("hold         = 1.5", "hold         = 1.0", r"target hold is a factor over the PMOS off-current, above 1"),
     ("N3 = {w = 0.3, l = 0.45}", "N3 = {w = 0.0, l = 0.45}", r"output_stage N3 needs a positive w and l"),
 ]
@@ -105,7 +105,7 @@ EXACT = [
     ("cload = 10e-15", "cload = 1.0e-14"),
     ("amplitude = 1.2", "amplitude = 1.20"),
     ("offset_sigma = 0.70", "offset_sigma = 1"),
-    ("area         = 0.95", "area         = 1.0"),
+    ("area         = 0.98", "area         = 1.0"),
     ("hold         = 1.5", "hold         = 1.001"),
 ]
 
@@ -119,7 +119,7 @@ def test_condition_at_limit_accepted(tmp_path, old, new):
 
 def test_full_shares_give_limits(tmp_path):
     path = altered(tmp_path, SPEC, "offset_sigma = 0.70", "offset_sigma = 1.0")
-    path.write_text(path.read_text().replace("area         = 0.95", "area         = 1.0"))
+    path.write_text(path.read_text().replace("area         = 0.98", "area         = 1.0"))
     spec = specification.load(path, LIMITS, SIGNOFF)
     assert spec.offset_target == pytest.approx(4e-3)
     assert spec.area_target == pytest.approx(250)

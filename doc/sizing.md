@@ -70,7 +70,7 @@ The design inputs are written by hand in `specs/comparator.toml`, and each one t
 | Target | Value | Reason |
 |---|---|---|
 | offset sigma | 0.70 of the offset row, 2.8 mV | the row is judged on 40 samples, whose sigma has a standard error of about 11%, and the equations read 12% under the Monte Carlo of the schematic |
-| area | 0.95 of the area row, 237.5 um2 | room for a change of the layout |
+| area | 0.98 of the area row, 245 um2 | the footprint model gives the drawn box to the nanometre, and 5 um2 is kept for a change of the layout that the model does not follow yet; 0.95 left no sizing once the input dummies took the row's gate length (*Own layout checks*, section 4) |
 | hold | factor 1.5 | the first cut signed off with a least predicted margin of 1.56 |
 | regeneration | 43 e-folds | the first cut decided every step of 800 offset searches after extraction with a least figure of 43.1 |
 | output stage | P3 and P4 1/0.5 um, N3 and N4 0.3/0.45 um | not searched, since its loss is set by the loads and a wider P3 slows the latch |
@@ -116,21 +116,21 @@ COBYLA may end a little outside a bound, so the point taken from each call is th
 
 The search is deterministic, and numpy and SciPy are pinned in `pyproject.toml`, but COBYLA's path follows the last bits of its arithmetic, which depend on the OpenBLAS kernel that OpenBLAS picks for the processor. In hand runs on the same tables with the kernel forced, the Haswell kernel gave the committed sizing with 2, 4 and 8 workers, and the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ. The Makefile therefore sets `OPENBLAS_CORETYPE=Haswell` and `OPENBLAS_NUM_THREADS=1`, which any x86-64 processor with AVX2 runs, so that `make size` gives the committed file to the last digit. The four constraints of section 3.5 leave only a few percent between them, and where COBYLA stalls on their boundary the search is slow to get inside, which is open work (finding S6 of the design review).
 
-In the hand run of `make sizing` on the committed tree, with 8 workers, the search took three rounds over five, eight and nine cases and 3432 evaluations of the equations at one case, in 288 s. Its time on two cores is given in *CI run time*, section 4. The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.725 V), which needs at least three stages.
+In the hand run of `make sizing` on the committed tree, with 6 workers, the search took two rounds over five and eight cases and 5536 evaluations of the equations at one case, in 428 s. Its time on two cores is given in *CI run time*, section 2. The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.741 V), which needs at least three stages.
 
 ### 3.5 The generated sizing
 
-The committed sizing is given in the following table, beside the first cut.
+The committed sizing is given in the following table, beside the sizing of commit 27e9e7a, which the tool chose while the input dummies were drawn 0.45 um long, and the first cut.
 
-| Device | Generated W / L (um) | First cut W / L (um) |
-|---|---|---|
-| N1, N2 | 7.90 / 2.87, two fingers | 9 / 2.5, two fingers |
-| P1, P2 | 0.33 / 10.0 | 0.35 / 10 |
-| RN, RP | 0.30 / 5.30 | 0.3 / 5 |
-| CS | 15.0 / 11.55 um plate, 262.0 fF | 15 / 12 um plate, 272.2 fF |
-| P3, P4, N3, N4 | as the first cut | 1 / 0.5 and 0.3 / 0.45 |
+| Device | Generated W / L (um) | Commit 27e9e7a W / L (um) | First cut W / L (um) |
+|---|---|---|---|
+| N1, N2 | 11.34 / 1.77, two fingers | 7.90 / 2.87, two fingers | 9 / 2.5, two fingers |
+| P1, P2 | 0.40 / 9.97 | 0.33 / 10.0 | 0.35 / 10 |
+| RN, RP | 0.32 / 4.50 | 0.30 / 5.30 | 0.3 / 5 |
+| CS | 14.0 / 13.55 um plate, 286.8 fF | 15.0 / 11.55 um plate, 262.0 fF | 15 / 12 um plate, 272.2 fF |
+| P3, P4, N3, N4 | as the first cut | as the first cut | 1 / 0.5 and 0.3 / 0.45 |
 
-`make size` prints each constraint as the share by which the rounded sizing lies inside its bound. Four are active, each within 0.5% of the 2% by which the search pulls every bound in: the offset sigma +0.020 (2.745 mV at ss 0 C and vref 0.65 V), the area +0.021 (232.61 um2), the hold +0.023 (1.535 at ff 85 C and vref 0.65 V) and the regeneration +0.025 (44.05 at ss 85 C). The output levels and the reset of C_S are far inside, and the latch PMOS is at the longest length of the tables. The energy is held by the four together: a smaller C_S saves energy but lowers the hold margin and the regeneration, which a narrower latch PMOS would restore only at the cost of its offset share, and a larger input pair that took that share back needs area that the target does not leave.
+`make size` prints each constraint as the share by which the rounded sizing lies inside its bound. Four are active: the area +0.006 (243.43 um2 against 245 um2), the offset sigma +0.017 (2.753 mV at ss 85 C and vref 0.65 V), the hold +0.019 (1.528 at ff 85 C and vref 0.65 V) and the regeneration +0.024 (44.02 at ss 85 C). The output levels and the reset of C_S are far inside. The input dummies of the row's own length make the input row the widest part of the cell, so the search shortened the input pair and widened it to keep its offset share, and the area that the shorter row left over went to a larger C_S, which the hold margin and the regeneration take. The worst predicted energy rose from 28.72 fJ to 32.79 fJ, the price of the dummies at the targets of section 3.1.
 
 ## 4. Predictions at every corner
 
@@ -138,22 +138,22 @@ The committed sizing is given in the following table, beside the first cut.
 
 | Corner | Energy, vref 0.65 / 0.80 / 1.00 V (fJ) | Least hold margin | Offset sigma (mV) | Regeneration |
 |---|---|---|---|---|
-| tt 0 C | 21.4 / 22.3 / 23.3 | 94.0 | 2.71 | 60.7 |
-| tt 85 C | 25.6 / 25.6 / 25.7 | 5.53 | 2.71 | 44.7 |
-| ss 0 C | 22.7 / 23.9 / 25.1 | 335 | 2.73 | 54.2 |
-| ss 85 C | 26.6 / 26.9 / 27.3 | 10.7 | 2.73 | 44.1 |
-| ff 0 C | 20.1 / 20.7 / 21.5 | 23.1 | 2.70 | 68.5 |
-| ff 85 C | 28.7 / 28.1 / 27.2 | 1.54 | 2.70 | 49.8 |
-| sf 0 C | 20.4 / 21.3 / 22.2 | 43.1 | 2.72 | 61.7 |
-| sf 85 C | 25.0 / 24.9 / 24.6 | 2.94 | 2.72 | 51.8 |
-| fs 0 C | 22.4 / 23.4 / 24.5 | 199 | 2.71 | 50.4 |
-| fs 85 C | 27.2 / 27.3 / 27.5 | 8.66 | 2.71 | 46.4 |
+| tt 0 C | 24.9 / 25.8 / 26.8 | 89.8 | 2.73 | 64.0 |
+| tt 85 C | 29.9 / 29.8 / 29.7 | 5.16 | 2.73 | 48.4 |
+| ss 0 C | 26.4 / 27.7 / 29.0 | 322 | 2.74 | 57.9 |
+| ss 85 C | 31.1 / 31.4 / 31.7 | 9.97 | 2.74 | 44.0 |
+| ff 0 C | 23.3 / 23.9 / 24.6 | 22.6 | 2.72 | 71.2 |
+| ff 85 C | 32.8 / 32.1 / 30.9 | 1.53 | 2.72 | 49.2 |
+| sf 0 C | 23.8 / 24.7 / 25.5 | 41.4 | 2.73 | 64.6 |
+| sf 85 C | 29.1 / 28.9 / 28.5 | 2.83 | 2.73 | 52.0 |
+| fs 0 C | 26.1 / 27.0 / 28.2 | 190 | 2.72 | 53.2 |
+| fs 85 C | 31.5 / 31.6 / 31.6 | 8.09 | 2.72 | 46.2 |
 
-The worst energy is 28.72 fJ at ff 85 C and vref 0.65 V, where the leakage of the hold NMOS adds to the loss of C_S. The output levels are within 0.2 uV of the ideal at every corner, and V_S at the clock minimum is at most 40 uV.
+The worst energy is 32.79 fJ at ff 85 C and vref 0.65 V, where the leakage of the hold NMOS adds to the loss of C_S. The output levels are within 0.2 uV of the ideal at every corner, and V_S at the clock minimum is at most 34 uV.
 
 ## 5. Trade-off
 
-`make tradeoff` sizes the cell again with one margin moved at a time and the area target lifted, so that the area holds no margin back, each point started from the committed sizing. The results are given in the following table and plot, from the run by hand of section 9. A point where the search found no sizing names the constraint it could not meet.
+The trade-off was run on the footprint model of commit 27e9e7a, with the input dummies 0.45 um long, and was not run again on the dummies of the row's own length, which make every point larger. `make tradeoff` sizes the cell again with one margin moved at a time and the area target lifted, so that the area holds no margin back, each point started from the committed sizing. The results are given in the following table and plot, from the run by hand of section 9. A point where the search found no sizing names the constraint it could not meet.
 
 | Margin moved | Offset target (mV) | Hold factor | Regeneration (e-folds) | Least worst energy (fJ) | Area (um2) | C_S (fF) | Within 5% of their bounds |
 |---|---|---|---|---|---|---|---|
@@ -172,7 +172,7 @@ The worst energy is 28.72 fJ at ff 85 C and vref 0.65 V, where the leakage of th
 
 ![Least energy and area against each margin](sizing/tradeoff.png)
 
-The hold factor costs the most. Each step of it needs a larger C_S to hold the low latch node against the latch PMOS's off-current at ff 85 C, and the energy rises from 27.85 fJ at a factor of 1.5 to 49.27 fJ at 4, with C_S from 266 fF to 688 fF. A looser offset target saves energy at a falling rate, 4.0 fJ from 2.5 mV to 3.0 mV and 1.0 fJ from 3.0 mV to 3.5 mV, with a smaller input pair at each step (11.82 um, 6.80 um and 4.64 um wide). At the specification's own margins the lifted area target saves 0.87 fJ (27.85 fJ against the committed 28.72 fJ), the price of the area target of section 3.1.
+The hold factor costs the most. Each step of it needs a larger C_S to hold the low latch node against the latch PMOS's off-current at ff 85 C, and the energy rises from 27.85 fJ at a factor of 1.5 to 49.27 fJ at 4, with C_S from 266 fF to 688 fF. A looser offset target saves energy at a falling rate, 4.0 fJ from 2.5 mV to 3.0 mV and 1.0 fJ from 3.0 mV to 3.5 mV, with a smaller input pair at each step (11.82 um, 6.80 um and 4.64 um wide). At the specification's own margins the lifted area target saved 0.87 fJ (27.85 fJ against 28.72 fJ for the sizing of that commit), the price of its area target of 0.95.
 
 The search found no sizing for an offset target of 2.0 mV or a regeneration of 50, each ending short of the regeneration at fs 85 C and vref 0.80 V. A larger input pair and a larger latch PMOS load the latch nodes, so the two targets pull against each other, but the run does not show whether a sizing exists there, since the search can stall on this boundary (finding S6 of the design review). The area is not minimised once its target is lifted, beyond the 0.001 fJ for each um2 that breaks ties, so the area column gives where each search ended and not the least area for that energy: at a regeneration of 35 the search ended at 491 um2.
 
@@ -182,34 +182,34 @@ The search found no sizing for an offset target of 2.0 mV or a regeneration of 5
 
 | Figure | Predicted | ngspice | Error | ngspice run |
 |---|---|---|---|---|
-| V_S at the split | 0.3279 V | 0.3314 V | -3.5 mV | point.sp |
-| V_S at the peak | 0.4009 V | 0.4033 V | -2.4 mV | point.sp |
-| V_S at the minimum | 4.2 uV | 4.6 mV | -4.6 mV | point.sp |
-| VGS of N1 at the peak | 0.4021 V | 0.3997 V | +2.4 mV | point.sp |
-| ID of N1 at the peak | 14.79 pA | 14.11 pA | +4.8% | point.sp |
-| gm of N1 at the peak | 0.487 nS | 0.463 nS | +5.2% | point.sp |
-| gm/ID of N1 at the peak | 32.94 /V | 32.81 /V | +0.4% | point.sp |
-| VGS - VTH of N1 at the peak | -0.3026 V | -0.3038 V | -0.4% | point.sp |
-| Hold margin at ff 85 C | 1.810 | 2.000 | -9.5% | point.sp at ff 85 C |
-| Offset sigma | 2.715 mV | 2.902 mV | -6.4% | offset deck written by xschem, seeds 1 to 40 |
-| Input-referred noise | 0.6985 mV | 0.6768 mV | +3.2% | noise deck written by xschem, over its band of 39.4 kHz |
-| Energy per conversion | 22.31 fJ | 25.57 fJ | -12.8% | split.sp, cycle 4 |
-| Energy, C_S | 16.30 fJ | 19.24 fJ | -15.3% | split.sp, cycle 4 |
-| Energy, outputs and loads | 2.343 fJ | 2.714 fJ | -13.6% | split.sp, cycle 4 |
-| Energy, latch nodes and leakage | 3.662 fJ | 3.614 fJ | +1.3% | split.sp, cycle 4 |
-| Energy per conversion at ff 85 C | 28.72 fJ | 32.35 fJ | -11.2% | split.sp at ff 85 C |
-| Energy, C_S at ff 85 C | 21.74 fJ | 23.94 fJ | -9.2% | split.sp at ff 85 C |
-| Energy, outputs and loads at ff 85 C | 1.862 fJ | 1.652 fJ | +12.7% | split.sp at ff 85 C |
-| Energy, latch nodes and leakage at ff 85 C | 5.121 fJ | 6.765 fJ | -24.3% | split.sp at ff 85 C |
+| V_S at the split | 0.3382 V | 0.3400 V | -1.7 mV | point.sp |
+| V_S at the peak | 0.4130 V | 0.4114 V | +1.6 mV | point.sp |
+| V_S at the minimum | 3.6 uV | 4.0 mV | -4.0 mV | point.sp |
+| VGS of N1 at the peak | 0.3900 V | 0.3916 V | -1.6 mV | point.sp |
+| ID of N1 at the peak | 17.01 pA | 15.61 pA | +9.0% | point.sp |
+| gm of N1 at the peak | 0.563 nS | 0.514 nS | +9.4% | point.sp |
+| gm/ID of N1 at the peak | 33.07 /V | 32.93 /V | +0.4% | point.sp |
+| VGS - VTH of N1 at the peak | -0.3284 V | -0.3254 V | +0.9% | point.sp |
+| Hold margin at ff 85 C | 1.809 | 1.964 | -7.9% | point.sp at ff 85 C |
+| Offset sigma | 2.727 mV | 2.884 mV | -5.4% | offset deck written by xschem, seeds 1 to 40 |
+| Input-referred noise | 0.6265 mV | 0.6281 mV | -0.3% | noise deck written by xschem, over its band of 38.7 kHz |
+| Energy per conversion | 25.83 fJ | 28.10 fJ | -8.1% | split.sp, cycle 4 |
+| Energy, C_S | 19.03 fJ | 21.21 fJ | -10.3% | split.sp, cycle 4 |
+| Energy, outputs and loads | 2.457 fJ | 2.778 fJ | -11.6% | split.sp, cycle 4 |
+| Energy, latch nodes and leakage | 4.335 fJ | 4.109 fJ | +5.5% | split.sp, cycle 4 |
+| Energy per conversion at ff 85 C | 32.79 fJ | 35.98 fJ | -8.9% | split.sp at ff 85 C |
+| Energy, C_S at ff 85 C | 24.98 fJ | 26.83 fJ | -6.9% | split.sp at ff 85 C |
+| Energy, outputs and loads at ff 85 C | 1.959 fJ | 1.725 fJ | +13.6% | split.sp at ff 85 C |
+| Energy, latch nodes and leakage at ff 85 C | 5.853 fJ | 7.426 fJ | -21.2% | split.sp at ff 85 C |
 | Output high at the peak | 1.2000 V | 1.2000 V | +0.1 mV | point.sp |
-| Output low at the peak | 0.07 nV | -2.3 uV | below 0.1 mV | point.sp |
-| Area | 232.61 um2 | 232.61 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
+| Output low at the peak | 0.07 nV | -0.9 uV | below 0.1 mV | point.sp |
+| Area | 243.43 um2 | 243.43 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
 
-The ngspice figures are those of `make predict` in `.ci/run` on a clean clone of commit 07b9f15, except the noise, which is that of the run of commit 861308d (*Input-referred noise*, section 4), where every other figure repeated, on the netlist that xschem writes (*Schematic and testbenches*, section 4). That netlist gives N1 and N2 their two fingers, so the kit's model shares their source junction between the fingers, as the layout does, where the netlist typed before gave one finger. The simulated figures moved with it: against the run of commit 79e4fc0 on the typed netlist, the offset sigma fell from 3.094 mV to 2.902 mV, the energy per conversion from 26.08 fJ to 25.57 fJ, and the latch-node part at ff 85 C from 7.056 fJ to 6.765 fJ. The predictions did not change. The earlier page gave the predicted V_S at the minimum as 4.2 mV and the predicted output low as 0.07 uV, each a thousand times too high, because `make predict` prints both rows in mV.
+The figures are those of `make predict` run by hand on the tree of the commit that brings the input dummies of the row's own length, on the netlist that xschem writes (*Schematic and testbenches*, section 4). That netlist gives N1 and N2 their two fingers, so the kit's model shares their source junction between the fingers, as the layout does. The latch-node and leakage part at ff 85 C, which came within the 25% by 0.7 points on the sizing of commit 27e9e7a (-24.3%), reads -21.2% here.
 
 The split is defined differently in the two. In ngspice it is where the latch nodes first differ by 100 mV, and in the equations where the feed reaches the current of the weaker input NMOS. The hold margin in ngspice is the drain current of N1 over the channel current of P1 at the peak, while the equations take P1's terminal current, which holds its junction leakage, so the predicted margin is the lower one.
 
-The latch-node and leakage part at ff 85 C missed by 27% on the typed netlist and stood in `predict.MISSES` as a listed miss, which fails the run once it comes within its tolerance. On the netlist with two fingers it reads -24.3%, within the 25% by 0.7 points, so `make predict` failed on the listed miss until it was taken off the list. The equations still leave out charge there. A branch probe of the first cut at that point, run by hand with a zero-volt source in each device's path to vss, found 3.8 fJ in the hold NMOS of the high output, which the equations give as 3.6 fJ, and 1.25 fJ in the other hold NMOS, which carries the coupled current of the selected output and empties the other output before it is held, of which the equations follow little. The same split at five more points, run by hand through `split.sp` on the schematic netlist of the sizing of commit bbe7a1c (N1 and N2 11.7/2.14 um, C_S 277.1 fF), is given in the following table, as predicted against ngspice (fJ). It was not run again on the committed sizing.
+The latch-node and leakage part at ff 85 C missed by 27% on the typed netlist and stood in `predict.MISSES` as a listed miss, which fails the run once it comes within its tolerance. On the netlist with two fingers it read -24.3% on the sizing of commit 27e9e7a, within the 25% by 0.7 points, so `make predict` failed on the listed miss until it was taken off the list. The equations still leave out charge there. A branch probe of the first cut at that point, run by hand with a zero-volt source in each device's path to vss, found 3.8 fJ in the hold NMOS of the high output, which the equations give as 3.6 fJ, and 1.25 fJ in the other hold NMOS, which carries the coupled current of the selected output and empties the other output before it is held, of which the equations follow little. The same split at five more points, run by hand through `split.sp` on the schematic netlist of the sizing of commit bbe7a1c (N1 and N2 11.7/2.14 um, C_S 277.1 fF), is given in the following table, as predicted against ngspice (fJ). It was not run again on the committed sizing.
 
 | Point | Energy per conversion | C_S | Outputs and loads | Latch nodes and leakage |
 |---|---|---|---|---|
