@@ -222,6 +222,9 @@ def check(path, out=sys.stdout, layer_map=None):
         if found is None:
             print(f"rules: {rule.name:8s} no {rule.layer} in the layout", file=out)
             continue
+        if wide_part(layers.region(rule.layer), layers, rule.width).is_empty():
+            print(f"rules: {rule.name:8s} no {rule.layer} line wider than {rule.width:g} um", file=out)
+            continue
         if not found:
             nearest_gap = (gaps(layers, rule, any_run=True) or [None])[0]
             beside = "" if nearest_gap is None else (

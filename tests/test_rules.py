@@ -36,7 +36,7 @@ class Sketch:
             self.box("Activ", -58, -58, -57, -57)
             self.box("GatPoly", -58.5, -57.8, -56.5, -57.6)
             self.box("Cont", -57.6, -57.6, -57.44, -57.44)
-            self.box("Metal1", -57.7, -57.7, -57.3, -57.3)
+            self.box("Metal1", -57.66, -57.66, -57.38, -57.38)
             self.box("pSD", -80, -80, -79, -79)
 
     def box(self, layer, left, bottom, right, top, purpose="drawing"):
@@ -187,3 +187,9 @@ def test_layer_missing_from_the_kit_map_fails(tmp_path):
     del layer_map["Metal3.drawing"]
     with pytest.raises(rules.CheckError, match="no Metal3.drawing"):
         rules.check(path, io.StringIO(), layer_map)
+
+
+def test_narrow_metal_is_named_as_such(tmp_path):
+    violations, printed = pair(tmp_path, "Metal1", 0.29, 0.219, 1.01)
+    assert violations == []
+    assert "rules: M1.e     no Metal1 line wider than 0.3 um\n" in printed

@@ -4,7 +4,30 @@
 
 CI must end within 60 minutes on a machine with two cores, and the plan keeps `.ci/run` within 50 minutes to leave a margin. Every count that sets the run time is fixed: a maximum transient step of 5 us, ten bisection steps (fourteen for the stretch row offset_margin), 40 mismatch samples at each corner, ten corners, 60 table sweeps on a fixed grid, and 400 mismatch pairs at each of five gate areas of four devices.
 
-## 2. Run of the noise study
+## 2. Run of the own layout checks
+
+The whole of `.ci/run` was run on a clean clone of commit b6b3df8 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26, while hand runs of the noise bench and a read-only study of the views ran on the machine's other cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 2158 s (36.0 minutes). It was the first run with the input dummies of the row's own length, the rebuilt sizing, the own layout checks in `make test` and four faults. Its stages are listed in the following table.
+
+| Stage | Time (s) | Source |
+|---|---|---|
+| venv | 4 | `.ci/run` stage stamps |
+| install (pip, from PyPI) | 20 | `.ci/run` stage stamps |
+| tables (`make tables`) | 77 | `.ci/run` stage stamps |
+| pelgrom (`make pelgrom`) | 42 | `.ci/run` stage stamps |
+| size (`make size`: 5536 evaluations, on 2 workers) | 824 | `.ci/run` stage stamps |
+| xschem (`make views netlist decks`) | 9 | `.ci/run` stage stamps |
+| test (`make test`, all of the rows below) | 1182 | `.ci/run` stage stamps |
+| unit tests (542) | 61.3 | pytest |
+| own layout checks (`make check` and `make check-structure`) | 1.3 | run by hand on 8 cores: 0.50 s and 0.84 s |
+| count (`make count`) | 62.6 | `make count` |
+| DRC | 10 | sign-off |
+| spec, all benches | 948 | sign-off |
+| faults (four) | 72 | sign-off |
+| met and pending check | 0 | `.ci/run` stage stamps |
+
+The rebuilt sizing took 5536 evaluations of the equations against 3432 for the sizing before it, and `make size` 824 s against 496 s in the run of section 3. The run stays inside the plan's 50 minutes with 14 minutes to spare.
+
+## 3. Run of the noise study
 
 The whole of `.ci/run` was run on a clean clone of commit 861308d in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26, while the count study of *Input-referred noise* and a read-only study of the layout ran on the machine's other cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1817 s (30.3 minutes). It was the first run with the noise bench in sign-off and the count check in `make test`. Its stages are listed in the following table.
 
@@ -24,9 +47,9 @@ The whole of `.ci/run` was run on a clean clone of commit 861308d in a fresh fol
 | spec, all benches | 929 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The noise bench ran 10 times in the spec check, 9.8 s a run and 98 s of core time, 50 s of wall time on the two cores, taken from its run folders as in section 6. The count check's three runs shared two workers and ended 29.4 s, 30.0 s and 55.6 s after it started. The spec check took 228 s less than in the run of section 3, and every bench's runs were 10% (sweep) to 35% (span) faster here, although its decks are the same, so the machine's load rather than the decks set that difference.
+The noise bench ran 10 times in the spec check, 9.8 s a run and 98 s of core time, 50 s of wall time on the two cores, taken from its run folders as in section 7. The count check's three runs shared two workers and ended 29.4 s, 30.0 s and 55.6 s after it started. The spec check took 228 s less than in the run of section 4, and every bench's runs were 10% (sweep) to 35% (span) faster here, although its decks are the same, so the machine's load rather than the decks set that difference.
 
-## 3. Run of the xschem views
+## 4. Run of the xschem views
 
 The whole of `.ci/run` was run on a clean clone of commit 07b9f15 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26, while a probe of the noise study ran ngspice on three of the machine's other cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 2088 s (34.8 minutes). It was the first run in which xschem writes the netlist and the decks, and the first with the decision and reference sweeps. Its stages are listed in the following table.
 
@@ -48,7 +71,7 @@ The whole of `.ci/run` was run on a clean clone of commit 07b9f15 in a fresh fol
 | faults (`n1_width_halved` and `pmos_table_for_nmos`) | 79 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The run stays inside the plan's 50 minutes with 15 minutes to spare. The unit tests grew by 41 s, most of it the comparison of the xschem decks with the hand-written ones (80 offset searches and four more runs). The benches of the spec check are given in the following table, taken from the run folders as in section 6.
+The run stays inside the plan's 50 minutes with 15 minutes to spare. The unit tests grew by 41 s, most of it the comparison of the xschem decks with the hand-written ones (80 offset searches and four more runs). The benches of the spec check are given in the following table, taken from the run folders as in section 7.
 
 | Bench | Runs | Core time (s) | Per run (s) | Wall time (s) |
 |---|---|---|---|---|
@@ -60,9 +83,9 @@ The run stays inside the plan's 50 minutes with 15 minutes to spare. The unit te
 | offset, 10 steps | 400 | 802 | 2.00 | 410 |
 | offset, 14 steps (stretch row) | 400 | 1083 | 2.71 | 552 |
 
-The two sweeps add 85 s. Each bench's runs took 13% (decide) to 49% (span) longer than in the run of section 7, whose bench times section 6 gives, on the same decks apart from the sweeps, and `make size` took 112 s more than in the run of section 4 for the same 3432 evaluations. The probe on the other cores is the likely cause, since it is the only difference of machine load between the runs that is known.
+The two sweeps add 85 s. Each bench's runs took 13% (decide) to 49% (span) longer than in the run of section 8, whose bench times section 7 gives, on the same decks apart from the sweeps, and `make size` took 112 s more than in the run of section 5 for the same 3432 evaluations. The probe on the other cores is the likely cause, since it is the only difference of machine load between the runs that is known.
 
-## 4. Run of the generated sizing
+## 5. Run of the generated sizing
 
 The whole of `.ci/run` was run on a clean clone of commit 79e4fc0 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25, while a trade-off study ran by hand on the machine's other six cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1601 s (26.7 minutes). It was the first run that sizes the cell afresh, and its stages are listed in the following table.
 
@@ -83,9 +106,9 @@ The whole of `.ci/run` was run on a clean clone of commit 79e4fc0 in a fresh fol
 | faults (`n1_width_halved` and `pmos_table_for_nmos`) | 63 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The sizing adds 483 s, so the run stays inside the plan's 50 minutes with 23 minutes to spare. `make size`'s command, run by hand under `taskset -c 0,1` on a copy of the same tree with the same tables and the Makefile's OpenBLAS settings, took 563 s for the same 3432 evaluations and wrote the same sizing, while a sign-off run and the trade-off study ran on the other six cores. Its time follows the number of evaluations, which the search repeats from run to run with the kernel pinned (*Sizing equations*, section 4.4), at about 0.28 s of core time each.
+The sizing adds 483 s, so the run stays inside the plan's 50 minutes with 23 minutes to spare. `make size`'s command, run by hand under `taskset -c 0,1` on a copy of the same tree with the same tables and the Makefile's OpenBLAS settings, took 563 s for the same 3432 evaluations and wrote the same sizing, while a sign-off run and the trade-off study ran on the other six cores. Its time follows the number of evaluations, which the search repeats from run to run with the kernel pinned (*Sizing equations*, section 5.4), at about 0.28 s of core time each.
 
-## 5. Run of the sizing equations
+## 6. Run of the sizing equations
 
 The whole of `.ci/run` was run on a clean clone of commit 15f7298 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1079 s (18.0 minutes). The stages are listed in the following table.
 
@@ -105,11 +128,11 @@ The whole of `.ci/run` was run on a clean clone of commit 15f7298 in a fresh fol
 | faults (`pmos_table_for_nmos`: a copy of the project and `make predict` in it) | 85 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The predictions and the fault are new in this run and add about two minutes. The run before, of commit e658f75, ended in 1107 s with 178 unit tests (38.8 s) and a spec check of 950 s on the same benches. Every row was met on the extracted netlist with the same figures as the run of section 7.
+The predictions and the fault are new in this run and add about two minutes. The run before, of commit e658f75, ended in 1107 s with 178 unit tests (38.8 s) and a spec check of 950 s on the same benches. Every row was met on the extracted netlist with the same figures as the run of section 8.
 
-## 6. Benches
+## 7. Benches
 
-The benches run one after the other inside the spec check, each spread over the two cores. The times below are those of the run of section 7. The time of each is taken from its run folders under `build/signoff/comparator/spec/` (first deck written to last log written), and the core time is the sum over its runs.
+The benches run one after the other inside the spec check, each spread over the two cores. The times below are those of the run of section 8. The time of each is taken from its run folders under `build/signoff/comparator/spec/` (first deck written to last log written), and the core time is the sum over its runs.
 
 | Bench | Runs | Core time (s) | Per run (s) | Wall time (s) |
 |---|---|---|---|---|
@@ -121,7 +144,7 @@ The benches run one after the other inside the spec check, each spread over the 
 
 The offset searches take 90% of the spec check. The stretch row alone is 449 s, so it is the first to go if a later block needs the time.
 
-## 7. Run of the device tables
+## 8. Run of the device tables
 
 The whole of `.ci/run` was run on a clean clone of commit de76480 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1006 s (16.8 minutes). It was the first run with the device tables and the mismatch fit, and its stages are listed in the following table.
 
@@ -139,8 +162,8 @@ The whole of `.ci/run` was run on a clean clone of commit de76480 in a fresh fol
 | spec, all benches | 880 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The sweep alone took 39.0 s of the tables stage, as `make tables` printed it, and the rest is the comparison with fresh operating points and the summary. The layout build and the plots are not stamped separately. Every row was met on the extracted netlist with the same figures as the first-cut run of section 8.
+The sweep alone took 39.0 s of the tables stage, as `make tables` printed it, and the rest is the comparison with fresh operating points and the summary. The layout build and the plots are not stamped separately. Every row was met on the extracted netlist with the same figures as the first-cut run of section 9.
 
-## 8. First-cut run
+## 9. First-cut run
 
 The first cut was recorded by `.ci/run` on a clean clone of commit ced6dc2 under the same conditions, before the device tables existed. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1021 s, of which `make test` took 993 s (53 unit tests in 9.4 s, DRC 11 s, LVS 1 s, extraction 2 s, spec 978 s). Run alone on that clone under `taskset -c 0,1`, `make layout` took 3.9 s.

@@ -31,7 +31,7 @@ The bench's settings are given in the following table.
 | low edge of the band | 1 Hz | drift slower than 1 Hz is left out of one decision |
 | sweep | 0.1 Hz to 100 MHz, 20 points a decade | must reach 100 times the pole |
 
-This method follows finding N1 of the design review table. A static `.noise` at the split (latch nodes 100 mV apart), integrated over the band of the integration time (4.09 kHz), read 0.127 mV at tt 0 C. The measured weight puts the decision about 10 us before the 30 mV read instant, while the latch nodes are still less than 1 mV apart, and its band is about ten times wider.
+This method follows finding N1 of the design review table. A static `.noise` at the split (latch nodes 100 mV apart), integrated over the band of the integration time (4.09 kHz), read 0.127 mV at tt 0 C. On the cell of that commit the measured weight put the decision about 10 us before the 30 mV read instant, while the latch nodes were still less than 1 mV apart, with a band of 39.4 kHz, about ten times wider.
 
 ## 3. Figures at every corner
 
@@ -39,18 +39,18 @@ Sign-off measures the row on the extracted netlist of the layout at every corner
 
 | Corner | Noise (mV rms) | Thermal (mV) | Flicker (mV) | Band (kHz) | Coverage | Centroid (us) | Schematic (mV) |
 |---|---|---|---|---|---|---|---|
-| tt 0 C | 0.618 | 0.614 | 0.070 | 30.8 | 1.020 | -13.8 | 0.677 |
-| tt 85 C | 0.706 | 0.701 | 0.079 | 25.3 | 1.009 | -15.8 | 0.783 |
-| ss 0 C | 0.634 | 0.630 | 0.073 | 29.1 | 1.030 | -13.8 | 0.705 |
-| ss 85 C | 0.719 | 0.714 | 0.083 | 23.8 | 1.033 | -16.3 | 0.815 |
-| ff 0 C | 0.598 | 0.594 | 0.067 | 32.1 | 1.026 | -13.2 | 0.664 |
-| ff 85 C | 0.681 | 0.677 | 0.076 | 26.2 | 1.011 | -16.1 | 0.751 |
-| sf 0 C | 0.622 | 0.618 | 0.069 | 32.1 | 0.997 | -13.6 | 0.677 |
-| sf 85 C | 0.694 | 0.690 | 0.079 | 25.1 | 1.025 | -16.8 | 0.769 |
-| fs 0 C | 0.625 | 0.621 | 0.071 | 30.6 | 1.034 | -12.4 | 0.717 |
-| fs 85 C | 0.704 | 0.699 | 0.080 | 24.5 | 1.019 | -15.9 | 0.800 |
+| tt 0 C | 0.584 | 0.580 | 0.064 | 30.8 | 1.034 | -13.1 | 0.628 |
+| tt 85 C | 0.667 | 0.663 | 0.073 | 25.9 | 1.021 | -14.8 | 0.727 |
+| ss 0 C | 0.601 | 0.597 | 0.067 | 29.7 | 1.028 | -13.1 | 0.652 |
+| ss 85 C | 0.681 | 0.676 | 0.077 | 24.8 | 1.019 | -15.2 | 0.754 |
+| ff 0 C | 0.569 | 0.566 | 0.061 | 32.6 | 1.024 | -12.9 | 0.612 |
+| ff 85 C | 0.645 | 0.641 | 0.070 | 26.5 | 1.025 | -14.9 | 0.697 |
+| sf 0 C | 0.582 | 0.578 | 0.064 | 31.4 | 1.025 | -13.3 | 0.631 |
+| sf 85 C | 0.659 | 0.655 | 0.073 | 25.9 | 1.017 | -15.6 | 0.707 |
+| fs 0 C | 0.591 | 0.588 | 0.065 | 30.8 | 1.035 | -11.8 | 0.661 |
+| fs 85 C | 0.669 | 0.665 | 0.074 | 25.5 | 1.009 | -15.4 | 0.723 |
 
-The stretch row holds at every corner. The largest figure is 0.719 mV at ss 85 C, 72% of the limit, and the flicker part is 1.3% of the noise power there. Thermal noise sets the figure everywhere. At 85 C the band is 18% to 22% narrower than at 0 C and the noise 12% to 14% higher, so the density rises by more than the band falls. The extracted netlist reads 9% to 13% below the schematic, because the wiring's capacitance slows the regeneration and narrows the band more than it raises the density. On the extracted netlist at ss 85 C the channel noise of the latch PMOS is 15.3% and 15.2% of the power, and each of the four fingers of the input pair gives 12.9%, so the input pair gives about half the noise and the latch PMOS most of the rest, as on the schematic (section 4).
+The stretch row holds at every corner. The largest figure is 0.681 mV at ss 85 C, 68% of the limit, and the flicker part is 1.3% of the noise power there. Thermal noise sets the figure everywhere. At 85 C the band is 16% to 19% narrower than at 0 C and the noise 13% to 14% higher, so the density rises by more than the band falls. The extracted netlist reads 7% to 11% below the schematic, because the wiring's capacitance slows the regeneration and narrows the band more than it raises the density. On the extracted netlist at ss 85 C the channel noise of the two latch PMOS is 15.2% of the power each, and each of the four fingers of the input pair gives 13.0%, so the input pair gives about half the noise and the latch PMOS most of the rest, as on the schematic (section 4). On the sizing of commit 27e9e7a, with dummies of 0.45 um, the largest figure was 0.719 mV, also at ss 85 C.
 
 ## 4. Prediction
 
@@ -60,13 +60,14 @@ The sizing equations predict the channel noise at the split (*Sizing equations*,
 
 | Figure | Predicted | ngspice | Error |
 |---|---|---|---|
-| input-referred noise over 39.4 kHz | 0.6985 mV | 0.6768 mV | +3.2% |
-| channel noise density at the split | 3.52 uV/rtHz | | |
-| share of N1 and N2 | 71% | 57.8% | |
-| share of P1 and P2 | 28% | 41.8%, of which 12.6% induced gate noise | |
-| share of RN and RP | 1% | 0.3% | |
+| input-referred noise over 38.7 kHz | 0.6265 mV | 0.6281 mV | -0.3% |
+| channel noise density at the split | 3.18 uV/rtHz | | |
+| VDS of the input NMOS | 20.1 mV | | |
+| share of N1 and N2 | 71% | 57.6% | |
+| share of P1 and P2 | 28% | 42.2%, of which 12.7% induced gate noise | |
+| share of RN and RP | under 0.5% | 0.2% | |
 
-The ngspice shares are those of every noise source of each device on the schematic at tt 0 C, as shares of the noise power in the band, from the run of `fenland-sizer noise` in section 7. The equations leave out the induced gate noise of the latch PMOS and give the input NMOS a larger share than ngspice does, and the two nearly cancel in the total. At five more corners (ss 0 C, ss 85 C, tt 85 C, ff 0 C and ff 85 C), `fenland_sizer.comparator.noise` run by hand with the band of the bench at each corner from `fenland-sizer noise --corner all` gave 0.68 mV to 0.81 mV, within 5% of the bench on the schematic at each (-1.0% at ss 85 C to +4.1% at ss 0 C).
+The ngspice shares are those of every noise source of each device on the schematic at tt 0 C, as shares of the noise power in the band, from the run of `fenland-sizer noise` in section 7. The equations leave out the induced gate noise of the latch PMOS and give the input NMOS a larger share than ngspice does, and the two nearly cancel in the total. At five more corners (ss 0 C, ss 85 C, tt 85 C, ff 0 C and ff 85 C), `fenland_sizer.comparator.noise` run by hand with the band of the bench at each corner from `fenland-sizer noise --corner all` was within 3% of the bench on the schematic (-0.8% at ss 85 C and tt 85 C to +2.7% at ff 85 C). On the sizing of commit 27e9e7a the same comparison gave +3.2% at tt 0 C and -1.0% to +4.1% at the five corners.
 
 ## 5. Count of wrong decisions
 
@@ -78,12 +79,12 @@ The runs of the check are given in the following table. The first is the gate in
 
 | Run | Netlist | Noise | Band | Source | Wrong at one sigma | At 3 mV | trnoise at one sigma |
 |---|---|---|---|---|---|---|---|
-| `make count`, tt 0 C | schematic | 0.677 mV | 39.4 kHz | 1.354 mV, 3.17 us | 30 of 200 | 0 of 200 | 22 of 200 |
-| `fenland-sizer count`, ss 85 C | extracted | 0.719 mV | 23.8 kHz | 1.438 mV, 5.25 us | 33 of 200 | 0 of 200 | 32 of 200 |
+| `make count`, tt 0 C | schematic | 0.628 mV | 38.7 kHz | 1.256 mV, 3.23 us | 32 of 200 | 0 of 200 | 29 of 200 |
+| `fenland-sizer count`, ss 85 C | extracted | 0.681 mV | 24.8 kHz | 1.361 mV, 5.04 us | 30 of 200 | 0 of 200 | 40 of 200 |
 
-No decision was undecided in either run. A `trnoise` run of the same source at tt 0 C gave 25 of 200 by hand before the CI run's 22, which shows why it gates nothing.
+No decision was undecided in either run. The `trnoise` run of the same source at tt 0 C gave 22 of 200 in a hand run of `make count` on the same tree before the CI run's 29, which shows why it gates nothing. On the sizing of commit 27e9e7a the check gave 30 of 200 at tt 0 C on the schematic and 33 of 200 at ss 85 C on the extracted netlist.
 
-How well the count separates a wrong figure was tried on the schematic at tt 0 C with `benches/probes/count_study.py`, which runs the count bench at four seeds and at overdrives of half, one and two times the figure. Its results are given in the following table, as wrong or undecided decisions of 200.
+How well the count separates a wrong figure was tried on the schematic of the sizing of commit 27e9e7a at tt 0 C (0.677 mV over 39.4 kHz) with `benches/probes/count_study.py`, which runs the count bench at four seeds and at overdrives of half, one and two times the figure. Its results are given in the following table, as wrong or undecided decisions of 200.
 
 | Overdrive | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Share | Gaussian share |
 |---|---|---|---|---|---|---|
@@ -97,7 +98,7 @@ At every seed one sigma passes and two sigmas fail. Half a sigma fails at seeds 
 
 The following limits are known and are not covered by a gate:
 
-- The count gate separates noise at the decision that differs from the figure by a factor of 2 only in expectation. At seed 3 and tt 0 C an overdrive of half the figure gave 47 wrong decisions of 200, the last count that passes, where 61.7 were expected (section 5). The gate's seed 1 gave 62.
+- The count gate separates noise at the decision that differs from the figure by a factor of 2 only in expectation. On the sizing of commit 27e9e7a, at seed 3 and tt 0 C, an overdrive of half the figure gave 47 wrong decisions of 200, the last count that passes, where 61.7 were expected (section 5). The gate's seed 1 gave 62.
 - The count checks the band and not the density, which the prediction holds at tt 0 C alone.
 - The band of the flicker part is taken through a one-pole filter of the weight's noise bandwidth, not through the weight's own spectrum, and from a low edge of 1 Hz that the method chooses. The flicker part is about 1% of the noise power, so the choice moves the figure by well under 1%.
 - The count check runs on the schematic in CI. It was run on the extracted netlist by hand at the corner with the largest figure only.
@@ -107,8 +108,9 @@ The following limits are known and are not covered by a gate:
 
 The figures of this page come from the following runs:
 
-- `.ci/run` on a clean clone of commit 861308d, recorded in *CI run time*, section 2: the sign-off figures of section 3 (`signoff run -v`, the bench's post step at every corner), the prediction of section 4 (`make predict`) and the first run of section 5 (`make count`).
-- `fenland-sizer noise` at tt 0 C and `fenland-sizer noise --corner all`, by hand on the tree of the commit that brings this page, whose benches, netlist and noise figures are those of commit 861308d: the schematic column of section 3 and the ngspice shares of section 4.
-- `fenland-sizer count --corner ss --temp 85 --netlist build/extracted/comparator_ss_85c.spice`, by hand on the tree of commit 861308d, where the netlist is the `cells.spice` that `signoff sim signoff/comparator.toml noise --corner ss_85c` wrote into its run folder: the second run of section 5.
-- `benches/probes/count_study.py`, by hand, as committed with this page: the study of section 5.
+- `.ci/run` on a clean clone of commit b6b3df8, recorded in *CI run time*, section 2: the sign-off figures of section 3 (`signoff run -v`, the bench's post step at every corner), the prediction of section 4 (`make predict`) and the first run of section 5 (`make count`).
+- `fenland-sizer noise` at tt 0 C and `fenland-sizer noise --corner all`, by hand on the tree of commit b6b3df8: the schematic column of section 3 and the ngspice shares of section 4.
+- `fenland-sizer count --corner ss --temp 85 --netlist build/extracted/comparator_ss_85c.spice`, by hand on the same tree, where the netlist is the `cells.spice` that `signoff sim signoff/comparator.toml noise --corner ss_85c` wrote into its run folder: the second run of section 5.
+- `.ci/run` on a clean clone of commit 861308d, recorded in *CI run time*, section 3, and the hand runs of that commit's tree: the figures named as those of the sizing of commit 27e9e7a, which is the same sizing.
+- `benches/probes/count_study.py`, by hand on the sizing of commit 27e9e7a: the study of section 5.
 - The trial weights without breakpoints of section 2, from a probe run by hand in a scratch folder at tt 0 C on the schematic, which is not kept.

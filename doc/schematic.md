@@ -86,7 +86,7 @@ The two decks give the same figures to the last printed digit. The xschem deck p
 
 ## 6. Sign-off
 
-The committed schematic, symbol and testbenches are held against a fresh build (`make views`, into `build/views/`) by the sign-off's `rebuilt` check, and LVS compares the layout with the netlist that xschem exports. In `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 3) the `rebuilt` check passed on all nine views, LVS matched 11 devices and 6 ports in the configuration's order, and the run ended with `SIGNOFF PASS comparator`. The sweeps gave the worst figures of the following table over the ten corners, after extraction.
+The committed schematic, symbol and testbenches are held against a fresh build (`make views`, into `build/views/`) by the sign-off's `rebuilt` check, and LVS compares the layout with the netlist that xschem exports. In `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 4) the `rebuilt` check passed on all nine views, LVS matched 11 devices and 6 ports in the configuration's order, and the run ended with `SIGNOFF PASS comparator`. The sweeps gave the worst figures of the following table over the ten corners, after extraction.
 
 | Row | Kind | Worst figure | Where |
 |---|---|---|---|

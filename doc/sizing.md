@@ -223,19 +223,17 @@ The total lies 5% to 12% under ngspice at every point, so the worst predicted en
 
 ## 7. Generated cell against the first cut
 
-The generated cell and the hand-sized first cut are compared figure by figure in the following table. The predictions are those of the same equations (`make size`'s evaluation of each sizing, run by hand), and the figures after extraction come from sign-off. The first cut's come from the CI run of commit 3361a52 (area from that of ced6dc2), the generated cell's from the sign-off run of section 9.
+The generated cell, the cell of commit 27e9e7a and the hand-sized first cut are compared figure by figure in the following table. The predictions are those of the same equations (`make size`'s evaluation of each sizing), and the figures after extraction come from sign-off: the first cut's from the CI run of commit 3361a52 (area from that of ced6dc2), the cell of commit 27e9e7a's from the CI run of that commit, and the generated cell's from the run of section 9.
 
-| Figure | First cut, predicted | Generated, predicted | First cut, after extraction | Generated, after extraction |
-|---|---|---|---|---|
-| Worst energy per conversion | 30.27 fJ (ff 85 C, 0.65 V) | 28.72 fJ (ff 85 C, 0.65 V) | 33.8 fJ (ff 85 C, 0.65 V) | 32.28 fJ (ff 85 C, 0.65 V) |
-| Offset sigma | 2.72 mV (ss 85 C, 0.65 V) | 2.75 mV (ss 0 C, 0.65 V) | 3.26 mV (ss 85 C) | 2.75 mV (ss 85 C) |
-| Least hold margin | 1.557 (ff 85 C, 0.65 V) | 1.535 (ff 85 C, 0.65 V) | not measured | not measured |
-| Regeneration at vref 0.80 V | 43.1 (ss 85 C) | 44.05 (ss 85 C) | 800 of 800 offset searches decided | 400 of 400 (10 steps), 398 of 400 (14 steps) |
-| Area | 232.32 um2 | 232.61 um2 | 232.3 um2 | 232.61 um2 |
+| Figure | First cut, predicted | 27e9e7a, predicted | Generated, predicted | First cut, extracted | 27e9e7a, extracted | Generated, extracted |
+|---|---|---|---|---|---|---|
+| Worst energy per conversion (ff 85 C, 0.65 V) | 30.27 fJ | 28.72 fJ | 32.79 fJ | 33.8 fJ | 32.28 fJ | 35.98 fJ |
+| Offset sigma | 2.72 mV (ss 85 C, 0.65 V) | 2.75 mV (ss 0 C, 0.65 V) | 2.75 mV (ss 85 C, 0.65 V) | 3.26 mV (ss 85 C) | 2.75 mV (ss 85 C) | 2.53 mV (ss 85 C) |
+| Least hold margin (ff 85 C, 0.65 V) | 1.557 | 1.535 | 1.528 | not measured | not measured | not measured |
+| Regeneration at vref 0.80 V (ss 85 C) | 43.1 | 44.05 | 44.02 | 800 of 800 offset searches decided | 400 of 400 (10 steps), 398 of 400 (14 steps) | 400 of 400 (10 steps), 399 of 400 (14 steps) |
+| Area | 232.32 um2 | 232.61 um2 | 243.43 um2 | 232.3 um2 | 232.61 um2 | 243.43 um2 |
 
-The tool reaches 5.1% less predicted energy than the first cut, and 4.5% less after extraction (32.28 fJ against 33.8 fJ), mostly from a C_S of 262.0 fF against 272.2 fF. It cannot go further because the hold margin, the regeneration, the offset sigma and the area bind together (section 3.5). The offset rows are read at vref 0.80 V in sign-off and over the three vrefs in the prediction, so the two corners differ.
-
-The offset sigma after extraction, 2.75 mV at ss 85 C, is within 1% of the prediction at that corner and vref (2.73 mV), while the schematic's Monte Carlo at tt 0 C is 14% above its prediction (section 6). A sigma from 40 samples has a standard error of about 11%, and each layout numbers its devices afresh, so the fixed seeds draw each device's mismatch in another order; the ten corners of this layout agree within 2% (2.71 mV to 2.75 mV). Two of the 400 searches of the stretch row offset_margin (14 steps) gave no value, the first at ss 85 C and sample 27, where step 13 stood 5.6 mV from vref and gave no decision (sense_v -0.535 V), the case of finding S1 of the design review, so that row is not measured in this run.
+The input dummies of the row's own length cost the generated cell 11 um2 of area and 12% more energy after extraction than the cell of commit 27e9e7a (35.98 fJ against 32.28 fJ), from a C_S of 286.8 fF against 262.0 fF (section 3.5). It spends 6% more than the first cut, whose dummies were short. The offset sigma after extraction, 2.53 mV at ss 85 C, is 8% under the prediction at that corner, where the cell of commit 27e9e7a agreed within 1%. A sigma from 40 samples has a standard error of about 11%, and each layout numbers its devices afresh, so the fixed seeds draw each device's mismatch in another order. The ten corners of this layout read 2.42 mV to 2.53 mV. One of the 400 searches of the stretch row offset_margin (14 steps) gave no value, at fs 0 C and sample 30, so that row is not measured in this run, as in the runs before (finding S1 of the design review).
 
 ## 8. Faults
 
@@ -243,11 +241,13 @@ The sign-off configuration plants two faults of the sizing. Each patch's first l
 
 | Fault | Patch | Build | Caught by | Result in the sign-off run of section 9 |
 |---|---|---|---|---|
-| n1_width_halved | W of N1 in `sizing/comparator.toml` halved, to 3.95 um | `make schematic netlist layout` | spec row decision_vref_0p8 | caught: sense_v -1.19998 V at tt 0 C, +3 mV, 10 of 20 values outside the limit |
+| n1_width_halved | W of N1 in `sizing/comparator.toml` halved, to 5.67 um | `make schematic netlist layout` | spec row decision_vref_0p8 | caught: sense_v -1.19998 V at sf 0 C, +3 mV, 10 of 20 values outside the limit |
 | pmos_table_for_nmos | the table lookup reads the PMOS table for an NMOS | none | `make predict` | caught: `predict: FAIL` |
+
+The faults of the layout, cut_poly_spacing and missing_dummy, are given in *Own layout checks*, section 7.
 
 The layout draws an input pair of two widths with a single-finger cell for each finger, in the same order as the pair cells, so the halved N1 is drawn as the sizing says and the spec row sees it after extraction. A pair of one width is drawn as before.
 
 ## 9. Runs
 
-The figures of sections 3 to 8 come from hand runs on the tree of the commit that brings this page, on a machine of eight cores, unless another run is named: `make sizing` with 8 workers, `make predict`, and `signoff run signoff/comparator.toml`, which ended with `SIGNOFF PASS comparator`. The trade-off of section 5 was run by hand as `fenland-sizer tradeoff specs/comparator.toml --jobs 4` with the Makefile's OpenBLAS settings, which is what `make tradeoff` runs with one worker for each core, and its plot was copied here; `make tradeoff DOCS=doc/sizing` writes it here itself. `.ci/run` on a clean clone of commit 79e4fc0, under `taskset -c 0,1`, wrote the same sizing and printed the same predictions and sign-off figures, and its times are given in *CI run time*, section 4. The ngspice figures of section 6 come from `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 3), the first run on the netlist that xschem writes, which wrote the same sizing and gave the same sign-off figures and the same results of both faults.
+The figures of sections 3, 4, 6, 7 and 8 come from hand runs on the tree of commit b6b3df8, on a machine of eight cores, unless another run is named: `make sizing` with 6 workers, `make predict`, and `signoff run -v signoff/comparator.toml --only faults`. `.ci/run` on a clean clone of commit b6b3df8, under `taskset -c 0,1`, wrote the same sizing, printed the same predictions and gave the sign-off figures of section 7 and the same results of all four faults, and its times are given in *CI run time*, section 2. The trade-off of section 5 was run by hand as `fenland-sizer tradeoff specs/comparator.toml --jobs 4` with the Makefile's OpenBLAS settings on the tree of commit 79e4fc0, which is what `make tradeoff` runs with one worker for each core, and its plot was copied here; `make tradeoff DOCS=doc/sizing` writes it here itself. The figures of the sizing of commit 27e9e7a come from `.ci/run` on clean clones of commits 07b9f15 and 861308d, which wrote that sizing (*CI run time*, sections 3 and 4).
