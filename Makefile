@@ -14,6 +14,7 @@ BENCHES = decide span sweep vref_sweep energy offset noise count
 DECKS   = $(BENCHES:%=build/benches/%.spice)
 VIEWS   = build/views/comparator.sch build/views/comparator.sym $(BENCHES:%=build/views/benches/%.sch)
 GDS     = build/gds/comparator.gds
+LEF     = build/lef/comparator.lef
 SIGNOFF = signoff/comparator.toml
 DEVICES = sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos
 TABLES  = $(DEVICES:%=build/tables/%.npz)
@@ -28,7 +29,7 @@ export OPENBLAS_CORETYPE    = Haswell
 export OPENBLAS_NUM_THREADS = 1
 
 # signoff, benches and layout are also folder names, so every target is phony
-.PHONY: all size sizing tradeoff schematic benches views netlist decks layout check check-structure tables pelgrom plots predict count stages buffer-study signoff unit test venv clean
+.PHONY: all size sizing tradeoff schematic benches views netlist decks layout lef model model-source model-check check check-structure tables pelgrom plots predict count stages buffer-study signoff unit test venv clean
 
 all: netlist decks layout signoff
 
@@ -153,6 +154,32 @@ layout: $(GDS)
 $(GDS): layout/build.py $(wildcard layout/*.py) layout/devices.tcl $(SIZING) | .venv/bin/pytest
 	$(PYTHON) layout/build.py
 
+# make lef writes the committed LEF abstract; sign-off holds it against the
+# one written afresh into build/.
+lef: $(LEF)
+	cp $(LEF) lef/comparator.lef
+
+$(LEF): $(GDS) fenland_sizer/lef.py | .venv/bin/pytest
+	$(SIZER) lef --gds $(GDS) --out $@
+
+# The behavioural model: make model-source writes it from the values of a
+# sign-off run, make model compiles it with OpenVAF, and make model-check
+# holds it against the extracted netlist that the last sign-off run wrote.
+VALUES ?= build/signoff/comparator/spec/values.csv
+
+model-source: | .venv/bin/pytest
+	$(SIZER) model --values $(VALUES) $(if $(SOURCE),--source "$(SOURCE)")
+
+model: build/models/comparator.osdi
+
+build/models/comparator.osdi: models/comparator.va
+	@command -v openvaf >/dev/null || { echo "make model: openvaf is not on PATH; it compiles models/comparator.va"; exit 1; }
+	mkdir -p build/models
+	openvaf models/comparator.va -o $@
+
+model-check: model $(DECKS) | .venv/bin/pytest
+	$(SIZER) model-check --netlist build/signoff/comparator/netlists/comparator.spice
+
 # Own measurement of LU.b and the wide-metal spacing, and the dummies of the
 # matched rows and the guard rings, read from the built layout
 check: $(GDS) | .venv/bin/pytest
@@ -166,7 +193,7 @@ check-structure: $(GDS) | .venv/bin/pytest
 # ----------------------------------------------------------------------------
 
 # -v prints every passed item with its worst figure, the sweeps among them.
-signoff: size views netlist decks layout
+signoff: size views netlist decks layout $(LEF)
 	signoff run -v $(SIGNOFF)
 
 # pytest exits 5 when it collects no test, and make stops on that as on
@@ -176,7 +203,7 @@ signoff: size views netlist decks layout
 unit: tables pelgrom plots $(GDS) $(NETLIST) $(DECKS) | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
-test: unit check check-structure predict count signoff
+test: unit check check-structure predict count signoff model-check
 
 # ----------------------------------------------------------------------------
 # Python venv

@@ -128,6 +128,35 @@ def netlist_command(args):
     return 0
 
 
+def lef_command(args):
+    from fenland_sizer import lef
+
+    path = lef.write(args.gds, args.out)
+    print(f"lef: wrote {path}")
+    return 0
+
+
+def model_command(args):
+    from fenland_sizer import comparator, model, specification
+
+    spec = specification.load(args.spec, args.limits)
+    cell = comparator.Cell.from_sizing(args.sizing)
+    params = model.parameters(model.read_values(args.values), spec, cell)
+    path = model.write(params, args.out, "fenland-sizer model (make model-source)", args.source or str(args.values))
+    print(f"model: wrote {path}")
+    return 0
+
+
+def model_check_command(args):
+    from fenland_sizer import model, specification
+
+    spec = specification.load(args.spec, args.limits)
+    osdi = model.compile_model(args.model, args.osdi)
+    print(f"model: openvaf wrote {osdi}")
+    failures = model.compare(kit.Kit(args.kit), spec, args.netlist, osdi, args.work)
+    return 0 if not failures else 1
+
+
 def noise_command(args):
     from fenland_sizer import noise, specification
 
@@ -160,6 +189,16 @@ def noise_command(args):
                                   args.netlist)
     print(f"count: {time.monotonic() - start:.1f} s in all")
     return 0 if passed else 1
+
+
+INPUTS = {"spec": Path("specs/comparator.toml"), "limits": Path("signoff/comparator.limits.toml"),
+          "sizing": Path("sizing/comparator.toml")}
+
+
+def design_inputs(parser, *names):
+    """The usual --spec, --limits and --sizing options."""
+    for name in names:
+        parser.add_argument(f"--{name}", type=Path, default=INPUTS[name])
 
 
 def main(argv=None):
@@ -241,6 +280,24 @@ def main(argv=None):
     export.add_argument("--rcfile", type=Path, default=Path("xschemrc"))
     export.add_argument("--sizing", type=Path, help="hold the cell's netlist against this sizing")
 
+    abstract = commands.add_parser("lef", help="LEF abstract of the comparator from its built layout")
+    abstract.add_argument("--gds", type=Path, default=Path("build/gds/comparator.gds"))
+    abstract.add_argument("--out", type=Path, default=Path("lef/comparator.lef"))
+
+    generator = commands.add_parser("model", help="behavioural Verilog-A model from a sign-off run's values")
+    generator.add_argument("--values", type=Path, default=Path("build/signoff/comparator/spec/values.csv"))
+    generator.add_argument("--source", help="the run that wrote the values, in words, for the model's header")
+    design_inputs(generator, "spec", "limits", "sizing")
+    generator.add_argument("--out", type=Path, default=Path("models/comparator.va"))
+
+    checking = commands.add_parser("model-check", help="compile the model and hold it against a netlist of the cell")
+    checking.add_argument("--model", type=Path, default=Path("models/comparator.va"))
+    checking.add_argument("--osdi", type=Path, default=Path("build/models/comparator.osdi"))
+    checking.add_argument("--netlist", type=Path, default=Path("build/signoff/comparator/netlists/comparator.spice"))
+    design_inputs(checking, "spec", "limits")
+    checking.add_argument("--work", type=Path, default=Path("build/runs/model"))
+    checking.add_argument("--kit", default=kit.KIT)
+
     for name, words in (("noise", "input-referred noise of the decision at one corner, on the schematic"),
                         ("count", "the noise at one corner, then wrong decisions with a random input of that noise")):
         study = commands.add_parser(name, help=words)
@@ -257,17 +314,19 @@ def main(argv=None):
     if args.command == "pending-check":
         return pending.main([args.met, args.pending])
 
-    from fenland_sizer import comparator, footprint, noise, pelgrom, schematic, shifter, sizer, specification, tables
+    from fenland_sizer import comparator, footprint, lef, model, noise, pelgrom, schematic, shifter, sizer, specification, tables
 
     handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command,
                 "stages": stages_command, "predict": predict_command, "size": size_command,
                 "tradeoff": tradeoff_command, "schematic": schematic_command, "benches": benches_command,
-                "netlist": netlist_command, "noise": noise_command, "count": noise_command}
+                "netlist": netlist_command, "noise": noise_command, "count": noise_command,
+                "lef": lef_command, "model": model_command, "model-check": model_check_command}
     try:
         return handlers[args.command](args)
     except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError, shifter.WindowError,
             comparator.EquationError, specification.SpecificationError, footprint.FootprintError,
-            sizer.SizingError, schematic.SchematicError, noise.NoiseError) as error:
+            sizer.SizingError, schematic.SchematicError, noise.NoiseError, lef.LefError,
+            model.ModelError) as error:
         print(f"fenland-sizer {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -134,13 +134,19 @@ class Kit:
 # ngspice
 # ----------------------------------------------------------------------------
 
-def run_ngspice(kit, folder, deck_text, deck_name="run.sp"):
-    """Run one deck in its own folder, single-threaded, and return the log."""
+def run_ngspice(kit, folder, deck_text, deck_name="run.sp", init=()):
+    """Run one deck in its own folder, single-threaded, and return the log.
+
+    init holds more lines for the folder's .spiceinit, such as an osdi line.
+    """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.ngspice / ".spiceinit", folder / ".spiceinit")
+    if init:
+        with open(folder / ".spiceinit", "a") as handle:
+            handle.write("\n" + "\n".join(init) + "\n")
     (folder / deck_name).write_text(deck_text)
     environment = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` is the main job. It sets up a Python venv in `.venv`, has xschem write the comparator's netlist and the decks of its testbenches, builds its layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, sizes the comparator afresh, runs the unit tests, the project's own layout checks (`make check` and `make check-structure`), the sizing equations' predictions against ngspice (`make predict`) and the count of wrong decisions with a random input of the cell's noise (`make count`), and then the whole sign-off, which holds the committed sizing against the fresh one. CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 5.
+`make` is the main job. It sets up a Python venv in `.venv`, has xschem write the comparator's netlist and the decks of its testbenches, builds its layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, sizes the comparator afresh, runs the unit tests, the project's own layout checks (`make check` and `make check-structure`), the sizing equations' predictions against ngspice (`make predict`) and the count of wrong decisions with a random input of the cell's noise (`make count`), then the whole sign-off, which holds the committed sizing and views against fresh ones, and last the behavioural model against the extracted netlist that sign-off wrote (`make model-check`). CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 5.
 
 The sizing tool's own steps can be run alone:
 
@@ -33,13 +33,17 @@ The sizing tool's own steps can be run alone:
 | `make predict` | every figure that the sizing equations predict for the cell in `sizing/comparator.toml`, at every corner and against ngspice at tt 0 C, printed; fails when a figure misses its tolerance |
 | `make check` | LU.b and the wide-metal spacing rules measured on the built layout, each rule's least margin printed with its place; fails on a violation |
 | `make check-structure` | the dummies at both ends of the input pair and the latch PMOS and the two guard rings, read from the built layout; fails on a missing part |
+| `make lef` | the committed LEF abstract, `lef/comparator.lef`, from the built layout (`fenland-sizer lef`) |
+| `make model-source` | the committed behavioural model, `models/comparator.va`, from the values of a sign-off run (`VALUES=...`, default `build/signoff/comparator/spec/values.csv`) |
+| `make model` | the model compiled by OpenVAF, `build/models/comparator.osdi` |
+| `make model-check` | the model against the extracted netlist on the decide and energy benches at tt 0 C, printed; fails on a decision, a level or an energy that differs |
 | `make count` | the noise bench at tt 0 C on the schematic, then 200 decisions with a `trrandom` input of that noise at one sigma and at 3 mV, printed; fails when the count of wrong decisions is outside its band (`make count CORNER=ss TEMP=85` at another corner) |
 | `make stages` | window of the level-shifter stage count at every corner, printed |
 | `make buffer-study` | decide, flip and energy benches on every output buffer probe, `build/probes/study.csv` |
 
 The Makefile runs every step with one OpenBLAS kernel (`OPENBLAS_CORETYPE=Haswell`) and one OpenBLAS thread, since the sizing search's path follows the kernel's rounding and `make size` must repeat the committed sizing; a machine without AVX2 cannot run it.
 
-The schematic, the testbenches and the netlists that xschem writes are described in *Schematic and testbenches*. The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, the noise bench, its prediction and the count of wrong decisions in *Input-referred noise*, the rule and structure checks in *Own layout checks*, and the stage equation and the buffer probes in *Output buffer study*.
+The schematic, the testbenches and the netlists that xschem writes are described in *Schematic and testbenches*. The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, the noise bench, its prediction and the count of wrong decisions in *Input-referred noise*, the rule and structure checks in *Own layout checks*, the LEF and the behavioural model in *Views of the comparator*, and the stage equation and the buffer probes in *Output buffer study*.
 
 ## 3. Tools
 
@@ -51,6 +55,7 @@ The project uses the following tools of the machine, none of which is part of th
 | xschem 3.4 | schematic, symbol and testbenches, and the netlists and decks written from them |
 | ngspice 45 | simulation of the testbenches |
 | Magic | layout extraction for LVS and parasitics |
+| OpenVAF | compiles the behavioural model for ngspice |
 | netgen | LVS |
 | KLayout | layout drawing and DRC |
 | IHP SG13G2 PDK under `$PDK_ROOT` | models, rules and layers |
@@ -95,9 +100,11 @@ The repository is organised as follows:
 | `cells/` | xschem schematic and symbol of the comparator, generated by `make schematic` |
 | `benches/` | xschem testbenches, generated by `make benches`, the benches of the predictions (`benches/predict/`), and the probes of earlier design attempts |
 | `layout/` | layout generator |
+| `lef/` | LEF abstract of the comparator, generated by `make lef` |
+| `models/` | behavioural Verilog-A model of the comparator, generated by `make model-source` |
 | `checks/` | the project's own checks of the built layout: LU.b and wide-metal spacing, dummies and guard rings |
 | `signoff/` | sign-off configuration, the specification's limits, pending and met lists |
-| `doc/` | first-cut note, device tables, sizing equations, schematic and testbenches, input-referred noise, own layout checks, output buffer study, design review table and CI run times |
+| `doc/` | first-cut note, device tables, sizing equations, schematic and testbenches, input-referred noise, own layout checks, views, output buffer study, design review table and CI run times |
 | `tests/` | unit tests, their input cases and the patches of the sign-off faults (`tests/faults/`) |
 | `fenland_sizer/` | Python package: device tables and their lookup, mismatch fit, comparator equations, footprint model, sizer and trade-off, predictions, noise figures and count check, stage equation, xschem views, plots and the met/pending check |
 | `fenland_sizer/decks/` | ngspice deck templates of the table sweep, the mismatch samples and the accuracy points |
