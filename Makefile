@@ -172,10 +172,8 @@ model-source: | .venv/bin/pytest
 
 model: build/models/comparator.osdi
 
-build/models/comparator.osdi: models/comparator.va
-	@command -v openvaf >/dev/null || { echo "make model: openvaf is not on PATH; it compiles models/comparator.va"; exit 1; }
-	mkdir -p build/models
-	openvaf models/comparator.va -o $@
+build/models/comparator.osdi: models/comparator.va fenland_sizer/model.py | .venv/bin/pytest
+	$(SIZER) model-compile --model $< --osdi $@
 
 model-check: model $(DECKS) | .venv/bin/pytest
 	$(SIZER) model-check --netlist build/signoff/comparator/netlists/comparator.spice

@@ -168,30 +168,20 @@ def projection(pair):
     return max(0.0, min(high, length) - max(low, 0.0))
 
 
-def gaps(layers, rule, reach=REACH, any_run=False):
-    """Every gap between a wide part of a metal and the metal beside it over a run above the rule's.
+def gaps(layers, metal, wide, rule, reach=REACH):
+    """Every gap between a wide part of a metal and the metal beside it, over any run, nearest first.
 
-    With any_run, the gaps over shorter runs are kept as well, which the
-    rule does not judge but a designer may want to see.
+    The rule judges only those over a run above its own. The others are
+    kept, since a designer may want to see the nearest one.
     """
-    metal = layers.region(rule.layer)
-    if metal.is_empty():
-        return None
-    wide = wide_part(metal, layers, rule.width)
-    if wide.is_empty():
-        return []
     # Unshielded, since the wide part lies inside the metal that it is
     # measured against, which would shield every pair.
-    least_run = None if any_run else layers.dbu(rule.run) + 1
     pairs = wide.separation_check(metal, layers.dbu(rule.space + reach), False, db.Metrics.Euclidian, None,
-                                  least_run, None, False)
+                                  None, None, False)
     found = []
     for pair in pairs.each():
-        run = projection(pair) * layers.layout.dbu
-        if run <= rule.run and not any_run:
-            continue
         centre = pair.bbox().center()
-        found.append(Gap(rule.name, pair.distance() * layers.layout.dbu, run,
+        found.append(Gap(rule.name, pair.distance() * layers.layout.dbu, projection(pair) * layers.layout.dbu,
                          (centre.x * layers.layout.dbu, centre.y * layers.layout.dbu)))
     return sorted(found, key=lambda gap: gap.space)
 
@@ -218,18 +208,20 @@ def check(path, out=sys.stdout, layer_map=None):
                                        f"nearest substrate tie, over {LATCH_UP:g} um"))
 
     for rule in WIDE:
-        found = gaps(layers, rule)
-        if found is None:
+        metal = layers.region(rule.layer)
+        if metal.is_empty():
             print(f"rules: {rule.name:8s} no {rule.layer} in the layout", file=out)
             continue
-        if wide_part(layers.region(rule.layer), layers, rule.width).is_empty():
+        wide = wide_part(metal, layers, rule.width)
+        if wide.is_empty():
             print(f"rules: {rule.name:8s} no {rule.layer} line wider than {rule.width:g} um", file=out)
             continue
+        every = gaps(layers, metal, wide, rule)
+        found = [gap for gap in every if gap.run > rule.run]
         if not found:
-            nearest_gap = (gaps(layers, rule, any_run=True) or [None])[0]
-            beside = "" if nearest_gap is None else (
-                f"; nearest {nearest_gap.space:.3f} um over a run of {nearest_gap.run:.3f} um at "
-                f"({nearest_gap.place[0]:.3f}, {nearest_gap.place[1]:.3f})")
+            beside = "" if not every else (
+                f"; nearest {every[0].space:.3f} um over a run of {every[0].run:.3f} um at "
+                f"({every[0].place[0]:.3f}, {every[0].place[1]:.3f})")
             print(f"rules: {rule.name:8s} no {rule.layer} line wider than {rule.width:g} um with a neighbour "
                   f"within {rule.space + REACH:g} um over a run above {rule.run:g} um{beside}", file=out)
             continue

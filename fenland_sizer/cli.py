@@ -147,13 +147,20 @@ def model_command(args):
     return 0
 
 
+def model_compile_command(args):
+    from fenland_sizer import model
+
+    print(f"model: openvaf wrote {model.compile_model(args.model, args.osdi)}")
+    return 0
+
+
 def model_check_command(args):
     from fenland_sizer import model, specification
 
+    if not args.osdi.is_file():
+        raise model.ModelError(f"no compiled model {args.osdi}; make model compiles it")
     spec = specification.load(args.spec, args.limits)
-    osdi = model.compile_model(args.model, args.osdi)
-    print(f"model: openvaf wrote {osdi}")
-    failures = model.compare(kit.Kit(args.kit), spec, args.netlist, osdi, args.work)
+    failures = model.compare(kit.Kit(args.kit), spec, args.netlist, args.osdi, args.work)
     return 0 if not failures else 1
 
 
@@ -168,7 +175,7 @@ def noise_command(args):
             print("fenland-sizer count: give one corner; 'all' is for the noise alone", file=sys.stderr)
             return 1
         tasks = [(corner.name, corner.name, noise.corner_run,
-                  (process_kit, spec, corner.process, corner.temp, args.netlist)) for corner in spec.corners]
+                  (process_kit, spec, corner.process, corner.temp, args.netlist, noise.VREF)) for corner in spec.corners]
         results = kit.run_all("noise", tasks, args.work / "noise")
         print(f"noise: every corner on {args.netlist}, {time.monotonic() - start:.1f} s")
         print(f"noise: {'corner':8s} {'total':>7s} {'thermal':>8s} {'flicker':>8s} {'band':>7s} {'coverage':>9s}")
@@ -290,8 +297,11 @@ def main(argv=None):
     design_inputs(generator, "spec", "limits", "sizing")
     generator.add_argument("--out", type=Path, default=Path("models/comparator.va"))
 
-    checking = commands.add_parser("model-check", help="compile the model and hold it against a netlist of the cell")
-    checking.add_argument("--model", type=Path, default=Path("models/comparator.va"))
+    compiling = commands.add_parser("model-compile", help="compile the behavioural model with OpenVAF")
+    compiling.add_argument("--model", type=Path, default=Path("models/comparator.va"))
+    compiling.add_argument("--osdi", type=Path, default=Path("build/models/comparator.osdi"))
+
+    checking = commands.add_parser("model-check", help="hold the compiled model against a netlist of the cell")
     checking.add_argument("--osdi", type=Path, default=Path("build/models/comparator.osdi"))
     checking.add_argument("--netlist", type=Path, default=Path("build/signoff/comparator/netlists/comparator.spice"))
     design_inputs(checking, "spec", "limits")
@@ -320,7 +330,8 @@ def main(argv=None):
                 "stages": stages_command, "predict": predict_command, "size": size_command,
                 "tradeoff": tradeoff_command, "schematic": schematic_command, "benches": benches_command,
                 "netlist": netlist_command, "noise": noise_command, "count": noise_command,
-                "lef": lef_command, "model": model_command, "model-check": model_check_command}
+                "lef": lef_command, "model": model_command, "model-compile": model_compile_command,
+                "model-check": model_check_command}
     try:
         return handlers[args.command](args)
     except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError, shifter.WindowError,

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import functools
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -12,7 +14,8 @@ from pathlib import Path
 
 import jinja2
 
-from fenland_sizer import comparator, kit as kitmod
+from fenland_sizer import kit as kitmod
+from fenland_sizer.predict import bench_figures
 
 TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "models"),
                                keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
@@ -87,7 +90,7 @@ def parameters(values, spec, cell, corner=CORNER, vref=VREF):
 
 def write(params, out, command, source, corner=CORNER):
     text = TEMPLATES.get_template("comparator.va").render(
-        name=Path(out).name, command=command, source=source, corner=corner.replace("_", " ").replace("c", " C"),
+        name=Path(out).name, command=command, source=source, corner=re.sub(r"^(\w+)_(\d+)c$", r"\1 \2 C", corner),
         high=f"{params.high:.6g}", low=f"{params.low:.6g}", offset=f"{params.offset:.6g}",
         energy=f"{params.energy:.6g}", reactive=f"{params.reactive:.6g}", amplitude=f"{params.amplitude:.6g}",
         frequency=f"{params.frequency:.6g}", sample=f"{SAMPLE:g}")
@@ -140,30 +143,22 @@ def wrapper(folder, osdi):
     return path, (f"osdi {Path(osdi).resolve()}",)
 
 
-def bench_run(kit, spec, bench, netlist, init, corner, temp, params, names, folder):
-    deck = kitmod.bench_deck(kit, bench, netlist, "comparator", corner, temp,
-                             {"vdd": spec.vdd, "cload": spec.cload} | params)
-    figures = kitmod.read_figures(kitmod.run_ngspice(kit, folder, deck, init=init))
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ModelError(f"{folder}: ngspice printed no {', '.join(missing)}")
-    return {name: figures[name] for name in names}
-
-
 def compare(kit, spec, netlist, osdi, work, corner="tt", temp=0.0, decide=Path("build/benches/decide.spice"),
             energy=Path("build/benches/energy.spice"), out=sys.stdout):
     """Failures of the model against a netlist of the cell on the decide and energy benches, one line each."""
     # run_all empties work, so the wrapper lies beside it
     model_netlist, init = wrapper(Path(work).parent / f"{Path(work).name}_wrapper", osdi)
+    supply = {"vdd": spec.vdd, "cload": spec.cload}
     tasks = []
     for which, netlist_path, lines in (("cell", Path(netlist).resolve(), ()), ("model", model_netlist, init)):
+        run = functools.partial(bench_figures, init=lines)
         for vref in VREFS:
             for overdrive in (-OVERDRIVE, OVERDRIVE):
-                tasks.append(((which, "decide", vref, overdrive), f"{which}_decide_{vref:g}_{overdrive:+g}",
-                              bench_run, (kit, spec, decide, netlist_path, lines, corner, temp,
-                                          {"vref": vref, "overdrive": overdrive}, ("sense_v", "high_v", "low_v"))))
-            tasks.append(((which, "energy", vref, None), f"{which}_energy_{vref:g}", bench_run,
-                          (kit, spec, energy, netlist_path, lines, corner, temp, {"vref": vref}, ("net_fj",))))
+                tasks.append(((which, "decide", vref, overdrive), f"{which}_decide_{vref:g}_{overdrive:+g}", run,
+                              (kit, decide, netlist_path, corner, temp, supply | {"vref": vref, "overdrive": overdrive},
+                               ("sense_v", "high_v", "low_v"))))
+            tasks.append(((which, "energy", vref, None), f"{which}_energy_{vref:g}", run,
+                          (kit, energy, netlist_path, corner, temp, supply | {"vref": vref}, ("net_fj",))))
     results = kitmod.run_all("model", tasks, work, out=out)
     failures = []
     print(f"model: {'bench':7s} {'vref':>5s} {'overdrive':>9s} {'cell':>10s} {'model':>10s}", file=out)

@@ -16,6 +16,7 @@ from fenland_sizer import kit as kitmod
 NOISE_BENCH = Path("build/benches/noise.spice")
 COUNT_BENCH = Path("build/benches/count.spice")
 RAW = "noise.raw"
+VREF = 0.80          # V, of the row input_noise
 LOG = "run.log"
 
 
@@ -264,7 +265,8 @@ def read_run(folder):
     return figures(read_spectra(folder / RAW), weight)
 
 
-def report(result, out=sys.stdout, sources=3):
+def report(result, out=None, sources=3):
+    out = out or sys.stdout
     print(f"input_mv_rms = {result.total * 1e3:.6g}", file=out)
     print(f"thermal_mv_rms = {result.thermal * 1e3:.6g}", file=out)
     print(f"flicker_mv_rms = {result.flicker * 1e3:.6g}", file=out)
@@ -290,12 +292,12 @@ def largest_corner(values):
 # ----------------------------------------------------------------------------
 
 def simulate(kit, spec, corner, temp, folder, netlist=Path("build/netlist/comparator.spice"), bench=NOISE_BENCH,
-             vref=0.80):
+             vref=VREF):
     """The noise bench at one corner on a netlist, and its figures."""
     params = {"vdd": spec.vdd, "cload": spec.cload, "vref": vref}
     deck = kitmod.bench_deck(kit, bench, netlist, "comparator", corner, temp, params)
-    log = kitmod.run_ngspice(kit, folder, deck)
-    (Path(folder) / LOG).write_text(log)
+    # run_ngspice leaves the log beside the deck, as run.log
+    kitmod.run_ngspice(kit, folder, deck, deck_name="run.sp")
     return read_run(folder)
 
 
@@ -370,7 +372,7 @@ def count_run(kit, spec, corner, temp, params, netlist, folder, bench=COUNT_BENC
 
 
 def count_check(kit, spec, corner, temp, figure, work, netlist=Path("build/netlist/comparator.spice"),
-                vref=0.80, out=sys.stdout):
+                vref=VREF, out=sys.stdout):
     """Wrong decisions with the random source of the .noise figure on the input; True when the gate holds."""
     source = Source.from_figure(figure.total, figure.band)
     common = {"vref": vref, "noise_step": source.step}
@@ -398,8 +400,9 @@ def count_check(kit, spec, corner, temp, figure, work, netlist=Path("build/netli
     return not failures, counts
 
 
-def corner_run(kit, spec, corner, temp, netlist, folder):
-    return simulate(kit, spec, corner, temp, folder, netlist)
+def corner_run(kit, spec, corner, temp, netlist, vref, folder):
+    """simulate with the folder last, as run_all passes it."""
+    return simulate(kit, spec, corner, temp, folder, netlist, vref=vref)
 
 
 def post(folder=None, out=None):

@@ -98,9 +98,10 @@ def relative(name, unit, scale, predicted, simulated, source):
 # ngspice
 # ----------------------------------------------------------------------------
 
-def bench_figures(kit, bench, netlist, corner, temp, params, names, folder, seed=None):
+def bench_figures(kit, bench, netlist, corner, temp, params, names, folder, seed=None, init=()):
+    """The named figures that a bench prints on a netlist; init adds lines to the run's .spiceinit."""
     deck = kitmod.bench_deck(kit, bench, netlist, "comparator", corner, temp, params, seed)
-    figures = kitmod.read_figures(kitmod.run_ngspice(kit, folder, deck))
+    figures = kitmod.read_figures(kitmod.run_ngspice(kit, folder, deck, init=init))
     missing = [name for name in names if name not in figures]
     if missing:
         raise kitmod.SimulationError(f"{folder}: ngspice printed no {', '.join(missing)}")
@@ -128,7 +129,7 @@ def simulate(kit, spec, point=POINT, hold_point=HOLD_POINT, energy_point=ENERGY_
              ("worst", "split_worst", bench_figures,
               (kit, SPLIT_BENCH, netlist, energy_point[0], energy_point[1], dict(params, vref=energy_point[2]),
                SPLIT_FIGURES))]
-    tasks.append(("noise", "noise", noise_figure, (kit, spec, corner, temp, netlist, vref)))
+    tasks.append(("noise", "noise", noise.corner_run, (kit, spec, corner, temp, netlist, vref)))
     tasks += [(("offset", seed), f"offset_{seed}", sample, (kit, netlist, corner, temp, params, seed))
               for seed in range(1, samples + 1)]
     results = kitmod.run_all("predict", tasks, work, jobs, out)
@@ -140,10 +141,6 @@ def simulate(kit, spec, point=POINT, hold_point=HOLD_POINT, energy_point=ENERGY_
     offsets = [results[("offset", seed)] for seed in range(1, samples + 1)]
     figures["offset_sigma"] = statistics.stdev(offsets) * 1e-3
     return figures
-
-
-def noise_figure(kit, spec, corner, temp, netlist, vref, folder):
-    return noise.simulate(kit, spec, corner, temp, folder, netlist, vref=vref)
 
 
 def sample(kit, netlist, corner, temp, params, seed, folder):

@@ -360,12 +360,11 @@ def kick(timing):
 def comb(timing):
     """Breakpoints over the window of the weight search, which give every run the same time steps."""
     start = timing.at(2)
-    first = noise.PULSES * noise.WIDTH + noise.LEAD
-    count = round((first + noise.AFTER) / noise.COMB) + 1
-    points = [("0", "0")] + [(f"{{{start}+read_at-{engineering(first - index * noise.COMB)}}}", "0")
-                             for index in range(count) if first - index * noise.COMB > 1e-12]
-    points += [(f"{{{start}+read_at+{engineering(index * noise.COMB)}}}", "0")
-               for index in range(1, round(noise.AFTER / noise.COMB) + 1)]
+    before = round((noise.PULSES * noise.WIDTH + noise.LEAD) / noise.COMB)
+    after = round(noise.AFTER / noise.COMB)
+    points = [("0", "0")]
+    points += [(f"{{{start}+read_at-{engineering(step * noise.COMB)}}}", "0") for step in range(before, 0, -1)]
+    points += [(f"{{{start}+read_at+{engineering(step * noise.COMB)}}}", "0") for step in range(1, after + 1)]
     return pwl(points)
 
 
@@ -382,9 +381,9 @@ def bench_parts(bench, timing):
             {"symbol": "vsource.sym", "name": "vcommon", "net": "common", "below": "0", "x": -40,
              "value": "{common_dc}"},
             {"symbol": "ind.sym", "name": "ldn", "net": "xdut.dn", "below": "common", "x": 100,
-             "value": engineering(noise.CHOKE) if noise.CHOKE < 1e3 else f"{noise.CHOKE:g}"},
+             "value": f"{noise.CHOKE:g}"},
             {"symbol": "ind.sym", "name": "ldp", "net": "xdut.dp", "below": "common", "x": 240,
-             "value": engineering(noise.CHOKE) if noise.CHOKE < 1e3 else f"{noise.CHOKE:g}"},
+             "value": f"{noise.CHOKE:g}"},
         ]
         notes = [("vkick adds the step or the pulse of each run of the weight search to the input. vcomb only "
                   "sets breakpoints.", -640, 290),

@@ -133,7 +133,7 @@ def test_report_fails_on_zero_simulated():
 
 def fake_ngspice(monkeypatch, log):
     monkeypatch.setattr(predict.kitmod, "bench_deck", lambda *arguments: "* stand-in deck\n.end\n")
-    monkeypatch.setattr(predict.kitmod, "run_ngspice", lambda *arguments: log)
+    monkeypatch.setattr(predict.kitmod, "run_ngspice", lambda *arguments, **keywords: log)
 
 
 def point_figures(tmp_path):

@@ -38,9 +38,13 @@ def deck(levels, period, vdd, cload):
 
 
 def run(process_kit, spec, netlist, init, lines, folder):
-    header = [".lib {} mos_tt".format(process_kit.library("lv")), ".lib {} mos_tt".format(process_kit.library("hv")),
-              f".lib {process_kit.models / 'cornerCAP.lib'} cap_typ", ".temp 0", f".include {Path(netlist).resolve()}"]
-    text = "\n".join([lines[0]] + header + lines[1:] + [".end"]) + "\n"
+    """One run of the deck on a netlist at tt 0 C, its time and its decisions by cycle."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = folder / "bench.sp"
+    bench.write_text("\n".join(lines) + "\n")
+    text = kitmod.bench_deck(process_kit, bench, netlist, "comparator", "tt", 0.0,
+                             {"vdd": spec.vdd, "cload": spec.cload})
     start = time.monotonic()
     log = kitmod.run_ngspice(process_kit, folder, text, init=init)
     seconds = time.monotonic() - start

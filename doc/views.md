@@ -56,7 +56,7 @@ The decisions are read as the selected output minus the other at the clock peak,
 
 `benches/probes/model_speed.py` runs the model and the extracted netlist through the same 1000 cycles at vref 0.80 V, with an overdrive drawn evenly from minus 10 mV to plus 10 mV at seed 1, one run of ngspice each, and reads every decision at the clock peak.
 
-The extracted cell took 60.5 s and the model 2.9 s, a ratio of 20.7, on one core each of the same machine. Of the 1000 cycles, 703 had an overdrive of 3 mV or more, and in every one of them the model decided as the cell did, and the cell decided correctly. The command and its output are those of the run of section 6.
+The extracted cell took 60.5 s and the model 2.9 s, a ratio of 20.7, on one core each of the same machine. Two later runs of the same script, after its deck took the kit's header from `kit.bench_deck`, gave 75.6 s against 4.7 s (15.9) and 62.6 s against 2.6 s (23.7) on an otherwise quiet machine, so one run gives the ratio only to about 20%. Of the 1000 cycles, 703 had an overdrive of 3 mV or more, and in every one of them the model decided as the cell did, and the cell decided correctly. The command and its output are those of the run of section 6.
 
 ## 6. Runs
 
