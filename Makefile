@@ -21,12 +21,15 @@ TABLES  = $(DEVICES:%=build/tables/%.npz)
 PELGROM = build/tables/pelgrom.json
 SOURCES = fenland_sizer/kit.py fenland_sizer/tables.py $(wildcard fenland_sizer/decks/*.sp)
 
-# The optimiser's path follows the rounding of the OpenBLAS kernel, which
-# OpenBLAS picks by the processor, and make size must give the committed
-# sizing. One kernel, which runs on every x86-64 processor with AVX2, and
-# one thread fix that part of the path; the tables must agree as well.
-export OPENBLAS_CORETYPE    = Haswell
-export OPENBLAS_NUM_THREADS = 1
+# make size must give the committed sizing on any host. OpenBLAS and numpy
+# each pick their vector code by the processor, and the last bits of the
+# tables' splines follow it, so both are held at the AVX2 level, which
+# every x86-64 processor with AVX2 and FMA runs: one OpenBLAS kernel and
+# thread, and numpy's dispatch without its AVX-512 levels. The grid search
+# compares figures in whole steps far above those bits as well.
+export OPENBLAS_CORETYPE        = Haswell
+export OPENBLAS_NUM_THREADS     = 1
+export NPY_DISABLE_CPU_FEATURES = X86_V4 AVX512_ICL AVX512_SPR
 
 # signoff, benches and layout are also folder names, so every target is phony
 .PHONY: all size sizing tradeoff schematic benches views netlist decks layout lef model model-source model-check check check-structure tables pelgrom plots predict count stages buffer-study signoff unit test venv clean

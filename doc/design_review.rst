@@ -174,7 +174,7 @@ After the first cut, the plan was changed to put the reference paper's buffer on
 5. Findings of the generated sizing
 ===================================
 
-Sizing the cell with the tool raised eight cases that the plan had not named, each found by a probe or a sign-off run of this project. They are given in the following table.
+Sizing the cell with the tool raised nine cases that the plan had not named, each found by a probe or a sign-off run of this project. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +220,7 @@ Sizing the cell with the tool raised eight cases that the plan had not named, ea
      - The search's path follows the OpenBLAS kernel, and where it stalls it is slow to get inside or finds no sizing
      - The same tables and specification, sized by hand runs with ``OPENBLAS_CORETYPE`` forced: the Haswell kernel gave the committed sizing with 2, 4 and 8 workers; the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ against 28.72 fJ. A CI run of commit bbe7a1c on a clean clone, without the setting, picked the SkylakeX kernel and failed ``make size`` on the regeneration and the area. Four constraints leave only a few percent between them, and COBYLA stalls where they meet.
      - medium
-     - The Makefile sets ``OPENBLAS_CORETYPE=Haswell`` and one OpenBLAS thread, so that ``make size`` repeats the committed file and ``[[rebuilt]]`` holds it. A search that does not stall is open; it is named in *Sizing equations*, section 3.4.
+     - The Makefile sets ``OPENBLAS_CORETYPE=Haswell`` and one OpenBLAS thread, so that ``make size`` repeats the committed file and ``[[rebuilt]]`` holds it. COBYLA has been replaced by the search on the grid of S9, which does not pull the bounds in and holds every constraint at its own bound (*Sizing equations*, section 3.4).
      - ``[[rebuilt]]`` of sign-off on every CI run. The kernel runs are hand runs and gate nothing.
    * - S7
      - Latch and reset devices under 0.29 um fail DRC
@@ -234,6 +234,12 @@ Sizing the cell with the tool raised eight cases that the plan had not named, ea
      - medium
      - The dummies take the row's gate length, and the footprint model follows. That sizing would have drawn 294.37 um2, so the sizing was rebuilt, with the area target at 0.98 of the row, since 0.95 left no sizing (*Own layout checks*, section 4).
      - ``make check-structure`` inside ``make test``, and the sign-off fault ``missing_dummy``.
+   * - S9
+     - The search's path follows numpy's vector code
+     - ``.ci/run`` on a clean clone of commit 94d8607, with an empty HOME under ``taskset -c 0,1``, on a host whose numpy dispatched its X86_V4 and AVX512_ICL code, wrote N1 and N2 11.5/1.75 um against the committed 11.34/1.77 um, with P1, P2, RN, RP and the plate changed too, after 5382 evaluations against 5536. Sign-off's ``rebuilt`` check failed on ``sizing/comparator.toml``. COBYLA in the pinned SciPy is written in numpy, and its path followed the last bits of numpy's vector code. On this project's host, which has X86_V4 and lacks AVX512_ICL, the same search without a pin repeated the 5382 evaluations and that sizing.
+     - medium
+     - The Makefile pins numpy's dispatch to its AVX2 level (``NPY_DISABLE_CPU_FEATURES``). The search works on the grid from its first point and compares every figure in whole steps far above the last bits, and a tie goes to the smaller sizes (*Sizing equations*, section 3.4).
+     - ``tests/test_sizer.py`` runs the search on a case of two sizes under numpy's X86_V3 level and its baseline and on tables moved one unit in their last place, and requires the same sizes. ``make size`` was run by hand with and without the pin and on such tables, and gave the same sizing after 3241 evaluations each (*Sizing equations*, section 3.4). ``[[rebuilt]]`` of sign-off on every CI run.
 
 6. Findings of the noise probe
 ==============================

@@ -7,7 +7,7 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import NdBSpline, make_interp_spline
+from scipy.interpolate import NdBSpline, _dierckx, make_interp_spline
 from scipy.optimize import brentq
 
 from fenland_sizer import kit as kitmod
@@ -23,7 +23,33 @@ def spline(axes, values):
         fitted = make_interp_spline(axis, coefficients, k=3, axis=index)
         knots.append(fitted.t)
         coefficients = np.moveaxis(fitted.c, 0, index)
-    return NdBSpline(tuple(knots), coefficients, 3, extrapolate=False)
+    return Spline(NdBSpline(tuple(knots), coefficients, 3, extrapolate=False))
+
+
+class Spline:
+    """A table's spline, with a scalar call that gives the same bits as NdBSpline's.
+
+    The equations look up one point at a time, tens of thousands of times a
+    case, and NdBSpline spends two thirds of such a call checking and
+    reshaping its arguments. The scalar call hands the prepared arguments
+    to the routine that NdBSpline itself calls, which is private to SciPy,
+    so it holds only for the pinned SciPy; a test holds the two calls equal.
+    """
+
+    def __init__(self, spline):
+        self.spline = spline
+        dimensions = len(spline.t)
+        flat = spline.c.reshape(spline.c.shape[:dimensions] + (-1,))
+        self.arguments = (spline._t, spline._len_t, spline._k, np.zeros(dimensions, dtype=np.int64), False,
+                          flat.ravel(), flat.shape[-1],
+                          np.asarray([stride // flat.itemsize for stride in flat.strides], dtype=np.int64),
+                          spline._indices_k1d)
+
+    def __call__(self, points):
+        return self.spline(points)
+
+    def scalar(self, point):
+        return float(_dierckx.evaluate_ndbspline(np.array([point], dtype=float), *self.arguments)[0, 0])
 
 
 class DeviceTable:
@@ -47,6 +73,7 @@ class DeviceTable:
         self.corners = [str(corner) for corner in contents["corners"]]
         self.temps = [float(temp) for temp in contents["temps"]]
         self.axes = tuple(np.asarray(contents[key], dtype=float) for key in ("l", "vsb", "vds", "vgs"))
+        self.bounds = tuple((float(axis[0]) - 1e-12, float(axis[-1]) + 1e-12) for axis in self.axes)
         self.w_ref = float(contents["w_ref"])
         shape = (len(self.corners), len(self.temps)) + tuple(len(axis) for axis in self.axes)
         for quantity in STORED:
@@ -91,16 +118,14 @@ class DeviceTable:
         return self._interpolators[key]
 
     def _check_range(self, l, vgs, vds, vsb):
-        for name, value, axis in (("l", l, self.axes[0]), ("vsb", vsb, self.axes[1]),
-                                  ("vds", vds, self.axes[2]), ("vgs", vgs, self.axes[3])):
-            low, high = axis[0], axis[-1]
+        for name, value, (low, high) in zip(("l", "vsb", "vds", "vgs"), (l, vsb, vds, vgs), self.bounds):
             # scalar fast path, the equations' usual call
-            if isinstance(value, float) and low - 1e-12 <= value <= high + 1e-12:
+            if isinstance(value, float) and low <= value <= high:
                 continue
             value = np.asarray(value, dtype=float)
-            if np.any(~np.isfinite(value)) or np.any(value < low - 1e-12) or np.any(value > high + 1e-12):
+            if np.any(~np.isfinite(value)) or np.any(value < low) or np.any(value > high):
                 raise TableError(f"{self.device.name}: {name} = {value} is outside the grid "
-                                 f"[{low:g}, {high:g}] (pass magnitudes)")
+                                 f"[{low + 1e-12:g}, {high - 1e-12:g}] (pass magnitudes)")
 
     def value(self, quantity, corner, temp, l, vgs, vds, vsb=0.0, w=None):
         """A quantity at a bias, in SI units; all but vth and gm_id scale with w (um).
@@ -114,13 +139,16 @@ class DeviceTable:
                     / self.value("id", corner, temp, l, vgs, vds, vsb))
         if quantity == "id_w":
             return self.value("id", corner, temp, l, vgs, vds, vsb) / self.w_ref
-        self._check_range(l, vgs, vds, vsb)
         interpolator = self._interpolator(quantity, corner, temp)
         # scalar fast path, the equations' usual call, in Python floats
-        scalar = all(isinstance(value, float) for value in (l, vgs, vds, vsb))
+        scalar = isinstance(l, float) and isinstance(vgs, float) and isinstance(vds, float) and isinstance(vsb, float)
+        (l_low, l_high), (vsb_low, vsb_high), (vds_low, vds_high), (vgs_low, vgs_high) = self.bounds
+        if not (scalar and l_low <= l <= l_high and vsb_low <= vsb <= vsb_high and vds_low <= vds <= vds_high
+                and vgs_low <= vgs <= vgs_high):
+            self._check_range(l, vgs, vds, vsb)
         if scalar:
             point = [math.log(l), vsb, math.log(vds)] + ([] if quantity in EDGE else [vgs])
-            result, exp = float(interpolator(np.array([point]))[0]), math.exp
+            result, exp = interpolator.scalar(point), math.exp
         else:
             l, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, vgs, vds, vsb)))
             points = [np.log(l), vsb, np.log(vds)] + ([] if quantity in EDGE else [vgs])
@@ -142,8 +170,8 @@ class DeviceTable:
         low, high = self.widths[0], self.widths[-1]
         if not isinstance(w, (int, float)) or not low - 1e-12 <= w <= high + 1e-12:
             raise TableError(f"{self.device.name}: w = {w} is outside the grid [{low:g}, {high:g}] of widths")
-        point = np.array([[math.log(l), math.log(w), math.log(vds)]])
-        return math.exp(float(self._interpolator(NARROW, corner, temp)(point)[0])) * w
+        point = [math.log(l), math.log(w), math.log(vds)]
+        return math.exp(self._interpolator(NARROW, corner, temp).scalar(point)) * w
 
     def vgs_at(self, id_w, corner, temp, l, vds, vsb=0.0):
         """The gate drive at which the drain current per um of width is id_w (A/um)."""

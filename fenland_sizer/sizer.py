@@ -2,6 +2,7 @@
 # sizer.py    chooses the comparator's sizes from its design inputs
 # ----------------------------------------------------------------------------
 
+import itertools
 import math
 import os
 import sys
@@ -11,7 +12,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize
 
 from fenland_sizer import comparator, footprint, lookup, pelgrom, shifter
 from fenland_sizer.comparator import EquationError
@@ -31,19 +31,11 @@ INPUT_FINGERS = 2    # a pair cell holds one finger of each input device
 DUMMIES       = 1    # at each end of the input row and of the latch stack
 
 # Search
-GRID          = 0.01     # um, every searched size is a whole number of these
-PLATE_GRID    = 0.05     # um
-AIM           = 0.02     # the search aims this share inside every bound, so rounding stays within it
-AREA_WEIGHT   = 1e-3     # fJ a um2, breaks ties between sizings of equal energy
-RHO_FEASIBLE  = 0.5      # first trust radius of the search for feasibility, in natural log of a size
-RHO_SHRINK    = 0.3      # of the search for feasibility's first radius, at each attempt after the first
-RHO_STARTS    = (0.1, 0.03, 0.01)    # first trust radius of each call of COBYLA for least energy
-RHO_END       = 2e-3
-MAX_EVALUATIONS = 600    # of the objective, in one call of COBYLA
-MARGIN          = 2e-3   # share inside every bound at which the search for feasibility stops
-ATTEMPTS        = 3      # of the two searches in a round, while the best point is outside a bound
-MAX_ROUNDS    = 4        # of adding the cases that bind at the last point
-FAILED        = -1.0     # constraint value of a point whose equations fail
+GRID        = 0.01     # um, every searched size is a whole number of these
+PLATE_GRID  = 0.05     # um
+AREA_WEIGHT = 1e-3     # fJ a um2, breaks ties between sizings of equal energy
+MAX_ROUNDS  = 4        # of adding the cases that bind at the last point
+FAILED      = -1.0     # constraint value of a point whose equations fail
 
 # Widest sizes searched. Past these the area target binds long before
 # anything else, so they only bound the search.
@@ -93,8 +85,8 @@ def variables(tables):
 
 
 def start(space):
-    """The middle of every range on a log scale, which needs no earlier sizing."""
-    return np.array([0.5 * (math.log(variable.low) + math.log(variable.high)) for variable in space])
+    """The middle of every range on a log scale, on the grid, which needs no earlier sizing."""
+    return np.array([variable.snap(math.sqrt(variable.low * variable.high)) for variable in space])
 
 
 def sizing(space, values, spec):
@@ -155,12 +147,6 @@ def values(space, table):
         entry = table["device"][variable.devices[0]]
         found.append(entry["w"] * entry["l"] if variable.key == "area" else entry[variable.key])
     return np.array(found, dtype=float)
-
-
-def snapped(space, point):
-    """Sizes on the grid; the plate's sides are snapped when it is fitted."""
-    return np.array([variable.snap(math.exp(value)) if variable.key != "area" else math.exp(value)
-                     for variable, value in zip(space, point)])
 
 
 # ----------------------------------------------------------------------------
@@ -269,8 +255,8 @@ def worst(figures, key, largest=True):
 CONSTRAINTS = ("offset_sigma", "hold", "regeneration", "output_high", "output_low", "cs_reset", "area")
 
 
-def constraints(spec, figures, area, aim=0.0):
-    """Each constraint as a share inside its bound, the bound pulled in by aim."""
+def constraints(spec, figures, area):
+    """Each constraint as a share inside its bound."""
     failed = [item for item in figures if item.failure]
     if failed:
         first = failed[0]
@@ -286,20 +272,20 @@ def constraints(spec, figures, area, aim=0.0):
     low_limit = limits.row("output_low").most
     reset_limit = spec.reset_limit
     return [
-        Constraint("offset_sigma", 1 - aim - sigma.sigma / spec.offset_target,
+        Constraint("offset_sigma", 1 - sigma.sigma / spec.offset_target,
                    f"{sigma.sigma * 1e3:.3f} mV at {sigma.case}, target {spec.offset_target * 1e3:.3f} mV"),
-        Constraint("hold", math.log(hold.hold / spec.hold_factor) - aim,
+        Constraint("hold", math.log(hold.hold / spec.hold_factor),
                    f"{hold.hold:.3f} at {hold.case}, factor {spec.hold_factor:g}"),
         # capped, since cases off the offset row's vref have no bound
-        Constraint("regeneration", min(growth.regeneration / spec.regeneration - 1, 1.0) - aim,
+        Constraint("regeneration", min(growth.regeneration / spec.regeneration - 1, 1.0),
                    f"{growth.regeneration:.2f} at {growth.case}, target {spec.regeneration:g}"),
-        Constraint("output_high", (high.high - high_limit) / high_limit - aim,
+        Constraint("output_high", (high.high - high_limit) / high_limit,
                    f"{high.high:.4f} V at {high.case}, limit {high_limit:g} V"),
-        Constraint("output_low", 1 - aim - low.low / low_limit,
+        Constraint("output_low", 1 - low.low / low_limit,
                    f"{low.low * 1e6:.3f} uV at {low.case}, limit {low_limit:g} V"),
-        Constraint("cs_reset", 1 - aim - reset.reset / reset_limit,
+        Constraint("cs_reset", 1 - reset.reset / reset_limit,
                    f"{reset.reset * 1e3:.3f} mV at {reset.case}, limit {reset_limit * 1e3:g} mV"),
-        Constraint("area", 1 - aim - area / spec.area_target,
+        Constraint("area", 1 - area / spec.area_target,
                    f"{area:.2f} um2, target {spec.area_target:.2f} um2"),
     ]
 
@@ -325,28 +311,42 @@ class Problem:
         if self.pool is not None:
             self.pool.shutdown()
 
-    def figures(self, table, chosen):
-        self.evaluations += len(chosen)
+    def figures(self, tables, chosen):
+        """Figures of every sizing table at every chosen case, a list for each table."""
+        tasks = [(table, case) for table in tables for case in chosen]
+        self.evaluations += len(tasks)
         if self.pool is None:
-            cell = comparator.Cell.from_sizing(table)
-            return [case_figures(self.tables, self.coefficients, cell, self.spec, case, self.steps)
-                    for case in chosen]
-        return list(self.pool.map(_work, [(table, case) for case in chosen]))
+            found = [case_figures(self.tables, self.coefficients, comparator.Cell.from_sizing(table), self.spec,
+                                  case, self.steps) for table, case in tasks]
+        else:
+            found = list(self.pool.map(_work, tasks))
+        return [found[index:index + len(chosen)] for index in range(0, len(found), len(chosen))]
 
-    def evaluate(self, values, chosen, aim=0.0):
+    def evaluate(self, values, chosen):
         """Figures, area, energy and constraints of a point given as sizes in um."""
-        try:
-            table = sizing(self.space, values, self.spec)
-            area = footprint.footprint(table).area
-        except footprint.FootprintError as error:
-            return Evaluation(values, {}, [], math.nan, math.nan, None,
-                              [Constraint("device limits", FAILED, str(error))])
-        found = self.figures(table, chosen)
-        result = Evaluation(values, table, found, area, math.nan, None, constraints(self.spec, found, area, aim))
-        if result.constraints[0].name != "decision":
-            result.worst = worst(found, "energy")
-            result.energy = result.worst.energy
-        return result
+        return self.evaluate_many([values], chosen)[0]
+
+    def evaluate_many(self, points, chosen):
+        """Evaluations of several points, their cases shared among the workers together."""
+        results, built = [], []
+        for values in points:
+            try:
+                table = sizing(self.space, values, self.spec)
+                area = footprint.footprint(table).area
+            except footprint.FootprintError as error:
+                results.append(Evaluation(values, {}, [], math.nan, math.nan, None,
+                                          [Constraint("device limits", FAILED, str(error))]))
+                continue
+            results.append(None)
+            built.append((len(results) - 1, values, table, area))
+        for (index, values, table, area), found in zip(built, self.figures([item[2] for item in built], chosen)):
+            result = Evaluation(values, table, found, area, math.nan, None,
+                                constraints(self.spec, found, area))
+            if result.constraints[0].name != "decision":
+                result.worst = worst(found, "energy")
+                result.energy = result.worst.energy
+            results[index] = result
+        return results
 
 
 def objective(evaluation):
@@ -357,10 +357,7 @@ def objective(evaluation):
 
 
 def violation(evaluation):
-    """Sum of the shares by which constraints are outside their bounds; 0 inside.
-
-    Where no point was found inside, the search keeps the one of least sum.
-    """
+    """Sum of the shares by which constraints are outside their bounds; 0 inside."""
     return sum(max(0.0, -constraint.value) for constraint in evaluation.constraints)
 
 
@@ -375,130 +372,206 @@ def binding(figures):
     return found
 
 
-class Search:
-    """COBYLA over the chosen cases, in natural logs of the sizes, every point kept.
+# ----------------------------------------------------------------------------
+# Grid search
+# ----------------------------------------------------------------------------
 
-    COBYLA may end a little outside a bound, and where it does the point
-    it returns is not the one used: the search takes the point of least
-    energy among those it evaluated inside every bound. The points are kept
-    in the order they were evaluated, so a tie goes to the first.
+# The last bits of the equations follow the host's vector code and the
+# tables' own rounding, some 1e-7 of a figure, so the grid search compares
+# every figure in whole steps far above that.
+ENERGY_STEP = 1e-3    # fJ, of the objective
+SHARE_STEP  = 1e-4    # of a constraint's share inside its bound
+
+LEVELS      = (0.32, 0.16, 0.08, 0.04, 0.02, 0.01, 0.0)    # step as a share of each size; 0 is one grid step
+FINE_LEVELS = LEVELS[-3:]                                 # of a round after the first
+REACH       = 2    # steps along each size of the moves that the model ranks
+CANDIDATES  = 6    # moves of least modelled merit evaluated at each step
+
+
+def rank(outside, objective_value):
+    """Whole steps of the violation, or of the objective where nothing is outside."""
+    return (1, outside) if outside else (0, round(objective_value / ENERGY_STEP))
+
+
+def outside_steps(shares):
+    """Whole steps by which shares lie outside their bounds; a share just under 0 counts as one."""
+    return sum(max(0, -math.floor(share / SHARE_STEP)) for share in shares)
+
+
+def merit(evaluation):
+    """The grid search's order of points: inside every bound by the objective, else by the sum outside.
+
+    Both are counted in whole steps, so that a point's place does not turn
+    on the last bits of its figures, and a tie goes to the smaller sizes in
+    their order, so that it does not turn on the path to it either.
+    """
+    return (rank(outside_steps(constraint.value for constraint in evaluation.constraints), objective(evaluation))
+            + tuple(float(value) for value in evaluation.values))
+
+
+def grid_steps(space, evaluation, level):
+    """The step of each size at a level, a whole number of its grid steps and at least one.
+
+    The plate's grid step is one grid step of its length at its width.
+    """
+    found = []
+    for variable, value in zip(space, evaluation.values):
+        if variable.key == "area":
+            # a point past the generators' limits has no plate to read
+            width = evaluation.table["device"]["CS"]["w"] if evaluation.table else math.sqrt(value)
+            unit = width * PLATE_GRID
+        else:
+            unit = variable.grid
+        found.append(max(1, round(value * level / unit)) * unit)
+    return np.array(found)
+
+
+def moved(space, values, steps, offset):
+    """The point offset by whole steps, held inside the bounds of every size."""
+    point = values + offset * steps
+    return np.round([min(max(value, variable.low), variable.high) for variable, value in zip(space, point)], 6)
+
+
+class Model:
+    """Each case's shares and energy and the area, linear in the sizes about a point.
+
+    The slope along each size is taken from the point one step away along
+    it, as every figure of the constraints and the objective is.
     """
 
-    def __init__(self, problem, chosen, out):
-        self.problem, self.chosen, self.out = problem, chosen, out
-        self.low = np.array([math.log(variable.low) for variable in problem.space])
-        self.high = np.array([math.log(variable.high) for variable in problem.space])
-        self.memo = {}
-        self.count = len(CONSTRAINTS)
+    def __init__(self, spec, centre, neighbours, steps):
+        self.spec = spec
+        self.cases = len(centre.figures)
+        self.centre = self.figures(centre)
+        slopes = []
+        for neighbour, step in zip(neighbours, steps):
+            found = self.figures(neighbour)
+            slopes.append(np.zeros_like(self.centre) if found is None else (found - self.centre) / step)
+        self.slopes = np.array(slopes)
 
-    def evaluate(self, log_values):
-        # The tables cannot follow a point past a bound. COBYLA as pinned
-        # evaluates none there, and the clip holds the rest of the search to it.
-        log_values = np.clip(np.asarray(log_values, dtype=float), self.low, self.high)
-        key = tuple(np.round(log_values, 12))
-        if key not in self.memo:
-            self.memo[key] = (log_values, self.problem.evaluate(np.exp(log_values), self.chosen, AIM))
-        return self.memo[key][1]
+    def figures(self, evaluation):
+        """Shares of every case, energies in fJ and the area, as one vector; None where the equations fail."""
+        if evaluation is None or evaluation.worst is None:
+            return None
+        shares = [constraint.value for item in evaluation.figures
+                  for constraint in constraints(self.spec, [item], evaluation.area)]
+        return np.array(shares + [item.energy * 1e15 for item in evaluation.figures] + [evaluation.area])
 
-    def shares(self, log_values):
-        """Each constraint, at its worst over the chosen cases, as a share inside its bound."""
-        found = self.evaluate(log_values).constraints
-        if len(found) == 1:
-            return [found[0].value] * self.count
-        return [constraint.value for constraint in found]
+    def ranks(self, offsets, steps):
+        """Whole-step rank of each move, as merit gives it: a flag of a point outside, then its value."""
+        predicted = self.centre[None] + (offsets * steps[None]) @ self.slopes
+        count = len(CONSTRAINTS) * self.cases
+        least = predicted[:, :count].reshape(len(offsets), self.cases, -1).min(axis=1)
+        outside = np.maximum(0, -np.floor(least / SHARE_STEP)).sum(axis=1)
+        scored = np.round((predicted[:, count:-1].max(axis=1) + AREA_WEIGHT * predicted[:, -1]) / ENERGY_STEP)
+        return np.where(outside > 0, 1, 0), np.where(outside > 0, outside, scored)
 
-    def best(self):
-        """The kept point of least energy inside every bound, or else the least outside."""
-        inside = [(objective(found), index, point) for index, (point, found) in enumerate(self.memo.values())
-                  if found.feasible]
-        if inside:
-            return min(inside, key=lambda item: item[:2])[2]
-        outside = [(violation(found), index, point) for index, (point, found) in enumerate(self.memo.values())]
-        return min(outside, key=lambda item: item[:2])[2]
 
-    def report(self, what, points):
-        found = self.evaluate(self.best())
-        outside = [constraint.name for constraint in found.constraints if constraint.value < 0]
-        print(f"size:   {what} over {len(self.chosen)} cases, {points} points, "
-              f"worst energy {found.energy * 1e15:.2f} fJ, outside by {violation(found):.2e}"
-              + (f" ({', '.join(outside)})" if outside else ""), file=self.out, flush=True)
+OFFSETS = {}
 
-    def feasible(self, point, attempt=0):
-        """From point to the first point inside every bound, or the nearest found.
 
-        COBYLA raises the least share t by which the point lies inside its
-        bounds, with t searched beside the sizes and each constraint held at
-        t or more, and stops once t reaches MARGIN. A point already inside
-        is returned as it is. Each attempt after the first starts with a
-        smaller radius.
-        """
-        points = 0
-        if not self.evaluate(point).feasible:
-            least = min(self.shares(point))
-            result = minimize(lambda values: -values[-1], np.append(point, least), method="COBYLA",
-                              bounds=list(zip(self.low, self.high)) + [(FAILED, 1.0)],
-                              constraints=[{"type": "ineq", "fun": lambda values, index=index:
-                                            self.shares(values[:-1])[index] - values[-1]}
-                                           for index in range(self.count)],
-                              options={"rhobeg": RHO_FEASIBLE * RHO_SHRINK ** attempt, "tol": RHO_END,
-                                       "maxiter": MAX_EVALUATIONS, "f_target": -MARGIN})
-            points = result.nfev
-        self.report("feasibility", points)
-        return self.best()
+def offsets(size):
+    """Every move of up to REACH steps along every size, in a fixed order, without the null move."""
+    if size not in OFFSETS:
+        found = np.array(list(itertools.product(range(-REACH, REACH + 1), repeat=size)), dtype=float)
+        OFFSETS[size] = found[np.any(found != 0, axis=1)]
+    return OFFSETS[size]
 
-    def least_energy(self, point):
-        """From a point inside every bound, the least worst energy inside them.
 
-        COBYLA's first steps of RHO_STARTS[0] break the bounds that meet near
-        the least energy, and it can stop there having lowered nothing, so
-        it is called again from the best point with each smaller radius.
-        """
-        points = 0
-        for rho in RHO_STARTS:
-            result = minimize(lambda log_values: objective(self.evaluate(log_values)), point, method="COBYLA",
-                              bounds=list(zip(self.low, self.high)),
-                              constraints=[{"type": "ineq", "fun": lambda log_values, index=index:
-                                            self.shares(log_values)[index]} for index in range(self.count)],
-                              options={"rhobeg": rho, "tol": min(RHO_END, rho), "maxiter": MAX_EVALUATIONS,
-                                       "catol": 0.0})
-            points += result.nfev
-            point = self.best()
-        self.report("least energy", points)
-        return point
+def single_steps(space, values, unit):
+    """One step along each size, up, or down where the size stands on its upper bound.
+
+    The signed steps are returned with the points.
+    """
+    points, signed = [], []
+    for index, variable in enumerate(space):
+        sign = -1 if values[index] + unit[index] > variable.high + 1e-9 else +1
+        offset = np.zeros(len(space))
+        offset[index] = sign
+        points.append(moved(space, values, unit, offset))
+        signed.append(sign * unit[index])
+    return points, np.array(signed)
+
+
+def grid_search(problem, chosen, values, out=sys.stdout, levels=LEVELS):
+    """From sizes on the grid, the point of least merit that the steps of each level reach.
+
+    At each step the point one step of the level away along each size is
+    evaluated. From these a linear model of every case's figures ranks
+    every move of up to REACH steps along every size at once, and the
+    CANDIDATES moves of least modelled merit are evaluated as well. The
+    search moves to the best of them while its merit is less, and the
+    level ends where none is.
+    """
+    seen = {}
+
+    def evaluate(points):
+        fresh = [point for point in points if tuple(point) not in seen]
+        for point, found in zip(fresh, problem.evaluate_many(fresh, chosen)):
+            seen[tuple(point)] = found
+        return [seen[tuple(point)] for point in points]
+
+    space, size = problem.space, len(problem.space)
+    current = evaluate([np.asarray(values, dtype=float)])[0]
+    steps = 0
+    for level in levels:
+        while True:
+            unit = grid_steps(space, current, level)
+            points, signed = single_steps(space, current.values, unit)
+            tried = evaluate(points)
+            proposed = []
+            # a point whose equations fail gives no figures to model
+            if current.worst is not None:
+                flags, scores = Model(problem.spec, current, tried, signed).ranks(offsets(size), unit)
+                for index in np.lexsort((scores, flags)):
+                    point = moved(space, current.values, unit, offsets(size)[index])
+                    if tuple(point) not in seen and not any(np.array_equal(point, item) for item in proposed):
+                        proposed.append(point)
+                    if len(proposed) == CANDIDATES:
+                        break
+            best = min(tried + evaluate(proposed), key=merit)
+            if merit(best) >= merit(current):
+                break
+            current = best
+            steps += 1
+            print(f"size:     level {level:g}, step {steps}: worst energy {current.energy * 1e15:.3f} fJ, "
+                  f"outside by {violation(current):.2e}", file=out, flush=True)
+    print(f"size:   grid over {len(chosen)} cases, {steps} steps, {len(seen)} points, "
+          f"worst energy {current.energy * 1e15:.2f} fJ, outside by {violation(current):.2e}", file=out, flush=True)
+    return current.values
 
 
 def size(problem, out=sys.stdout, begin=None):
-    """The least-energy sizing that holds every constraint at every case, rounded to the grid.
+    """The least-energy sizing on the grid that holds every constraint at every case.
 
-    The search starts at the middle of every range, or at begin (sizes in um).
-    Each round first brings the point inside every bound over its cases, if
-    it is not, and then lowers the energy; both again, up to ATTEMPTS
-    times, while the best point is still outside a bound.
+    The search starts at the middle of every range, or at begin (sizes in
+    um). Each round runs the grid search over the cases that set a worst
+    value, evaluates the point reached at every case and adds each case
+    that now sets one. A round after the first starts at the finer levels,
+    since it starts near the answer.
     """
     space = problem.space
     every = cases(problem.spec)
-    point = start(space) if begin is None else np.log(np.asarray(begin, dtype=float))
-    first = problem.evaluate(np.exp(point), every)
-    chosen = binding(first.figures) if first.figures and not first.figures[0].failure else every[:1]
+    point = start(space) if begin is None else np.array([variable.snap(value) for variable, value in zip(space, begin)])
+    first = problem.evaluate(point, every)
+    chosen = binding(first.figures) if first.worst is not None else every[:1]
     where = "the middle of every range" if begin is None else "the given sizes"
     print(f"size: start at {where}; {len(every)} cases, searched over those that bind", file=out, flush=True)
+    levels = LEVELS
     for round_number in range(1, MAX_ROUNDS + 1):
         print(f"size: round {round_number}: " + ", ".join(str(case) for case in chosen), file=out, flush=True)
-        searched = Search(problem, chosen, out)
-        for attempt in range(ATTEMPTS):
-            point = searched.least_energy(searched.feasible(point, attempt))
-            if searched.evaluate(point).feasible:
-                break
-        found = problem.evaluate(np.exp(point), every, AIM)
+        point = grid_search(problem, chosen, point, out, levels)
+        found = problem.evaluate(point, every)
         if found.constraints[0].name in ("decision", "device limits"):
             raise SizingError(f"the search ended where {found.constraints[0].shown}")
         added = [case for case in binding(found.figures) if case not in chosen]
         if not added:
             break
         chosen += added
+        levels = FINE_LEVELS
     else:
         print(f"size: the cases that bind still changed after {MAX_ROUNDS} rounds", file=out, flush=True)
-    return verified(problem.evaluate(snapped(space, point), every))
+    return verified(found)
 
 
 def verified(result):

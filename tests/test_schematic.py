@@ -5,16 +5,21 @@
 import os
 import re
 import statistics
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from conftest import ROOT, CASES, built
-from fenland_sizer import kit, predict, schematic, specification
+from fenland_sizer import kit, predict, schematic, sizer, specification
 
 SIZING = ROOT / "sizing" / "comparator.toml"
 SIGNOFF = ROOT / "signoff" / "comparator.toml"
 HAND = CASES / "benches" / "hand"
+
+# N1 of the committed sizing, as the sizing file writes its numbers
+N1 = tomllib.loads(SIZING.read_text())["device"]["N1"]
+W, L = sizer.number(N1["w"]), sizer.number(N1["l"])
 
 # last step of the offset bisection: a window of 60 mV halved ten times (mV)
 LAST_STEP_MV = 60.0 / 2**10
@@ -68,9 +73,9 @@ def test_device_with_no_place_is_refused(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("w       = 11.34", 'w       = "wide"', "N1: w = 'wide' is not a positive number"),
-    ("w       = 11.34", "w       = -11.34", "N1: w = -11.34 is not a positive number"),
-    ("l       = 1.77", "l       = 0", "N1: l = 0 is not a positive number"),
+    (f"w       = {W}", 'w       = "wide"', "N1: w = 'wide' is not a positive number"),
+    (f"w       = {W}", f"w       = -{W}", f"N1: w = -{W} is not a positive number"),
+    (f"l       = {L}", "l       = 0", "N1: l = 0 is not a positive number"),
     ("fingers = 2", "fingers = 1.5", "N1: fingers = 1.5 is not a whole number"),
     ("fingers = 2", "fingers = 0", "N1: fingers = 0 is not a whole number"),
 ])
@@ -150,15 +155,15 @@ def test_exported_netlist_holds_every_device_of_the_sizing():
     text = built("build/netlist/comparator.spice").read_text()
     assert schematic.netlist_against_sizing(schematic.read_sizing(SIZING), text) == []
     found = schematic.netlist_devices(text)
-    assert found["N1"] == ("sg13_hv_nmos", pytest.approx(11.34), pytest.approx(1.77), 2)
+    assert found["N1"] == ("sg13_hv_nmos", pytest.approx(N1["w"]), pytest.approx(N1["l"]), 2)
 
 
 def test_swapped_width_and_length_fail():
     text = built("build/netlist/comparator.spice").read_text()
-    swapped = re.sub(r"^(XN2 .* )w=11\.34u l=1\.77u", r"\1w=1.77u l=11.34u", text, flags=re.MULTILINE)
+    swapped = re.sub(rf"^(XN2 .* )w={re.escape(W)}u l={re.escape(L)}u", rf"\1w={L}u l={W}u", text, flags=re.MULTILINE)
     assert swapped != text
     differences = schematic.netlist_against_sizing(schematic.read_sizing(SIZING), swapped)
-    assert len(differences) == 1 and differences[0].startswith("N2 is sg13_hv_nmos w=1.77 l=11.34")
+    assert len(differences) == 1 and differences[0].startswith(f"N2 is sg13_hv_nmos w={L} l={W}")
 
 
 def test_fingers_missing_and_extra_devices_fail():
@@ -168,7 +173,7 @@ def test_fingers_missing_and_extra_devices_fail():
     changed = changed.replace(".ends", "XN5 a b c d sg13_hv_nmos w=1u l=1u ng=1 m=1\n.ends")
     differences = schematic.netlist_against_sizing(schematic.read_sizing(SIZING), changed)
     assert differences == ["N5 is not in the sizing",
-                           "N1 is sg13_hv_nmos w=11.34 l=1.77 ng=1, the sizing sg13_hv_nmos w=11.34 l=1.77 ng=2",
+                           f"N1 is sg13_hv_nmos w={W} l={L} ng=1, the sizing sg13_hv_nmos w={W} l={L} ng=2",
                            "RP is missing"]
 
 

@@ -2,8 +2,10 @@
 # test_sizer.py    constraints, search and sizing file of the sizer
 # ----------------------------------------------------------------------------
 
-import dataclasses
 import math
+import os
+import subprocess
+import sys
 import tomllib
 
 import numpy as np
@@ -11,6 +13,7 @@ import pytest
 
 from conftest import ROOT
 from fenland_sizer import comparator, footprint, sizer, specification
+from small_search import CASE as SMALL_CASE, Small
 
 SPEC = ROOT / "specs" / "comparator.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
@@ -64,12 +67,6 @@ def test_area_just_inside_and_outside(spec):
     target = 0.98 * 250
     assert named(sizer.constraints(spec, [figures()], target * 0.999), "area").value > 0
     assert named(sizer.constraints(spec, [figures()], target * 1.001), "area").value < 0
-
-
-def test_aim_pulls_every_bound_in(spec):
-    relaxed = sizer.constraints(spec, [figures(sigma=2.8e-3 * 0.99)], 100.0)
-    aimed = sizer.constraints(spec, [figures(sigma=2.8e-3 * 0.99)], 100.0, aim=sizer.AIM)
-    assert named(relaxed, "offset_sigma").value > 0 > named(aimed, "offset_sigma").value
 
 
 def test_constraint_names_the_case(spec):
@@ -192,123 +189,225 @@ def test_sizing_file_reads_back(tmp_path, tables, spec):
 
 
 # ----------------------------------------------------------------------------
-# Search against a brute-force grid
+# Merit of the grid search
 # ----------------------------------------------------------------------------
 
-class Small:
-    """The sizer's problem with two free sizes, the plate and the latch width, at one case.
+def kept(energy, *shares, area=200.0):
+    """An evaluation of a given worst energy in fJ and shares inside their bounds."""
+    return sizer.Evaluation(np.zeros(1), {}, [], area, energy * 1e-15, None,
+                            [sizer.Constraint(name, share, "") for name, share in zip(sizer.CONSTRAINTS, shares)])
 
-    The rest is held at POINT, and every constraint but the hold is lifted,
-    so the least energy is set by the hold alone.
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_merit_puts_inside_before_outside(order):
+    pair = [kept(10.0, +0.01, -0.01), kept(30.0, +0.01, +0.02)]
+    first, second = (pair[index] for index in order)
+    assert min((first, second), key=sizer.merit).energy == pytest.approx(30e-15)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_merit_inside_is_the_least_objective(order):
+    pair = [kept(20.0, +0.01), kept(19.9, +0.5)]
+    first, second = (pair[index] for index in order)
+    assert min((first, second), key=sizer.merit).energy == pytest.approx(19.9e-15)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_merit_outside_is_the_least_violation(order):
+    pair = [kept(20.0, -0.05, +0.1), kept(25.0, -0.01, -0.01)]
+    first, second = (pair[index] for index in order)
+    assert min((first, second), key=sizer.merit).energy == pytest.approx(25e-15)
+
+
+def test_merit_counts_whole_steps():
+    # objectives within one step tie, one step apart they do not
+    assert sizer.merit(kept(20.0, +0.01)) == sizer.merit(kept(20.0 + 0.3 * sizer.ENERGY_STEP, +0.01))
+    assert sizer.merit(kept(20.0, +0.01)) < sizer.merit(kept(20.0 + 1.5 * sizer.ENERGY_STEP, +0.01))
+    # a share on its bound is inside, one a rounding under it is a step outside
+    assert sizer.merit(kept(20.0, 0.0))[0] == 0
+    assert sizer.merit(kept(20.0, -1e-12))[:2] == (1, 1)
+    assert sizer.merit(kept(20.0, -2.5 * sizer.SHARE_STEP))[:2] == (1, 3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_merit_tie_goes_to_the_smaller_sizes(order):
+    pair = [kept(20.0, +0.01), kept(20.0, +0.01)]
+    pair[0].values, pair[1].values = np.array([2.0, 5.0]), np.array([2.0, 4.0])
+    first, second = (pair[index] for index in order)
+    assert list(min((first, second), key=sizer.merit).values) == [2.0, 4.0]
+
+
+def test_merit_of_failed_equations_is_outside():
+    failed = sizer.Evaluation(np.zeros(1), {}, [], math.nan, math.nan, None,
+                              [sizer.Constraint("decision", sizer.FAILED, "the latch never splits")])
+    assert min((failed, kept(99.0, -0.5)), key=sizer.merit).energy == pytest.approx(99e-15)
+
+
+# ----------------------------------------------------------------------------
+# Steps of the grid search
+# ----------------------------------------------------------------------------
+
+def test_steps_are_whole_grid_steps(tables, spec):
+    space = sizer.variables(tables)
+    table = sizer.sizing(space, POINT, spec)
+    evaluation = sizer.Evaluation(POINT, table, [], 200.0, 20e-15, None, [])
+    found = sizer.grid_steps(space, evaluation, 0.04)
+    # 4% of 9.86 um is 0.39 um, 20 steps of 20 nm; of 0.29 um it is under one step
+    assert found[0] == pytest.approx(0.40)
+    assert found[2] == pytest.approx(0.01)
+    # the plate's step is whole 50 nm steps of its length at its width
+    unit = table["device"]["CS"]["w"] * 0.05
+    assert found[6] / unit == pytest.approx(round(154.46 * 0.04 / unit))
+    assert np.allclose(sizer.grid_steps(space, evaluation, 0.0)[:6], [0.02, 0.01, 0.01, 0.01, 0.01, 0.01])
+
+
+def test_move_is_held_inside_the_bounds(tables):
+    space = sizer.variables(tables)
+    steps = np.array([0.02, 0.01, 0.01, 0.01, 0.01, 0.01, 1.0])
+    found = sizer.moved(space, POINT, steps, np.array([0, 0, -2, 2, 0, 0, 0.0]))
+    # the latch width stands on its least, the latch length on its most
+    assert found[2] == pytest.approx(0.29) and found[3] == pytest.approx(10.0)
+    assert found[4] == pytest.approx(POINT[4])
+
+
+def test_offsets_hold_every_move_but_the_null_one():
+    found = sizer.offsets(3)
+    assert len(found) == (2 * sizer.REACH + 1) ** 3 - 1
+    assert not np.any(np.all(found == 0, axis=1))
+    assert len({tuple(row) for row in found}) == len(found)
+
+
+# ----------------------------------------------------------------------------
+# Grid search on a case of known answer
+# ----------------------------------------------------------------------------
+
+class Bowl:
+    """Two sizes of the input pair, whose offset holds w*l at 20 um2 or more; the energy is w + 4 l in fJ.
+
+    The least energy on the grid is found by trying every grid point.
     """
 
-    FREE = (6, 2)
-
-    def __init__(self, tables, coefficients, spec):
-        lifted = dataclasses.replace(spec, offset_target=1.0, area_target=math.inf)
-        self.problem = sizer.Problem(tables, coefficients, lifted, ROOT / "build" / "tables", steps=90)
-        full = self.problem.space
-        self.space = tuple(dataclasses.replace(full[index], low=low, high=high)
-                           for index, (low, high) in zip(self.FREE, ((40.0, 300.0), (0.29, 0.6))))
+    def __init__(self, spec):
+        self.spec = spec
+        self.space = (sizer.Variable("input width", ("N1", "N2"), "w", 3.6, 40.0, 0.02),
+                      sizer.Variable("input length", ("N1", "N2"), "l", 0.45, 10.0, 0.01))
         self.evaluations = 0
 
-    def evaluate(self, values, chosen, aim=0.0):
-        self.evaluations += 1
-        point = POINT.copy()
-        for index, value in zip(self.FREE, values):
-            point[index] = value
-        return self.problem.evaluate(point, chosen, aim)
+    def evaluate_many(self, points, chosen):
+        found = []
+        for values in points:
+            self.evaluations += 1
+            width, length = values
+            figure = figures(CASE, energy=(width + 4 * length) * 1e-15,
+                             sigma=self.spec.offset_target * math.sqrt(20.0 / (width * length)))
+            result = sizer.Evaluation(np.asarray(values, dtype=float), {"device": {}}, [figure], 100.0,
+                                      figure.energy, figure, sizer.constraints(self.spec, [figure], 100.0))
+            found.append(result)
+        return found
 
 
-def test_search_against_a_brute_force_grid(tables, coefficients, spec):
-    small = Small(tables, coefficients, spec)
-    chosen = [OTHER]
+def brute_force(bowl):
+    """The grid point of least energy with w*l of 20 um2 or more, near the answer of the calculus."""
+    best = None
+    for width in np.arange(7.0, 11.0, 0.02):
+        for length in np.arange(1.8, 2.8, 0.01):
+            width, length = round(width, 6), round(length, 6)
+            found = bowl.evaluate_many([np.array([width, length])], [CASE])[0]
+            if found.feasible and (best is None or sizer.merit(found) < sizer.merit(best)):
+                best = found
+    return best
+
+
+# Listed miss: from the wide, short start the search stops at 8.44/2.37 um,
+# 17.92 fJ, on a step of the grid's staircase along w*l = 20 um2 from which
+# no move of up to two grid steps is inside and lower, while the least on
+# the grid is 8.66/2.31 um, 17.90 fJ, eleven width steps away.
+STAIRCASE = pytest.mark.xfail(strict=True, reason="listed miss: stops on the staircase 0.02 fJ above the least")
+
+
+@pytest.mark.parametrize("begin", [pytest.param((20.0, 0.8), marks=STAIRCASE), (4.0, 9.0)])
+def test_grid_search_finds_the_brute_force_answer(spec, begin):
+    bowl = Bowl(spec)
+    expected = brute_force(bowl)
+    found = sizer.grid_search(bowl, [CASE], np.array(begin), None)
+    assert list(found) == pytest.approx(list(expected.values))
+
+
+@pytest.mark.parametrize("begin", [(20.0, 0.8), (4.0, 9.0)])
+def test_grid_search_comes_near_the_brute_force_answer(spec, begin):
+    bowl = Bowl(spec)
+    expected = sizer.objective(brute_force(bowl))
+    bowl.evaluations = 0
+    found = bowl.evaluate_many([sizer.grid_search(bowl, [CASE], np.array(begin), None)], [CASE])[0]
+    assert found.feasible
+    assert sizer.objective(found) <= expected * 1.002
+    assert bowl.evaluations < 200 * 100 / 10, "the search tried a tenth of the brute force's points or more"
+
+
+def test_grid_search_against_a_brute_force_grid_of_the_equations(tables, coefficients):
+    small = Small(ROOT / "build" / "tables", ROOT / "build" / "tables" / "pelgrom.json")
+    chosen = [SMALL_CASE]
     grid = []
     for plate in np.geomspace(40.0, 300.0, 8):
         for width in np.geomspace(0.29, 0.6, 6):
-            found = small.evaluate(np.array([plate, width]), chosen, sizer.AIM)
+            found = small.evaluate(np.array([plate, width]), chosen)
             if found.feasible:
                 grid.append(sizer.objective(found))
     assert grid, "the grid holds no feasible point"
-    start = np.log([300.0, 0.29])
-    point = sizer.Search(small, chosen, None).least_energy(start)
-    found = small.evaluate(np.exp(point), chosen, sizer.AIM)
-    assert found.feasible
     assert len(grid) < 48, "every grid point is feasible, so the hold does not bind"
+    values, found = small.search()
+    assert found.feasible
     # the grid is coarse, so the search must do at least as well
     assert sizer.objective(found) <= min(grid) + 0.05
 
 
-def test_values_read_back_from_a_sizing_table(tables, spec):
-    space = sizer.variables(tables)
-    found = sizer.values(space, sizer.sizing(space, POINT, spec))
-    assert found[:-1] == pytest.approx(POINT[:-1])
-    # the plate is fitted on the grid, within a grid step of each side
-    assert found[-1] == pytest.approx(POINT[-1], rel=0.01)
-
-
 # ----------------------------------------------------------------------------
-# Best kept point
+# Repeatability under other vector code and perturbed tables
 # ----------------------------------------------------------------------------
 
-class Kept:
-    """A problem whose evaluations are given in advance, point by point."""
-
-    def __init__(self, space, given):
-        self.space = space
-        self.given = given
-
-    def evaluate(self, values, chosen, aim=0.0):
-        return self.given[round(float(values[0]), 6)]
+# numpy's dispatch levels: the one the Makefile pins, and the baseline
+DISPATCH = {
+    "X86_V3": "X86_V4 AVX512_ICL AVX512_SPR",
+    "baseline": "X86_V3 X86_V4 AVX512_ICL AVX512_SPR",
+}
 
 
-def kept(energy, share):
-    """An evaluation of a given worst energy in fJ and least share inside a bound."""
-    return sizer.Evaluation(np.zeros(1), {}, [], 200.0, energy * 1e-15, None,
-                            [sizer.Constraint("hold", share, "")])
+def perturbed_tables(folder, seed=20261226):
+    """A copy of the device tables with every stored value moved by one unit in its last place, up or down."""
+    random = np.random.default_rng(seed)
+    folder.mkdir()
+    for path in sorted((ROOT / "build" / "tables").glob("*.npz")):
+        with np.load(path, allow_pickle=False) as data:
+            contents = {key: data[key] for key in data.files}
+        for key, values in contents.items():
+            if values.dtype == np.float32 and values.ndim >= 3:
+                bits = values.view(np.int32) + random.choice(np.array([-1, 1], dtype=np.int32), size=values.shape)
+                contents[key] = bits.view(np.float32)
+        np.savez(folder / path.name, **contents)
+    return folder
 
 
-SPACE = (sizer.Variable("input width", ("N1", "N2"), "w", 1.0, 10.0, 0.01),)
+def run_small(tables_folder, dispatch):
+    environment = dict(os.environ, NPY_DISABLE_CPU_FEATURES=DISPATCH[dispatch], OPENBLAS_CORETYPE="Haswell",
+                       OPENBLAS_NUM_THREADS="1")
+    return subprocess.Popen([sys.executable, str(ROOT / "tests" / "small_search.py"), "--tables", str(tables_folder)],
+                            env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 
-@pytest.mark.parametrize("order", [(2.0, 3.0), (3.0, 2.0)])
-def test_best_is_the_least_energy_inside(order):
-    given = {2.0: kept(20.0, +0.01), 3.0: kept(18.0, +0.02), 4.0: kept(10.0, -0.01)}
-    search = sizer.Search(Kept(SPACE, given), [CASE], None)
-    for value in order + (4.0,):
-        search.evaluate(np.log([value]))
-    # the point of 10 fJ is outside, so it is not taken however low its energy
-    assert math.exp(search.best()[0]) == pytest.approx(3.0)
+def result_of(process):
+    stdout, stderr = process.communicate(timeout=600)
+    assert process.returncode == 0, stderr
+    lines = dict(line.split(" ", 1) for line in stdout.splitlines() if " " in line)
+    return lines["sizes"], float(lines["energy"])
 
 
-@pytest.mark.parametrize("order", [(2.0, 3.0), (3.0, 2.0)])
-def test_best_outside_is_the_least_violation(order):
-    given = {2.0: kept(20.0, -0.05), 3.0: kept(25.0, -0.01)}
-    search = sizer.Search(Kept(SPACE, given), [CASE], None)
-    for value in order:
-        search.evaluate(np.log([value]))
-    assert math.exp(search.best()[0]) == pytest.approx(3.0)
-
-
-def test_best_of_a_tie_is_the_first_evaluated():
-    given = {2.0: kept(20.0, +0.01), 3.0: kept(20.0, +0.01)}
-    search = sizer.Search(Kept(SPACE, given), [CASE], None)
-    for value in (3.0, 2.0):
-        search.evaluate(np.log([value]))
-    assert math.exp(search.best()[0]) == pytest.approx(3.0)
-
-
-def test_violation_is_the_sum_of_the_shares_outside():
-    found = sizer.Evaluation(np.zeros(1), {}, [], 200.0, 20e-15, None,
-                             [sizer.Constraint("hold", -0.02, ""), sizer.Constraint("area", -0.01, ""),
-                              sizer.Constraint("offset_sigma", +0.5, "")])
-    assert sizer.violation(found) == pytest.approx(0.03)
-
-
-def test_feasibility_search_reaches_inside_from_outside(tables, coefficients, spec):
-    small = Small(tables, coefficients, spec)
-    # the widest latch PMOS and the least plate: the hold factor is not met
-    start = np.log([40.0, 0.6])
-    assert not small.evaluate(np.exp(start), [OTHER], sizer.AIM).feasible
-    point = sizer.Search(small, [OTHER], None).feasible(start)
-    assert small.evaluate(np.exp(point), [OTHER], sizer.AIM).feasible
+def test_search_repeats_under_other_dispatch_and_perturbed_tables(tables, tmp_path):
+    perturbed = perturbed_tables(tmp_path / "tables")
+    runs = {"X86_V3": run_small(ROOT / "build" / "tables", "X86_V3"),
+            "baseline": run_small(ROOT / "build" / "tables", "baseline")}
+    found = {name: result_of(process) for name, process in runs.items()}
+    found["perturbed"] = result_of(run_small(perturbed, "X86_V3"))
+    sizes = {name: item[0] for name, item in found.items()}
+    assert len(set(sizes.values())) == 1, sizes
+    # the perturbed tables move the figures, so the search ran on other bits
+    assert found["perturbed"][1] != found["X86_V3"][1]

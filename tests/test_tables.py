@@ -166,6 +166,23 @@ def test_lookup_returns_grid_values_exactly(small):
     assert query(small, "gm", l=1.0, vsb=0.3, vds=0.6, vgs=0.6) == pytest.approx(stored, rel=1e-5)
 
 
+def test_scalar_call_gives_the_bits_of_the_public_call(small):
+    table = small[NMOS]
+    random = np.random.default_rng(5)
+    for quantity in ("id", "gm", "vth", "ioff", "ioff_w"):
+        spline = table._interpolator(quantity, "tt", 27.0)
+        dimensions = len(spline.spline.t)
+        for _ in range(20):
+            point = [float(random.uniform(knots[3], knots[-4])) for knots in spline.spline.t][:dimensions]
+            assert spline.scalar(point) == float(spline(np.array([point]))[0])
+
+
+def test_scalar_and_array_lookups_agree(small):
+    vgs = np.array([0.3, 0.6, 0.9])
+    found = small.lookup("id", NMOS, "tt", 27, 1.0, vgs, 0.6)
+    assert [query(small, "id", vgs=float(value)) for value in vgs] == list(found)
+
+
 def test_derived_quantities(small):
     gm, current = query(small, "gm"), query(small, "id")
     assert query(small, "gm_id") == pytest.approx(gm / current, rel=1e-9)

@@ -41,7 +41,7 @@ The sizing tool's own steps can be run alone:
 | `make stages` | window of the level-shifter stage count at every corner, printed |
 | `make buffer-study` | decide, flip and energy benches on every output buffer probe, `build/probes/study.csv` |
 
-The Makefile runs every step with one OpenBLAS kernel (`OPENBLAS_CORETYPE=Haswell`) and one OpenBLAS thread, since the sizing search's path follows the kernel's rounding and `make size` must repeat the committed sizing; a machine without AVX2 cannot run it.
+`make size` must repeat the committed sizing on any host, and OpenBLAS and numpy each choose their vector code by the processor. The Makefile therefore runs every step with one OpenBLAS kernel (`OPENBLAS_CORETYPE=Haswell`) and one OpenBLAS thread, and with numpy's dispatch held at its AVX2 level (`NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL AVX512_SPR"`). This serves every x86-64 host with AVX2 and FMA, with or without AVX-512 (Intel from Haswell, AMD from Zen). A host without AVX2 cannot run the pinned kernel. The sizing search also compares every figure in whole steps far above the last bits that the vector code sets (*Sizing equations*, section 3.4).
 
 The schematic, the testbenches and the netlists that xschem writes are described in *Schematic and testbenches*. The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, the noise bench, its prediction and the count of wrong decisions in *Input-referred noise*, the rule and structure checks in *Own layout checks*, the LEF and the behavioural model in *Views of the comparator*, and the stage equation and the buffer probes in *Output buffer study*.
 

@@ -77,7 +77,7 @@ The design inputs are written by hand in `specs/comparator.toml`, and each one t
 
 ### 3.2 Searched sizes
 
-Seven sizes are searched, each on a log scale, within the bounds given in the following table. The lower bounds are the narrowest latch and reset devices that the layout draws clean (0.29 um), the narrowest input finger that the tracks across the input row allow (1.8 um), the shortest lengths of the kit, and the plate limits of the cmim generator. The latch units and the single devices take a via strip on their narrow diffusion contacts: drawn by hand runs of `layout/build.py` and sign-off's DRC with the reset pair at 0.17 um to 0.30 um and, apart, the latch pair at 0.15 um to 0.30 um, each was clean at 0.29 um and failed M1.b at 0.28 um and below, so the layout and the footprint model refuse narrower ones. The upper lengths are those of the device tables. The plate is searched as an area, and its sides are chosen for each area as the pair, on a 50 nm grid, that gives the cell the least box, since the plate lies over the devices. The flavours are those of the first cut.
+Seven sizes are searched, each on its grid, within the bounds given in the following table. The lower bounds are the narrowest latch and reset devices that the layout draws clean (0.29 um), the narrowest input finger that the tracks across the input row allow (1.8 um), the shortest lengths of the kit, and the plate limits of the cmim generator. The latch units and the single devices take a via strip on their narrow diffusion contacts: drawn by hand runs of `layout/build.py` and sign-off's DRC with the reset pair at 0.17 um to 0.30 um and, apart, the latch pair at 0.15 um to 0.30 um, each was clean at 0.29 um and failed M1.b at 0.28 um and below, so the layout and the footprint model refuse narrower ones. The upper lengths are those of the device tables. The plate is searched as an area, and its sides are chosen for each area as the pair, on a 50 nm grid, that gives the cell the least box, since the plate lies over the devices. The flavours are those of the first cut.
 
 | Size | Devices | Least | Most | Grid |
 |---|---|---|---|---|
@@ -107,30 +107,50 @@ The generators' limits bound the search itself, and a point whose equations fail
 
 ### 3.4 Search
 
-The search starts at the middle of every range and evaluates all 30 cases there. It then works on the cases that set a worst value, in rounds. Each round runs SciPy's COBYLA over its cases, each constraint pulled in by 2% so that rounding to the grid stays inside:
+The search works on the grid of section 3.2 from its first point, so every point that it evaluates is a sizing that the layout can draw and no rounding follows it. It starts at the middle of every range on a log scale, evaluates all 30 cases there, and then works in rounds on the cases that set a worst value.
 
-1. Feasibility. If the point is outside a bound, COBYLA raises the least share t by which the point lies inside its bounds, with t searched beside the sizes and each constraint held at t or more, and stops once t reaches 0.002. Its first trust radius is 0.5 in the natural log of a size.
-2. Least energy. From there COBYLA minimises the objective under the constraints, three times, from first trust radii of 0.1, 0.03 and 0.01. Steps of 0.1 break the bounds that meet near the least energy, and a call from that radius alone often ended where it began.
+A round is a pattern search in levels. At each level every size moves in steps of a share of its own value (32%, 16%, 8%, 4%, 2% and 1%), rounded to whole grid steps and never less than one, and the last level moves one grid step. The plate's grid step is one 50 nm step of its length at its width. Each step of the search is made as follows:
 
-COBYLA may end a little outside a bound, so the point taken from each call is the one of least objective among all points it evaluated inside every bound, the first on a tie, or the least outside if none is inside. While that point is outside, both steps are run again, up to three times, each time with the first radius of the feasibility step cut to 0.3 of the one before. The sizes reached are evaluated at all 30 cases, any case that now sets a worst value is added, and the next round goes on from there, up to four rounds. The sizes are rounded to the grid and checked once more at every case, and a sizing that breaks a constraint is refused with an error that names each one and its figure. The cases are shared among worker processes, one for each core.
+1. The point one step away along each size is evaluated, upward, or downward where the size stands on its upper bound.
+2. These seven points give the slope of every case's shares and energy and of the area along each size. A linear model built on them ranks every move of up to two steps along all seven sizes at once, 78,124 moves.
+3. The six moves of least modelled merit are evaluated as well.
+4. The search moves to the best of these 13 points if its merit is less than the current point's. A level ends where none is, and the next, finer level goes on from there.
 
-The search is deterministic, and numpy and SciPy are pinned in `pyproject.toml`, but COBYLA's path follows the last bits of its arithmetic, which depend on the OpenBLAS kernel that OpenBLAS picks for the processor. In hand runs on the same tables with the kernel forced, the Haswell kernel gave the committed sizing with 2, 4 and 8 workers, and the Prescott kernel took 6821 evaluations and ended at another sizing, of 29.67 fJ. The Makefile therefore sets `OPENBLAS_CORETYPE=Haswell` and `OPENBLAS_NUM_THREADS=1`, which any x86-64 processor with AVX2 runs, so that `make size` gives the committed file to the last digit. The four constraints of section 3.5 leave only a few percent between them, and where COBYLA stalls on their boundary the search is slow to get inside, which is open work (finding S6 of the design review).
+The merit orders the points. A point inside every bound comes first and is ranked by its objective, and a point outside is ranked by the sum of the shares by which it lies outside. Both are counted in whole steps, 0.001 fJ of the objective and 1e-4 of a share, and a share just under its bound counts as a whole step outside. Of two points of equal merit the one with the smaller sizes, in the order of the table of section 3.2, comes first, so a tie does not turn on the path either. The last bits of the equations move with the host's vector code and with the rounding of the tables, by about 1e-7 of a figure, which is 3e-6 fJ of the worst energy. A comparison can therefore turn on them only where a figure lies that close to the edge of a step.
 
-In the hand run of `make sizing` on the committed tree, with 6 workers, the search took two rounds over five and eight cases and 5536 evaluations of the equations at one case, in 428 s. Its time on two cores is given in *CI run time*, section 2. The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.741 V), which needs at least three stages.
+After each round the point is evaluated at all 30 cases. Each case that now sets a worst value is added, and the next round starts at the level of 2%, up to four rounds. The sizing is checked once more at every case, and one that breaks a constraint is refused with an error that names each constraint and its figure. The cases of the points of a step are shared among worker processes, one for each core.
+
+Every constraint is held at its own bound, since each target already carries its margin (section 3.1). The COBYLA search that came before pulled every bound in by 2% to leave room for rounding to the grid. That search found no point inside the pulled-in bounds, so it returned the point of least violation, whose area, offset and hold shares were 1.4%, 0.3% and 0.1% short of them, and not the point of least energy (finding S6 of the design review).
+
+The Makefile pins numpy's dispatch to its AVX2 level beside the OpenBLAS kernel, as the README describes. The runs given in the following table were made by hand on the tables of one `make tables`, on a host whose numpy reports the X86_V3 and X86_V4 levels and not AVX512_ICL. The COBYLA search is that of commit 94d8607, run with 4 workers, and the grid search is that of the commit that brings it, run under `taskset -c 0,1` with 2 workers while the others ran on other cores.
+
+| Search | numpy dispatch | Tables | Evaluations | Time (s) | Sizing |
+|---|---|---|---|---|---|
+| COBYLA | as found (X86_V4) | as built | 5382 | 1398 | N1 and N2 11.5/1.75, P1 and P2 0.4/9.92, RN and RP 0.31/4.47, plate 14.0 by 13.6 um |
+| COBYLA | pinned (X86_V3) | as built | 5536 | 1347 | the committed sizing of commit 94d8607 exactly |
+| grid | pinned (X86_V3), `make size` | as built | 3241 | 483.2 | section 3.5 |
+| grid | as found (X86_V4) | as built | 3241 | 547.9 | the same, byte for byte |
+| grid | pinned (X86_V3) | every stored value one unit in its last place up or down, seed 7 | 3241 | 482.6 | the same, byte for byte |
+
+The COBYLA search without the pin repeated the sizing and the 5382 evaluations that the AVX-512 host of the CI failure reported, so numpy's X86_V4 code set its path there, and AVX512_ICL, which this host lacks, played no part. The grid search followed the same path in all three runs, step for step. `tests/test_sizer.py` repeats the check in every CI run on a case of two sizes (the plate and the latch width at ff 85 C and vref 0.65 V, with the hold binding), run by `tests/small_search.py` under numpy's X86_V3 level, under its baseline, and on a copy of the tables with every stored value moved one unit in its last place, and requires the same sizes from all three and a different energy from the perturbed tables.
+
+The search reaches a point from which no step of the last level is better, which is not always the least energy on the grid. On a case of two sizes whose offset holds w*l at 20 um2 or more and whose energy is w + 4 l (in fJ), the search from 4.0/9.0 um finds the least on the grid, 8.66/2.31 um and 17.90 fJ, while from 20.0/0.8 um it stops at 8.44/2.37 um and 17.92 fJ, on a step of the grid's staircase along the hyperbola from which no move of up to two grid steps is inside and lower. That case stands in `tests/test_sizer.py` as a listed miss, and a second test holds both starts within 0.2% of the least energy. The sizing is therefore repeatable because the search takes the same path from the same start, not because every start ends at one point.
+
+The stage equation of *Output buffer study* is then run on the chosen input pair and C_S, and its result is written into the sizing, a count or none with the bound and the corner that close the window. For the committed sizing there is none, closed by the headroom at ss 0 C and by the losing node at ff 85 C and vref 1.00 V (0.740 V), which needs at least three stages. The time of `make size` in CI is given in *CI run time*, section 2.
 
 ### 3.5 The generated sizing
 
-The committed sizing is given in the following table, beside the sizing of commit 27e9e7a, which the tool chose while the input dummies were drawn 0.45 um long, and the first cut.
+The committed sizing is given in the following table, beside the sizing of commit 94d8607, which the COBYLA search chose, and the first cut.
 
-| Device | Generated W / L (um) | Commit 27e9e7a W / L (um) | First cut W / L (um) |
+| Device | Generated W / L (um) | Commit 94d8607 W / L (um) | First cut W / L (um) |
 |---|---|---|---|
-| N1, N2 | 11.34 / 1.77, two fingers | 7.90 / 2.87, two fingers | 9 / 2.5, two fingers |
-| P1, P2 | 0.40 / 9.97 | 0.33 / 10.0 | 0.35 / 10 |
-| RN, RP | 0.32 / 4.50 | 0.30 / 5.30 | 0.3 / 5 |
-| CS | 14.0 / 13.55 um plate, 286.8 fF | 15.0 / 11.55 um plate, 262.0 fF | 15 / 12 um plate, 272.2 fF |
+| N1, N2 | 11.02 / 1.81, two fingers | 11.34 / 1.77, two fingers | 9 / 2.5, two fingers |
+| P1, P2 | 0.39 / 9.78 | 0.40 / 9.97 | 0.35 / 10 |
+| RN, RP | 0.38 / 2.61 | 0.32 / 4.50 | 0.3 / 5 |
+| CS | 14.0 / 13.45 um plate, 284.6 fF | 14.0 / 13.55 um plate, 286.8 fF | 15 / 12 um plate, 272.2 fF |
 | P3, P4, N3, N4 | as the first cut | as the first cut | 1 / 0.5 and 0.3 / 0.45 |
 
-`make size` prints each constraint as the share by which the rounded sizing lies inside its bound. Four are active: the area +0.006 (243.43 um2 against 245 um2), the offset sigma +0.017 (2.753 mV at ss 85 C and vref 0.65 V), the hold +0.019 (1.528 at ff 85 C and vref 0.65 V) and the regeneration +0.024 (44.02 at ss 85 C). The output levels and the reset of C_S are far inside. The input dummies of the row's own length make the input row the widest part of the cell, so the search shortened the input pair and widened it to keep its offset share, and the area that the shorter row left over went to a larger C_S, which the hold margin and the regeneration take. The worst predicted energy rose from 28.72 fJ to 32.79 fJ, the price of the dummies at the targets of section 3.1.
+`make size` prints each constraint as the share by which the sizing lies inside its bound. Four are active: the regeneration +0.001 (43.03 at fs 85 C), the area +0.001 (244.80 um2 against 245 um2), the hold +0.004 (1.506 at ff 85 C and vref 0.65 V) and the offset sigma +0.006 (2.782 mV at ss 0 C and vref 0.65 V). The output levels and the reset of C_S are far inside. The reset pair is shorter and wider than before (W/L of 0.146 against 0.071), which spends the regeneration's margin and empties C_S faster, and the latch PMOS is a little narrower and shorter. The worst predicted energy fell from 32.79 fJ to 30.43 fJ, since every constraint now stands at its bound and not 2% inside.
 
 ## 4. Predictions at every corner
 
@@ -138,18 +158,18 @@ The committed sizing is given in the following table, beside the sizing of commi
 
 | Corner | Energy, vref 0.65 / 0.80 / 1.00 V (fJ) | Least hold margin | Offset sigma (mV) | Regeneration |
 |---|---|---|---|---|
-| tt 0 C | 24.9 / 25.8 / 26.8 | 89.8 | 2.73 | 64.0 |
-| tt 85 C | 29.9 / 29.8 / 29.7 | 5.16 | 2.73 | 48.4 |
-| ss 0 C | 26.4 / 27.7 / 29.0 | 322 | 2.74 | 57.9 |
-| ss 85 C | 31.1 / 31.4 / 31.7 | 9.97 | 2.74 | 44.0 |
-| ff 0 C | 23.3 / 23.9 / 24.6 | 22.6 | 2.72 | 71.2 |
-| ff 85 C | 32.8 / 32.1 / 30.9 | 1.53 | 2.72 | 49.2 |
-| sf 0 C | 23.8 / 24.7 / 25.5 | 41.4 | 2.73 | 64.6 |
-| sf 85 C | 29.1 / 28.9 / 28.5 | 2.83 | 2.73 | 52.0 |
-| fs 0 C | 26.1 / 27.0 / 28.2 | 190 | 2.72 | 53.2 |
-| fs 85 C | 31.5 / 31.6 / 31.6 | 8.09 | 2.72 | 46.2 |
+| tt 0 C | 23.0 / 23.7 / 24.6 | 90.1 | 2.76 | 58.2 |
+| tt 85 C | 27.3 / 27.1 / 26.9 | 5.18 | 2.76 | 45.0 |
+| ss 0 C | 24.4 / 25.4 / 26.5 | 323 | 2.77 | 51.5 |
+| ss 85 C | 28.4 / 28.5 / 28.7 | 9.99 | 2.77 | 43.8 |
+| ff 0 C | 21.5 / 22.0 / 22.6 | 22.5 | 2.75 | 65.9 |
+| ff 85 C | 30.4 / 29.6 / 28.4 | 1.51 | 2.75 | 47.6 |
+| sf 0 C | 22.0 / 22.7 / 23.4 | 41.5 | 2.76 | 59.2 |
+| sf 85 C | 26.7 / 26.4 / 25.8 | 2.81 | 2.76 | 48.3 |
+| fs 0 C | 24.0 / 24.8 / 25.8 | 191 | 2.75 | 48.1 |
+| fs 85 C | 28.8 / 28.8 / 28.7 | 8.16 | 2.75 | 43.0 |
 
-The worst energy is 32.79 fJ at ff 85 C and vref 0.65 V, where the leakage of the hold NMOS adds to the loss of C_S. The output levels are within 0.2 uV of the ideal at every corner, and V_S at the clock minimum is at most 34 uV.
+The worst energy is 30.43 fJ at ff 85 C and vref 0.65 V, where the leakage of the hold NMOS adds to the loss of C_S. The output levels are within 0.2 uV of the ideal at every corner, and V_S at the clock minimum is at most 15 uV.
 
 ## 5. Trade-off
 
