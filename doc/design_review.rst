@@ -244,7 +244,7 @@ Sizing the cell with the tool raised nine cases that the plan had not named, eac
 6. Findings of the noise probe
 ==============================
 
-Before the noise bench was built, a probe tried the plan's method for it (*fenland-sizer architecture*, section 4) on the generated cell. It was run by hand in a scratch folder on the netlist that xschem wrote at commit 07b9f15, at tt 0 C and vref 0.80 V with an overdrive of +3 mV, and its decks are not kept in the repository. It raised the finding of the following table.
+Before the noise bench was built, a probe tried the plan's method for it (*fenland-sizer architecture*, section 4) on the generated cell. It was run by hand in a scratch folder on the netlist that xschem wrote at commit 07b9f15, at tt 0 C and vref 0.80 V with an overdrive of +3 mV, and its decks are not kept in the repository. It raised the first finding of the following table, and a later run of the bench on the schematic the second.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +262,9 @@ Before the noise bench was built, a probe tried the plan's method for it (*fenla
      - medium
      - The noise bench measures the decision's weight on the input with pulses in a transient, takes its noise bandwidth (39.4 kHz at tt 0 C on the schematic, not 4.09 kHz) and runs ``.noise`` on the bias at the weight's centroid, about 10 us before the latch nodes are 30 mV apart, where they are still within a few millivolts of each other (*Input-referred noise*, section 2).
      - ``make predict`` holds the figure at tt 0 C against the channel noise that the equations give at the split, over the same band (0.699 mV against 0.677 mV, +3.2%). ``make count`` holds it against 200 decisions with a ``trrandom`` input of its density at one sigma, and sign-off measures the stretch row input_noise at every corner (*Input-referred noise*, sections 3 to 5).
+   * - N2
+     - The noise bench refuses its figure on the schematic at sf 85 C
+     - On the sizing of the search on the grid (commit f70fe5d) the pulses accounted for 1.154 of the gain at DC on the schematic at sf 85 C, outside the coverage of 0.9 to 1.1, in two runs by hand of ``fenland-sizer noise``, and the weight at the read instant was still 21% of its peak. The extracted netlist read a coverage of 1.023 and 0.670 mV at that corner in the CI run of that commit.
+     - medium
+     - None yet. The refusal is the bench's own check at work, and sign-off measures the stretch row on the extracted netlist, where every corner passed. The schematic figure at that corner stands refused in *Input-referred noise*, section 3.
+     - ``fenland-sizer noise --corner all`` by hand on the tree of commit f70fe5d, and the stretch row input_noise of every sign-off run.

@@ -45,7 +45,7 @@ The sizing was therefore rebuilt. With the area target at 0.95 of the row, `make
 | predicted worst energy | 28.72 fJ | 32.79 fJ |
 | predicted worst offset sigma | 2.75 mV | 2.75 mV |
 
-The shorter input pair leaves the input row, with its dummies, the widest part of the cell at 16.41 um, and the area that is left goes to a larger C_S, so the predicted worst energy rises by 14%. The choice and its constraints are given in *Sizing equations*, section 3.5.
+The shorter input pair leaves the input row, with its dummies, the widest part of the cell at 16.41 um, and the area that is left goes to a larger C_S, so the predicted worst energy rises by 14%. The sizing has changed again since, when the search came to work on the grid, and the cell of sections 5 to 7 is drawn from that sizing (*Sizing equations*, section 3.5).
 
 ## 5. Measured margins
 
@@ -53,21 +53,21 @@ The shorter input pair leaves the input row, with its dummies, the widest part o
 
 | Rule | Figure | Limit | Margin | Place (um) |
 |---|---|---|---|---|
-| LU.b | farthest N+ 4.065 um from a tie | 20 um | 15.935 um | (4.365, 4.365) |
+| LU.b | farthest N+ 4.015 um from a tie | 20 um | 15.985 um | (4.315, 4.315) |
 | M1.e, M1.f | no Metal1 line wider than 0.30 um | | | |
 | M2.e to M4.e, M2.f to M4.f | no line wider than 0.39 um | | | |
-| M5.e, M5.f | no gap over a run above 1 um beside the C_S plate | 0.24 um, 0.60 um | | nearest gap at (15.375, 5.250) |
+| M5.e, M5.f | no gap over a run above 1 um beside the C_S plate | 0.24 um, 0.60 um | | nearest gap at (15.625, 5.240) |
 | TM2.bR | no TopMetal2 in the cell | 5 um | | |
 
-`make check-structure` finds both dummies of each matched row with the row's size, 5.67/1.77 um at (2.065, 4.985) and (14.345, 4.985) um for the input pair and 0.40/9.97 um at (8.205, 10.260) and (8.205, 13.460) um for the latch PMOS, with four and two working gates between them, and both rings closed, the substrate ring from (0, 0) to (16.41, 8.73) um and the n-well ring from (0.25, 9.21) to (16.16, 14.51) um.
+`make check-structure` finds both dummies of each matched row with the row's size, 5.51/1.81 um at (2.085, 4.965) and (14.565, 4.965) um for the input pair and 0.39/9.78 um at (8.325, 10.155) and (8.325, 13.325) um for the latch PMOS, with four and two working gates between them, and both rings closed, the substrate ring from (0, 0) to (16.65, 8.63) um and the n-well ring from (0.385, 9.11) to (16.265, 14.37) um.
 
 The only pair that comes near a wide-metal rule is the bottom plate of C_S on Metal5 and the island of its top-plate via beside it, 0.21 um apart over a run of 0.62 um, which no rule judges, since the run is under 1 um.
 
 ## 6. Hand checks
 
-The LU.b distance was measured by hand from the coordinates of the built layout. The substrate ring's tap is one polygon from (0, 0) to (16.41, 8.73) um with an opening from (0.30, 0.30) to (16.11, 8.43) um, and it is the only tie of the cell. The opening is 8.13 um high, so no point inside it lies farther than (8.43 - 0.30)/2 = 4.065 um from the ring. The N+ of the input row reaches the opening's middle line, y = 4.365 um, and the point (4.365, 4.365) on it lies 4.065 um from the ring's left side and from its bottom and top, so the farthest N+ point is 4.065 um from a tie. The script prints 4.065 um at (4.365, 4.365).
+The LU.b distance was measured by hand from the coordinates of the built layout. The substrate ring's tap is one polygon from (0, 0) to (16.65, 8.63) um with an opening from (0.30, 0.30) to (16.35, 8.33) um, and it is the only tie of the cell. The opening is 8.03 um high, so no point inside it lies farther than (8.33 - 0.30)/2 = 4.015 um from the ring. The N+ of the input row reaches the opening's middle line, y = 4.315 um, and the point (4.315, 4.315) on it lies 4.015 um from the ring's left side and from its bottom and top, so the farthest N+ point is 4.015 um from a tie. The script prints 4.015 um at (4.315, 4.315).
 
-The spacing was measured by hand from the Metal5 shapes of the built layout. The plate spans x from 0.07 um to 15.27 um and the island from 15.48 um to 16.10 um, with y from 4.675 um to 5.295 um. Their space is 15.48 - 15.27 = 0.21 um and their run 5.295 - 4.675 = 0.62 um, which is what the script prints as the nearest gap of M5.e.
+The spacing was measured by hand from the Metal5 shapes of the built layout. The plate spans x from 0.32 um to 15.52 um and the island from 15.73 um to 16.35 um, with y from 4.655 um to 5.275 um. Their space is 15.73 - 15.52 = 0.21 um and their run 5.275 - 4.655 = 0.62 um, which is what the script prints as the nearest gap of M5.e.
 
 ## 7. Faults
 
@@ -75,10 +75,10 @@ Two faults of the layout are planted in a copy of the project by sign-off, each 
 
 | Fault | Patch | Build | Caught by | Result |
 |---|---|---|---|---|
-| cut_poly_spacing | the units of the latch stack 0.01 um closer than Gat.b | `make layout` | sign-off's DRC, `drc:comparator` | caught: 3 Gat.b markers, at (8.205, 10.725), (8.205, 11.845) and (8.205, 12.965) um |
-| missing_dummy | the left dummy of the input row not drawn, its wiring kept | made by `make check-structure` | `make check-structure` | caught: `structure: FAIL input pair (N1, N2): no dummy beyond the first working gate at (4.725, 4.985)` |
+| cut_poly_spacing | the units of the latch stack 0.01 um closer than Gat.b | `make layout` | sign-off's DRC, `drc:comparator` | caught: 3 Gat.b markers, at (8.325, 10.615), (8.325, 11.725) and (8.325, 12.835) um |
+| missing_dummy | the left dummy of the input row not drawn, its wiring kept | made by `make check-structure` | `make check-structure` | caught: `structure: FAIL input pair (N1, N2): no dummy beyond the first working gate at (4.785, 4.965)` |
 
-The same copy as the fault `missing_dummy`, built by hand with `make layout` and run through sign-off's DRC, LVS and extraction, was clean in DRC. LVS matched 11 devices and 6 ports, since a dummy is no device of the schematic, and extraction wrote 47.87 fF and 139 resistors of wiring against 48.17 fF and 156 resistors for the cell. Only the structure check finds the missing dummy, which is why it exists.
+The same copy as the fault `missing_dummy`, built by hand with `make layout` and run through sign-off's DRC, LVS and extraction, was clean in DRC. LVS matched 11 devices and 6 ports, since a dummy is no device of the schematic, and extraction wrote 46.33 fF and 138 resistors of wiring against 46.63 fF and 156 resistors for the cell. Only the structure check finds the missing dummy, which is why it exists.
 
 ## 8. Tests and runs
 
@@ -86,7 +86,7 @@ The same copy as the fault `missing_dummy`, built by hand with `make layout` and
 
 The figures of this page come from the following runs, unless another run is named:
 
-- `make check` and `make check-structure`, by hand on the tree of the commit that brings this page, whose layout is that of commit b6b3df8: the margins and the structure of section 5 and the coordinates of section 6.
-- `signoff run -v signoff/comparator.toml --only faults`, by hand on the tree of commit b6b3df8: the faults of section 7, which `.ci/run` on a clean clone of commit b6b3df8 repeated (*CI run time*, section 2).
-- The copy with the fault `missing_dummy`, built by hand with `make layout` and run through `signoff run -v signoff/comparator.toml --only drc,lvs,pex`: the end of section 7.
+- `make check` and `make check-structure` in `.ci/run` on a clean clone of commit f70fe5d (*CI run time*, section 2), whose layout is drawn from the sizing of the search on the grid: the margins and the structure of section 5 and the coordinates of section 6, read from the built layout by hand on the same tree.
+- `signoff run -v signoff/comparator.toml` in the same run: the faults of section 7.
+- The copy with the fault `missing_dummy`, built by hand with `make layout` on the tree of commit f70fe5d and run through `signoff run -v signoff/comparator.toml --only drc,lvs,pex`: the end of section 7.
 - `fenland-sizer size specs/comparator.toml` with 6 workers and the Makefile's OpenBLAS settings, by hand on a copy of the tree of commit 27e9e7a with the footprint model of commit b6b3df8, with the area target at 0.95 (no sizing) and at 0.98, and `make sizing` on the tree of commit b6b3df8, which wrote the same sizing: section 4.

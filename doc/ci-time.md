@@ -4,7 +4,32 @@
 
 CI must end within 60 minutes on a machine with two cores, and the plan keeps `.ci/run` within 50 minutes to leave a margin. Every count that sets the run time is fixed: a maximum transient step of 5 us, ten bisection steps (fourteen for the stretch row offset_margin), 40 mismatch samples at each corner, ten corners, 60 table sweeps on a fixed grid, and 400 mismatch pairs at each of five gate areas of four devices.
 
-## 2. Run of the own layout checks
+## 2. Run of the search on the grid
+
+The whole of `.ci/run` was run on a clean clone of commit f70fe5d in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 3209 s (53.5 minutes). It was the first run of the search on the grid, whose sizing it wrote as committed. Four workers ran simulations on the machine's other six cores through most of the run (the window bench, the datasheet's decide run, two draws of 200 offset samples, the decide bench at the crossings and the noise bench on the schematic), and every stage that they overlapped took longer than in the run of section 3. Its stages are listed in the following table.
+
+| Stage | Time (s) | Source |
+|---|---|---|
+| venv | 9 | `.ci/run` stage stamps |
+| install (pip, from PyPI) | 41 | `.ci/run` stage stamps |
+| tables (`make tables`) | 147 | `.ci/run` stage stamps |
+| pelgrom (`make pelgrom`) | 58 | `.ci/run` stage stamps |
+| size (`make size`: 3241 evaluations, on 2 workers) | 404 | `.ci/run` stage stamps; `make size` printed 402.9 s |
+| xschem (`make views netlist decks`) | 14 | `.ci/run` stage stamps |
+| test (`make test`, all of the rows below) | 2536 | `.ci/run` stage stamps |
+| unit tests (570, one listed miss) | 158.2 | pytest |
+| predictions (`make predict`) | 62.2 | `make predict` |
+| count (`make count`) | 105.5 | `make count` |
+| DRC | 22 | sign-off |
+| spec, all benches | 2028 | sign-off |
+| faults (four) | 148 | sign-off |
+| met and pending check | 0 | `.ci/run` stage stamps |
+
+`make size` took 404 s against 824 s in the run of section 3, for 3241 evaluations of the equations against 5536, and each evaluation took less core time as well, since the scalar lookup in the tables no longer goes through SciPy's checks of its arguments (0.25 s against 0.30 s). The search is within the 524 s to 824 s of the COBYLA search on two cores. The same search, run by hand under `taskset -c 0,1` while other runs used the machine's other cores, took 483.2 s (*Sizing equations*, section 3.4).
+
+The spec check took 2028 s against 948 s on the same kind of decks, and the tables, the mismatch fit and the install took about twice their time in section 3, so the load of the other cores doubled the run's time, and the total stands 3.5 minutes over the plan's 50 minutes and inside the 60-minute limit. The time of the whole run on an otherwise quiet machine is measured again in a later run.
+
+## 3. Run of the own layout checks
 
 The whole of `.ci/run` was run on a clean clone of commit b6b3df8 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26, while hand runs of the noise bench and a read-only study of the views ran on the machine's other cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 2158 s (36.0 minutes). It was the first run with the input dummies of the row's own length, the rebuilt sizing, the own layout checks in `make test` and four faults. Its stages are listed in the following table.
 
@@ -25,9 +50,9 @@ The whole of `.ci/run` was run on a clean clone of commit b6b3df8 in a fresh fol
 | faults (four) | 72 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The rebuilt sizing took 5536 evaluations of the equations against 3432 for the sizing before it, and `make size` 824 s against 496 s in the run of section 3. The run stays inside the plan's 50 minutes with 14 minutes to spare.
+The rebuilt sizing took 5536 evaluations of the equations against 3432 for the sizing before it, and `make size` 824 s against 496 s in the run of section 4. The run stays inside the plan's 50 minutes with 14 minutes to spare.
 
-## 3. Run of the noise study
+## 4. Run of the noise study
 
 The whole of `.ci/run` was run on a clean clone of commit 861308d in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26, while the count study of *Input-referred noise* and a read-only study of the layout ran on the machine's other cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1817 s (30.3 minutes). It was the first run with the noise bench in sign-off and the count check in `make test`. Its stages are listed in the following table.
 
@@ -47,9 +72,9 @@ The whole of `.ci/run` was run on a clean clone of commit 861308d in a fresh fol
 | spec, all benches | 929 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The noise bench ran 10 times in the spec check, 9.8 s a run and 98 s of core time, 50 s of wall time on the two cores, taken from its run folders as in section 7. The count check's three runs shared two workers and ended 29.4 s, 30.0 s and 55.6 s after it started. The spec check took 228 s less than in the run of section 4, and every bench's runs were 10% (sweep) to 35% (span) faster here, although its decks are the same, so the machine's load rather than the decks set that difference.
+The noise bench ran 10 times in the spec check, 9.8 s a run and 98 s of core time, 50 s of wall time on the two cores, taken from its run folders as in section 8. The count check's three runs shared two workers and ended 29.4 s, 30.0 s and 55.6 s after it started. The spec check took 228 s less than in the run of section 5, and every bench's runs were 10% (sweep) to 35% (span) faster here, although its decks are the same, so the machine's load rather than the decks set that difference.
 
-## 4. Run of the xschem views
+## 5. Run of the xschem views
 
 The whole of `.ci/run` was run on a clean clone of commit 07b9f15 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26, while a probe of the noise study ran ngspice on three of the machine's other cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 2088 s (34.8 minutes). It was the first run in which xschem writes the netlist and the decks, and the first with the decision and reference sweeps. Its stages are listed in the following table.
 
@@ -71,7 +96,7 @@ The whole of `.ci/run` was run on a clean clone of commit 07b9f15 in a fresh fol
 | faults (`n1_width_halved` and `pmos_table_for_nmos`) | 79 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The run stays inside the plan's 50 minutes with 15 minutes to spare. The unit tests grew by 41 s, most of it the comparison of the xschem decks with the hand-written ones (80 offset searches and four more runs). The benches of the spec check are given in the following table, taken from the run folders as in section 7.
+The run stays inside the plan's 50 minutes with 15 minutes to spare. The unit tests grew by 41 s, most of it the comparison of the xschem decks with the hand-written ones (80 offset searches and four more runs). The benches of the spec check are given in the following table, taken from the run folders as in section 8.
 
 | Bench | Runs | Core time (s) | Per run (s) | Wall time (s) |
 |---|---|---|---|---|
@@ -83,9 +108,9 @@ The run stays inside the plan's 50 minutes with 15 minutes to spare. The unit te
 | offset, 10 steps | 400 | 802 | 2.00 | 410 |
 | offset, 14 steps (stretch row) | 400 | 1083 | 2.71 | 552 |
 
-The two sweeps add 85 s. Each bench's runs took 13% (decide) to 49% (span) longer than in the run of section 8, whose bench times section 7 gives, on the same decks apart from the sweeps, and `make size` took 112 s more than in the run of section 5 for the same 3432 evaluations. The probe on the other cores is the likely cause, since it is the only difference of machine load between the runs that is known.
+The two sweeps add 85 s. Each bench's runs took 13% (decide) to 49% (span) longer than in the run of section 9, whose bench times section 8 gives, on the same decks apart from the sweeps, and `make size` took 112 s more than in the run of section 6 for the same 3432 evaluations. The probe on the other cores is the likely cause, since it is the only difference of machine load between the runs that is known.
 
-## 5. Run of the generated sizing
+## 6. Run of the generated sizing
 
 The whole of `.ci/run` was run on a clean clone of commit 79e4fc0 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25, while a trade-off study ran by hand on the machine's other six cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1601 s (26.7 minutes). It was the first run that sizes the cell afresh, and its stages are listed in the following table.
 
@@ -106,9 +131,9 @@ The whole of `.ci/run` was run on a clean clone of commit 79e4fc0 in a fresh fol
 | faults (`n1_width_halved` and `pmos_table_for_nmos`) | 63 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The sizing adds 483 s, so the run stays inside the plan's 50 minutes with 23 minutes to spare. `make size`'s command, run by hand under `taskset -c 0,1` on a copy of the same tree with the same tables and the Makefile's OpenBLAS settings, took 563 s for the same 3432 evaluations and wrote the same sizing, while a sign-off run and the trade-off study ran on the other six cores. Its time follows the number of evaluations, which the search repeats from run to run with the kernel pinned (*Sizing equations*, section 5.4), at about 0.28 s of core time each.
+The sizing adds 483 s, so the run stays inside the plan's 50 minutes with 23 minutes to spare. `make size`'s command, run by hand under `taskset -c 0,1` on a copy of the same tree with the same tables and the Makefile's OpenBLAS settings, took 563 s for the same 3432 evaluations and wrote the same sizing, while a sign-off run and the trade-off study ran on the other six cores. Its time follows the number of evaluations, which the search repeats from run to run with the kernel pinned (*Sizing equations*, section 3.4), at about 0.28 s of core time each.
 
-## 6. Run of the sizing equations
+## 7. Run of the sizing equations
 
 The whole of `.ci/run` was run on a clean clone of commit 15f7298 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1079 s (18.0 minutes). The stages are listed in the following table.
 
@@ -128,11 +153,11 @@ The whole of `.ci/run` was run on a clean clone of commit 15f7298 in a fresh fol
 | faults (`pmos_table_for_nmos`: a copy of the project and `make predict` in it) | 85 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The predictions and the fault are new in this run and add about two minutes. The run before, of commit e658f75, ended in 1107 s with 178 unit tests (38.8 s) and a spec check of 950 s on the same benches. Every row was met on the extracted netlist with the same figures as the run of section 8.
+The predictions and the fault are new in this run and add about two minutes. The run before, of commit e658f75, ended in 1107 s with 178 unit tests (38.8 s) and a spec check of 950 s on the same benches. Every row was met on the extracted netlist with the same figures as the run of section 9.
 
-## 7. Benches
+## 8. Benches
 
-The benches run one after the other inside the spec check, each spread over the two cores. The times below are those of the run of section 8. The time of each is taken from its run folders under `build/signoff/comparator/spec/` (first deck written to last log written), and the core time is the sum over its runs.
+The benches run one after the other inside the spec check, each spread over the two cores. The times below are those of the run of section 9. The time of each is taken from its run folders under `build/signoff/comparator/spec/` (first deck written to last log written), and the core time is the sum over its runs.
 
 | Bench | Runs | Core time (s) | Per run (s) | Wall time (s) |
 |---|---|---|---|---|
@@ -144,7 +169,7 @@ The benches run one after the other inside the spec check, each spread over the 
 
 The offset searches take 90% of the spec check. The stretch row alone is 449 s, so it is the first to go if a later block needs the time.
 
-## 8. Run of the device tables
+## 9. Run of the device tables
 
 The whole of `.ci/run` was run on a clean clone of commit de76480 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-25. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1006 s (16.8 minutes). It was the first run with the device tables and the mismatch fit, and its stages are listed in the following table.
 
@@ -162,8 +187,8 @@ The whole of `.ci/run` was run on a clean clone of commit de76480 in a fresh fol
 | spec, all benches | 880 | sign-off |
 | met and pending check | 0 | `.ci/run` stage stamps |
 
-The sweep alone took 39.0 s of the tables stage, as `make tables` printed it, and the rest is the comparison with fresh operating points and the summary. The layout build and the plots are not stamped separately. Every row was met on the extracted netlist with the same figures as the first-cut run of section 9.
+The sweep alone took 39.0 s of the tables stage, as `make tables` printed it, and the rest is the comparison with fresh operating points and the summary. The layout build and the plots are not stamped separately. Every row was met on the extracted netlist with the same figures as the first-cut run of section 10.
 
-## 9. First-cut run
+## 10. First-cut run
 
 The first cut was recorded by `.ci/run` on a clean clone of commit ced6dc2 under the same conditions, before the device tables existed. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1021 s, of which `make test` took 993 s (53 unit tests in 9.4 s, DRC 11 s, LVS 1 s, extraction 2 s, spec 978 s). Run alone on that clone under `taskset -c 0,1`, `make layout` took 3.9 s.

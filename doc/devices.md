@@ -170,4 +170,4 @@ Tests hold each A_VT and A_beta within 20% of the calculated figure. The residua
 
 ## 7. Runs
 
-Every figure of sections 4 to 6 was printed by `make tables` and `make pelgrom` in the CI run recorded in *CI run time*, section 8 (`.ci/run` on a clean clone of commit de76480). The two figures are written by `make plots DOCS=doc/devices` from the tables and coefficients built in that run, and are committed. The tables are not built with capacitor or resistor corners, since no MOS quantity depends on them.
+Every figure of sections 4 to 6 was printed by `make tables` and `make pelgrom` in the CI run recorded in *CI run time*, section 9 (`.ci/run` on a clean clone of commit de76480). The two figures are written by `make plots DOCS=doc/devices` from the tables and coefficients built in that run, and are committed. The tables are not built with capacitor or resistor corners, since no MOS quantity depends on them.

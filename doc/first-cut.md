@@ -82,7 +82,7 @@ The input dummies are drawn with the shortest thick-oxide gate (0.45 um) instead
 
 ## 6. Sign-off
 
-The sign-off run in CI (`.ci/run` on a clean clone of commit ced6dc2, recorded in *CI run time*, section 9) ended with `SIGNOFF PASS comparator`. DRC, LVS and parasitic extraction passed, and every row was measured on the extracted netlist (48.7 fF of wiring) at all ten corners. The worst values are given in the following table.
+The sign-off run in CI (`.ci/run` on a clean clone of commit ced6dc2, recorded in *CI run time*, section 10) ended with `SIGNOFF PASS comparator`. DRC, LVS and parasitic extraction passed, and every row was measured on the extracted netlist (48.7 fF of wiring) at all ten corners. The worst values are given in the following table.
 
 | Row | Limit | Worst after extraction | Where |
 |---|---|---|---|

@@ -8,17 +8,17 @@ Every device and its connections are given in the following table, with the size
 
 | Instance | Kit symbol | W (um) | L (um) | ng | Drain | Gate | Source | Body |
 |---|---|---|---|---|---|---|---|---|
-| P1 | `sg13g2_pr/sg13_lv_pmos.sym` | 0.33 | 10.0 | 1 | dn | dp | pc | pc |
-| P2 | `sg13g2_pr/sg13_lv_pmos.sym` | 0.33 | 10.0 | 1 | dp | dn | pc | pc |
-| N1 | `sg13g2_pr/sg13_hv_nmos.sym` | 7.9 | 2.87 | 2 | dn | inp | s | vss |
-| N2 | `sg13g2_pr/sg13_hv_nmos.sym` | 7.9 | 2.87 | 2 | dp | vref | s | vss |
-| RN | `sg13g2_pr/sg13_hv_nmos.sym` | 0.3 | 5.3 | 1 | pc | vref | dn | vss |
-| RP | `sg13g2_pr/sg13_hv_nmos.sym` | 0.3 | 5.3 | 1 | pc | vref | dp | vss |
+| P1 | `sg13g2_pr/sg13_lv_pmos.sym` | 0.39 | 9.78 | 1 | dn | dp | pc | pc |
+| P2 | `sg13g2_pr/sg13_lv_pmos.sym` | 0.39 | 9.78 | 1 | dp | dn | pc | pc |
+| N1 | `sg13g2_pr/sg13_hv_nmos.sym` | 11.02 | 1.81 | 2 | dn | inp | s | vss |
+| N2 | `sg13g2_pr/sg13_hv_nmos.sym` | 11.02 | 1.81 | 2 | dp | vref | s | vss |
+| RN | `sg13g2_pr/sg13_hv_nmos.sym` | 0.38 | 2.61 | 1 | pc | vref | dn | vss |
+| RP | `sg13g2_pr/sg13_hv_nmos.sym` | 0.38 | 2.61 | 1 | pc | vref | dp | vss |
 | P3 | `sg13g2_pr/sg13_hv_pmos.sym` | 1.0 | 0.5 | 1 | outp | dn | dp | pc |
 | P4 | `sg13g2_pr/sg13_hv_pmos.sym` | 1.0 | 0.5 | 1 | outn | dp | dn | pc |
 | N3 | `sg13g2_pr/sg13_hv_nmos.sym` | 0.3 | 0.45 | 1 | outp | outn | vss | vss |
 | N4 | `sg13g2_pr/sg13_hv_nmos.sym` | 0.3 | 0.45 | 1 | outn | outp | vss | vss |
-| CS | `sg13g2_pr/cap_cmim.sym` | 15.0 | 11.55 | | s (top plate) | | vss | |
+| CS | `sg13g2_pr/cap_cmim.sym` | 14.0 | 13.45 | | s (top plate) | | vss | |
 
 The generator refuses a sizing that lacks a device of this table, names a device that has no place in it, gives a model that the kit does not have or one of the other polarity, or holds a size that is not a positive number.
 
@@ -86,7 +86,7 @@ The two decks give the same figures to the last printed digit. The xschem deck p
 
 ## 6. Sign-off
 
-The committed schematic, symbol and testbenches are held against a fresh build (`make views`, into `build/views/`) by the sign-off's `rebuilt` check, and LVS compares the layout with the netlist that xschem exports. In `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 4) the `rebuilt` check passed on all nine views, LVS matched 11 devices and 6 ports in the configuration's order, and the run ended with `SIGNOFF PASS comparator`. The sweeps gave the worst figures of the following table over the ten corners, after extraction.
+The committed schematic, symbol and testbenches are held against a fresh build (`make views`, into `build/views/`) by the sign-off's `rebuilt` check, and LVS compares the layout with the netlist that xschem exports. In `.ci/run` on a clean clone of commit 07b9f15 (*CI run time*, section 5) the `rebuilt` check passed on all nine views, LVS matched 11 devices and 6 ports in the configuration's order, and the run ended with `SIGNOFF PASS comparator`. The sweeps gave the worst figures of the following table over the ten corners, after extraction.
 
 | Row | Kind | Worst figure | Where |
 |---|---|---|---|

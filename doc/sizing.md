@@ -202,30 +202,30 @@ The search found no sizing for an offset target of 2.0 mV or a regeneration of 5
 
 | Figure | Predicted | ngspice | Error | ngspice run |
 |---|---|---|---|---|
-| V_S at the split | 0.3382 V | 0.3400 V | -1.7 mV | point.sp |
-| V_S at the peak | 0.4130 V | 0.4114 V | +1.6 mV | point.sp |
-| V_S at the minimum | 3.6 uV | 4.0 mV | -4.0 mV | point.sp |
-| VGS of N1 at the peak | 0.3900 V | 0.3916 V | -1.6 mV | point.sp |
-| ID of N1 at the peak | 17.01 pA | 15.61 pA | +9.0% | point.sp |
-| gm of N1 at the peak | 0.563 nS | 0.514 nS | +9.4% | point.sp |
-| gm/ID of N1 at the peak | 33.07 /V | 32.93 /V | +0.4% | point.sp |
-| VGS - VTH of N1 at the peak | -0.3284 V | -0.3254 V | +0.9% | point.sp |
-| Hold margin at ff 85 C | 1.809 | 1.964 | -7.9% | point.sp at ff 85 C |
-| Offset sigma | 2.727 mV | 2.884 mV | -5.4% | offset deck written by xschem, seeds 1 to 40 |
-| Input-referred noise | 0.6265 mV | 0.6281 mV | -0.3% | noise deck written by xschem, over its band of 38.7 kHz |
-| Energy per conversion | 25.83 fJ | 28.10 fJ | -8.1% | split.sp, cycle 4 |
-| Energy, C_S | 19.03 fJ | 21.21 fJ | -10.3% | split.sp, cycle 4 |
-| Energy, outputs and loads | 2.457 fJ | 2.778 fJ | -11.6% | split.sp, cycle 4 |
-| Energy, latch nodes and leakage | 4.335 fJ | 4.109 fJ | +5.5% | split.sp, cycle 4 |
-| Energy per conversion at ff 85 C | 32.79 fJ | 35.98 fJ | -8.9% | split.sp at ff 85 C |
-| Energy, C_S at ff 85 C | 24.98 fJ | 26.83 fJ | -6.9% | split.sp at ff 85 C |
-| Energy, outputs and loads at ff 85 C | 1.959 fJ | 1.725 fJ | +13.6% | split.sp at ff 85 C |
-| Energy, latch nodes and leakage at ff 85 C | 5.853 fJ | 7.426 fJ | -21.2% | split.sp at ff 85 C |
-| Output high at the peak | 1.2000 V | 1.2000 V | +0.1 mV | point.sp |
-| Output low at the peak | 0.07 nV | -0.9 uV | below 0.1 mV | point.sp |
-| Area | 243.43 um2 | 243.43 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
+| V_S at the split | 0.3412 V | 0.3445 V | -3.3 mV | point.sp |
+| V_S at the peak | 0.4125 V | 0.4113 V | +1.2 mV | point.sp |
+| V_S at the minimum | 1.6 uV | 3.6 mV | -3.6 mV | point.sp |
+| VGS of N1 at the peak | 0.3905 V | 0.3917 V | -1.2 mV | point.sp |
+| ID of N1 at the peak | 16.66 pA | 15.27 pA | +9.1% | point.sp |
+| gm of N1 at the peak | 0.551 nS | 0.503 nS | +9.5% | point.sp |
+| gm/ID of N1 at the peak | 33.06 /V | 32.93 /V | +0.4% | point.sp |
+| VGS - VTH of N1 at the peak | -0.3272 V | -0.3246 V | +0.8% | point.sp |
+| Hold margin at ff 85 C | 1.779 | 1.929 | -7.8% | point.sp at ff 85 C |
+| Offset sigma | 2.756 mV | 2.906 mV | -5.2% | offset deck written by xschem, seeds 1 to 40 |
+| Input-referred noise | 0.6339 mV | 0.6663 mV | -4.9% | noise deck written by xschem, over its band of 35.5 kHz |
+| Energy per conversion | 23.74 fJ | 25.18 fJ | -5.7% | split.sp, cycle 4 |
+| Energy, C_S | 17.18 fJ | 18.59 fJ | -7.6% | split.sp, cycle 4 |
+| Energy, outputs and loads | 2.468 fJ | 2.799 fJ | -11.8% | split.sp, cycle 4 |
+| Energy, latch nodes and leakage | 4.097 fJ | 3.790 fJ | +8.1% | split.sp, cycle 4 |
+| Energy per conversion at ff 85 C | 30.43 fJ | 33.26 fJ | -8.5% | split.sp at ff 85 C |
+| Energy, C_S at ff 85 C | 22.89 fJ | 24.49 fJ | -6.5% | split.sp at ff 85 C |
+| Energy, outputs and loads at ff 85 C | 1.941 fJ | 1.691 fJ | +14.8% | split.sp at ff 85 C |
+| Energy, latch nodes and leakage at ff 85 C | 5.594 fJ | 7.076 fJ | -20.9% | split.sp at ff 85 C |
+| Output high at the peak | 1.2000 V | 1.2000 V | +0.0 mV | point.sp |
+| Output low at the peak | 0.07 nV | -6.4 uV | below 0.1 mV | point.sp |
+| Area | 244.80 um2 | 244.80 um2 | 0.0% | bounding box of `build/gds/comparator.gds` |
 
-The figures are those of `make predict` run by hand on the tree of the commit that brings the input dummies of the row's own length, on the netlist that xschem writes (*Schematic and testbenches*, section 4). That netlist gives N1 and N2 their two fingers, so the kit's model shares their source junction between the fingers, as the layout does. The latch-node and leakage part at ff 85 C, which came within the 25% by 0.7 points on the sizing of commit 27e9e7a (-24.3%), reads -21.2% here.
+The figures are those of `make predict` run by hand on the tree of the commit that brings the search on the grid, on the netlist that xschem writes (*Schematic and testbenches*, section 4). That netlist gives N1 and N2 their two fingers, so the kit's model shares their source junction between the fingers, as the layout does. The latch-node and leakage part at ff 85 C reads -20.9%, against -21.2% on the sizing of commit 94d8607 and -24.3% on that of commit 27e9e7a.
 
 The split is defined differently in the two. In ngspice it is where the latch nodes first differ by 100 mV, and in the equations where the feed reaches the current of the weaker input NMOS. The hold margin in ngspice is the drain current of N1 over the channel current of P1 at the peak, while the equations take P1's terminal current, which holds its junction leakage, so the predicted margin is the lower one.
 
@@ -243,17 +243,17 @@ The total lies 5% to 12% under ngspice at every point, so the worst predicted en
 
 ## 7. Generated cell against the first cut
 
-The generated cell, the cell of commit 27e9e7a and the hand-sized first cut are compared figure by figure in the following table. The predictions are those of the same equations (`make size`'s evaluation of each sizing), and the figures after extraction come from sign-off: the first cut's from the CI run of commit 3361a52 (area from that of ced6dc2), the cell of commit 27e9e7a's from the CI run of that commit, and the generated cell's from the run of section 9.
+The generated cell, the cell of commit 94d8607 (the last that the COBYLA search chose) and the hand-sized first cut are compared figure by figure in the following table. The predictions are those of the same equations (`make size`'s evaluation of each sizing), and the figures after extraction come from sign-off: the first cut's from the CI run of commit 3361a52 (area from that of ced6dc2), the cell of commit 94d8607's from the CI run of commit b6b3df8, which drew the same sizing, and the generated cell's from the run of section 9.
 
-| Figure | First cut, predicted | 27e9e7a, predicted | Generated, predicted | First cut, extracted | 27e9e7a, extracted | Generated, extracted |
+| Figure | First cut, predicted | 94d8607, predicted | Generated, predicted | First cut, extracted | 94d8607, extracted | Generated, extracted |
 |---|---|---|---|---|---|---|
-| Worst energy per conversion (ff 85 C, 0.65 V) | 30.27 fJ | 28.72 fJ | 32.79 fJ | 33.8 fJ | 32.28 fJ | 35.98 fJ |
-| Offset sigma | 2.72 mV (ss 85 C, 0.65 V) | 2.75 mV (ss 0 C, 0.65 V) | 2.75 mV (ss 85 C, 0.65 V) | 3.26 mV (ss 85 C) | 2.75 mV (ss 85 C) | 2.53 mV (ss 85 C) |
-| Least hold margin (ff 85 C, 0.65 V) | 1.557 | 1.535 | 1.528 | not measured | not measured | not measured |
-| Regeneration at vref 0.80 V (ss 85 C) | 43.1 | 44.05 | 44.02 | 800 of 800 offset searches decided | 400 of 400 (10 steps), 398 of 400 (14 steps) | 400 of 400 (10 steps), 399 of 400 (14 steps) |
-| Area | 232.32 um2 | 232.61 um2 | 243.43 um2 | 232.3 um2 | 232.61 um2 | 243.43 um2 |
+| Worst energy per conversion (ff 85 C, 0.65 V) | 30.27 fJ | 32.79 fJ | 30.43 fJ | 33.8 fJ | 35.98 fJ | 33.28 fJ |
+| Offset sigma | 2.72 mV (ss 85 C, 0.65 V) | 2.75 mV (ss 85 C, 0.65 V) | 2.78 mV (ss 0 C, 0.65 V) | 3.26 mV (ss 85 C) | 2.53 mV (ss 85 C) | 2.94 mV (ss 85 C) |
+| Least hold margin (ff 85 C, 0.65 V) | 1.557 | 1.528 | 1.506 | not measured | not measured | not measured |
+| Least regeneration at vref 0.80 V | 43.1 (ss 85 C) | 44.02 (ss 85 C) | 43.03 (fs 85 C) | 800 of 800 offset searches decided | 400 of 400 (10 steps), 399 of 400 (14 steps) | 400 of 400 (10 steps), 395 of 400 (14 steps) |
+| Area | 232.32 um2 | 243.43 um2 | 244.80 um2 | 232.3 um2 | 243.43 um2 | 244.80 um2 |
 
-The input dummies of the row's own length cost the generated cell 11 um2 of area and 12% more energy after extraction than the cell of commit 27e9e7a (35.98 fJ against 32.28 fJ), from a C_S of 286.8 fF against 262.0 fF (section 3.5). It spends 6% more than the first cut, whose dummies were short. The offset sigma after extraction, 2.53 mV at ss 85 C, is 8% under the prediction at that corner, where the cell of commit 27e9e7a agreed within 1%. A sigma from 40 samples has a standard error of about 11%, and each layout numbers its devices afresh, so the fixed seeds draw each device's mismatch in another order. The ten corners of this layout read 2.42 mV to 2.53 mV. One of the 400 searches of the stretch row offset_margin (14 steps) gave no value, at fs 0 C and sample 30, so that row is not measured in this run, as in the runs before (finding S1 of the design review).
+The generated cell spends 7.5% less energy after extraction than the cell of commit 94d8607 (33.28 fJ against 35.98 fJ), from a reset pair of twice the W/L, which empties C_S sooner, and a C_S 0.8% smaller. Its offset sigma after extraction, 2.84 mV to 2.94 mV over the ten corners, is 4% to 6% over the prediction at vref 0.80 V, within the standard error of about 11% of a sigma from 40 samples. Each layout numbers its devices afresh, so the fixed seeds draw each device's mismatch in another order, and the cell of commit 94d8607 read 8% under its prediction. The regeneration stands 0.1% over its target at fs 85 C, against 2.4% before, since the constraints are no longer pulled in. Five of the 400 searches of the stretch row offset_margin (14 steps) gave no value, at ff 85 C sample 4, fs 0 C sample 28 and ss 0 C samples 10, 18 and 29, against one before, so that row is not measured in this run, as in the runs before (finding S1 of the design review). Every search of the binding row offset_sigma (10 steps) decided.
 
 ## 8. Faults
 
@@ -261,7 +261,7 @@ The sign-off configuration plants two faults of the sizing. Each patch's first l
 
 | Fault | Patch | Build | Caught by | Result in the sign-off run of section 9 |
 |---|---|---|---|---|
-| n1_width_halved | W of N1 in `sizing/comparator.toml` halved, to 5.67 um | `make schematic netlist layout` | spec row decision_vref_0p8 | caught: sense_v -1.19998 V at sf 0 C, +3 mV, 10 of 20 values outside the limit |
+| n1_width_halved | W of N1 in `sizing/comparator.toml` halved, to 5.51 um | `make schematic netlist layout` | spec row decision_vref_0p8 | caught: sense_v -1.19994 V at tt 0 C, +3 mV, 10 of 20 values outside the limit |
 | pmos_table_for_nmos | the table lookup reads the PMOS table for an NMOS | none | `make predict` | caught: `predict: FAIL` |
 
 The faults of the layout, cut_poly_spacing and missing_dummy, are given in *Own layout checks*, section 7.
@@ -270,4 +270,4 @@ The layout draws an input pair of two widths with a single-finger cell for each 
 
 ## 9. Runs
 
-The figures of sections 3, 4, 6, 7 and 8 come from hand runs on the tree of commit b6b3df8, on a machine of eight cores, unless another run is named: `make sizing` with 6 workers, `make predict`, and `signoff run -v signoff/comparator.toml --only faults`. `.ci/run` on a clean clone of commit b6b3df8, under `taskset -c 0,1`, wrote the same sizing, printed the same predictions and gave the sign-off figures of section 7 and the same results of all four faults, and its times are given in *CI run time*, section 2. The trade-off of section 5 was run by hand as `fenland-sizer tradeoff specs/comparator.toml --jobs 4` with the Makefile's OpenBLAS settings on the tree of commit 79e4fc0, which is what `make tradeoff` runs with one worker for each core, and its plot was copied here; `make tradeoff DOCS=doc/sizing` writes it here itself. The figures of the sizing of commit 27e9e7a come from `.ci/run` on clean clones of commits 07b9f15 and 861308d, which wrote that sizing (*CI run time*, sections 3 and 4).
+The figures of sections 3.5, 4, 7 and 8 come from `.ci/run` on a clean clone of commit f70fe5d, under `taskset -c 0,1` with an empty HOME, whose times are given in *CI run time*, section 2. The figures of section 6 come from `make predict` run by hand on the tree of that commit on eight cores, which printed the same figures as the CI run. The runs of the search of section 3.4 are named in its table. The trade-off of section 5 was run by hand as `fenland-sizer tradeoff specs/comparator.toml --jobs 4` with the Makefile's OpenBLAS settings on the tree of commit 79e4fc0, with the COBYLA search of that commit, and was not run again with the search on the grid. Its plot was copied here, and `make tradeoff DOCS=doc/sizing` writes it here itself. The figures of the sizing of commit 94d8607 come from `.ci/run` on a clean clone of commit b6b3df8, which wrote that sizing (*CI run time*, section 3), and those of commit 27e9e7a from the CI runs of commits 07b9f15 and 861308d (*CI run time*, sections 4 and 5).
