@@ -10,7 +10,7 @@ SIZING  = sizing/comparator.toml
 SIZED   = build/sizing/comparator.toml
 NETLIST = build/netlist/comparator.spice
 CELL_VIEWS = cells/comparator.sch cells/comparator.sym
-BENCHES = decide span sweep vref_sweep energy offset noise count
+BENCHES = decide span sweep vref_sweep energy offset window noise count
 DECKS   = $(BENCHES:%=build/benches/%.spice)
 VIEWS   = build/views/comparator.sch build/views/comparator.sym $(BENCHES:%=build/views/benches/%.sch)
 GDS     = build/gds/comparator.gds
@@ -190,6 +190,47 @@ check-structure: $(GDS) | .venv/bin/pytest
 	$(PYTHON) checks/structure.py $(GDS) --sizing $(SIZING)
 
 # ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+# make datasheet writes the generated tables and plots of doc/comparator.md
+# from a sign-off run, and RUN_NAME names that run in every table and
+# caption. make datasheet-check holds the committed tables against a fresh
+# generation from the same run and name. RUN_NAME names the run of the
+# committed page, and changes with it.
+RUN      ?= build/signoff/comparator
+RUN_NAME ?= the sign-off run by hand on the tree of the commit that brings the datasheet
+
+.PHONY: datasheet datasheet-check
+
+datasheet: | .venv/bin/pytest
+	$(SIZER) datasheet --run $(RUN) --run-name "$(RUN_NAME)"
+
+datasheet-check: | .venv/bin/pytest
+	$(SIZER) datasheet --run $(RUN) --run-name "$(RUN_NAME)" --check
+
+# ----------------------------------------------------------------------------
+# Listed offset cases
+# ----------------------------------------------------------------------------
+
+# make window-cases runs the two offset draws of 200 samples and the window
+# bench on each listed sample's own draw, then writes
+# tests/cases/window/listed.toml from them and from the offset runs of the
+# last sign-off run. It takes about 35 minutes on three cores, so make test
+# does not run it. listed.py fails on a listed sample whose run gave no
+# figure.
+.PHONY: window-cases
+
+window-cases: | .venv/bin/pytest
+	signoff sim $(SIGNOFF) offset -j 3 --corner ff_85c --samples 200 --out build/window_cases/ff_85c
+	signoff sim $(SIGNOFF) offset -j 3 --corner fs_85c --samples 200 --seed 2027 --out build/window_cases/fs_85c_seed_2027
+	signoff sim $(SIGNOFF) window -j 3 --at vref=0.8 --corner ff_85c --samples 148 --out build/window_cases/own/ff_85c
+	signoff sim $(SIGNOFF) window -j 3 --at vref=0.8 --corner fs_0c --samples 28 --out build/window_cases/own/fs_0c
+	signoff sim $(SIGNOFF) window -j 3 --at vref=0.8 --corner ss_0c --samples 29 --out build/window_cases/own/ss_0c
+	signoff sim $(SIGNOFF) window -j 3 --at vref=0.8 --corner fs_85c --samples 123 --seed 2027 --at centre_v=0.004131 --out build/window_cases/own/fs_85c_seed_2027
+	$(PYTHON) tests/cases/window/listed.py
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
@@ -204,7 +245,7 @@ signoff: size views netlist decks layout $(LEF)
 unit: tables pelgrom plots $(GDS) $(NETLIST) $(DECKS) | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
-test: unit check check-structure predict count signoff model-check
+test: unit check check-structure predict count signoff model-check datasheet-check
 
 # ----------------------------------------------------------------------------
 # Python venv

@@ -164,6 +164,29 @@ def model_check_command(args):
     return 0 if not failures else 1
 
 
+def datasheet_command(args):
+    from fenland_sizer import datasheet, specification
+
+    spec = specification.load(args.spec, args.limits, args.signoff)
+    run = datasheet.read(args.run, spec, args.signoff)
+    fresh = datasheet.blocks(run, spec, args.run_name)
+    path = datasheet.write_fresh(fresh, args.work)
+    print(f"datasheet: wrote {path} from {args.run}")
+    if args.check:
+        differences = datasheet.differences(args.doc, fresh, args.plots)
+        for line in differences:
+            print(f"datasheet: {line}")
+        if differences:
+            print(f"datasheet: FAIL, {args.doc} differs from a fresh generation; run make datasheet", file=sys.stderr)
+            return 1
+        print(f"datasheet: PASS, every generated block of {args.doc} equals a fresh one")
+        return 0
+    for plot in datasheet.plots(run, kit.Kit(args.kit), args.plots, args.work):
+        print(f"datasheet: wrote {plot}, {plot.stat().st_size} bytes")
+    print(f"datasheet: wrote the generated blocks of {datasheet.fill(args.doc, fresh)}")
+    return 0
+
+
 def noise_command(args):
     from fenland_sizer import noise, specification
 
@@ -308,6 +331,17 @@ def main(argv=None):
     checking.add_argument("--work", type=Path, default=Path("build/runs/model"))
     checking.add_argument("--kit", default=kit.KIT)
 
+    sheet = commands.add_parser("datasheet", help="generated tables and plots of the datasheet from a sign-off run")
+    sheet.add_argument("--run", type=Path, default=Path("build/signoff/comparator"))
+    sheet.add_argument("--run-name", required=True, help="the run in words, which every table and caption names")
+    sheet.add_argument("--doc", type=Path, default=Path("doc/comparator.md"))
+    sheet.add_argument("--plots", type=Path, default=Path("doc/comparator"))
+    sheet.add_argument("--work", type=Path, default=Path("build/datasheet"))
+    sheet.add_argument("--check", action="store_true", help="compare the document's generated blocks with fresh ones")
+    design_inputs(sheet, "spec", "limits")
+    sheet.add_argument("--signoff", type=Path, default=Path("signoff/comparator.toml"))
+    sheet.add_argument("--kit", default=kit.KIT)
+
     for name, words in (("noise", "input-referred noise of the decision at one corner, on the schematic"),
                         ("count", "the noise at one corner, then wrong decisions with a random input of that noise")):
         study = commands.add_parser(name, help=words)
@@ -324,20 +358,21 @@ def main(argv=None):
     if args.command == "pending-check":
         return pending.main([args.met, args.pending])
 
-    from fenland_sizer import comparator, footprint, lef, model, noise, pelgrom, schematic, shifter, sizer, specification, tables
+    from fenland_sizer import (comparator, datasheet, footprint, lef, model, noise, pelgrom, schematic, shifter, sizer,
+                               specification, tables)
 
     handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command,
                 "stages": stages_command, "predict": predict_command, "size": size_command,
                 "tradeoff": tradeoff_command, "schematic": schematic_command, "benches": benches_command,
                 "netlist": netlist_command, "noise": noise_command, "count": noise_command,
                 "lef": lef_command, "model": model_command, "model-compile": model_compile_command,
-                "model-check": model_check_command}
+                "model-check": model_check_command, "datasheet": datasheet_command}
     try:
         return handlers[args.command](args)
     except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError, shifter.WindowError,
             comparator.EquationError, specification.SpecificationError, footprint.FootprintError,
             sizer.SizingError, schematic.SchematicError, noise.NoiseError, lef.LefError,
-            model.ModelError) as error:
+            model.ModelError, datasheet.DatasheetError) as error:
         print(f"fenland-sizer {args.command}: {error}", file=sys.stderr)
         return 1
 

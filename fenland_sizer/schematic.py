@@ -246,6 +246,12 @@ PREAMBLE = 0.1
 WINDOW = 0.03
 STEPS = 10
 
+# The window bench bisects each edge over plus and minus the decision rows'
+# overdrive. 24 steps end at 0.36 nV, since with no mismatch the window is
+# under 0.12 uV at every corner, 1.8 nV at ss 85 C and under one such step
+# at ff 0 C and sf 0 C.
+EDGE_STEPS = 24
+
 # Pins of the comparator's symbol, with the side that their labels read to
 DUT_LABELS = (("pc", 0, -100, True), ("inp", -120, -20, False), ("vref", -120, 20, False),
               ("outp", 120, -20, True), ("outn", 120, 20, True))
@@ -272,6 +278,8 @@ BENCHES = (
           "energy per conversion drawn from the power-clock", ("net_fj", "recovered_ratio")),
     Bench("offset", "trip point by bisection in a fixed window",
           "input-referred trip point of one mismatch sample", ("offset_mv",)),
+    Bench("window", "edges of the metastable window by bisection",
+          "edges of the metastable window with no mismatch", ("high_edge_uv", "low_edge_uv", "window_uv", "trip_uv")),
     Bench("noise", ".noise at the decision instant",
           "input-referred noise on the bias of the decision instant", ("input_mv_rms",)),
     Bench("count", "decisions against a random input",
@@ -337,6 +345,10 @@ def bench_input(bench, spec, timing):
     if bench.name == "offset":
         return stepped(timing, ["{vref+preamble_v}", "{vref+step_v}"]), (
             "Cycle 0 is the preamble on the far side, and cycle 1 is measured.")
+    if bench.name == "window":
+        return stepped(timing, ["{vref+preamble_v}", "{vref+step_v+trim_v}"]), (
+            "Cycle 0 is the preamble on the far side, and cycle 1 is measured. trim_v holds the digits of the "
+            "step that step_v cannot take.")
     if bench.name == "noise":
         return "dc {in_dc} ac 1 " + stepped(timing, ["0", f"{{vref - {PREAMBLE:g}}}", "{vref + probe_v}"]), (
             f"Cycle 0 holds the input at 0 V, cycle 1 at {PREAMBLE * 1e3:g} mV below vref, and cycle 2 "
@@ -418,6 +430,11 @@ def bench_code(bench, spec, timing):
         return TEMPLATES.get_template("offset.spice").render(
             preamble=PREAMBLE, window=WINDOW, window_mv=f"{WINDOW * 1e3:g}", steps=STEPS,
             decision=spec.limits.row('decision_vref_0p8').least, **common)
+    if bench.name == "window":
+        return TEMPLATES.get_template("window.spice").render(
+            preamble=PREAMBLE, span=spec.overdrive, span_mv=f"{spec.overdrive * 1e3:g}", steps=EDGE_STEPS,
+            resolution_nv=f"{2 * spec.overdrive / 2**EDGE_STEPS * 1e9:.2f}",
+            decision=spec.limits.row('decision_vref_0p8').least, **common)
     if bench.name == "noise":
         return TEMPLATES.get_template("noise.spice").render(
             probe=engineering(noise.PROBE), read_v=f"{noise.READ:g}", read_mv=f"{noise.READ * 1e3:g}",
@@ -457,7 +474,7 @@ def bench_schematic(bench, spec, command):
     return TEMPLATES.get_template("bench.sch").render(
         name=bench.name, banner=bench.banner, title=bench.title, command=command, sources=sources, notes=notes,
         dut_labels=DUT_LABELS, loads=(("cp", "outp", 260), ("cn", "outn", 380)),
-        sentinel=bench.name == "offset", parts=parts, part_notes=part_notes,
+        sentinel=bench.name in ("offset", "window"), parts=parts, part_notes=part_notes,
         code=bench_code(bench, spec, timing).rstrip("\n"), text=xschem_text)
 
 

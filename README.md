@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` is the main job. It sets up a Python venv in `.venv`, has xschem write the comparator's netlist and the decks of its testbenches, builds its layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, sizes the comparator afresh, runs the unit tests, the project's own layout checks (`make check` and `make check-structure`), the sizing equations' predictions against ngspice (`make predict`) and the count of wrong decisions with a random input of the cell's noise (`make count`), then the whole sign-off, which holds the committed sizing and views against fresh ones, and last the behavioural model against the extracted netlist that sign-off wrote (`make model-check`). CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 5.
+`make` is the main job. It sets up a Python venv in `.venv`, has xschem write the comparator's netlist and the decks of its testbenches, builds its layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, sizes the comparator afresh, runs the unit tests, the project's own layout checks (`make check` and `make check-structure`), the sizing equations' predictions against ngspice (`make predict`) and the count of wrong decisions with a random input of the cell's noise (`make count`), then the whole sign-off, which holds the committed sizing and views against fresh ones, the behavioural model against the extracted netlist that sign-off wrote (`make model-check`), and last the datasheet's tables against that sign-off run (`make datasheet-check`). CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 5.
 
 The sizing tool's own steps can be run alone:
 
@@ -38,12 +38,15 @@ The sizing tool's own steps can be run alone:
 | `make model` | the model compiled by OpenVAF, `build/models/comparator.osdi` |
 | `make model-check` | the model against the extracted netlist on the decide and energy benches at tt 0 C, printed; fails on a decision, a level or an energy that differs |
 | `make count` | the noise bench at tt 0 C on the schematic, then 200 decisions with a `trrandom` input of that noise at one sigma and at 3 mV, printed; fails when the count of wrong decisions is outside its band (`make count CORNER=ss TEMP=85` at another corner) |
+| `make datasheet` | the generated tables and plots of the datasheet, `doc/comparator.md` and `doc/comparator/`, from a sign-off run (`RUN=...`, default `build/signoff/comparator`, and `RUN_NAME="..."`, the words that name it) |
+| `make datasheet-check` | the datasheet's generated tables written afresh from the same run into `build/datasheet/` and held against the committed page; fails on any difference |
+| `make window-cases` | the offset searches of `tests/cases/window/listed.toml` and the window bench on each of their samples, run again, and that file written afresh; by hand, not in `make test` |
 | `make stages` | window of the level-shifter stage count at every corner, printed |
 | `make buffer-study` | decide, flip and energy benches on every output buffer probe, `build/probes/study.csv` |
 
 `make size` must repeat the committed sizing on any host, and OpenBLAS and numpy each choose their vector code by the processor. The Makefile therefore runs every step with one OpenBLAS kernel (`OPENBLAS_CORETYPE=Haswell`) and one OpenBLAS thread, and with numpy's dispatch held at its AVX2 level (`NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL AVX512_SPR"`). This serves every x86-64 host with AVX2 and FMA, with or without AVX-512 (Intel from Haswell, AMD from Zen). A host without AVX2 cannot run the pinned kernel. The sizing search also compares every figure in whole steps far above the last bits that the vector code sets (*Sizing equations*, section 3.4).
 
-The schematic, the testbenches and the netlists that xschem writes are described in *Schematic and testbenches*. The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, the noise bench, its prediction and the count of wrong decisions in *Input-referred noise*, the rule and structure checks in *Own layout checks*, the LEF and the behavioural model in *Views of the comparator*, and the stage equation and the buffer probes in *Output buffer study*.
+The comparator's datasheet is *Charge-recovery comparator*. The schematic, the testbenches and the netlists that xschem writes are described in *Schematic and testbenches*. The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, the noise bench, its prediction and the count of wrong decisions in *Input-referred noise*, the rule and structure checks in *Own layout checks*, the LEF and the behavioural model in *Views of the comparator*, and the stage equation and the buffer probes in *Output buffer study*.
 
 ## 3. Tools
 
@@ -104,7 +107,7 @@ The repository is organised as follows:
 | `models/` | behavioural Verilog-A model of the comparator, generated by `make model-source` |
 | `checks/` | the project's own checks of the built layout: LU.b and wide-metal spacing, dummies and guard rings |
 | `signoff/` | sign-off configuration, the specification's limits, pending and met lists |
-| `doc/` | first-cut note, device tables, sizing equations, schematic and testbenches, input-referred noise, own layout checks, views, output buffer study, design review table and CI run times |
+| `doc/` | the comparator's datasheet, first-cut note, device tables, sizing equations, schematic and testbenches, input-referred noise, own layout checks, views, output buffer study, design review table and CI run times |
 | `tests/` | unit tests, their input cases and the patches of the sign-off faults (`tests/faults/`) |
 | `fenland_sizer/` | Python package: device tables and their lookup, mismatch fit, comparator equations, footprint model, sizer and trade-off, predictions, noise figures and count check, stage equation, xschem views, plots and the met/pending check |
 | `fenland_sizer/decks/` | ngspice deck templates of the table sweep, the mismatch samples and the accuracy points |

@@ -49,10 +49,13 @@ The benches are given in the following table.
 | vref_sweep | as decide, at plus and minus 3 mV and vref from 0.50 V to 1.10 V in 50 mV steps | sense_v, high_v, low_v | vref_sweep_decision, vref_sweep_high, vref_sweep_low (stretch) |
 | energy | vref plus and minus 3 mV alternating for six cycles, then held at each sign | net_fj, recovered_ratio | energy_per_conversion, recovered_energy (stretch) |
 | offset | a bisection of the trip point in a window of plus and minus 30 mV, each step a preamble cycle on the far side and a measured cycle | offset_mv | offset_sigma, offset_margin (stretch, 14 steps) |
+| window | with no mismatch, a bisection of the least overdrive that decides high and of the greatest that decides low, each over plus and minus 3 mV in 24 steps of a preamble cycle on the far side and a measured cycle | high_edge_uv, low_edge_uv, window_uv, trip_uv | metastable_window (stretch) |
 | noise | vref plus 0.5 mV after a cycle at 0 V and a cycle 100 mV below vref, then 26 more runs with a step or a pulse added, then .noise on the bias of the decision instant | input_mv_rms, thermal_mv_rms, flicker_mv_rms, band_khz | input_noise (stretch) |
 | count | plus and minus one overdrive, changing sign at every clock minimum, with a `trrandom` or a `trnoise` source in series, for 200 decisions | decisions, wrong, undecided | none; `make count` judges it |
 
 The noise and count benches are described in *Input-referred noise*. The noise bench adds a source in series with the input, a source that only sets breakpoints, a source that holds S through a resistor and a source of the latch nodes' common level behind an inductor on each node. The count bench adds its two random sources in series with the input and sets its own seed. The offset bench also holds a sentinel, a kit NMOS read at every step of the search, so that a new mismatch draw between steps fails the measure. Its decision limit of 0.95 V is read from the decision row of the specification.
+
+The window bench measures the band of input about the trip point in which the latch has not split far enough by the clock peak for a valid decision (*Charge-recovery comparator*, section 8). It holds the same sentinel as the offset bench, and a parameter carries the digits of each step that `alterparam` cannot take.
 
 The sweep shows the decision near the trip point, where the reference paper reports a discrimination of 1 mV, and the reference sweep shows where the cell stops deciding outside the specification's range of 0.65 V to 1.00 V. Both are printed by every sign-off run for the datasheet.
 
