@@ -32,7 +32,7 @@ export OPENBLAS_NUM_THREADS     = 1
 export NPY_DISABLE_CPU_FEATURES = X86_V4 AVX512_ICL AVX512_SPR
 
 # signoff, benches and layout are also folder names, so every target is phony
-.PHONY: all size sizing tradeoff schematic benches views netlist decks layout lef model model-source model-check check check-structure tables pelgrom plots predict count stages buffer-study signoff unit test venv clean
+.PHONY: all versions size sizing tradeoff schematic benches views netlist decks layout lef model model-source model-check check check-structure tables pelgrom plots predict count stages buffer-study signoff unit test venv clean
 
 all: netlist decks layout signoff
 
@@ -154,7 +154,7 @@ build/benches/%.spice: benches/%.sch $(CELL_VIEWS) xschemrc | .venv/bin/pytest
 
 layout: $(GDS)
 
-$(GDS): layout/build.py $(wildcard layout/*.py) layout/devices.tcl $(SIZING) | .venv/bin/pytest
+$(GDS): layout/build.py $(wildcard layout/*.py) layout/devices.tcl fenland_sizer/placement.py $(SIZING) | .venv/bin/pytest
 	$(PYTHON) layout/build.py
 
 # make lef writes the committed LEF abstract; sign-off holds it against the
@@ -248,6 +248,15 @@ unit: tables pelgrom plots $(GDS) $(NETLIST) $(DECKS) | .venv/bin/pytest
 test: unit check check-structure predict count signoff model-check datasheet-check
 
 # ----------------------------------------------------------------------------
+# Versions
+# ----------------------------------------------------------------------------
+
+# The tools, the kit and the Python packages that a run used, for the
+# release notes
+versions: | .venv/bin/pytest
+	$(SIZER) versions
+
+# ----------------------------------------------------------------------------
 # Python venv
 # ----------------------------------------------------------------------------
 
@@ -255,9 +264,9 @@ venv: .venv/bin/pytest
 
 # The pytest script is touched at the end, so the venv is set up again
 # only when pyproject.toml is newer.
-.venv/bin/pytest: pyproject.toml
+.venv/bin/pytest: pyproject.toml constraints.txt
 	python3 -m venv .venv
-	.venv/bin/python -m pip install --disable-pip-version-check -e .
+	.venv/bin/python -m pip install --disable-pip-version-check -c constraints.txt -e .
 	touch $@
 
 clean:

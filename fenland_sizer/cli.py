@@ -221,6 +221,13 @@ def noise_command(args):
     return 0 if passed else 1
 
 
+def versions_command(args):
+    from fenland_sizer import versions
+
+    versions.run()
+    return 0
+
+
 INPUTS = {"spec": Path("specs/comparator.toml"), "limits": Path("signoff/comparator.limits.toml"),
           "sizing": Path("sizing/comparator.toml")}
 
@@ -342,6 +349,8 @@ def main(argv=None):
     sheet.add_argument("--signoff", type=Path, default=Path("signoff/comparator.toml"))
     sheet.add_argument("--kit", default=kit.KIT)
 
+    commands.add_parser("versions", help="versions of the tools, the kit and the Python packages of a run")
+
     for name, words in (("noise", "input-referred noise of the decision at one corner, on the schematic"),
                         ("count", "the noise at one corner, then wrong decisions with a random input of that noise")):
         study = commands.add_parser(name, help=words)
@@ -359,20 +368,21 @@ def main(argv=None):
         return pending.main([args.met, args.pending])
 
     from fenland_sizer import (comparator, datasheet, footprint, lef, model, noise, pelgrom, schematic, shifter, sizer,
-                               specification, tables)
+                               specification, tables, versions)
 
     handlers = {"tables": tables_command, "pelgrom": pelgrom_command, "plots": plots_command,
                 "stages": stages_command, "predict": predict_command, "size": size_command,
                 "tradeoff": tradeoff_command, "schematic": schematic_command, "benches": benches_command,
                 "netlist": netlist_command, "noise": noise_command, "count": noise_command,
                 "lef": lef_command, "model": model_command, "model-compile": model_compile_command,
-                "model-check": model_check_command, "datasheet": datasheet_command}
+                "model-check": model_check_command, "datasheet": datasheet_command,
+                "versions": versions_command}
     try:
         return handlers[args.command](args)
     except (kit.KitError, kit.SimulationError, tables.TableError, pelgrom.FitError, shifter.WindowError,
             comparator.EquationError, specification.SpecificationError, footprint.FootprintError,
             sizer.SizingError, schematic.SchematicError, noise.NoiseError, lef.LefError,
-            model.ModelError, datasheet.DatasheetError) as error:
+            model.ModelError, datasheet.DatasheetError, versions.VersionError) as error:
         print(f"fenland-sizer {args.command}: {error}", file=sys.stderr)
         return 1
 

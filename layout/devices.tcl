@@ -16,7 +16,8 @@ random seed 1
 
 # load reads NAME.mag if one is left in the folder, and a stale one names a
 # generated cell that is gone: gds write then fails with "I/O error in
-# writing file". No .mag is saved, and build.py empties the folder first.
+# writing file". No .mag is saved, and build.py deletes every .mag, .gds
+# and .log of the folder first.
 cd $folder
 load $name
 box 0 0 0 0

@@ -11,14 +11,14 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
-from fenland_sizer import footprint as model
+from fenland_sizer import placement
 from fenland_sizer.footprint import FootprintError, footprint, largest, layout_area
 
 FOOTPRINT = CASES / "footprint"
 SIZING = ROOT / "sizing" / "comparator.toml"
 FIRST_CUT = CASES / "sizing" / "first_cut.toml"
 GDS = "build/gds/comparator.gds"
-TOLERANCE = 0.05    # relative, on area
+TOLERANCE = 0.005    # um2, the figures below are given to the hundredth
 
 # Bounding-box areas in um2, measured with layout_area on the GDS that
 # layout/build.py wrote for the first cut and for each case file, which
@@ -65,16 +65,24 @@ def altered(sizing, changes):
 # ----------------------------------------------------------------------------
 
 def test_first_cut():
-    assert footprint(FIRST_CUT).area == pytest.approx(FIRST_CUT_AREA, rel=TOLERANCE)
+    assert footprint(FIRST_CUT).area == pytest.approx(FIRST_CUT_AREA, abs=TOLERANCE)
 
 
 def test_built_layout(built_gds):
-    assert footprint(SIZING).area == pytest.approx(layout_area(built_gds), rel=TOLERANCE)
+    assert footprint(SIZING).area == pytest.approx(layout_area(built_gds), abs=1e-6)
 
 
 @pytest.mark.parametrize("case", DRAWN)
 def test_altered_sizing(case):
-    assert footprint(FOOTPRINT / f"{case}.toml").area == pytest.approx(DRAWN[case], rel=TOLERANCE)
+    assert footprint(FOOTPRINT / f"{case}.toml").area == pytest.approx(DRAWN[case], abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("case", DRAWN)
+def test_area_is_the_placement_box(case):
+    path = FOOTPRINT / f"{case}.toml"
+    box = placement.place(path).box
+    result = footprint(path)
+    assert (result.width, result.height) == (box.width / 1000, box.height / 1000)
 
 
 def test_narrow_latch_is_refused():
@@ -93,55 +101,40 @@ def layout_script(name, monkeypatch):
     return module
 
 
-def test_constants_follow_layout_script(monkeypatch):
-    # comparator.py puts its folder on sys.path and imports devices.py
-    monkeypatch.setattr(sys, "path", list(sys.path))
-    devices = layout_script("devices", monkeypatch)
-    script = layout_script("comparator", monkeypatch)
-    names = ["ACTIV_SPACE", "TGO_ACTIV", "TGO_GATE", "NWELL_TIE", "NWELL_PTAP", "PSD_TAP", "POLY_SPACE",
-             "M1_SPACE", "MX_SPACE", "WIRE", "TOPVIA", "TOPVIA_M5", "TOPVIA_TM1", "STRIP_PAD",
-             "STRIP_LONG", "COLUMN_PAD", "SHORT", "TAP", "OUTPUT_GAP", "ISLANDS"]
-    assert {name: getattr(model, name) for name in names} == {name: getattr(script, name) for name in names}
-    assert model.INPUT_FINGER_MIN == model.nm(devices.INPUT_FINGER_MIN)
-    assert model.SINGLE_WIDTH_MIN == model.nm(devices.SINGLE_WIDTH_MIN)
-
-
-# Each width just at and just past a limit of the layout: changes, and the
-# messages of the footprint model and of the layout script, or None if drawn.
+# Each width just at and just past a limit of the layout, and the refusal,
+# which the footprint and the layout's device cells both take from the
+# placement, or None if drawn.
 WIDTH_LIMITS = {
-    "input at 1.8 um a finger":   ({("N1", "w"): 3.6, ("N2", "w"): 3.6}, None, None),
+    "input at 1.8 um a finger":   ({("N1", "w"): 3.6, ("N2", "w"): 3.6}, None),
     "input at 1.79 um a finger":  ({("N1", "w"): 3.58, ("N2", "w"): 3.58},
-                                   "fingers of 1.79 um are narrower than the 1.8 um",
-                                   "N1 has fingers of 1.79 um, narrower than the 1.8 um"),
-    "latch at 0.29 um":           ({("P1", "w"): 0.29, ("P2", "w"): 0.29}, None, None),
+                                   "device N1: fingers of 1.79 um are narrower than the 1.8 um"),
+    "latch at 0.29 um":           ({("P1", "w"): 0.29, ("P2", "w"): 0.29}, None),
     "latch at 0.28 um":           ({("P1", "w"): 0.28, ("P2", "w"): 0.28},
-                                   "device P1: w = 0.28 um is narrower than the 0.29 um",
-                                   "P1 is 0.28 um wide, narrower than the 0.29 um"),
-    "reset at 0.29 um":           ({("RN", "w"): 0.29, ("RP", "w"): 0.29}, None, None),
+                                   "device P1: w = 0.28 um is narrower than the 0.29 um"),
+    "reset at 0.29 um":           ({("RN", "w"): 0.29, ("RP", "w"): 0.29}, None),
     "reset at 0.28 um":           ({("RN", "w"): 0.28, ("RP", "w"): 0.28},
-                                   "device RN: w = 0.28 um is narrower than the 0.29 um",
-                                   "RN is 0.28 um wide, narrower than the 0.29 um"),
+                                   "device RN: w = 0.28 um is narrower than the 0.29 um"),
 }
 
 
 @pytest.mark.parametrize("case", WIDTH_LIMITS)
 def test_width_just_at_and_past_a_layout_limit(first_cut, monkeypatch, case):
-    changes, model_message, layout_message = WIDTH_LIMITS[case]
+    changes, message = WIDTH_LIMITS[case]
     sizing = altered(first_cut, changes)
     monkeypatch.setattr(sys, "path", list(sys.path))
     devices = layout_script("devices", monkeypatch)
-    if model_message is None:
+    if message is None:
         assert footprint(sizing).area > 0
         assert {"latch_unit", "RN"} <= set(devices.cells(sizing))
     else:
-        with pytest.raises(FootprintError, match=model_message):
+        with pytest.raises(FootprintError, match=message):
             footprint(sizing)
-        with pytest.raises(ValueError, match=layout_message):
+        with pytest.raises(placement.PlacementError, match=message):
             devices.cells(sizing)
 
 
 # ----------------------------------------------------------------------------
-# Larger of two blocks
+# Larger of two parts
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("candidates", [{"input row": 2.0, "reset row": 1.0}, {"reset row": 1.0, "input row": 2.0}])
@@ -156,20 +149,24 @@ def test_largest_in_either_order(candidates):
     ({("RN", "l"): 8.0, ("RP", "l"): 8.0}, "reset row", "input row"),
 ])
 def test_wider_row_sets_width(first_cut, changes, wider, narrower):
-    result = footprint(altered(first_cut, changes))
-    assert result.blocks[wider].width > result.blocks[narrower].width
+    sizing = altered(first_cut, changes)
+    found = placement.place(sizing)
+    result = footprint(sizing)
+    assert found.widths[wider] > found.widths[narrower]
     assert result.width_from == wider
-    margins = 2 * (model.TAP + 2 * model.TGO_ACTIV) + 2 * model.PSD_TAP
-    assert result.width == pytest.approx(result.blocks[wider].width + model.um(margins))
+    assert result.width == pytest.approx((found.widths[wider] + 2 * placement.PSD_TAP) / 1000)
 
 
 # The n-well's top stands 13.39 um above the ring's pSD on the first cut,
 # and the plate 13.2 um.
 @pytest.mark.parametrize("plate_l, taller", [(12.0, "n-well"), (18.0, "MIM")])
 def test_taller_block_sets_height(first_cut, plate_l, taller):
-    result = footprint(altered(first_cut, {("CS", "l"): plate_l}))
+    sizing = altered(first_cut, {("CS", "l"): plate_l})
+    found = placement.place(sizing)
+    result = footprint(sizing)
     assert result.height_from == taller
-    assert result.height == pytest.approx(max(result.blocks["MIM"].height, 13.39))
+    assert found.heights["n-well"] == 13390
+    assert result.height == pytest.approx(max(found.heights["MIM"], 13390) / 1000)
 
 
 # ----------------------------------------------------------------------------
@@ -189,10 +186,14 @@ def test_finger_cells_for_two_widths(first_cut, monkeypatch):
     assert [cells[name].parameters["w"] for name in ("input_N1", "input_N2", "input_dummy")] == [2.25, 4.5, 4.5]
 
 
+def row_box(sizing):
+    return placement.union(device.extent for device in placement.place(sizing).row)
+
+
 # Two cells and a space take the place of each pair cell.
 def test_two_widths_widen_row(first_cut):
-    equal = footprint(first_cut).blocks["input row"]
-    skewed = footprint(altered(first_cut, {("N1", "w"): 4.5})).blocks["input row"]
+    equal = row_box(first_cut)
+    skewed = row_box(altered(first_cut, {("N1", "w"): 4.5}))
     assert skewed.width > equal.width
     assert skewed.height == equal.height
 
@@ -202,7 +203,7 @@ def test_input_pair_differs_past_width(first_cut, monkeypatch, key, value):
     sizing = altered(first_cut, {("N1", "w"): 4.5, ("N1", key): value})
     with pytest.raises(FootprintError, match=f"match.input: N1 and N2 differ in {key}, but"):
         footprint(sizing)
-    with pytest.raises(ValueError, match=f"N1 and N2 differ in {key}, but"):
+    with pytest.raises(placement.PlacementError, match=f"match.input: N1 and N2 differ in {key}, but"):
         layout_script("devices", monkeypatch).cells(sizing)
 
 
@@ -210,7 +211,7 @@ def test_latch_refuses_two_widths(first_cut, monkeypatch):
     sizing = altered(first_cut, {("P1", "w"): 0.7})
     with pytest.raises(FootprintError, match="match.latch: P1 and P2 must have one size"):
         footprint(sizing)
-    with pytest.raises(ValueError, match="P1 and P2 must have one size"):
+    with pytest.raises(placement.PlacementError, match="match.latch: P1 and P2 must have one size"):
         layout_script("devices", monkeypatch).cells(sizing)
 
 

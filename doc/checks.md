@@ -71,7 +71,7 @@ The spacing was measured by hand from the Metal5 shapes of the built layout. The
 
 ## 7. Faults
 
-Two faults of the layout are planted in a copy of the project by sign-off, each a patch of `layout/comparator.py` whose first lines say that it is a deliberate test bug. The results are given in the following table.
+Two faults of the layout are planted in a copy of the project by sign-off, each a patch whose first lines say that it is a deliberate test bug: cut_poly_spacing patches the placement, `fenland_sizer/placement.py`, and missing_dummy the drawing, `layout/comparator.py`. The results are given in the following table.
 
 | Fault | Patch | Build | Caught by | Result |
 |---|---|---|---|---|

@@ -55,7 +55,7 @@ At the peak the high output is the clock less the drop across P3 (gate on the lo
 
 ### 2.8 Area
 
-`fenland_sizer.footprint` computes the bounding box of the layout from the sizing alone. It repeats the placement of `layout/comparator.py` in whole nanometres with the kit generator's own device rules: rows of fingers with their dummies (the input pair row and the reset and output-hold row), the latch PMOS stack inside the n-well ring with P3 and P4, the substrate guard ring, and the MIM over the devices with the via island of its top plate on whichever side gives the smaller box. `tests/test_footprint.py` holds it against the drawn area of the first cut and of five altered sizings, and refuses a sixth, whose latch of 0.25 um is narrower than the layout draws clean (section 3.2), and `make predict` against the committed sizing's layout.
+`fenland_sizer.footprint` computes the bounding box of the layout from the sizing alone. It reads the one placement of the layout, `fenland_sizer.placement`, which `layout/comparator.py` draws: every device cell, dummy, ring, wire track and the MIM, in whole nanometres, from the sizing and the kit generator's own device rules, with the rows of fingers and their dummies (the input pair row and the reset and output-hold row), the latch PMOS stack inside the n-well ring with P3 and P4, the substrate guard ring, and the MIM over the devices with the via island of its top plate on whichever side gives the smaller box. `tests/test_footprint.py` holds it against the drawn area of the first cut and of five altered sizings, and refuses a sixth, whose latch of 0.25 um is narrower than the layout draws clean (section 3.2), and `make predict` against the committed sizing's layout.
 
 ### 2.9 Noise
 
