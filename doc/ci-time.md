@@ -192,3 +192,25 @@ The sweep alone took 39.0 s of the tables stage, as `make tables` printed it, an
 ## 10. First-cut run
 
 The first cut was recorded by `.ci/run` on a clean clone of commit ced6dc2 under the same conditions, before the device tables existed. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 1021 s, of which `make test` took 993 s (53 unit tests in 9.4 s, DRC 11 s, LVS 1 s, extraction 2 s, spec 978 s). Run alone on that clone under `taskset -c 0,1`, `make layout` took 3.9 s.
+
+## 11. Run of the release candidate
+
+This is the newest run. The whole of `.ci/run` was run on a clean clone of commit 7c5a1ef in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26, while hand runs of the front end's first cut (ngspice, one thread each) took the machine's other six cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 2823 s (47.1 minutes). It was the first run with the one placement of the layout and the venv installed with `constraints.txt`, and it wrote the committed sizing. Its stages are listed in the following table.
+
+| Stage | Time (s) | Source |
+|---|---|---|
+| venv | 5 | `.ci/run` stage stamps |
+| install (pip, from PyPI, with the constraints) | 34 | `.ci/run` stage stamps |
+| tables (`make tables`) | 139 | `.ci/run` stage stamps |
+| pelgrom (`make pelgrom`) | 64 | `.ci/run` stage stamps |
+| size (`make size`: 3241 evaluations, on 2 workers) | 342 | `.ci/run` stage stamps; `make size` printed 340.9 s |
+| xschem (`make views netlist decks`) | 21 | `.ci/run` stage stamps |
+| test (`make test`, all of the rows below) | 2218 | `.ci/run` stage stamps |
+| unit tests (807, three listed misses) | 183.8 | pytest |
+| count (`make count`) | 96.4 | `make count` |
+| DRC | 16 | sign-off |
+| spec, all benches | 1762 | sign-off |
+| faults (four) | 102 | sign-off |
+| met and pending check | 0 | `.ci/run` stage stamps |
+
+The run stands 2.9 minutes inside the plan's 50 minutes. The spec check took 1762 s against 948 s in the run of section 3, which had no window bench and a lighter load on the other cores. The front end's sign-off, which follows the comparator's from the next run on, is not in this run.
