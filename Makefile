@@ -231,6 +231,43 @@ window-cases: | .venv/bin/pytest
 	$(PYTHON) tests/cases/window/listed.py
 
 # ----------------------------------------------------------------------------
+# Front end
+# ----------------------------------------------------------------------------
+
+# make frontend-views writes the committed xschem views of the front end's
+# cells from its sizing, and the copy that make frontend-rebuilt writes in
+# build/, with the testbenches, is held against them by sign-off. xschem writes the netlist that sign-off reads as the
+# schematic, held against the sizing.
+FRONTEND_SIZING  = sizing/frontend.toml
+FRONTEND_CELLS   = csa shaper hold frontend
+FRONTEND_BENCHES = linearity step hold power baseline chain
+FRONTEND_VIEWS   = $(FRONTEND_CELLS:%=cells/%.sch) $(FRONTEND_CELLS:%=cells/%.sym)
+FRONTEND_BUILT   = $(FRONTEND_CELLS:%=build/views/frontend/%.sch) $(FRONTEND_CELLS:%=build/views/frontend/%.sym) \
+                   $(FRONTEND_BENCHES:%=build/views/frontend/benches/%.sch)
+FRONTEND_NETLIST = build/netlist/frontend.spice
+
+.PHONY: frontend-views frontend-rebuilt frontend-netlist frontend-signoff
+
+frontend-views: | .venv/bin/pytest
+	$(PYTHON) -m fenland_sizer.frontend_views views --sizing $(FRONTEND_SIZING) --out cells
+
+frontend-rebuilt: $(FRONTEND_BUILT)
+
+$(FRONTEND_BUILT) &: $(FRONTEND_SIZING) specs/frontend.toml fenland_sizer/frontend_cells.py fenland_sizer/frontend_views.py fenland_sizer/frontend_benches.py $(wildcard fenland_sizer/xschem/frontend_*) | .venv/bin/pytest
+	$(PYTHON) -m fenland_sizer.frontend_views views --sizing $(FRONTEND_SIZING) --out build/views/frontend
+	$(PYTHON) -m fenland_sizer.frontend_benches benches --out build/views/frontend/benches
+
+frontend-netlist: $(FRONTEND_NETLIST)
+
+$(FRONTEND_NETLIST): $(FRONTEND_VIEWS) $(FRONTEND_SIZING) xschemrc | .venv/bin/pytest
+	$(PYTHON) -m fenland_sizer.frontend_views netlist --sizing $(FRONTEND_SIZING) --out $@
+
+# The chain bench reads the comparator's extracted netlist, so the
+# comparator's sign-off runs first.
+frontend-signoff: frontend-rebuilt frontend-netlist frontend-decks
+	signoff run -v signoff/frontend.toml
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
@@ -245,7 +282,7 @@ signoff: size views netlist decks layout $(LEF)
 unit: tables pelgrom plots $(GDS) $(NETLIST) $(DECKS) | .venv/bin/pytest
 	$(PYTHON) -m pytest -q tests
 
-test: unit check check-structure predict count signoff model-check datasheet-check
+test: unit check check-structure predict count signoff frontend-signoff model-check datasheet-check
 
 # ----------------------------------------------------------------------------
 # Versions
@@ -271,3 +308,34 @@ venv: .venv/bin/pytest
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Front end benches
+# ----------------------------------------------------------------------------
+
+# make frontend-benches writes the committed testbenches of the front end
+# from specs/frontend.toml and the pins of cells/frontend.sym, and make
+# frontend-decks has xschem write their decks. The chain deck takes the
+# comparator's extracted netlist in place of its schematic, so the
+# comparator's sign-off must have written it, and make stops here
+# otherwise. make test runs that sign-off first.
+FRONTEND_DECKS       = $(FRONTEND_BENCHES:%=build/benches/frontend/%.spice)
+EXTRACTED_COMPARATOR = build/signoff/comparator/netlists/comparator.spice
+
+.PHONY: frontend-benches frontend-decks
+
+frontend-benches: | .venv/bin/pytest
+	$(PYTHON) -m fenland_sizer.frontend_benches benches --out benches/frontend
+
+frontend-decks: $(FRONTEND_DECKS)
+
+build/benches/frontend/%.spice: benches/frontend/%.sch $(wildcard cells/*.sch cells/*.sym) xschemrc | .venv/bin/pytest
+	$(PYTHON) -m fenland_sizer.frontend_benches netlist $< --out $@
+
+# The chain deck is written again on every run, so that it holds the
+# extracted netlist of the comparator's latest sign-off.
+.PHONY: build/benches/frontend/chain.spice
+
+build/benches/frontend/chain.spice: benches/frontend/chain.sch | .venv/bin/pytest
+	$(PYTHON) -m fenland_sizer.frontend_benches netlist $< --out $@
+	$(PYTHON) -m fenland_sizer.frontend_benches extracted $@ --netlist $(EXTRACTED_COMPARATOR)

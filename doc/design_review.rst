@@ -268,3 +268,43 @@ Before the noise bench was built, a probe tried the plan's method for it (*fenla
      - medium
      - None yet. The refusal is the bench's own check at work, and sign-off measures the stretch row on the extracted netlist, where every corner passed. The schematic figure at that corner stands refused in *Input-referred noise*, section 3.
      - ``fenland-sizer noise --corner all`` by hand on the tree of commit f70fe5d, and the stretch row input_noise of every sign-off run.
+
+7. Findings of the front end's first cut
+========================================
+
+Sizing the front end by hand raised four cases that the plan had not named, each found in the hand runs of the first cut (*Charge-sensitive front end*, sections 3 and 4). They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 30 7 20 23
+
+   * - Key
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - FE1
+     - An lv input device's gate current moves the CSA's output out of its range at 85 C
+     - An lv PMOS of 40 um by 1 um as the input device, C_F of 26 fF: at ff 85 C the CSA's output rose from 0.93 V to 1.14 V between the end of the reset and the charge, about 23 pA into C_F, and the output left the cascode load's range, so the CSA gave 1.9 mV/fC in the next cycle.
+     - high
+     - The input device is an hv PMOS, whose thick oxide draws no such current, and the reset ends 160 us before the charge, not 400 us. C_F is 38 fF, so the lower gate level of the hv device leaves room for the swing of 10 fC.
+     - The rows charge_gain and chain_decision at every corner in the front end's sign-off.
+   * - FE2
+     - The hold stops short of the level that the clear left, a dead zone of a few millivolts
+     - The hold's OTA has a gain of about 30 where its output must move the charging device from conducting to off, so `out` ends a few millivolts above the level at which the loop starts to charge again. In the hand runs the held peak at 1 fC was 2.5 mV to 4.7 mV under the shaper's peak above its baseline, while 10 fC lost under 1%, and a clear that left `out` above `in` gave no held peak at 1 fC at all.
+     - medium
+     - The clear ties `out` to vbl through RK while the loop holds it at the shaper's baseline, and the OTA's input on `in` is twice as wide as the one on `out`, so the clear always leaves `out` where the loop holds it. The dead zone itself remains, and a hold of more gain is later work.
+     - The stretch row gain_nonlinearity, and the chain bench, which sets its charges from the held peak at its own corner.
+   * - FE3
+     - The rhigh strips' own capacitance lengthens the shaper's time constants
+     - Three time constants of 6.0 us from the drawn R and C gave a peaking time of 19.2 us at tt 27 C, against 12 us for an ideal CR-RC2, since the 6000 um of RP carries 0.57 pF to the substrate against CP's 0.34 pF.
+     - low
+     - The peaking time lies from 13 us to 26 us over the corners, inside the window of 8 us to 32 us, so the first cut keeps it. The tool's equations must model the strips' capacitance.
+     - The row peaking_time at every corner in the front end's sign-off.
+   * - FE4
+     - A five-transistor OTA loses its gain into the shaper's megaohm loads
+     - With the second pole after OTA2, OTA2 (0.28 uA a side) drove 1.7 Mohm and gave 2.0 of its divider's gain of 2.7 at 0 C and 1.77 at 85 C, so the charge gain fell by 12% from 0 C to 85 C.
+     - medium
+     - The second pole comes before OTA2, whose divider is 5.0 Mohm and 8.8 Mohm and whose tail is 0.56 uA, and CO limits its bandwidth.
+     - The row charge_gain at every corner in the front end's sign-off.

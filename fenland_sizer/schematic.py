@@ -496,42 +496,51 @@ def write_benches(spec, folder, command):
 RCFILE = Path("xschemrc")
 
 
-def export(schematic_path, netlist_path, cell=None, rcfile=RCFILE):
-    """The SPICE netlist that xschem writes of a schematic, held to what sign-off needs of it.
+def run_xschem(schematic_path, netlist_path, subcircuit, rcfile=RCFILE, failure=SchematicError):
+    """The text of the netlist that xschem writes of a schematic in batch mode.
 
-    A cell is netlisted as a subcircuit with the ports of the sign-off
-    configuration; a testbench must instantiate the comparator as xdut.
     xschem exits 0 with an instance whose symbol it cannot find, so the
     netlist is read for that too.
     """
     schematic_path, netlist_path = Path(schematic_path), Path(netlist_path)
     if shutil.which("xschem") is None:
-        raise SchematicError("xschem is not on PATH; it writes every netlist of the comparator and its benches")
+        raise failure(f"xschem is not on PATH; it writes the netlist of {schematic_path}")
     if not schematic_path.is_file():
-        raise SchematicError(f"{schematic_path}: no such schematic")
+        raise failure(f"{schematic_path}: no such schematic")
     home = os.environ.get("HOME", "")
     if not home or not Path(home).is_dir():
-        raise SchematicError(f"HOME ({home or 'unset'}) is not a folder, and xschem exits with an error without one")
+        raise failure(f"HOME ({home or 'unset'}) is not a folder, and xschem exits with an error without one")
     netlist_path.parent.mkdir(parents=True, exist_ok=True)
     netlist_path.unlink(missing_ok=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(Path(rcfile).resolve()),
-               "--tcl", f"set top_is_subckt {1 if cell else 0}; set undo_type memory",
+               "--tcl", f"set top_is_subckt {1 if subcircuit else 0}; set undo_type memory",
                "-o", str(netlist_path.parent.resolve()), "-N", netlist_path.name, str(schematic_path.resolve())]
     result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     said = [line for line in (result.stdout + result.stderr).splitlines()
             if re.match(r"(Error|Warning):|Tcl_AppInit\(\) error|can't read", line)]
     if result.returncode != 0:
-        raise SchematicError(f"xschem exited {result.returncode} on {schematic_path}: "
-                             + ("; ".join(said) if said else (result.stderr.strip() or "no message")))
+        raise failure(f"xschem exited {result.returncode} on {schematic_path}: "
+                      + ("; ".join(said) if said else (result.stderr.strip() or "no message")))
     if not netlist_path.is_file() or not netlist_path.read_text().strip():
-        raise SchematicError(f"xschem wrote no netlist of {schematic_path} to {netlist_path}")
+        raise failure(f"xschem wrote no netlist of {schematic_path} to {netlist_path}")
     text = netlist_path.read_text()
     missing = re.findall(r"^\*\s*(\S+)\s+-\s+(\S+)\s+IS MISSING", text, re.MULTILINE)
     if missing:
-        raise SchematicError(f"{netlist_path}: xschem found no symbol for "
-                             + ", ".join(f"{name} ({symbol_name})" for name, symbol_name in missing))
+        raise failure(f"{netlist_path}: xschem found no symbol for "
+                      + ", ".join(f"{name} ({symbol_name})" for name, symbol_name in missing))
     if said:
-        raise SchematicError(f"xschem on {schematic_path}: " + "; ".join(said))
+        raise failure(f"xschem on {schematic_path}: " + "; ".join(said))
+    return text
+
+
+def export(schematic_path, netlist_path, cell=None, rcfile=RCFILE):
+    """The SPICE netlist that xschem writes of a schematic, held to what sign-off needs of it.
+
+    A cell is netlisted as a subcircuit with the ports of the sign-off
+    configuration; a testbench must instantiate the comparator as xdut.
+    """
+    netlist_path = Path(netlist_path)
+    text = run_xschem(schematic_path, netlist_path, cell is not None, rcfile)
     if cell:
         name, ports = cell
         header = re.search(rf"^\.subckt\s+{name}\b(.*)$", text, re.MULTILINE | re.IGNORECASE)

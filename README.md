@@ -4,6 +4,8 @@
 
 The comparator is a charge-recovery discriminator on the IHP SG13G2 process at 1.2 V. It takes no DC supply and is driven instead by a 1 kHz sine power-clock (`pc`), so the charge on its nodes is returned to the clock at the end of each cycle. It is placed behind a charge-sensitive amplifier and decides whether the amplifier's output (`inp`) is above a reference (`vref`). The fenland-sizer tool sizes the comparator, writes its xschem schematic, symbol and testbenches, draws its layout and signs it off.
 
+The front end that feeds it, a charge-sensitive amplifier, a CR-RC2 shaper and a peak-and-hold stage on a DC supply of 1.2 V, is built from a hand sizing as a first cut, with its xschem schematics, symbols and testbenches, and signed off on the netlist that xschem writes until its layout exists.
+
 ## 2. Set-up
 
 Two commands are needed on a fresh machine, both run from the root of a clone:
@@ -13,7 +15,7 @@ make
 make test
 ```
 
-`make` is the main job. It sets up a Python venv in `.venv`, has xschem write the comparator's netlist and the decks of its testbenches, builds its layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, sizes the comparator afresh, runs the unit tests, the project's own layout checks (`make check` and `make check-structure`), the sizing equations' predictions against ngspice (`make predict`) and the count of wrong decisions with a random input of the cell's noise (`make count`), then the whole sign-off, which holds the committed sizing and views against fresh ones, the behavioural model against the extracted netlist that sign-off wrote (`make model-check`), and last the datasheet's tables against that sign-off run (`make datasheet-check`). CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 5.
+`make` is the main job. It sets up a Python venv in `.venv`, has xschem write the comparator's netlist and the decks of its testbenches, builds its layout, and runs its sign-off. `make test` builds the device tables and mismatch coefficients, sizes the comparator afresh, runs the unit tests, the project's own layout checks (`make check` and `make check-structure`), the sizing equations' predictions against ngspice (`make predict`) and the count of wrong decisions with a random input of the cell's noise (`make count`), then the whole sign-off of the comparator, which holds the committed sizing and views against fresh ones, then the front end's sign-off (`make frontend-signoff`), the behavioural model against the extracted netlist that sign-off wrote (`make model-check`), and last the datasheet's tables against that sign-off run (`make datasheet-check`). CI runs `.ci/run`, which installs the venv from PyPI, calls `make test` and then checks the open items of section 5.
 
 The sizing tool's own steps can be run alone:
 
@@ -42,12 +44,18 @@ The sizing tool's own steps can be run alone:
 | `make datasheet-check` | the datasheet's generated tables written afresh from the same run into `build/datasheet/` and held against the committed page; fails on any difference |
 | `make window-cases` | the offset searches of `tests/cases/window/listed.toml` and the window bench on each of their samples, run again, and that file written afresh; by hand, not in `make test` |
 | `make versions` | the versions of ngspice, xschem, Magic, netgen, KLayout, OpenVAF, `signoff`, the kit and the Python packages, printed |
+| `make frontend-views` | the committed xschem schematics and symbols of `csa`, `shaper`, `hold` and `frontend`, `cells/`, from `sizing/frontend.toml` |
+| `make frontend-rebuilt` | the same views afresh, `build/views/frontend/`, which sign-off holds the committed ones against |
+| `make frontend-netlist` | the front end's netlist written by xschem, `build/netlist/frontend.spice`, held against the sizing device by device, net by net |
+| `make frontend-benches` | the committed xschem testbenches of the front end, `benches/frontend/*.sch`, from `specs/frontend.toml` and the front end's symbol |
+| `make frontend-decks` | their decks written by xschem, `build/benches/frontend/*.spice`, the chain deck with the comparator's extracted netlist from its last sign-off, which must exist |
+| `make frontend-signoff` | the front end's sign-off on that netlist, `signoff run signoff/frontend.toml`, after the comparator's |
 | `make stages` | window of the level-shifter stage count at every corner, printed |
 | `make buffer-study` | decide, flip and energy benches on every output buffer probe, `build/probes/study.csv` |
 
 `make size` must repeat the committed sizing on any host, and OpenBLAS and numpy each choose their vector code by the processor. The Makefile therefore runs every step with one OpenBLAS kernel (`OPENBLAS_CORETYPE=Haswell`) and one OpenBLAS thread, and with numpy's dispatch held at its AVX2 level (`NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL AVX512_SPR"`). This serves every x86-64 host with AVX2 and FMA, with or without AVX-512 (Intel from Haswell, AMD from Zen). A host without AVX2 cannot run the pinned kernel. The sizing search also compares every figure in whole steps far above the last bits that the vector code sets (*Sizing equations*, section 3.4).
 
-The comparator's datasheet is *Charge-recovery comparator*. The schematic, the testbenches and the netlists that xschem writes are described in *Schematic and testbenches*. The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, the noise bench, its prediction and the count of wrong decisions in *Input-referred noise*, the rule and structure checks in *Own layout checks*, the LEF and the behavioural model in *Views of the comparator*, and the stage equation and the buffer probes in *Output buffer study*.
+The comparator's datasheet is *Charge-recovery comparator*, and the front end's first cut and its hand calculation are described in *Charge-sensitive front end*. The schematic, the testbenches and the netlists that xschem writes are described in *Schematic and testbenches*. The tables, the coefficients and their accuracy are described in *Device tables and mismatch*, the comparator's equations, the choice of the sizes and their predictions in *Sizing equations*, the noise bench, its prediction and the count of wrong decisions in *Input-referred noise*, the rule and structure checks in *Own layout checks*, the LEF and the behavioural model in *Views of the comparator*, and the stage equation and the buffer probes in *Output buffer study*.
 
 ### 2.1 Pinned packages
 
@@ -104,15 +112,15 @@ The repository is organised as follows:
 | Folder | Contents |
 | --- | --- |
 | `specs/` | design inputs of the sizing, written by hand and held against the specification's limits |
-| `sizing/` | device sizes of the comparator, generated by `make sizing` |
-| `cells/` | xschem schematic and symbol of the comparator, generated by `make schematic` |
+| `sizing/` | device sizes of the comparator, generated by `make sizing`, and of the front end's first cut, written by hand |
+| `cells/` | xschem schematics and symbols of the comparator, generated by `make schematic`, and of the front end's cells, generated by `make frontend-views` |
 | `benches/` | xschem testbenches, generated by `make benches`, the benches of the predictions (`benches/predict/`), and the probes of earlier design attempts |
 | `layout/` | layout generator, which has Magic draw the device cells and draws their placement |
 | `lef/` | LEF abstract of the comparator, generated by `make lef` |
 | `models/` | behavioural Verilog-A model of the comparator, generated by `make model-source` |
 | `checks/` | the project's own checks of the built layout: LU.b and wide-metal spacing, dummies and guard rings |
 | `signoff/` | sign-off configuration, the specification's limits, pending and met lists |
-| `doc/` | the comparator's datasheet, first-cut note, device tables, sizing equations, schematic and testbenches, input-referred noise, own layout checks, views, output buffer study, design review table and CI run times |
+| `doc/` | the comparator's datasheet, first-cut note, device tables, sizing equations, schematic and testbenches, input-referred noise, own layout checks, views, output buffer study, the front end's first cut, release notes, design review table and CI run times |
 | `tests/` | unit tests, their input cases and the patches of the sign-off faults (`tests/faults/`) |
 | `fenland_sizer/` | Python package: device tables and their lookup, mismatch fit, comparator equations, placement of the layout and its footprint, sizer and trade-off, predictions, noise figures and count check, stage equation, xschem views, plots and the met/pending check |
 | `fenland_sizer/decks/` | ngspice deck templates of the table sweep, the mismatch samples and the accuracy points |
