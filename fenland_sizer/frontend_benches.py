@@ -92,12 +92,6 @@ def read_design(path=SPEC):
         frequency=front.frequency, charge=front.charge_at, reset=front.rst, clear=front.clr,
         vdd=front.vdd, ibias=front.ibias, vbl=front.vbl, gain=front.gain, cinj=front.cinj, cdet=front.cdet,
         range=front.charges, gain_at=front.gain_at)
-    if design.frequency <= 0:
-        raise BenchError(f"{path}: [phases] frequency must be positive, not {design.frequency:g}")
-    period = 1 / design.frequency
-    if not -period < design.reset[0] < design.reset[1] < design.clear[0] < design.clear[1] < 0:
-        raise BenchError(f"{path}: [phases] rst and clr must follow one another within the period before the "
-                         f"charge, not rst {list(design.reset)} and clr {list(design.clear)}")
     if not design.clear[1] + EDGE < -max(AVERAGE, SHIFT) or not 0 < design.charge + SHIFT + FINE_SPAN < DECISION:
         raise BenchError(f"{path}: [phases] the clear ends {-design.clear[1]:g} s before the charge, which comes "
                          f"{design.charge:g} s after the clock minimum; that leaves no room for the power's average, "

@@ -2,11 +2,10 @@
 # frontend_spec.py    design inputs of the front end
 # ----------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from fenland_sizer.specification import SpecificationError, number, read_limits, read_toml
+from fenland_sizer.specification import SpecificationError, agree, number, read_limits, read_toml
 
 SPEC   = Path("specs/frontend.toml")
 LIMITS = Path("signoff/frontend.limits.toml")
@@ -91,11 +90,6 @@ def load(spec=SPEC, limits=LIMITS):
     return front
 
 
-def agree(value, expected, where):
-    if not math.isclose(value, expected, rel_tol=1e-9):
-        raise SpecificationError(f"{where} is {value:g}, but the specification's limits give {expected:g}")
-
-
 def check(front, rows, spec, limits):
     # charge and detector against the limits
     held = sorted(rows.condition("hold_droop", "charge"))
@@ -139,8 +133,8 @@ def check(front, rows, spec, limits):
         raise SpecificationError(f"{spec}: phases frequency must be above 0 Hz")
     if not 0 <= front.charge_at < front.period:
         raise SpecificationError(f"{spec}: phases charge must lie within one period of the power-clock")
-    if front.rst[0] < -front.period or front.rst[1] >= front.clr[1] or front.clr[1] >= 0:
-        raise SpecificationError(f"{spec}: phases must put the reset's end before the clear's end, and the clear's "
+    if not -front.period < front.rst[0] < front.rst[1] < front.clr[0] < front.clr[1] < 0:
+        raise SpecificationError(f"{spec}: phases must put the reset's end before the clear's start, and the clear's "
                                  f"end before the charge, within one period")
     if front.cinj <= 0:
         raise SpecificationError(f"{spec}: bench cinj must be a capacitance above 0 F")

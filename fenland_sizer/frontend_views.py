@@ -242,12 +242,6 @@ def netlist_against_sizing(devices, text):
     return differences
 
 
-def netlist(views, out):
-    """The netlist that xschem writes of the front end, held against the sizing."""
-    path = schematic.export(Path(views) / "frontend.sch", out, cell=("frontend", PORTS))
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m fenland_sizer.frontend_views",
                                      description="xschem views and netlist of the front end")
@@ -266,7 +260,7 @@ def main(argv=None):
                 print(f"frontend views: wrote {path}")
             return 0
         devices = frontend_cells.read_sizing(args.sizing)
-        path = netlist(args.views, args.out)
+        path = schematic.export(args.views / "frontend.sch", args.out, cell=("frontend", PORTS))
         differences = netlist_against_sizing(devices, path.read_text())
         if differences:
             for line in differences:

@@ -2,10 +2,12 @@
 # conftest.py    runs a bench against a stand-in comparator
 # ----------------------------------------------------------------------------
 
+import copy
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -87,3 +89,27 @@ def tables():
 def coefficients():
     """The Pelgrom coefficients of make pelgrom."""
     return pelgrom.load(built("build/tables/pelgrom.json"))
+
+
+# ----------------------------------------------------------------------------
+# Sizings of the layout tests
+# ----------------------------------------------------------------------------
+
+FIRST_CUT = CASES / "sizing" / "first_cut.toml"
+
+
+@pytest.fixture(scope="module")
+def first_cut():
+    with open(FIRST_CUT, "rb") as file:
+        return tomllib.load(file)
+
+
+def altered(sizing, changes):
+    """A copy of a sizing with {(device, key): value} changed; None removes the device."""
+    sizing = copy.deepcopy(sizing)
+    for (name, key), value in changes.items():
+        if value is None:
+            del sizing["device"][name]
+        else:
+            sizing["device"][name][key] = value
+    return sizing

@@ -2,21 +2,18 @@
 # test_footprint.py    area model against the drawn layout
 # ----------------------------------------------------------------------------
 
-import copy
 import importlib.util
 import sys
-import tomllib
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, FIRST_CUT, ROOT, altered
 from fenland_sizer import placement
 from fenland_sizer.footprint import FootprintError, footprint, largest, layout_area
 
 FOOTPRINT = CASES / "footprint"
 SIZING = ROOT / "sizing" / "comparator.toml"
-FIRST_CUT = CASES / "sizing" / "first_cut.toml"
 GDS = "build/gds/comparator.gds"
 TOLERANCE = 0.005    # um2, the figures below are given to the hundredth
 
@@ -34,12 +31,6 @@ DRAWN = {
 }
 
 
-@pytest.fixture(scope="module")
-def first_cut():
-    with open(FIRST_CUT, "rb") as file:
-        return tomllib.load(file)
-
-
 @pytest.fixture
 def built_gds():
     """The committed sizing's layout, a product of make layout that the tests do not build."""
@@ -47,17 +38,6 @@ def built_gds():
     if not path.is_file():
         pytest.fail(f"{GDS} is not built; run 'make layout' first")
     return path
-
-
-def altered(sizing, changes):
-    """A copy of a sizing with {(device, key): value} changed; None removes the device."""
-    sizing = copy.deepcopy(sizing)
-    for (name, key), value in changes.items():
-        if value is None:
-            del sizing["device"][name]
-        else:
-            sizing["device"][name][key] = value
-    return sizing
 
 
 # ----------------------------------------------------------------------------

@@ -48,7 +48,7 @@ def test_missing_design_inputs_are_refused(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("rst       = [-300e-6, -160e-6]", "rst       = -300e-6", r"rst must be two times"),
     ("cinj = 10e-15", 'cinj = "10f"', r"cinj must be a number"),
-    ("clr       = [-140e-6, -40e-6]", "clr       = [-170e-6, -40e-6]", "must follow one another"),
+    ("clr       = [-140e-6, -40e-6]", "clr       = [-170e-6, -40e-6]", "reset's end before the clear's start"),
     ("gain  = 1e-15", "gain  = 3e-15", "not in the 1-2-5 series"),
 ])
 def test_garbled_design_inputs_are_refused(tmp_path, old, new, message):
@@ -199,8 +199,8 @@ xcmp pc out vref outp outn 0 comparator
 .ends
 
 * expanding   symbol:  comparator.sym # of pins=6
-** sym_path: /work/cells/comparator.sym
-** sch_path: /work/cells/comparator.sch
+** sym_path: cells/comparator.sym
+** sch_path: cells/comparator.sch
 .subckt comparator pc inp vref outp outn vss
 XN1 dn inp s vss sg13_hv_nmos w=11.02u l=1.81u ng=2 m=1
 .ends
@@ -225,7 +225,7 @@ def test_extracted_comparator_takes_the_place_of_the_schematic(tmp_path):
     deck.write_text(SCHEMATIC_DECK)
     extracted.write_text(EXTRACTED)
     text = benches.put_extracted(deck, extracted).read_text()
-    assert "XN1" not in text and "sch_path: /work/cells/comparator.sch" not in text
+    assert "XN1" not in text and "sch_path: cells/comparator.sch" not in text
     assert "Rw9 inp inp__label2xt0 15.1576" in text and "+ pre_layout=0" in text
     assert f"* comparator: the extracted netlist of {extracted}, in place of the schematic's" in text
     assert ".subckt csa vdd" in text and ".subckt frontend" in text and text.endswith(".end\n")

@@ -50,6 +50,8 @@ def test_committed_inputs():
     (r"^charge    = 100e-6$", "charge    = 1e-3", "one period"),
     (r"^clr       = .*$", "clr       = [-140e-6, 1e-6]", "before the charge"),
     (r"^rst       = .*$", "rst       = [-300e-6, -40e-6]", "reset's end"),
+    (r"^rst       = .*$", "rst       = [-300e-6, -140e-6]", "reset's end before the clear's start"),
+    (r"^rst       = .*$", "rst       = [-1.1e-3, -160e-6]", "within one period"),
     (r"^rst       = .*$", "rst       = [-160e-6, -300e-6]", "first before the second"),
     (r"^cinj = 10e-15$", "cinj = 0", "cinj"),
 ])

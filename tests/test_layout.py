@@ -2,21 +2,18 @@
 # test_layout.py    drawing of the placement and its own checks
 # ----------------------------------------------------------------------------
 
-import copy
 import importlib.util
 import os
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT, altered
 from fenland_sizer import footprint, kit, placement
 
-FIRST_CUT = CASES / "sizing" / "first_cut.toml"
 
 
 @pytest.fixture(scope="module")
@@ -33,12 +30,6 @@ def script():
 @pytest.fixture(scope="module")
 def layers():
     return kit.layer_map()
-
-
-@pytest.fixture(scope="module")
-def first_cut():
-    with open(FIRST_CUT, "rb") as file:
-        return tomllib.load(file)
 
 
 def sketch(model, layers, shift=(0, 0)):
@@ -155,9 +146,7 @@ def drawn_box(gds):
 @pytest.fixture(scope="module")
 def built(first_cut, tmp_path_factory):
     """The first cut and the first cut with wider input devices, each built into its own folder."""
-    wider = copy.deepcopy(first_cut)
-    for name in ("N1", "N2"):
-        wider["device"][name]["w"] = 11.0
+    wider = altered(first_cut, {("N1", "w"): 11.0, ("N2", "w"): 11.0})
     return {name: (sizing, build(sizing, tmp_path_factory.mktemp(name)))
             for name, sizing in (("first_cut", first_cut), ("wider_input", wider))}
 

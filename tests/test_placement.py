@@ -7,29 +7,11 @@ import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, FIRST_CUT, ROOT, altered
 from fenland_sizer import placement
 from fenland_sizer.placement import MX_SPACE, Box, PlacementError, Stack
 
-FIRST_CUT = CASES / "sizing" / "first_cut.toml"
 FOOTPRINT = CASES / "footprint"
-
-
-@pytest.fixture(scope="module")
-def first_cut():
-    with open(FIRST_CUT, "rb") as file:
-        return tomllib.load(file)
-
-
-def altered(sizing, changes):
-    """A copy of a sizing with {(device, key): value} changed; None removes the device."""
-    sizing = copy.deepcopy(sizing)
-    for (name, key), value in changes.items():
-        if value is None:
-            del sizing["device"][name]
-        else:
-            sizing["device"][name][key] = value
-    return sizing
 
 
 # ----------------------------------------------------------------------------
