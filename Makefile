@@ -262,7 +262,7 @@ frontend-netlist: $(FRONTEND_NETLIST)
 $(FRONTEND_NETLIST): $(FRONTEND_VIEWS) $(FRONTEND_SIZING) xschemrc | .venv/bin/pytest
 	$(PYTHON) -m fenland_sizer.frontend_views netlist --sizing $(FRONTEND_SIZING) --out $@
 
-# The chain bench reads the comparator's extracted netlist, so the
+# The chain and hold benches read the comparator's extracted netlist, so the
 # comparator's sign-off runs first.
 frontend-signoff: frontend-rebuilt frontend-netlist frontend-decks
 	signoff run -v signoff/frontend.toml
@@ -315,8 +315,8 @@ clean:
 
 # make frontend-benches writes the committed testbenches of the front end
 # from specs/frontend.toml and the pins of cells/frontend.sym, and make
-# frontend-decks has xschem write their decks. The chain deck takes the
-# comparator's extracted netlist in place of its schematic, so the
+# frontend-decks has xschem write their decks. The chain and hold decks take
+# the comparator's extracted netlist in place of its schematic, so the
 # comparator's sign-off must have written it, and make stops here
 # otherwise. make test runs that sign-off first.
 FRONTEND_DECKS       = $(FRONTEND_BENCHES:%=build/benches/frontend/%.spice)
@@ -332,10 +332,10 @@ frontend-decks: $(FRONTEND_DECKS)
 build/benches/frontend/%.spice: benches/frontend/%.sch $(wildcard cells/*.sch cells/*.sym) xschemrc | .venv/bin/pytest
 	$(PYTHON) -m fenland_sizer.frontend_benches netlist $< --out $@
 
-# The chain deck is written again on every run, so that it holds the
-# extracted netlist of the comparator's latest sign-off.
-.PHONY: build/benches/frontend/chain.spice
+# The decks that hold the comparator are written again on every run, so
+# that they hold the extracted netlist of the comparator's latest sign-off.
+.PHONY: build/benches/frontend/chain.spice build/benches/frontend/hold.spice
 
-build/benches/frontend/chain.spice: benches/frontend/chain.sch | .venv/bin/pytest
+build/benches/frontend/chain.spice build/benches/frontend/hold.spice: build/benches/frontend/%.spice: benches/frontend/%.sch | .venv/bin/pytest
 	$(PYTHON) -m fenland_sizer.frontend_benches netlist $< --out $@
 	$(PYTHON) -m fenland_sizer.frontend_benches extracted $@ --netlist $(EXTRACTED_COMPARATOR)

@@ -44,21 +44,32 @@ PRINT_STEP  = 1e-6
 BEFORE      = 1e-6      # baseline read this long before the charge
 AVERAGE     = 20e-6     # supply current averaged this long before the charge
 SETTLED     = 60e-6     # CSA step read this long after the charge
-DECISION    = 200e-6    # held value read after the clock minimum, before a decision
+DECISION    = 200e-6    # fine steps of a moved charge end before this, after the clock minimum
 
-# Chain: the held peak of the cycle before the measured one lies PREAMBLE
-# (V) on the other side of vref, from a charge under CEILING (C). The
-# calibration takes up to RUNS runs, until its held peak lies within CLOSE
-# (V) of vref + overdrive, and the measured one must land within LANDING
-# (V). The charge phase moves by SHIFT (s), and each output of the
-# comparator takes CLOAD (F), as in its own benches.
+# Chain: the held peak of the cycle before the measured one lies about
+# PREAMBLE (V) on the other side of vref, from a charge under CEILING (C).
+# The calibration takes up to RUNS runs, until out alone lies within CLOSE
+# (V) of vref + overdrive at the clock peak. The charge phase moves by SHIFT
+# (s), and each output of the comparator takes CLOAD (F), as in its own
+# benches.
 PREAMBLE = 0.1
 CEILING  = 11e-15
 RUNS     = 6
-CLOSE    = 0.5e-3
-LANDING  = 0.5e-3
+CLOSE    = 0.05e-3
 SHIFT    = 20e-6
 CLOAD    = 10e-15
+
+# The comparator's input is joined to out through rlink, of JOINED ohm,
+# while the parameter joined is 1. While it is 0, rlink is OPEN ohm and
+# rfree ties the input to ground through JOINED ohm, so that out is the
+# front end's alone and the input does not float. The hold bench's
+# comparator decides at HOLD_VREF (V).
+JOINED    = 1
+OPEN      = 1e15
+HOLD_VREF = 0.8
+
+# Benches whose deck holds the comparator
+WITH_COMPARATOR = ("hold", "chain")
 
 
 # ----------------------------------------------------------------------------
@@ -74,6 +85,7 @@ class Design:
     vdd:       float    # V
     ibias:     float    # A
     vbl:       float    # V
+    baseline:  float    # V at out after the clear
     gain:      float    # V/C, held peak over the charge
     cinj:      float    # F
     cdet:      float    # F
@@ -90,7 +102,7 @@ def read_design(path=SPEC):
         raise BenchError(str(error)) from error
     design = Design(
         frequency=front.frequency, charge=front.charge_at, reset=front.rst, clear=front.clr,
-        vdd=front.vdd, ibias=front.ibias, vbl=front.vbl, gain=front.gain, cinj=front.cinj, cdet=front.cdet,
+        vdd=front.vdd, ibias=front.ibias, vbl=front.vbl, baseline=front.baseline, gain=front.gain, cinj=front.cinj, cdet=front.cdet,
         range=front.charges, gain_at=front.gain_at)
     if not design.clear[1] + EDGE < -max(AVERAGE, SHIFT) or not 0 < design.charge + SHIFT + FINE_SPAN < DECISION:
         raise BenchError(f"{path}: [phases] the clear ends {-design.clear[1]:g} s before the charge, which comes "
@@ -138,11 +150,11 @@ class Timeline:
         return (cycle + 0.5) * self.period
 
 
-def moved(seconds, shifted, late=False):
-    """A time as a pwl takes it, moved with the charge phase by the parameter shift, and by late if asked."""
+def moved(seconds, shifted):
+    """A time as a pwl takes it, moved with the charge phase by the parameter shift if asked."""
     if not shifted:
         return engineering(seconds)
-    return f"{{{engineering(seconds)}+shift{'+late' if late else ''}}}"
+    return f"{{{engineering(seconds)}+shift}}"
 
 
 def gate(window, cycles):
@@ -169,12 +181,12 @@ def injection(timeline, cycles, levels, shifted=False):
     return pwl(points)
 
 
-def comb(timeline, cycles, shifted=False, late=False):
+def comb(timeline, cycles, shifted=False):
     """Breakpoints every FINE over FINE_SPAN from each charge."""
     points = [("0", "0")]
     for cycle in cycles:
         charge = timeline.charge(cycle)
-        points += [(moved(charge + step * FINE, shifted, late), "0") for step in range(round(FINE_SPAN / FINE) + 1)]
+        points += [(moved(charge + step * FINE, shifted), "0") for step in range(round(FINE_SPAN / FINE) + 1)]
     return pwl(points)
 
 
@@ -236,7 +248,8 @@ def bench_code(bench, design):
         return TEMPLATES.get_template("frontend_hold.spice").render(
             stop=engineering(timeline.peak(1) + COARSE), held=engineering(timeline.peak(1)),
             charge=engineering(timeline.charge(1)), base=engineering(timeline.charge(1) - BEFORE),
-            default=engineering(design.range[1]), fine_end=engineering(timeline.charge(1) + FINE_SPAN), **common)
+            default=engineering(design.range[1]), fine_end=engineering(timeline.charge(1) + FINE_SPAN),
+            vref=number(HOLD_VREF), **common)
     if bench.name in ("power", "baseline"):
         charge = timeline.charge(1)
         return TEMPLATES.get_template(f"frontend_{bench.name}.spice").render(
@@ -244,14 +257,11 @@ def bench_code(bench, design):
             **common)
     if bench.name == "chain":
         return TEMPLATES.get_template("frontend_chain.spice").render(
-            read=engineering(timeline.period + DECISION), calibrate=engineering(timeline.period + DECISION + COARSE),
-            held=engineering(2 * timeline.period + DECISION),
-            peak=engineering(timeline.peak(2)), stop=engineering(timeline.peak(2) + COARSE),
-            decision_us=number(DECISION * 1e6), gain=number(design.gain), gain_charge=number(design.gain_at),
-            steps=RUNS, close=number(CLOSE), close_mv=number(CLOSE * 1e3), high=number(2 * CEILING),
-            ceiling=number(CEILING), ceiling_fc=number(CEILING * 1e15), preamble=number(PREAMBLE),
-            landing=number(LANDING), landing_mv=number(LANDING * 1e3), shift=number(SHIFT),
-            shift_us=number(SHIFT * 1e6), **common)
+            peak=engineering(timeline.peak(2)), base=engineering(timeline.charge(2) - BEFORE),
+            stop=engineering(timeline.peak(2) + COARSE), baseline=number(design.baseline),
+            gain=number(design.gain), steps=RUNS, close=number(CLOSE), close_mv=number(CLOSE * 1e3),
+            high=number(2 * CEILING), ceiling=number(CEILING), ceiling_fc=number(CEILING * 1e15),
+            preamble=number(PREAMBLE), shift=number(SHIFT), shift_us=number(SHIFT * 1e6), **common)
     raise BenchError(f"no bench {bench.name}")
 
 
@@ -301,11 +311,13 @@ def bench_parts(bench, design):
         note = f"Cycle 1 takes {design.range[1] * 1e15:g} fC, and cycle 2 is read after its clear."
     elif bench.name == "hold":
         levels = {1: f"{{charge/{engineering(design.cinj)}}}"}
-        note = "Cycle 1 takes the charge of the parameter charge."
+        note = ("Cycle 1 takes the charge of the parameter charge. With joined at 1 the comparator's input is on "
+                "out, and at 0 it is on ground, so that out is the front end's alone.")
     elif bench.name == "chain":
         levels = {1: f"{{preamble/{engineering(design.cinj)}}}", 2: f"{{measured/{engineering(design.cinj)}}}"}
         note = ("Cycle 1 takes the preamble on the other side of vref, and cycle 2 the measured charge; shift moves "
-                "the charge phase. The calibration runs stop after the read of cycle 1.")
+                "the charge phase. The calibration runs put the comparator's input on ground (joined at 0), so "
+                "that out is the front end's alone.")
     else:
         levels = {}
         note = "No charge; the run ends at the charge phase of cycle 1."
@@ -315,30 +327,27 @@ def bench_parts(bench, design):
                source("vsource.sym", "vrst", "rst", gate(timeline.reset, cycles)),
                source("vsource.sym", "vclr", "clr", gate(timeline.clear, cycles)),
                source("vsource.sym", "vinj", "inj", injection(timeline, cycles, levels, shifted) if levels else "0")]
-    if bench.name == "chain":
+    if bench.name in WITH_COMPARATOR:
         sources += [source("vsource.sym", "vpc", "pc", f"sin({{vdd/2}} {{vdd/2}} {design.frequency:g} 0 0 -90)"),
-                    source("vsource.sym", "vvref", "vref", "{vref}"),
-                    source("vsource.sym", "vtarget", "target", "{vref + overdrive}")]
+                    source("vsource.sym", "vvref", "vref", "{vref}")]
+    if bench.name == "chain":
+        sources.append(source("vsource.sym", "vtarget", "target", "{vref + overdrive}"))
     parts = [source("capa.sym", "cinj", "inj", engineering(design.cinj), "in"),
              source("capa.sym", "cdet", "in", "{cdet}")]
+    if bench.name in WITH_COMPARATOR:
+        parts += [source("res.sym", "rlink", "out", f"{{joined ? {number(JOINED)} : {number(OPEN)}}}", "inp"),
+                  source("res.sym", "rfree", "inp", f"{{joined ? {number(OPEN)} : {number(JOINED)}}}")]
     notes = [(f"Charge {microseconds(design.charge)} after each clock minimum, rst high from "
               f"{microseconds(-design.reset[0])} to {microseconds(-design.reset[1])} and clr from "
               f"{microseconds(-design.clear[0])} to {microseconds(-design.clear[1])} before it; both are also "
               f"high from t = 0 to {microseconds(SETUP)}. The injection returns to 0 inside a reset.", -640, -520),
              (note, -640, -320)]
-    if bench.name == "chain":
-        parts += [source("vsource.sym", "vcomb1", "comb1", comb(timeline, [1], True, True)),
-                  source("res.sym", "rcomb1", "comb1", "1k"),
-                  source("vsource.sym", "vcomb2", "comb2", comb(timeline, [2], True)),
-                  source("res.sym", "rcomb2", "comb2", "1k")]
-        notes.append((f"vcomb1 and vcomb2 only set breakpoints, every {microseconds(FINE)} for "
-                      f"{microseconds(FINE_SPAN)} from each charge; late takes those of cycle 1 out of the run.",
-                      -640, 380))
-    elif levels:
-        parts += [source("vsource.sym", "vcomb", "comb", comb(timeline, sorted(levels))),
+    charged = [2] if bench.name == "chain" else sorted(levels)
+    if charged:
+        parts += [source("vsource.sym", "vcomb", "comb", comb(timeline, charged, shifted)),
                   source("res.sym", "rcomb", "comb", "1k")]
         notes.append((f"vcomb only sets breakpoints, every {microseconds(FINE)} for {microseconds(FINE_SPAN)} "
-                      "from each charge.", -640, 380))
+                      f"from {'the measured' if bench.name == 'chain' else 'each'} charge.", -640, 380))
     for index, part in enumerate(sources):
         part["x"] = -600 + 120 * index
     for index, part in enumerate(parts):
@@ -351,8 +360,8 @@ def bench_schematic(bench, design, symbol=SYMBOL, comparator=COMPARATOR, command
     nets = {port: "0" if port == "vss" else port for port in PORTS}
     instances = [{"symbol": f"{TOP}.sym", "name": "xdut", "x": 0, "labels": labels(pin_places(symbol, PORTS), nets, 0)}]
     loads = ()
-    if bench.name == "chain":
-        wired = {"pc": "pc", "inp": "out", "vref": "vref", "outp": "outp", "outn": "outn", "vss": "0"}
+    if bench.name in WITH_COMPARATOR:
+        wired = {"pc": "pc", "inp": "inp", "vref": "vref", "outp": "outp", "outn": "outn", "vss": "0"}
         places = pin_places(comparator, tuple(wired))
         instances.append({"symbol": "comparator.sym", "name": "xcmp", "x": 480, "labels": labels(places, wired, 480)})
         loads = (("cp", "outp", 720), ("cn", "outn", 820))
@@ -412,8 +421,8 @@ def subckt(text, name, where):
 
 
 def with_extracted(deck, extracted, source):
-    """The chain deck with the comparator's extracted subcircuit in place of the schematic's."""
-    start, end, ports = subckt(deck, "comparator", "the chain deck")
+    """A deck with the comparator's extracted subcircuit in place of the schematic's."""
+    start, end, ports = subckt(deck, "comparator", "the deck")
     given_start, given_end, given_ports = subckt(extracted, "comparator", str(source))
     if [port.lower() for port in given_ports] != [port.lower() for port in ports]:
         raise BenchError(f"{source}: .subckt comparator has the ports {' '.join(given_ports)}, "
@@ -433,7 +442,7 @@ def put_extracted(deck_path, extracted_path=EXTRACTED):
     try:
         deck = deck_path.read_text()
     except OSError as error:
-        raise BenchError(f"{deck_path}: the chain deck cannot be read ({error.strerror})") from error
+        raise BenchError(f"{deck_path}: the deck cannot be read ({error.strerror})") from error
     deck_path.write_text(with_extracted(deck, extracted_path.read_text(), extracted_path))
     return deck_path
 
@@ -456,7 +465,7 @@ def main(argv=None):
     netlisting.add_argument("--out", type=Path, required=True)
     netlisting.add_argument("--rcfile", type=Path, default=RCFILE)
 
-    swapping = commands.add_parser("extracted", help="put the extracted comparator into the chain deck")
+    swapping = commands.add_parser("extracted", help="put the extracted comparator into a deck that holds it")
     swapping.add_argument("deck", type=Path)
     swapping.add_argument("--netlist", type=Path, default=EXTRACTED)
 

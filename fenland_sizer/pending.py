@@ -7,7 +7,7 @@ import sys
 from fnmatch import fnmatchcase
 from pathlib import Path
 
-KEY = re.compile(r"[A-Za-z0-9_.:*-]+")
+KEY = re.compile(r"[A-Za-z0-9_.:*/-]+")
 
 
 class ListError(Exception):
@@ -31,7 +31,7 @@ def read_list(path, wildcards=True):
         fields = line.split(None, 1)
         key = fields[0]
         if not KEY.fullmatch(key):
-            raise ListError(f"{where}: key '{key}' may hold only letters, digits and _ - . : *")
+            raise ListError(f"{where}: key '{key}' may hold only letters, digits and _ - . : * /")
         if "*" in key and not wildcards:
             raise ListError(f"{where}: key '{key}' must name one item, without *")
         if len(fields) < 2:

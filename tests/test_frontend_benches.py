@@ -58,7 +58,7 @@ def test_garbled_design_inputs_are_refused(tmp_path, old, new, message):
 
 # The clear must end more than the power's average of 20 us (plus its edge)
 # before the charge, and the charge moved 20 us later must leave 40 us of
-# fine steps before the read 200 us after the clock minimum.
+# fine steps before 200 us after the clock minimum.
 @pytest.mark.parametrize("old, new, accepted", [
     ("clr       = [-140e-6, -40e-6]", "clr       = [-140e-6, -21.001e-6]", True),
     ("clr       = [-140e-6, -40e-6]", "clr       = [-140e-6, -20.999e-6]", False),
@@ -101,15 +101,20 @@ def test_symbol_with_other_pins_is_refused(tmp_path):
         benches.bench_schematic(benches.BENCH["power"], DESIGN, tmp_path / "none.sym", COMPARATOR)
 
 
-def test_pins_take_their_labels():
-    text = benches.bench_schematic(benches.BENCH["chain"], DESIGN, SYMBOL, COMPARATOR)
+@pytest.mark.parametrize("name", benches.WITH_COMPARATOR)
+def test_pins_take_their_labels(name):
+    text = benches.bench_schematic(benches.BENCH[name], DESIGN, SYMBOL, COMPARATOR)
     label = r"^C \{lab_pin\.sym\} (-?\d+ -?\d+) 0 [01] \{name=d\d_\d+ lab=(\w+)\}"
     labels = dict(re.findall(label, text, re.MULTILINE))
     front = {name: f"{x} {y}" for name, x, y in benches.pin_places(SYMBOL, benches.PORTS)}
     assert all(labels[front[port]] == port for port in benches.PORTS if port != "vss")
     comparator = {name: f"{x + 480} {y}" for name, x, y in
                   benches.pin_places(COMPARATOR, ("pc", "inp", "vref", "outp", "outn", "vss"))}
-    assert labels[comparator["inp"]] == "out" and labels[comparator["vref"]] == "vref"
+    assert labels[comparator["inp"]] == "inp" and labels[comparator["vref"]] == "vref"
+    _, parts, _ = benches.bench_parts(benches.BENCH[name], DESIGN)
+    link = {part["name"]: (part["top"], part["bottom"], part["value"]) for part in parts if part["name"].startswith("r")}
+    assert link["rlink"] == ("out", "inp", "{joined ? 1 : 1e+15}")
+    assert link["rfree"] == ("inp", "0", "{joined ? 1e+15 : 1}")
 
 
 # ----------------------------------------------------------------------------
@@ -140,7 +145,7 @@ def test_figures_are_those_of_the_specification():
 
 def seconds(word):
     """A pwl time or level as a number, with shift and the charge levels taken as 0 and 1."""
-    word = word.strip("{}").replace("+shift", "").replace("+late", "")
+    word = word.strip("{}").replace("+shift", "")
     if re.fullmatch(r"\w+/\w+", word) or word == "vdd":
         return 1.0
     scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -168,7 +173,7 @@ def test_injection_falls_only_inside_a_reset(name):
 def test_fine_steps_cover_each_charge(name):
     _, parts, _ = benches.bench_parts(benches.BENCH[name], DESIGN)
     comb = [time for part in parts if part["name"].startswith("vcomb") for time, _ in points(part["value"])[1:]]
-    charged = range(1, 8) if name == "linearity" else [1, 2] if name == "chain" else [1]
+    charged = range(1, 8) if name == "linearity" else [2] if name == "chain" else [1]
     timeline = benches.Timeline(DESIGN)
     assert len(comb) == 81 * len(charged)
     for cycle, start in zip(charged, range(0, len(comb), 81)):
@@ -188,13 +193,14 @@ def test_xschem_feeds_every_port(tmp_path):
     schematic.write_text(benches.bench_schematic(benches.BENCH["chain"], DESIGN, SYMBOL, COMPARATOR))
     deck = benches.export(schematic, tmp_path / "chain.spice", ROOT / "xschemrc").read_text()
     assert re.search(r"^xdut vdd in rst clr ibias vbl out 0 frontend$", deck, re.MULTILINE)
-    assert re.search(r"^xcmp pc out vref outp outn 0 comparator$", deck, re.MULTILINE)
+    assert re.search(r"^xcmp pc inp vref outp outn 0 comparator$", deck, re.MULTILINE)
+    assert re.search(r"^rlink out inp \{joined \? 1 : 1e\+15\} m=1$", deck, re.MULTILINE)
 
 
 SCHEMATIC_DECK = """\
 ** sch_path: benches/frontend/chain.sch
 xdut vdd in rst clr ibias vbl out 0 frontend
-xcmp pc out vref outp outn 0 comparator
+xcmp pc inp vref outp outn 0 comparator
 .subckt frontend vdd in rst clr ibias vbl out vss
 .ends
 
@@ -260,7 +266,7 @@ def test_deck_without_the_comparator_is_refused(tmp_path):
     deck, path = tmp_path / "chain.spice", tmp_path / "comparator.spice"
     deck.write_text(SCHEMATIC_DECK.replace("comparator pc inp", "latch pc inp"))
     path.write_text(EXTRACTED)
-    with pytest.raises(benches.BenchError, match="the chain deck holds no .subckt comparator"):
+    with pytest.raises(benches.BenchError, match="the deck holds no .subckt comparator"):
         benches.put_extracted(deck, path)
 
 
@@ -297,10 +303,16 @@ def pulse(cycle, apex, rise=20e-6, height=0.04, base=0.59):
     return pwl([(0, base), (top - rise, base), (top, base + height), (top + rise, base)])
 
 
+# The stand-ins' out has ROUT behind it, so that a current into the
+# comparator's input lifts it, as the kickback lifts a held capacitor.
+ROUT = 1e6
+
+
 def front_end(out, sh="dc 0.59", csa="dc 0.63", load=0.0):
     nets = [f"vsh sh vss {sh}"] * (sh is not None) + [f"vcsa csa vss {csa}"] * (csa is not None)
     return "\n".join([".subckt frontend vdd in rst clr ibias vbl out vss", "rin in vss 1e12",
-                      "rbias ibias vss 1meg", f"vout out vss {out}", *nets, f"iload vdd vss {load:g}", ".ends"])
+                      "rbias ibias vss 1meg", f"vout held vss {out}", f"rout held out {ROUT:g}", *nets,
+                      f"iload vdd vss {load:g}", ".ends"])
 
 
 def charged(base, gain, ramp=0.0, knee=None, softness=0.15):
@@ -309,13 +321,18 @@ def charged(base, gain, ramp=0.0, knee=None, softness=0.15):
     rise = f"{gain:g}*{softness:g}*ln(1 + exp(({charge} - {knee:g})/{softness:g}))" if knee else f"{gain:g}*{charge}"
     return "\n".join([".subckt frontend vdd in rst clr ibias vbl out vss", "rin in vss 1e15", "rbias ibias vss 1meg",
                       "breset in vss i = v(rst) > 0.6 ? 1e-3*v(in) : 0",
-                      f"bout out vss v = {base:g} + {rise} + v(ramp)",
+                      f"bout held vss v = {base:g} + {rise} + v(ramp)", f"rout held out {ROUT:g}",
                       f"bcharge vss ramp i = v(in) > 1e-9 ? {ramp:g} : 0",
                       "bdrain ramp vss i = v(rst) > 0.6 ? 1e6*v(ramp) : 0", "cramp ramp vss 1", "rramp ramp vss 1e12",
-                      ".ends",
-                      ".subckt comparator pc inp vref outp outn vss",
+                      ".ends"])
+
+
+def comparator(kick=0.0):
+    """Outputs from the input's difference, and a current into inp that follows the clock, kick (A) at its peak."""
+    return "\n".join([".subckt comparator pc inp vref outp outn vss",
                       "bp outp vss v = 0.6*(1 + tanh((v(inp) - v(vref))/20m))",
-                      "bn outn vss v = 0.6*(1 - tanh((v(inp) - v(vref))/20m))", ".ends"])
+                      "bn outn vss v = 0.6*(1 - tanh((v(inp) - v(vref))/20m))",
+                      f"bkick vss inp i = {kick:g}*v(pc)/1.2", ".ends"])
 
 
 def linearity(peaks, apex=19e-6):
@@ -333,15 +350,34 @@ def step(csa, bases=(0.62, 0.62)):
     return front_end(held(bases, [1.0, bases[1]]), csa=pwl([(0, csa[0][1])] + [(charge + t, v) for t, v in csa]))
 
 
-def hold(after):
+def hold(after, kick=0.0):
     top = TIMELINE.charge(1) + 19e-6
-    return front_end(pwl([(0, 0.62), (top - 10e-6, 0.62), (top, 1.0), (TIMELINE.peak(1), after)]), pulse(1, 19e-6))
+    return (front_end(pwl([(0, 0.62), (top - 10e-6, 0.62), (top, 1.0), (TIMELINE.peak(1), after)]), pulse(1, 19e-6))
+            + "\n" + comparator(kick))
 
 
-def decided(overdrive, ramp):
-    """sense_v of the chain stand-in: the least over the three charge phases, read at the clock peak."""
+def clock(time):
+    return 0.6 - 0.6 * math.cos(2 * math.pi * DESIGN.frequency * time)
+
+
+def lifted(after, kick):
+    """The droop that the hold bench reads with the comparator on out: the clock's share of the kick at each read."""
+    top = TIMELINE.charge(1) + 19e-6
+    return 1e3 * abs(after + kick * ROUT * clock(TIMELINE.peak(1)) / 1.2 - 1.0 - kick * ROUT * clock(top) / 1.2)
+
+
+def chain(base, gain, kick=0.0, **shape):
+    return charged(base, gain, **shape) + "\n" + comparator(kick)
+
+
+def decided(overdrive, ramp=0.0, kick=0.0):
+    """sense_v of the chain stand-in: the least over the three charge phases, read at the clock peak.
+
+    The calibration puts out alone at vref + overdrive at the clock peak of the charge at its phase. A later
+    charge leaves the ramp less time, and the comparator lifts out by its kick through ROUT.
+    """
     side = 1 if overdrive > 0 else -1
-    return min(1.2 * math.tanh(side * (overdrive + ramp * (300e-6 - shift)) / 20e-3)
+    return min(1.2 * math.tanh(side * (overdrive - ramp * shift + kick * ROUT) / 20e-3)
                for shift in (0, -benches.SHIFT, benches.SHIFT))
 
 
@@ -349,7 +385,8 @@ STRAIGHT = [0.035 * charge for charge in CHARGES_FC]
 LOW_END = [STRAIGHT[0] - 3e-3] + STRAIGHT[1:]
 HIGH_END = STRAIGHT[:-1] + [STRAIGHT[-1] - 4e-3]
 
-# name, bench, stand-in, parameters, figures (None: not given), text in the log
+# name, bench, stand-in, parameters, figures (None: not given; a list: each
+# printed value in order), a pattern of the log
 CASES = [
     ("straight", "linearity", linearity(STRAIGHT), {},
      {"gain_mv_fc": 35, "peaking_us": 19, "nonlinearity_pct": 0}, None),
@@ -362,7 +399,7 @@ CASES = [
     ("peak falls just past the window", "linearity", linearity(STRAIGHT, 39.9e-6), {},
      {"peaking_us": None}, "peak_fall"),
     ("no shaper", "linearity", front_end(held([0.62] * 7, [0.62] * 7), sh=None), {},
-     {"peaking_us": None}, "xdut.sh"),
+     {"peaking_us": None}, r"xdut\.sh"),
     ("falling step past its level", "step", step([(0, 0.63), (0.5e-6, 0.37), (10e-6, 0.38)], (0.62, 0.6203)), {},
      {"overshoot_pct": 4, "residue_mv": 0.3}, None),
     ("rising step past its level", "step", step([(0, 0.40), (0.5e-6, 0.66), (10e-6, 0.65)], (0.62, 0.6197)), {},
@@ -370,22 +407,32 @@ CASES = [
     ("step still settling", "step", step([(0, 0.63), (0.5e-6, 0.40), (100e-6, 0.38)]), {},
      {"overshoot_pct": 0, "residue_mv": 0}, None),
     ("no CSA", "step", front_end(held([0.62, 0.62], [1.0, 0.62]), csa=None), {},
-     {"overshoot_pct": None}, "xdut.csa"),
-    ("held peak falls", "hold", hold(0.9995), {}, {"droop_mv": 0.5}, None),
-    ("held peak rises", "hold", hold(1.0005), {}, {"droop_mv": 0.5}, None),
+     {"overshoot_pct": None}, r"xdut\.csa"),
+    ("held peak falls", "hold", hold(0.9995), {}, {"droop_mv": [0.5, 0.5]}, None),
+    ("held peak rises", "hold", hold(1.0005), {}, {"droop_mv": [0.5, 0.5]}, None),
+    ("comparator lifts the held peak", "hold", hold(1.0, kick=2e-9), {},
+     {"droop_mv": [0, lifted(1.0, 2e-9)]}, None),
+    ("comparator lifts a falling peak", "hold", hold(0.9995, kick=2e-9), {},
+     {"droop_mv": [0.5, lifted(0.9995, 2e-9)]}, None),
     ("load of 5 uA", "power", front_end("dc 0.62", load=5e-6), {}, {"uw": 6.6}, None),
     ("baseline", "baseline", front_end("dc 0.6234"), {}, {"baseline_mv": 623.4}, None),
-    ("selected output high", "chain", charged(0.62, 0.035, ramp=50), {"vref": 0.8, "overdrive": 0.005},
+    ("selected output high", "chain", chain(0.62, 0.035, ramp=50), {"vref": 0.8, "overdrive": 0.005},
      {"sense_v": decided(0.005, 50)}, None),
-    ("selected output low", "chain", charged(0.62, 0.035, ramp=50), {"vref": 0.8, "overdrive": -0.005},
+    ("selected output low", "chain", chain(0.62, 0.035, ramp=50), {"vref": 0.8, "overdrive": -0.005},
      {"sense_v": decided(-0.005, 50)}, None),
-    ("knee of the hold", "chain", charged(0.6135, 0.037, knee=0.3), {"vref": 0.65, "overdrive": -0.005},
-     {"sense_v": pytest.approx(decided(-0.005, 0), abs=0.03)}, None),
-    ("baseline just inside the landing", "chain", charged(0.6454, 0.035), {"vref": 0.65, "overdrive": -0.005},
-     {"sense_v": 1.2 * math.tanh(4.6e-3 / 20e-3)}, None),
-    ("baseline just past the landing", "chain", charged(0.6456, 0.035), {"vref": 0.65, "overdrive": -0.005},
-     {"sense_v": None}, "missed vref + overdrive"),
-    ("dead front end", "chain", charged(0.62, 0), {"vref": 0.8, "overdrive": 0.005}, {"sense_v": None}, None),
+    ("kick lifts out past vref", "chain", chain(0.62, 0.035, kick=5e-9), {"vref": 1.0, "overdrive": -0.003},
+     {"sense_v": decided(-0.003, kick=5e-9)}, r"out lifted 0\.00(5|499)"),
+    ("kick within the overdrive", "chain", chain(0.62, 0.035, kick=2e-9), {"vref": 1.0, "overdrive": -0.003},
+     {"sense_v": decided(-0.003, kick=2e-9)}, None),
+    ("kick on the selected side", "chain", chain(0.62, 0.035, kick=5e-9), {"vref": 0.65, "overdrive": 0.003},
+     {"sense_v": decided(0.003, kick=5e-9)}, None),
+    ("knee of the hold", "chain", chain(0.6135, 0.037, knee=0.3), {"vref": 0.65, "overdrive": -0.005},
+     {"sense_v": pytest.approx(decided(-0.005), abs=0.03)}, None),
+    ("baseline just inside the calibration", "chain", chain(0.64504, 0.035), {"vref": 0.65, "overdrive": -0.005},
+     {"sense_v": 1.2 * math.tanh(4.96e-3 / 20e-3)}, None),
+    ("baseline just past the calibration", "chain", chain(0.64506, 0.035), {"vref": 0.65, "overdrive": -0.005},
+     {"sense_v": None}, r"missed vref \+ overdrive"),
+    ("dead front end", "chain", chain(0.62, 0), {"vref": 0.8, "overdrive": 0.005}, {"sense_v": None}, None),
 ]
 
 
@@ -398,8 +445,8 @@ def run_standin(tmp_path, name, cells, params):
     lines = [f"* {name} on a stand-in"]
     lines += [" ".join((part["name"], part["top"], part["bottom"], part["value"])) for part in sources + parts]
     lines.append("xdut vdd in rst clr ibias vbl out 0 frontend")
-    if name == "chain":
-        lines += ["xcmp pc out vref outp outn 0 comparator", "cp outp 0 10f", "cn outn 0 10f"]
+    if name in benches.WITH_COMPARATOR:
+        lines += ["xcmp pc inp vref outp outn 0 comparator", "cp outp 0 10f", "cn outn 0 10f"]
     lines += [cells, benches.bench_code(bench, DESIGN)]
     lines += [f".param {key} = {value}" for key, value in params.items()]
     (tmp_path / "run.sp").write_text("\n".join(lines + [".end"]) + "\n")
@@ -407,7 +454,10 @@ def run_standin(tmp_path, name, cells, params):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=environment, capture_output=True,
                             text=True, timeout=120)
     log = result.stdout + result.stderr
-    return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", log, re.MULTILINE)}, log
+    figures = {}
+    for match in re.finditer(r"^(\w+) = (\S+)$", log, re.MULTILINE):
+        figures.setdefault(match[1], []).append(float(match[2]))
+    return figures, log
 
 
 @pytest.mark.parametrize("case, name, cells, params, expected, said", CASES, ids=[case[0] for case in CASES])
@@ -417,7 +467,8 @@ def test_measurements_on_stand_ins(tmp_path, case, name, cells, params, expected
         if value is None:
             assert figure not in figures, log
         else:
-            wanted = value if hasattr(value, "expected") else pytest.approx(value, rel=1e-3, abs=2e-3)
+            values = value if isinstance(value, list) else [value]
+            wanted = [each if hasattr(each, "expected") else pytest.approx(each, rel=1e-3, abs=2e-3) for each in values]
             assert figures[figure] == wanted, log
     if said:
-        assert said in log
+        assert re.search(said, log), log

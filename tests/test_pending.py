@@ -46,6 +46,17 @@ def test_unrelated_rows_pass(pending_list, capsys):
     assert "PASS (1 met" in capsys.readouterr().out
 
 
+# A schematic item's key holds a slash, as sign-off names the item
+def test_met_schematic_item_in_pending_fails(capsys):
+    assert check("met_schematic", "pending_schematic") == 1
+    assert "frontend:spec:hold_droop/schematic is in" in capsys.readouterr().out
+
+
+def test_extracted_item_is_not_the_schematic_one(capsys):
+    assert check("met_schematic", "pending_extracted") == 0
+    assert "PASS (1 met, 1 pending)" in capsys.readouterr().out
+
+
 def test_empty_met_list_passes(capsys):
     assert check("met_empty", "pending_wildcard") == 0
     assert "PASS (0 met, 1 pending)" in capsys.readouterr().out

@@ -1,6 +1,6 @@
 * defaults for a hand run, replaced by sign-off
 .param vdd = {{ vdd }} cdet = {{ cdet }} vref = 0.8 overdrive = 0.005
-.param preamble = 0 measured = 0 shift = 0 late = 0
+.param preamble = 0 measured = 0 shift = 0 joined = 1
 
 .control
 set num_threads=1
@@ -16,36 +16,57 @@ let held_b = 0
 let slope = 0
 let low = 0
 let high = 0
-let measured_charge = 0
 let preamble_charge = 0
 let index = 0
 let least = 1e30
-let faults = 0
-
-* Calibration on cycle 1, read {{ decision_us }} us after the clock minimum. The first
-* charge is that of the gain row and the next a step of the design's gain;
-* the others are secant steps, kept between the charges found low and high.
-* The runs stop once the held peak lies within {{ close_mv }} mV of vref + overdrive,
-* or after {{ steps }} runs. They keep the comparator, whose kickback moves out
-* before the read.
-let charge_a = {{ gain_charge }}
-alterparam preamble = $&charge_a
-reset
-tran {{ tstep }} {{ calibrate }} 0 {{ coarse }}
-meas tran read_a find v(out) at={{ read }}
-let held_a = read_a
-let slope = {{ gain }}
+let lift = 0
 
 * vref + overdrive, and the side of the measured decision
-let goal = v(target)[0]
+op
+let goal = v(target)
 let side = 1
-if v(target)[0] lt v(vref)[0]
+if v(target) lt v(vref)
   let side = -1
 end
 
-* Near the baseline the held peak bends sharply, and a secant step can leave
-* the bracket; bisection takes over there. A step below 0 tries 0, where the
-* baseline may lie within reach of vref + overdrive.
+* Charges from the design's baseline ({{ baseline }} V) and gain. The preamble puts
+* out about {{ preamble }} V on the other side of vref, within 0 to {{ ceiling_fc }} fC.
+let charge_a = (goal - {{ baseline }})/{{ gain }}
+let preamble_charge = (goal - side*{{ preamble }} - {{ baseline }})/{{ gain }}
+if charge_a lt 0
+  let charge_a = 0
+end
+if charge_a gt {{ ceiling }}
+  let charge_a = {{ ceiling }}
+end
+if preamble_charge lt 0
+  let preamble_charge = 0
+end
+if preamble_charge gt {{ ceiling }}
+  let preamble_charge = {{ ceiling }}
+end
+echo chain: $&preamble_charge C in the cycle before the measured one
+
+* Calibration with the comparator's input on ground, so that out is the
+* front end's alone: its level at the clock peak of cycle 2 must come within
+* {{ close_mv }} mV of vref + overdrive in at most {{ steps }} runs. The first step takes the
+* slope from the baseline before the charge, the others are secant steps,
+* kept between the charges found low and high. Near the baseline the held
+* peak bends sharply, and a step that leaves the bracket bisects it.
+alterparam preamble = $&preamble_charge
+alterparam joined = 0
+alterparam measured = $&charge_a
+reset
+tran {{ tstep }} {{ stop }} 0 {{ coarse }}
+meas tran read_a find v(out) at={{ peak }}
+meas tran base_a find v(out) at={{ base }}
+let held_a = read_a
+let slope = {{ gain }}
+if charge_a gt 0
+  if (held_a - base_a)/charge_a gt 0
+    let slope = (held_a - base_a)/charge_a
+  end
+end
 let low = 0
 let high = {{ high }}
 if held_a lt goal
@@ -65,74 +86,49 @@ while index lt {{ steps }} and abs(held_a - goal) gt {{ close }}
   if charge_b eq charge_a
     break
   end
-  alterparam preamble = $&charge_b
+  alterparam measured = $&charge_b
   reset
-  tran {{ tstep }} {{ calibrate }} 0 {{ coarse }}
-  meas tran read_b find v(out) at={{ read }}
+  tran {{ tstep }} {{ stop }} 0 {{ coarse }}
+  meas tran read_b find v(out) at={{ peak }}
   let held_b = read_b
   if held_b lt goal
     let low = charge_b
   else
     let high = charge_b
   end
-  if charge_b ne charge_a
-    if (held_b - held_a)/(charge_b - charge_a) gt 0
-      let slope = (held_b - held_a)/(charge_b - charge_a)
-    end
+  if (held_b - held_a)/(charge_b - charge_a) gt 0
+    let slope = (held_b - held_a)/(charge_b - charge_a)
   end
   let charge_a = charge_b
   let held_a = held_b
   let index = index + 1
 end
+let miss = held_a - goal
 echo chain: calibration runs $&index
-let measured_charge = charge_a + (goal - held_a)/slope
-if measured_charge lt 0
-  let measured_charge = 0
-end
-if measured_charge lt low or measured_charge gt high
-  let measured_charge = (low + high)/2
-end
-let preamble_charge = charge_a + (goal - side*{{ preamble }} - held_a)/{{ gain }}
+echo chain: $&charge_a C in the measured cycle puts out alone $&miss V from vref + overdrive
 
-* The preamble stays within 0 to {{ ceiling_fc }} fC.
-if preamble_charge lt 0
-  let preamble_charge = 0
-end
-if preamble_charge gt {{ ceiling }}
-  let preamble_charge = {{ ceiling }}
-end
-echo chain: $&measured_charge C in the measured cycle and $&preamble_charge C in the one before
-
-* Chain with the charge at its phase, then {{ shift_us }} us earlier and later. The
-* held peak of the first run must land within {{ landing_mv }} mV of vref +
-* overdrive; the comparator's kickback moves that of the others. late takes
-* the breakpoints of cycle 1 past the end of the run, since the preamble
-* needs no fine steps.
-alterparam preamble = $&preamble_charge
-alterparam measured = $&measured_charge
-alterparam late = 1
-foreach moved 0 -{{ shift }} {{ shift }}
-  alterparam shift = $moved
-  reset
-  tran {{ tstep }} {{ stop }} 0 {{ coarse }}
-  meas tran landed find v(out) at={{ held }}
-  meas tran vp find v(outp) at={{ peak }}
-  meas tran vn find v(outn) at={{ peak }}
-  let miss = landed - goal
-  let sense = side*(vp - vn)
-  echo chain: charge phase moved $moved s and held peak $&miss V from vref + overdrive give sense $&sense V
-  if $moved eq 0 and abs(miss) gt {{ landing }}
-    let faults = faults + 1
+* The comparator on out, with the charge at its phase, then {{ shift_us }} us earlier
+* and later. The lift is out with the comparator less out alone.
+if abs(held_a - goal) le {{ close }}
+  alterparam joined = 1
+  foreach moved 0 -{{ shift }} {{ shift }}
+    alterparam shift = $moved
+    reset
+    tran {{ tstep }} {{ stop }} 0 {{ coarse }}
+    meas tran kicked find v(out) at={{ peak }}
+    meas tran vp find v(outp) at={{ peak }}
+    meas tran vn find v(outn) at={{ peak }}
+    let lift = kicked - held_a
+    let sense = side*(vp - vn)
+    echo chain: charge phase moved $moved s
+    echo chain: out lifted $&lift V by the comparator and sense $&sense V
+    if sense lt least
+      let least = sense
+    end
   end
-  if sense lt least
-    let least = sense
-  end
-end
-
-if faults eq 0
   let sense_v = least
   print sense_v
 else
-  echo chain: the held peak missed vref + overdrive by more than {{ landing_mv }} mV so no figure is given
+  echo chain: out alone missed vref + overdrive by more than {{ close_mv }} mV, so no figure is given
 end
 .endc
