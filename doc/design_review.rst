@@ -272,7 +272,7 @@ Before the noise bench was built, a probe tried the plan's method for it (*fenla
 7. Findings of the front end's first cut
 ========================================
 
-Sizing the front end by hand raised four cases that the plan had not named, each found in the hand runs of the first cut (*Charge-sensitive front end*, sections 3 and 4). They are given in the following table.
+Sizing the front end by hand raised four cases that the plan had not named, each found in the hand runs of the first cut (*Charge-sensitive front end*, sections 3 and 4), and the chain with the comparator on `out` raised a fifth. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +294,7 @@ Sizing the front end by hand raised four cases that the plan had not named, each
      - The hold stops short of the level that the clear left, a dead zone of a few millivolts
      - The hold's OTA has a gain of about 30 where its output must move the charging device from conducting to off, so `out` ends a few millivolts above the level at which the loop starts to charge again. In the hand runs the held peak at 1 fC was 2.5 mV to 4.7 mV under the shaper's peak above its baseline, while 10 fC lost under 1%, and a clear that left `out` above `in` gave no held peak at 1 fC at all.
      - medium
-     - The clear ties `out` to vbl through RK while the loop holds it at the shaper's baseline, and the OTA's input on `in` is twice as wide as the one on `out`, so the clear always leaves `out` where the loop holds it. The dead zone itself remains, and a hold of more gain is later work.
+     - The clear ties the hold capacitor to vbl through RK while the loop holds `out` at the shaper's baseline, and the OTA's input on `in` is twice as wide as the one on `out`, so the clear always leaves `out` where the loop holds it. The dead zone itself remains, and a hold of more gain is later work.
      - The stretch row gain_nonlinearity, and the chain bench, which sets its charges from the held peak at its own corner.
    * - FE3
      - The rhigh strips' own capacitance lengthens the shaper's time constants
@@ -308,3 +308,9 @@ Sizing the front end by hand raised four cases that the plan had not named, each
      - medium
      - The second pole comes before OTA2, whose divider is 5.0 Mohm and 8.8 Mohm and whose tail is 0.56 uA, and CO limits its bandwidth.
      - The row charge_gain at every corner in the front end's sign-off.
+   * - FE5
+     - Comparator kickback lifts the held level
+     - `out` rose by up to 10.8 mV, and 35 of 144 decisions at 3 mV and 5 mV were wrong.
+     - high
+     - A unity-gain buffer in the hold's loop drives `out`.
+     - Rows chain_decision_3mv and hold_droop.

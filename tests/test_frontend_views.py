@@ -28,7 +28,7 @@ def edited(tmp_path, old, new):
 
 def test_every_device_sized():
     cells = frontend_cells.read_sizing(SIZING)
-    assert {cell: len(devices) for cell, devices in cells.items()} == {"csa": 19, "shaper": 20, "hold": 14}
+    assert {cell: len(devices) for cell, devices in cells.items()} == {"csa": 19, "shaper": 20, "hold": 20}
     assert cells["csa"]["M1"] == frontend_cells.Device("M1", "sg13_hv_pmos", 80.0, 0.45, 8)
 
 
@@ -109,7 +109,7 @@ def test_reference_netlist_agrees():
     ("XRS a s1n vss rhigh", "XRS a s1n vss rppd", "shaper: RS is rppd"),
     ("xho vdd sh clr ibh vbl out vss hold", "xho vdd sh clr ibs vbl out vss hold", "frontend: xho"),
     (".subckt hold vdd in clr ibias vbl out vss", ".subckt hold vdd in ibias clr vbl out vss", "hold has the ports"),
-    ("XMK out clrb k vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1\n", "", "hold: MK is missing"),
+    ("XMK h clrb k vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1\n", "", "hold: MK is missing"),
 ])
 def test_netlist_differences_found(old, new, found):
     cells, text = reference_netlist()

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The front end turns a charge of 0.1 fC to 10 fC on the detector node `in` into a level on `out` that the comparator reads at the next peak of its power-clock. A folded-cascode charge-sensitive amplifier (CSA) integrates the charge on C_F, a CR-RC2 shaper forms a unipolar pulse of about 19 us peaking time, and a peak-and-hold stage keeps the pulse's peak on `out` until the comparator has decided. It runs from a DC supply of 1.2 V and draws its bias from one current into `ibias`.
+The front end turns a charge of 0.1 fC to 10 fC on the detector node `in` into a level on `out` that the comparator reads at the next peak of its power-clock. A folded-cascode charge-sensitive amplifier (CSA) integrates the charge on C_F, a CR-RC2 shaper forms a unipolar pulse of about 19 us peaking time, and a peak-and-hold stage keeps the pulse's peak on a hold capacitor and drives it onto `out` through a buffer until the comparator has decided. It runs from a DC supply of 1.2 V and draws its bias from one current into `ibias`.
 
 The cell `frontend` holds one each of the cells `csa`, `shaper` and `hold`, whose schematics and symbols are generated from `sizing/frontend.toml` by `make frontend-views` (`fenland_sizer/frontend_views.py`, with the nets of every device in `fenland_sizer/frontend_cells.py`). The ports of the front end are given in the following table.
 
@@ -39,11 +39,13 @@ The second pole is placed before OTA2, not after it, because the first stage's p
 
 ### 1.3 Hold
 
-The hold's OTA compares `in` (the shaper's output) with `out` and drives the gate of the charging device MCH, an hv PMOS that can only raise `out`. The hold capacitor CH lies inside the loop, so MCH's drop is not in the output, and RZ with CC to vdd gives the loop a zero. The OTA's input on `in` (MB) is twice as wide as the one on `out` (MA), so the loop holds `out` about 25 mV above `in`, which puts the level at which the clear leaves `out` above vbl at every corner and under mismatch. While `clr` is high, MK connects `out` to `vbl` through RK, and the loop holds `out` at the shaper's baseline against it. Every device on `out` is hv or off with a reverse gate bias, since the droop is set by the leakage at 85 C.
+The hold's OTA compares `in` (the shaper's output) with `out` and drives the gate of the charging device MCH, an hv PMOS that can only raise the hold node `h`. The hold capacitor CH holds `h`, and a unity-gain buffer (MAB and MBB on the tail MTB, with the mirror MCB and MEB) drives `out` from it. CH and the buffer lie inside the loop, so neither MCH's drop nor the buffer's offset is in the output, and RZ with CC to vdd gives the loop a zero. The OTA's input on `in` (MB) is twice as wide as the one on `out` (MA), so the loop holds `out` about 25 mV above `in`, which puts the level at which the clear leaves `out` above vbl at every corner and under mismatch. While `clr` is high, MK connects `h` to `vbl` through RK, and the loop holds `out` at the shaper's baseline against it. Every device on `h` is hv, off with a reverse gate bias, or the buffer's small input MAB, since the droop is set by the leakage at 85 C.
+
+The buffer holds `out` against the comparator, which kicks charge into its input as the power-clock rises. CH alone, which only MCH can raise, would keep that charge until the next clear (section 3.5). CT couples the OTA's tail node `t` onto `h`: as the shaper's output falls from its peak, MB turns off and `t` falls by about n UT ln 2, which takes back the charge that MCH delivers while it turns off after the peak.
 
 ### 1.4 Phases
 
-The charge arrives 100 us after the clock minimum. The reset is high from 300 us to 160 us before the charge, and the clear from 140 us to 40 us before it, so the clear ends more than ten of the slowest shaper time constants after the reset, when the shaped pedestal of the reset has died away. The held peak is flat from about 140 us after the clock minimum to the next clear, over the comparator's decision instant (230 us to 300 us after the clock minimum).
+The charge arrives 100 us after the clock minimum. The reset is high from 300 us to 160 us before the charge, and the clear from 140 us to 40 us before it, so the clear ends more than ten of the slowest shaper time constants after the reset, when the shaped pedestal of the reset has died away. The held peak is flat from about 140 us after the clock minimum to the next clear, over the comparator's decision instant (230 us to 300 us after the clock minimum), with the comparator on `out` as with nothing on it (section 5).
 
 ## 2. Design inputs
 
@@ -92,15 +94,19 @@ The gains are RF/RS = 3.4 for the first stage and 1 + R4/R3 = 2.94 for the secon
 
 ### 3.4 OTAs
 
-Every OTA is a five-transistor stage with an NMOS input pair, since the inputs sit from 0.58 V to 1.0 V. OTA1 has a tail of 0.28 uA, OTA2 and the hold's OTA of 0.56 uA, each a mirror of the bias current that the CSA sources into its cell. OTA1 and OTA2 have inputs of 8 um by 8 um and mirrors of 2 um by 16 um, long for their gain into the megaohm feedback. The hold's OTA has hv inputs of 12 um and 24 um by 3 um, which drop the tail node far enough below `out` at 1 V to let the charging device's gate fall low at ss 0 C, and a wide lv mirror of 4 um by 2 um. The input pairs' areas are set by the baseline's spread under mismatch: with the hold's inputs at 4 um and 8 um by 1 um and the shaper's at 4 um by 8 um, 40 samples at tt 0 C gave a sigma of 7.1 mV, against 3.9 mV with the sizes of the first cut.
+Every OTA is a five-transistor stage with an NMOS input pair, since the inputs sit from 0.58 V to 1.0 V. OTA1 has a tail of 0.28 uA, OTA2, the hold's OTA and the hold's buffer of 0.56 uA, each a mirror of the bias current that the CSA sources into its cell. OTA1 and OTA2 have inputs of 8 um by 8 um and mirrors of 2 um by 16 um, long for their gain into the megaohm feedback. The hold's OTA has hv inputs of 12 um and 24 um by 3 um, which drop the tail node far enough below `out` at 1 V to let the charging device's gate fall low at ss 0 C, and a wide lv mirror of 4 um by 2 um. The hold's buffer has lv inputs of 2 um by 1 um and the same mirror (section 3.5). The input pairs' areas are set by the baseline's spread under mismatch: with the hold's inputs at 4 um and 8 um by 1 um and the shaper's at 4 um by 8 um, 40 samples at tt 0 C gave a sigma of 7.1 mV, against 3.9 mV with the sizes of the first cut.
 
-### 3.5 Hold capacitor
+### 3.5 Hold capacitor, buffer and CT
 
-The hold capacitor is 36 um square, 1.95 pF. Its droop from the shaper's peak to the clock peak, about 380 us, must be under 1 mV, so the net leakage on `out` at 85 C must stay under 5.1 pA. The charging device sets it, and MCH is 1 um by 4 um of hv PMOS: with its gate at vdd, 2 um by 2 um raised `out` by 1.6 mV at ff 85 C after 0.1 fC in the hold bench by hand, and 1 um by 4 um by 0.76 mV. The row also counts the loop's lag at the shaper's peak, which the tail of 0.28 uA left at 1 mV to 2 mV after 10 fC at 85 C, and which the tail of 0.56 uA takes under 0.5 mV.
+The hold capacitor is 36 um square, 1.95 pF. Its droop from the shaper's peak to the clock peak, about 380 us, must be under 1 mV, so the net leakage on `h` at 85 C must stay under 5.1 pA. The charging device sets it, and MCH is 1 um by 4 um of hv PMOS: with its gate at vdd, 2 um by 2 um raised `out` by 1.6 mV at ff 85 C after 0.1 fC in the hold bench by hand, and 1 um by 4 um by 0.76 mV.
+
+The comparator's kickback must not reach the held level. On CH alone it lifted `out` by 5.2 mV to 10.8 mV at vref 1.00 V before the decision, 10 fC to 21 fC, in the front end's sign-off on the tree of commit f2fa93e. The buffer's tail of 0.56 uA gives each input a gm of about 8 uS, so the closed buffer's output resistance is about 1/gm, 120 kohm, and a kick current of 0.1 nA moves `out` by 12 uV. Its inputs are lv NMOS, because an hv NMOS of 12 um by 3 um needs 0.71 V from gate to source at 0.28 uA at ss 0 C, which leaves the tail no room under a baseline of 0.62 V. The input on `h` is 2 um by 1 um, since its gate draws 0.72 pA at ff 85 C with `h` at 1.0 V, 0.14 mV over the hold, against 3.6 pA for 8 um by 2 um. Its offset does not matter, because the loop takes it out.
+
+The row also counts the loop's lag at the shaper's peak. MCH still carries a few nanoamps at the peak, while the OTA's output rises to turn it off. With the buffer in the loop and no CT, the lag was 0.46 mV to 0.57 mV after 10 fC at 0 C and 0.88 mV to 1.07 mV at 85 C in the hold bench by hand. When MB turns off after the peak, the tail node `t` falls by n UT ln 2, about 21 mV at 0 C and 28 mV at 85 C, and CT of 6 um square (55 fF) couples 0.58 mV to 0.76 mV of that fall onto `h`, which leaves 0.40 mV at worst (section 5).
 
 ### 3.6 Supply
 
-The supply current is the folded cascode's 4.3 uA, the bias branches' 1.9 uA, the three OTAs' 1.4 uA and the bias current of 0.5 uA. The power bench gave 8.84 uW to 9.89 uW over the corners (section 5), against the supply_power row's 12 uW.
+The supply current is the folded cascode's 4.3 uA, the bias branches' 1.9 uA, the three OTAs' 1.4 uA, the hold's buffer's 0.56 uA and the bias current of 0.5 uA. The power bench gave 9.56 uW to 10.62 uW over the corners (section 5), against the supply_power row's 12 uW.
 
 ## 4. Hand runs of the first cut
 
@@ -126,37 +132,36 @@ The hand runs were made on the cut before the sign-off's benches, with vbl at 0.
 
 ## 5. Sign-off on the schematic
 
-`signoff run -v signoff/frontend.toml` judges every row on the netlist that xschem writes of `cells/frontend.sch` (`make frontend-netlist`), since the front end has no layout yet, so DRC, LVS, extraction and the LEF check do not apply. Every extracted item fails as not measured and stands in `signoff/pending` as `frontend:spec:ROW`. The row enc has no bench yet and stands there too. The benches are generated by `make frontend-benches` (`fenland_sizer/frontend_benches.py`) and follow the methods of *fenland-sizer architecture*, section 12.4.
+`signoff run -v signoff/frontend.toml` judges every row on the netlist that xschem writes of `cells/frontend.sch` (`make frontend-netlist`), since the front end has no layout yet, so DRC, LVS, extraction and the LEF check do not apply. Every binding row's schematic item was met at all twelve corners, and every extracted item fails as not measured and stands in `signoff/pending` as `frontend:spec:ROW`. The row enc has no bench yet and stands there too. The benches are generated by `make frontend-benches` (`fenland_sizer/frontend_benches.py`) and follow the methods of *fenland-sizer architecture*, section 12.4.
 
-The chain and hold benches drive the comparator's extracted netlist from its own sign-off, whose input is joined to `out` or put on ground, so that `out` is the front end's alone. The chain bench sets the measured charge so that `out` alone lies within 0.05 mV of vref plus overdrive at the clock peak, and takes the least sense_v of that charge at its phase and 20 us either side with the comparator on `out`. The row chain_decision_3mv of the sign-off configuration asks the same at 3 mV as well as 5 mV. The hold bench reads the droop of `out` alone and with the comparator on `out` at vref 0.80 V.
+The chain and hold benches drive the comparator's extracted netlist from its own sign-off, whose input is joined to `out` or put on ground, so that `out` is the front end's alone. The chain bench sets the measured charge so that `out` alone lies within 0.05 mV of vref plus overdrive at the clock peak, and takes the least sense_v of that charge at its phase and 20 us either side with the comparator on `out`. The row chain_decision_3mv of the sign-off configuration asks the same at 3 mV as well as 5 mV. The hold bench reads the droop of `out` alone and with the comparator on `out` at vref 0.80 V. With the comparator on `out`, `out` lay within 0.05 mV of its level alone at the clock peak in every chain run, and the calibration took 1 to 5 runs.
 
-With the comparator on `out`, hold_droop, chain_decision and chain_decision_3mv fail on the schematic. The comparator's kickback lifts `out` after the shaper's peak, and the hold can raise `out` only through MCH, so nothing pulls it down before the next clear. In the front end's sign-off run by hand on the tree of the commit that adds the row chain_decision_3mv, `out` rose by 1.0 mV to 2.8 mV at vref 0.65 V, 1.6 mV to 5.5 mV at 0.80 V and 5.2 mV to 10.8 mV at 1.00 V before the decision, 35 of the 144 decisions were wrong (every one below vref, at vref 1.00 V at every corner and at 0.80 V at 3 mV at eight corners), and the droop with the comparator read 1.9 mV to 10.8 mV. These items stand in `signoff/pending`. The table below gives the run before this change of the benches, in which the chain bench set the charge with the comparator in place and the hold bench had no comparator.
+The worst figure of each row at each corner is given in the following table, in the rows' units: the charge gain in mV/fC at 1 fC, the peaking time in us at 1 fC, the nonlinearity in % over 0.1 fC to 10 fC (a stretch row), the overshoot in %, the residue in mV, the droop in mV (the greatest of 0.1 fC and 10 fC, alone and with the comparator), the supply in uW, the baseline's sigma over 40 mismatch samples in mV, and sense_v in V (the least of vref 0.65 V, 0.80 V and 1.00 V and of plus and minus 5 mV, and for chain_decision_3mv of plus and minus 3 mV too).
 
-The worst figure of each row at each corner is given in the following table, in the rows' units: the charge gain in mV/fC at 1 fC, the peaking time in us at 1 fC, the nonlinearity in % over 0.1 fC to 10 fC (a stretch row), the overshoot in %, the residue and the droop (the greater of 0.1 fC and 10 fC) in mV, the supply in uW, the baseline's sigma over 40 mismatch samples in mV, and sense_v in V (the least of vref 0.65 V, 0.80 V and 1.00 V and of plus and minus 5 mV).
+| Corner | charge_gain | peaking_time | gain_nonlinearity | overshoot | reset_residue | hold_droop | supply_power | baseline_sigma | chain_decision | chain_decision_3mv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 0 C | 38.99 | 19.9 | 0.33 | 0 | 0.022 | 0.044 | 9.92 | 4.03 | 1.1999 | 1.1999 |
+| tt 85 C | 34.33 | 17.7 | 0.88 | 0 | 0.080 | 0.445 | 10.35 | 4.06 | 1.1999 | 1.1999 |
+| ss 0 C | 38.34 | 20.0 | 0.97 | 0 | 0.011 | 0.054 | 9.56 | 4.17 | 1.1999 | 1.1999 |
+| ss 85 C | 34.07 | 17.9 | 1.40 | 0 | 0.018 | 0.317 | 10.08 | 4.15 | 1.1999 | 1.1999 |
+| ff 0 C | 39.17 | 19.8 | 0.34 | 0 | 0.059 | 0.140 | 10.30 | 3.94 | 1.1999 | 1.1999 |
+| ff 85 C | 33.95 | 17.6 | 0.55 | 0 | 0.032 | 0.764 | 10.62 | 4.12 | 1.1999 | 1.1998 |
+| sf 0 C | 38.78 | 19.8 | 0.46 | 0 | 0.013 | 0.062 | 9.94 | 4.04 | 1.1999 | 1.1999 |
+| sf 85 C | 34.30 | 17.6 | 0.69 | 0 | 0.042 | 0.567 | 10.40 | 4.06 | 1.1999 | 1.1999 |
+| fs 0 C | 39.10 | 20.0 | 0.36 | 0 | 0.015 | 0.027 | 9.91 | 4.00 | 1.1999 | 1.1999 |
+| fs 85 C | 34.22 | 17.7 | 1.87 | 0 | 0.0001 | 0.359 | 10.31 | 4.07 | 1.1999 | 1.1998 |
+| tt 0 C, passives wcs | 37.24 | 26.2 | 0.30 | 0 | 0.148 | 0.146 | 9.92 | 3.99 | 1.1999 | 1.1999 |
+| tt 85 C, passives bcs | 33.99 | 13.0 | 1.23 | 0 | 0.503 | 0.483 | 10.35 | 4.13 | 1.1999 | 1.1999 |
 
-| Corner | charge_gain | peaking_time | gain_nonlinearity | overshoot | reset_residue | hold_droop | supply_power | baseline_sigma | chain_decision |
-|---|---|---|---|---|---|---|---|---|---|
-| tt 0 C | 38.47 | 19.9 | 0.35 | 0 | 0.021 | 0.053 | 9.21 | 4.03 | 1.1999 |
-| tt 85 C | 33.83 | 17.7 | 0.83 | 0 | 0.458 | 0.458 | 9.63 | 4.07 | 1.1999 |
-| ss 0 C | 37.58 | 20.1 | 0.88 | 0 | 0.018 | 0.031 | 8.84 | 4.11 | 1.1999 |
-| ss 85 C | 33.20 | 17.9 | 1.38 | 0 | 0.076 | 0.333 | 9.36 | 4.14 | 1.1999 |
-| ff 0 C | 38.68 | 19.8 | 0.29 | 0 | 0.021 | 0.052 | 9.58 | 3.90 | 1.1999 |
-| ff 85 C | 32.89 | 17.6 | 0.55 | 0 | 0.037 | 0.763 | 9.89 | 4.01 | 1.1998 |
-| sf 0 C | 38.17 | 19.8 | 0.66 | 0 | 0.009 | 0.078 | 9.19 | 4.05 | 1.1999 |
-| sf 85 C | 33.38 | 17.7 | 0.65 | 0 | 0.009 | 0.569 | 9.65 | 4.06 | 1.1999 |
-| fs 0 C | 38.63 | 20.0 | 0.30 | 0 | 0.087 | 0.021 | 9.23 | 4.00 | 1.1999 |
-| fs 85 C | 33.30 | 17.8 | 1.86 | 0 | 0.126 | 0.385 | 9.61 | 4.06 | 1.1998 |
-| tt 0 C, passives wcs | 36.73 | 26.2 | 0.22 | 0 | 0.128 | 0.077 | 9.21 | 3.99 | 1.1999 |
-| tt 85 C, passives bcs | 32.90 | 13.0 | 1.13 | 0 | 0.061 | 0.489 | 9.63 | 4.09 | 1.1999 |
+The limits are 30 mV/fC to 40 mV/fC, 8 us to 32 us, at most 1%, 5%, 1 mV, 1 mV, 12 uW and 5 mV, and at least 0.95 V. The charge gain comes within 0.83 mV/fC of its upper limit at ff 0 C. The droop is greatest at ff 85 C after 0.1 fC, where MCH's leakage raises `h`; after 10 fC it is at most 0.40 mV (tt 85 C with bcs passives), the lag that CT leaves. The stretch row gain_nonlinearity missed at ss 85 C, fs 85 C and tt 85 C with bcs passives (1.40%, 1.87% and 1.23%), where the hold's dead zone (design review, FE2) takes most of the 0.1 fC and 0.2 fC points. The CSA's output settles without overshoot at every corner. The fault `cf_doubled` (C_F at 7.07 um square, twice its area) was caught by charge_gain on the schematic, 15.7 mV/fC to 19.0 mV/fC at the twelve corners.
 
-The limits are 30 mV/fC to 40 mV/fC, 8 us to 32 us, at most 1%, 5%, 1 mV, 1 mV, 12 uW and 5 mV, and at least 0.95 V. The stretch row gain_nonlinearity missed at ss 85 C, fs 85 C and tt 85 C with bcs passives (1.38%, 1.86% and 1.13%), where the hold's dead zone (design review, FE2) takes most of the 0.1 fC and 0.2 fC points. The CSA's output settles without overshoot at every corner. The fault `cf_doubled` (C_F at 7.07 um square, twice its area) was caught by charge_gain on the schematic, 14.9 mV/fC to 18.5 mV/fC at the twelve corners.
-
-The benches of the whole set took 4 to 5.5 minutes on six cores in the runs by hand, and 8 minutes 41 seconds on two cores in an earlier run of the same decks on the cut before the last changes of section 3.
+The whole sign-off of the front end took 4 minutes 58 seconds on eight cores in the run by hand, of which 282 s were the benches.
 
 ## 6. Runs
 
 The figures of this page come from the following runs:
 
 - Sections 3 and 4: hand runs of a transient deck of the charge cycle and of `.noise` in ngspice, in a scratch folder on the netlist typed from the cells' nets, which equals the netlist that xschem writes of the committed cells in every device and net (`tests/test_frontend_views.py`). The decks are not kept. The sizes of the cut before the last changes are named where they are used.
-- Section 3, the hold and the baseline: `signoff sim signoff/frontend.toml hold` and `baseline --samples 40`, with `--schematic`, by hand on the tree of the commit that brings this page, at the corners named.
-- Section 5: `signoff run -v signoff/frontend.toml` by hand on the tree of the commit that brings this page, with the comparator's extracted netlist of the sign-off run of `.ci/run` on a clean clone of commit 7c5a1ef, on six cores.
+- Section 3, the hold and the baseline: `signoff sim signoff/frontend.toml hold` and `baseline --samples 40`, with `--schematic`, by hand on the tree of the commit that brings this page and on copies of it with the sizes named, at the corners named.
+- Section 3.5, the kickback on CH alone: `signoff run -v signoff/frontend.toml -j 7` by hand on the tree of commit f2fa93e, with the same extracted netlist.
+- Section 5: `signoff run -v signoff/frontend.toml -j 8` by hand on the tree of the commit that brings this page, with the comparator's extracted netlist of `signoff run signoff/comparator.toml --only lvs,pex` on the same tree.
