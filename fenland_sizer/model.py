@@ -23,7 +23,7 @@ SOURCE = Path("models/comparator.va")
 OSDI = Path("build/models/comparator.osdi")
 CORNER = "tt_0c"
 VREF = 0.80
-SAMPLE = 0.3         # V of the clock at which the model takes its decision
+SAMPLE = 0.3         # V of the clock at which the inner node's conductance is half its largest
 
 
 class ModelError(Exception):

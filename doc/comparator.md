@@ -23,6 +23,8 @@ The cell `comparator` has the following ports, in the order of the sign-off conf
 
 The power-clock is the cell's only supply. The specification names one clock, and every row is read at its peak.
 
+As the clock rises, N1 and N2 charge C_S and the latch nodes rise, and the cell kicks charge into `inp` through the gate of N1 and into `vref` through the gates of N2, RN and RP. `inp` and `vref` must therefore be driven from sources that hold their level against this kickback. A hold capacitor of 1.95 pF with nothing else to hold it rose by 1.0 mV to 2.8 mV at vref 0.65 V and by 5.2 mV to 10.8 mV at vref 1.00 V before the decision, 2 fC to 21 fC, over the front end's twelve corners (the front end's sign-off run by hand on the tree of commit f2fa93e, *Charge-sensitive front end*, section 3.5), which is enough to turn a decision at 3 mV of overdrive.
+
 ## 3. Operating conditions
 
 <!-- begin generated: conditions, by fenland-sizer datasheet (make datasheet) -->

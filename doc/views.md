@@ -23,7 +23,7 @@ The power-clock is the cell's only supply, so it is the POWER pin. The inner net
 
 `fenland-sizer model` (`make model-source`) writes the model from the values of a sign-off run (`build/signoff/comparator/spec/values.csv`) and the committed sizing. `make model` compiles it with OpenVAF into `build/models/comparator.osdi`, and fails with a clear message where `openvaf` is missing. ngspice loads it with an `osdi` line in the run folder's `.spiceinit`.
 
-The model takes its decision while the clock rises through 0.3 V. An inner node follows the sign of inp - vref - offset while the clock is below that level and holds it once the clock is above it, since an analog event cannot hold a value in OpenVAF. The selected output follows the clock, scaled to the high level at its peak, and the other sits at the low level. The clock's current has a capacitive part, which returns its charge every cycle, and a conductance sized so that the net energy over one period of the 1 kHz sine equals the characterised figure. The parameters are given in the following table, with the values of the committed model, from the sign-off run of `.ci/run` on a clean clone of commit f70fe5d at tt 0 C.
+An inner node follows the sign of inp - vref - offset through a conductance that falls as the clock rises past 0.3 V, by a factor of e for every 20 mV, and holds it until the clock falls back, since an analog event cannot hold a value in OpenVAF. The node still follows its input until well after the clock passes 0.3 V, while the cell's own decision instant moves with vref (*fenland-sizer architecture*, section 12.1). The model therefore agrees with the cell only for an input that has settled before the clock passes 0.3 V, as on the decide and energy benches. The selected output follows the clock, scaled to the high level at its peak, and the other sits at the low level. The clock's current has a capacitive part, which returns its charge every cycle, and a conductance sized so that the net energy over one period of the 1 kHz sine equals the characterised figure. The parameters are given in the following table, with the values of the committed model, from the sign-off run of `.ci/run` on a clean clone of commit f70fe5d at tt 0 C.
 
 | Parameter | Value | Meaning | Source |
 |---|---|---|---|
@@ -34,7 +34,7 @@ The model takes its decision while the clock rises through 0.3 V. An inner node 
 | reactive | 284.6 fF | charge returned to the clock each cycle | C_S of the sizing |
 | amplitude | 1.2 V | clock peak | design inputs |
 | frequency | 1 kHz | clock | design inputs |
-| sample | 0.3 V | clock level of the decision | chosen |
+| sample | 0.3 V | clock level at which the inner node's conductance is half its largest | chosen |
 
 The model does not follow the recovered share of the clock's energy, the regeneration time or the noise, and it knows one corner.
 
