@@ -102,8 +102,8 @@ def read_design(path=SPEC):
         raise BenchError(str(error)) from error
     design = Design(
         frequency=front.frequency, charge=front.charge_at, reset=front.rst, clear=front.clr,
-        vdd=front.vdd, ibias=front.ibias, vbl=front.vbl, baseline=front.baseline, gain=front.gain, cinj=front.cinj, cdet=front.cdet,
-        range=front.charges, gain_at=front.gain_at)
+        vdd=front.vdd, ibias=front.ibias, vbl=front.vbl, baseline=front.baseline, gain=front.gain, cinj=front.cinj,
+        cdet=front.cdet, range=front.charges, gain_at=front.gain_at)
     if not design.clear[1] + EDGE < -max(AVERAGE, SHIFT) or not 0 < design.charge + SHIFT + FINE_SPAN < DECISION:
         raise BenchError(f"{path}: [phases] the clear ends {-design.clear[1]:g} s before the charge, which comes "
                          f"{design.charge:g} s after the clock minimum; that leaves no room for the power's average, "

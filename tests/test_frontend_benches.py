@@ -112,7 +112,7 @@ def test_pins_take_their_labels(name):
                   benches.pin_places(COMPARATOR, ("pc", "inp", "vref", "outp", "outn", "vss"))}
     assert labels[comparator["inp"]] == "inp" and labels[comparator["vref"]] == "vref"
     _, parts, _ = benches.bench_parts(benches.BENCH[name], DESIGN)
-    link = {part["name"]: (part["top"], part["bottom"], part["value"]) for part in parts if part["name"].startswith("r")}
+    link = {part["name"]: (part["top"], part["bottom"], part["value"]) for part in parts}
     assert link["rlink"] == ("out", "inp", "{joined ? 1 : 1e+15}")
     assert link["rfree"] == ("inp", "0", "{joined ? 1e+15 : 1}")
 

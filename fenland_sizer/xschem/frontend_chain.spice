@@ -108,7 +108,8 @@ echo chain: calibration runs $&index
 echo chain: $&charge_a C in the measured cycle puts out alone $&miss V from vref + overdrive
 
 * The comparator on out, with the charge at its phase, then {{ shift_us }} us earlier
-* and later. The lift is out with the comparator less out alone.
+* and later. The lift is out with the comparator less out alone with the
+* charge at its phase.
 if abs(held_a - goal) le {{ close }}
   alterparam joined = 1
   foreach moved 0 -{{ shift }} {{ shift }}
