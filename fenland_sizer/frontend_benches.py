@@ -34,12 +34,15 @@ class BenchError(Exception):
 # both high over the set-up from t = 0: without the clear, out has no DC
 # path, and ngspice finds more than one operating point.
 SETUP       = 100e-6    # set-up of the CSA and the hold
+START_GRID  = 100e-6    # the first clock minimum lies on this grid, the earliest after the set-up allows
 EDGE        = 1e-6      # rise and fall of rst and clr
 STEP_EDGE   = 10e-9     # rise of the injection step
 RAMP_MARGIN = 20e-6     # injection ramps back to 0 this far inside a reset
 FINE        = 0.5e-6    # largest step from each charge
 FINE_SPAN   = 40e-6     # of FINE steps, about twice the shaper's peaking
 COARSE      = 5e-6      # largest step elsewhere
+CLEAR_STEP  = 2e-6      # largest step from the start of each clear
+CLEAR_SPAN  = 50e-6     # of CLEAR_STEP steps, past the hold's loop taking out back up
 PRINT_STEP  = 1e-6
 BEFORE      = 1e-6      # baseline read this long before the charge
 AVERAGE     = 20e-6     # supply current averaged this long before the charge
@@ -131,14 +134,23 @@ def charge_series(span):
 # ----------------------------------------------------------------------------
 
 class Timeline:
-    """Times of a bench, from the clock minimum that starts each cycle."""
+    """Times of a bench, from the clock minimum that starts each cycle.
+
+    The clock stands at 0 V until the minimum that starts cycle 1, which
+    comes as early as the reset of cycle 1 allows, after the set-up.
+    """
 
     def __init__(self, design):
         self.design = design
         self.period = 1 / design.frequency
+        earliest = SETUP + EDGE - design.charge - design.reset[0]
+        self.start = max(1, math.ceil(earliest / START_GRID - 1e-9)) * START_GRID
+
+    def minimum(self, cycle):
+        return self.start + (cycle - 1) * self.period
 
     def charge(self, cycle):
-        return cycle * self.period + self.design.charge
+        return self.minimum(cycle) + self.design.charge
 
     def reset(self, cycle):
         return tuple(self.charge(cycle) + edge for edge in self.design.reset)
@@ -147,7 +159,7 @@ class Timeline:
         return tuple(self.charge(cycle) + edge for edge in self.design.clear)
 
     def peak(self, cycle):
-        return (cycle + 0.5) * self.period
+        return self.minimum(cycle) + self.period / 2
 
 
 def moved(seconds, shifted):
@@ -187,6 +199,20 @@ def comb(timeline, cycles, shifted=False):
     for cycle in cycles:
         charge = timeline.charge(cycle)
         points += [(moved(charge + step * FINE, shifted), "0") for step in range(round(FINE_SPAN / FINE) + 1)]
+    return pwl(points)
+
+
+def clear_comb(timeline, cycles):
+    """Breakpoints every CLEAR_STEP over CLEAR_SPAN from the start of each clear.
+
+    The hold's loop takes out back up with a fast swing of MCH's gate some
+    microseconds into the clear, and a step of COARSE across it left ngspice
+    on a point from which no step converged.
+    """
+    points = [("0", "0")]
+    for cycle in cycles:
+        start = timeline.clear(cycle)[0]
+        points += [(engineering(start + step * CLEAR_STEP), "0") for step in range(round(CLEAR_SPAN / CLEAR_STEP) + 1)]
     return pwl(points)
 
 
@@ -258,6 +284,7 @@ def bench_code(bench, design):
     if bench.name == "chain":
         return TEMPLATES.get_template("frontend_chain.spice").render(
             peak=engineering(timeline.peak(2)), base=engineering(timeline.charge(2) - BEFORE),
+            pre_peak=engineering(timeline.peak(1)),
             stop=engineering(timeline.peak(2) + COARSE), baseline=number(design.baseline),
             gain=number(design.gain), steps=RUNS, close=number(CLOSE), close_mv=number(CLOSE * 1e3),
             high=number(2 * CEILING), ceiling=number(CEILING), ceiling_fc=number(CEILING * 1e15),
@@ -328,7 +355,8 @@ def bench_parts(bench, design):
                source("vsource.sym", "vclr", "clr", gate(timeline.clear, cycles)),
                source("vsource.sym", "vinj", "inj", injection(timeline, cycles, levels, shifted) if levels else "0")]
     if bench.name in WITH_COMPARATOR:
-        sources += [source("vsource.sym", "vpc", "pc", f"sin({{vdd/2}} {{vdd/2}} {design.frequency:g} 0 0 -90)"),
+        sources += [source("vsource.sym", "vpc", "pc",
+                           f"sin({{vdd/2}} {{vdd/2}} {design.frequency:g} {engineering(timeline.start)} 0 -90)"),
                     source("vsource.sym", "vvref", "vref", "{vref}")]
     if bench.name == "chain":
         sources.append(source("vsource.sym", "vtarget", "target", "{vref + overdrive}"))
@@ -337,7 +365,8 @@ def bench_parts(bench, design):
     if bench.name in WITH_COMPARATOR:
         parts += [source("res.sym", "rlink", "out", f"{{joined ? {number(JOINED)} : {number(OPEN)}}}", "inp"),
                   source("res.sym", "rfree", "inp", f"{{joined ? {number(OPEN)} : {number(JOINED)}}}")]
-    notes = [(f"Charge {microseconds(design.charge)} after each clock minimum, rst high from "
+    notes = [(f"Cycle 1 starts at the first clock minimum, {microseconds(timeline.start)} after t = 0. "
+              f"Charge {microseconds(design.charge)} after each clock minimum, rst high from "
               f"{microseconds(-design.reset[0])} to {microseconds(-design.reset[1])} and clr from "
               f"{microseconds(-design.clear[0])} to {microseconds(-design.clear[1])} before it; both are also "
               f"high from t = 0 to {microseconds(SETUP)}. The injection returns to 0 inside a reset.", -640, -520),
@@ -348,6 +377,10 @@ def bench_parts(bench, design):
                   source("res.sym", "rcomb", "comb", "1k")]
         notes.append((f"vcomb only sets breakpoints, every {microseconds(FINE)} for {microseconds(FINE_SPAN)} "
                       f"from {'the measured' if bench.name == 'chain' else 'each'} charge.", -640, 380))
+    parts += [source("vsource.sym", "vclear", "fine", clear_comb(timeline, cycles)),
+              source("res.sym", "rclear", "fine", "1k")]
+    notes.append((f"vclear only sets breakpoints, every {microseconds(CLEAR_STEP)} for {microseconds(CLEAR_SPAN)} "
+                  "from the start of each clear.", -640, 420))
     for index, part in enumerate(sources):
         part["x"] = -600 + 120 * index
     for index, part in enumerate(parts):

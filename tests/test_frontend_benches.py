@@ -2,6 +2,7 @@
 # test_frontend_benches.py    testbenches of the front end and their decks
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import os
 import re
@@ -72,6 +73,17 @@ def test_phases_just_inside_and_past_their_room(tmp_path, old, new, accepted):
     else:
         with pytest.raises(benches.BenchError, match="leaves no room"):
             benches.read_design(path)
+
+
+# The first clock minimum is the least 100 us step at which the reset of
+# cycle 1 starts after the set-up and its edge (101 us).
+@pytest.mark.parametrize("first_reset, start", [(-300e-6, 400e-6), (-299e-6, 300e-6), (-299.001e-6, 400e-6)])
+def test_first_cycle_starts_as_early_as_the_set_up_allows(first_reset, start):
+    design = dataclasses.replace(DESIGN, reset=(first_reset, DESIGN.reset[1]))
+    timeline = benches.Timeline(design)
+    assert timeline.start == pytest.approx(start, abs=1e-12)
+    assert timeline.reset(1)[0] >= benches.SETUP + benches.EDGE - 1e-12
+    assert timeline.peak(2) - timeline.peak(1) == pytest.approx(1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -180,6 +192,20 @@ def test_fine_steps_cover_each_charge(name):
         window = comb[start:start + 81]
         assert window[0] == pytest.approx(timeline.charge(cycle), abs=1e-12)
         assert numpy.allclose(numpy.diff(window), benches.FINE, rtol=1e-6)
+
+
+@pytest.mark.parametrize("bench", benches.BENCHES, ids=lambda bench: bench.name)
+def test_steps_cover_the_start_of_each_clear(bench):
+    _, parts, _ = benches.bench_parts(bench, DESIGN)
+    value = {part["name"]: part["value"] for part in parts}
+    times = [time for time, _ in points(value["vclear"])[1:]]
+    per_clear = round(benches.CLEAR_SPAN / benches.CLEAR_STEP) + 1
+    cycles = range(1, benches.CYCLES[bench.name] + 1)
+    assert len(times) == per_clear * len(cycles)
+    for cycle, start in zip(cycles, range(0, len(times), per_clear)):
+        window = times[start:start + per_clear]
+        assert window[0] == pytest.approx(benches.Timeline(DESIGN).clear(cycle)[0], abs=1e-12)
+        assert numpy.allclose(numpy.diff(window), benches.CLEAR_STEP, rtol=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -357,7 +383,9 @@ def hold(after, kick=0.0):
 
 
 def clock(time):
-    return 0.6 - 0.6 * math.cos(2 * math.pi * DESIGN.frequency * time)
+    if time < TIMELINE.start:
+        return 0.0
+    return 0.6 - 0.6 * math.cos(2 * math.pi * DESIGN.frequency * (time - TIMELINE.start))
 
 
 def lifted(after, kick):

@@ -21,11 +21,10 @@ let index = 0
 let least = 1e30
 let lift = 0
 
-* vref + overdrive, and the side of the measured decision
-op
-let goal = v(target)
+* vref + overdrive, and the side of the measured decision, from the sources
+let goal = @vtarget[dc]
 let side = 1
-if v(target) lt v(vref)
+if goal lt @vvref[dc]
   let side = -1
 end
 
@@ -47,12 +46,15 @@ if preamble_charge gt {{ ceiling }}
 end
 echo chain: $&preamble_charge C in the cycle before the measured one
 
-* Calibration with the comparator's input on ground, so that out is the
-* front end's alone: its level at the clock peak of cycle 2 must come within
-* {{ close_mv }} mV of vref + overdrive in at most {{ steps }} runs. The first step takes the
-* slope from the baseline before the charge, the others are secant steps,
-* kept between the charges found low and high. Near the baseline the held
-* peak bends sharply, and a step that leaves the bracket bisects it.
+* Calibration with the comparator's input on ground and its clock at 0 V,
+* so that out is the front end's alone. Its level at the clock peak of
+* cycle 2 must come within {{ close_mv }} mV of vref + overdrive in at most {{ steps }} runs.
+* The first step takes the slope between the preamble's held peak and the
+* measured one, which lie on either side of vref + overdrive, or from the
+* baseline before the charge where the preamble has no charge. The others
+* are secant steps, kept between the charges found low and high. Near the
+* baseline the held peak bends sharply, and a step that leaves the bracket
+* bisects it.
 alterparam preamble = $&preamble_charge
 alterparam joined = 0
 alterparam measured = $&charge_a
@@ -60,11 +62,17 @@ reset
 tran {{ tstep }} {{ stop }} 0 {{ coarse }}
 meas tran read_a find v(out) at={{ peak }}
 meas tran base_a find v(out) at={{ base }}
+meas tran pre_a find v(out) at={{ pre_peak }}
 let held_a = read_a
 let slope = {{ gain }}
 if charge_a gt 0
   if (held_a - base_a)/charge_a gt 0
     let slope = (held_a - base_a)/charge_a
+  end
+end
+if preamble_charge gt 0 and preamble_charge ne charge_a
+  if (held_a - pre_a)/(charge_a - preamble_charge) gt 0
+    let slope = (held_a - pre_a)/(charge_a - preamble_charge)
   end
 end
 let low = 0
