@@ -195,7 +195,7 @@ The first cut was recorded by `.ci/run` on a clean clone of commit ced6dc2 under
 
 ## 11. Run of the release candidate
 
-This is the newest run. The whole of `.ci/run` was run on a clean clone of commit 7c5a1ef in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26, while hand runs of the front end's first cut (ngspice, one thread each) took the machine's other six cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 2823 s (47.1 minutes). It was the first run with the one placement of the layout and the venv installed with `constraints.txt`, and it wrote the committed sizing. Its stages are listed in the following table.
+The whole of `.ci/run` was run on a clean clone of commit 7c5a1ef in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-26, while hand runs of the front end's first cut (ngspice, one thread each) took the machine's other six cores. It ended with `SIGNOFF PASS comparator` and `== CI PASS` in 2823 s (47.1 minutes). It was the first run with the one placement of the layout and the venv installed with `constraints.txt`, and it wrote the committed sizing. Its stages are listed in the following table.
 
 | Stage | Time (s) | Source |
 |---|---|---|
@@ -214,3 +214,28 @@ This is the newest run. The whole of `.ci/run` was run on a clean clone of commi
 | met and pending check | 0 | `.ci/run` stage stamps |
 
 The run stands 2.9 minutes inside the plan's 50 minutes. The spec check took 1762 s against 948 s in the run of section 3, which had no window bench and a lighter load on the other cores. The front end's sign-off, which follows the comparator's from the next run on, is not in this run.
+
+## 12. Run of the hold's buffer
+
+This is the newest run. The whole of `.ci/run` was run on a clean clone of commit 16cb7f1 in a fresh folder, with an empty HOME, under `taskset -c 0,1` on 2026-12-27, with nothing else running on the machine. It ended with `SIGNOFF PASS comparator`, `SIGNOFF OPEN frontend` (every open item on the pending list) and `== CI PASS` in 3463 s (57.7 minutes). It was the first run with the chain and hold benches on the comparator's extracted netlist with `out` alone for the calibration, the row chain_decision_3mv and the hold's buffer. Its stages are listed in the following table.
+
+| Stage | Time (s) | Source |
+|---|---|---|
+| venv | 6 | `.ci/run` stage stamps |
+| install (pip, from PyPI, with the constraints) | 30 | `.ci/run` stage stamps |
+| tables (`make tables`) | 118 | `.ci/run` stage stamps |
+| pelgrom (`make pelgrom`) | 61 | `.ci/run` stage stamps |
+| size (`make size`) | 330 | `.ci/run` stage stamps |
+| xschem (`make views netlist decks frontend-rebuilt frontend-netlist`) | 24 | `.ci/run` stage stamps |
+| test (`make test`, all of the rows below) | 2894 | `.ci/run` stage stamps |
+| unit tests (933, three listed misses) | 165.6 | pytest |
+| predict (`make predict`) | 38.0 | `make predict` |
+| count (`make count`) | 84.2 | `make count` |
+| comparator: DRC | 16 | sign-off |
+| comparator: spec, all benches | 1341 | sign-off |
+| comparator: faults (four) | 114 | sign-off |
+| front end: spec, all benches | 1072 | sign-off |
+| front end: faults (one) | 29 | sign-off |
+| met and pending check | 0 | `.ci/run` stage stamps |
+
+The run stands 2.3 minutes inside the limit of 60 minutes and 7.7 minutes past the plan's 50. The front end's spec check is mostly the chain bench: 144 points, each of about three calibration runs and three runs with the comparator on `out`, which took 1598 s of the 2105 s that its ngspice runs spent on the two cores, against 379 s for the 480 runs of the baseline. The row chain_decision_3mv doubled the chain's points, since its points at 5 mV share their runs with chain_decision's. The largest item that no binding row needs is the comparator's stretch row offset_margin, whose 400 searches of 14 steps took 1238 s of ngspice time on the two cores in the run of commit 1686c7c, against 934 s for the binding offset_sigma.
