@@ -193,13 +193,17 @@ def injection(timeline, cycles, levels, shifted=False):
     return pwl(points)
 
 
+def breakpoints(starts, step, span, shifted=False):
+    """A pwl of 0 V with a point every step over span from each start."""
+    points = [("0", "0")]
+    for start in starts:
+        points += [(moved(start + index * step, shifted), "0") for index in range(round(span / step) + 1)]
+    return pwl(points)
+
+
 def comb(timeline, cycles, shifted=False):
     """Breakpoints every FINE over FINE_SPAN from each charge."""
-    points = [("0", "0")]
-    for cycle in cycles:
-        charge = timeline.charge(cycle)
-        points += [(moved(charge + step * FINE, shifted), "0") for step in range(round(FINE_SPAN / FINE) + 1)]
-    return pwl(points)
+    return breakpoints([timeline.charge(cycle) for cycle in cycles], FINE, FINE_SPAN, shifted)
 
 
 def clear_comb(timeline, cycles):
@@ -209,11 +213,7 @@ def clear_comb(timeline, cycles):
     microseconds into the clear, and a step of COARSE across it left ngspice
     on a point from which no step converged.
     """
-    points = [("0", "0")]
-    for cycle in cycles:
-        start = timeline.clear(cycle)[0]
-        points += [(engineering(start + step * CLEAR_STEP), "0") for step in range(round(CLEAR_SPAN / CLEAR_STEP) + 1)]
-    return pwl(points)
+    return breakpoints([timeline.clear(cycle)[0] for cycle in cycles], CLEAR_STEP, CLEAR_SPAN)
 
 
 # ----------------------------------------------------------------------------

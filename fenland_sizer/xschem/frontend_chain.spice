@@ -46,9 +46,9 @@ if preamble_charge gt {{ ceiling }}
 end
 echo chain: $&preamble_charge C in the cycle before the measured one
 
-* Calibration with the comparator's input on ground and its clock at 0 V,
-* so that out is the front end's alone. Its level at the clock peak of
-* cycle 2 must come within {{ close_mv }} mV of vref + overdrive in at most {{ steps }} runs.
+* Calibration with the comparator's input on ground, so that out is the
+* front end's alone. Its level at the clock peak of cycle 2 must come
+* within {{ close_mv }} mV of vref + overdrive in at most {{ steps }} runs.
 * The first step takes the slope between the preamble's held peak and the
 * measured one, which lie on either side of vref + overdrive, or from the
 * baseline before the charge where the preamble has no charge. The others

@@ -41,7 +41,7 @@ The second pole is placed before OTA2, not after it, because the first stage's p
 
 The hold's OTA compares `in` (the shaper's output) with `out` and drives the gate of the charging device MCH, an hv PMOS that can only raise the hold node `h`. The hold capacitor CH holds `h`, and a unity-gain buffer (MAB and MBB on the tail MTB, with the mirror MCB and MEB) drives `out` from it. CH and the buffer lie inside the loop, so neither MCH's drop nor the buffer's offset is in the output, and RZ with CC to vdd gives the loop a zero. The OTA's input on `in` (MB) is twice as wide as the one on `out` (MA), so the loop holds `out` about 25 mV above `in`, which puts the level at which the clear leaves `out` above vbl at every corner and under mismatch. While `clr` is high, MK connects `h` to `vbl` through RK, and the loop holds `out` at the shaper's baseline against it. Every device on `h` is hv, off with a reverse gate bias, or the buffer's small input MAB, since the droop is set by the leakage at 85 C.
 
-The buffer holds `out` against the comparator, which kicks charge into its input as the power-clock rises. CH alone, which only MCH can raise, would keep that charge until the next clear (section 3.5). CT couples the OTA's tail node `t` onto `h`: as the shaper's output falls from its peak, MB turns off and `t` falls by about n UT ln 2, which takes back the charge that MCH delivers while it turns off after the peak.
+The buffer holds `out` against the comparator, which kicks charge into its input as the power-clock rises. CH alone, which only MCH can raise, would keep that charge until the next clear (section 3.5). CT couples the OTA's tail node `t` onto `h`. As the shaper's output falls from its peak, MB turns off and `t` falls by about n UT ln 2, which takes back the charge that MCH delivers while it turns off after the peak.
 
 ### 1.4 Phases
 
@@ -153,7 +153,7 @@ The worst figure of each row at each corner is given in the following table, in 
 | tt 0 C, passives wcs | 37.21 | 26.2 | 0.30 | 0 | 0.0556 | 0.146 | 9.92 | 3.99 | 1.1999 | 1.1999 |
 | tt 85 C, passives bcs | 34.00 | 13.0 | 1.18 | 0 | 0.0001 | 0.474 | 10.35 | 4.13 | 1.1999 | 1.1999 |
 
-The limits are 30 mV/fC to 40 mV/fC, 8 us to 32 us, at most 1%, 5%, 1 mV, 1 mV, 12 uW and 5 mV, and at least 0.95 V. The charge gain comes within 0.79 mV/fC of its upper limit at ff 0 C. The droop is greatest at ff 85 C after 0.1 fC, where MCH's leakage raises `h`; after 10 fC it is at most 0.39 mV (tt 85 C with bcs passives), the lag that CT leaves. The stretch row gain_nonlinearity missed at ss 85 C, fs 85 C and tt 85 C with bcs passives (1.34%, 1.88% and 1.18%), where the hold's dead zone (design review, FE2) takes most of the 0.1 fC and 0.2 fC points. The CSA's output settles without overshoot at every corner. The fault `cf_doubled` (C_F at 7.07 um square, twice its area) was caught by charge_gain on the schematic, 15.7 mV/fC to 18.9 mV/fC at the twelve corners.
+The limits are 30 mV/fC to 40 mV/fC, 8 us to 32 us, at most 1%, 5%, 1 mV, 1 mV, 12 uW and 5 mV, and at least 0.95 V. The charge gain comes within 0.79 mV/fC of its upper limit at ff 0 C. The droop is greatest at ff 85 C after 0.1 fC, where MCH's leakage raises `h`. After 10 fC it is at most 0.39 mV (tt 85 C with bcs passives), the lag that CT leaves. The stretch row gain_nonlinearity missed at ss 85 C, fs 85 C and tt 85 C with bcs passives (1.34%, 1.88% and 1.18%), where the hold's dead zone (design review, FE2) takes most of the 0.1 fC and 0.2 fC points. The CSA's output settles without overshoot at every corner. The fault `cf_doubled` (C_F at 7.07 um square, twice its area) was caught by charge_gain on the schematic, 15.7 mV/fC to 18.9 mV/fC at the twelve corners.
 
 The whole sign-off of the front end took 5 minutes 5 seconds on eight cores in the run by hand. Its time in CI is given in *CI run time*.
 
